@@ -1,0 +1,1 @@
+// Device tables: owned by the device-table work.

@@ -1,0 +1,1 @@
+// Interpolation kernels: owned by the device-table work.

@@ -1,0 +1,1 @@
+// Liberty header reader and writer: owned by the Liberty work.

@@ -1,0 +1,1 @@
+// Waveform measurements: owned by the solver work.

@@ -1,0 +1,1 @@
+// Aged netlists: owned by the parser work.

@@ -1,0 +1,1 @@
+// ngspice runner: owned by the device-table work.

@@ -1,0 +1,1 @@
+// Kit Verilog functional models: owned by the parser work.
