@@ -1,1 +1,284 @@
-// bench
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::bail;
+use crate::error::{Context, Result};
+use crate::measure::{self, Edge};
+
+pub const VDD: f64 = 1.8;
+
+const TEMPLATE: &str = include_str!("../spice/arc.sp");
+
+/// Supply level of a power or bias port, or None for a logic port.
+pub fn supply_level(port: &str) -> Option<f64> {
+    match port.to_ascii_uppercase().as_str() {
+        "KAPWR" | "VPWR" | "VPB" | "VPWRIN" | "LOWLVPWR" => Some(VDD),
+        "VGND" | "VNB" | "VSS" => Some(0.0),
+        _ => None,
+    }
+}
+
+/// Port order of `.subckt CELL` in a netlist file.
+pub fn subckt_ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
+    for line in netlist.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            return Ok(words[2..].iter().map(|w| w.to_string()).collect());
+        }
+    }
+    bail!("no .subckt {cell} in the netlist")
+}
+
+/// Thresholds read from the library header, as fractions of the swing.
+#[derive(Clone, Copy, Debug)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+/// A logic input: a level, or an edge that follows the driver waveform from `start`.
+#[derive(Clone, Debug)]
+pub enum Drive {
+    Level(bool),
+    Edge { rising: bool, start: f64, shape: Vec<(f64, f64)> },
+}
+
+impl Drive {
+    /// PWL corners in seconds and volts, always a PWL so that ngspice can alter it.
+    pub fn pwl(&self, stop: f64) -> Vec<(f64, f64)> {
+        match self {
+            Drive::Level(high) => {
+                let v = if *high { VDD } else { 0.0 };
+                vec![(0.0, v), (stop, v)]
+            }
+            Drive::Edge { rising, start, shape } => {
+                let level = |fraction: f64| if *rising { fraction * VDD } else { (1.0 - fraction) * VDD };
+                let mut points = vec![(0.0, level(0.0))];
+                for &(t, fraction) in shape {
+                    let time = start + t;
+                    if time > points.last().unwrap().0 {
+                        points.push((time, level(fraction)));
+                    }
+                }
+                let last = points.last().unwrap().1;
+                if stop > points.last().unwrap().0 {
+                    points.push((stop, last));
+                }
+                points
+            }
+        }
+    }
+}
+
+/// One transient: every logic input's drive, the loaded output and the run length.
+#[derive(Clone, Debug)]
+pub struct Stimulus {
+    pub drives: Vec<(String, Drive)>,
+    pub output: String,
+    pub load: f64,
+    pub stop: f64,
+    pub tmax: f64,
+}
+
+/// A cell's bench at one corner: its netlist, port order and the kit models.
+#[derive(Clone, Debug)]
+pub struct Bench {
+    pub cell: String,
+    pub corner: String,
+    pub ports: Vec<String>,
+    pub netlist: PathBuf,
+    pub models: PathBuf,
+    pub options: String,
+}
+
+fn spice_number(x: f64) -> String {
+    format!("{x:.9e}")
+}
+
+pub fn pwl_text(points: &[(f64, f64)]) -> String {
+    let body: Vec<String> = points.iter().map(|(t, v)| format!("{} {}", spice_number(*t), spice_number(*v))).collect();
+    format!("pwl({})", body.join(" "))
+}
+
+impl Bench {
+    pub fn new(cell: &str, corner: &str, netlist: &Path, models: &Path, options: &str) -> Result<Bench> {
+        let text = std::fs::read_to_string(netlist).context(format!("netlist {}", netlist.display()))?;
+        let ports = subckt_ports(&text, cell).context(format!("netlist {}", netlist.display()))?;
+        Ok(Bench {
+            cell: cell.to_string(),
+            corner: corner.to_string(),
+            ports,
+            netlist: netlist.to_path_buf(),
+            models: models.to_path_buf(),
+            options: options.to_string(),
+        })
+    }
+
+    pub fn logic_ports(&self) -> Vec<String> {
+        self.ports.iter().filter(|p| supply_level(p).is_none()).cloned().collect()
+    }
+
+    /// The deck text; `control` is placed before .end (empty for the solver).
+    pub fn deck(&self, stimulus: &Stimulus, control: &str) -> Result<String> {
+        let mut supplies = String::new();
+        for port in &self.ports {
+            if let Some(level) = supply_level(port) {
+                writeln!(supplies, "v{} {} 0 {}", port.to_lowercase(), port.to_lowercase(), level).unwrap();
+            }
+        }
+
+        let mut inputs = String::new();
+        for (pin, drive) in &stimulus.drives {
+            if !self.ports.iter().any(|p| p == pin) {
+                bail!("{} has no pin {pin}", self.cell);
+            }
+            writeln!(inputs, "v{} {} 0 {}", pin.to_lowercase(), pin.to_lowercase(), pwl_text(&drive.pwl(stimulus.stop))).unwrap();
+        }
+        if !self.ports.iter().any(|p| *p == stimulus.output) {
+            bail!("{} has no pin {}", self.cell, stimulus.output);
+        }
+
+        let step = (stimulus.stop / 1000.0).min(1e-12);
+        let ports: Vec<String> = self.ports.iter().map(|p| p.to_lowercase()).collect();
+        Ok(TEMPLATE
+            .replace("{cell}", &self.cell)
+            .replace("{corner}", &self.corner)
+            .replace("{models}", &self.models.display().to_string())
+            .replace("{netlist}", &self.netlist.display().to_string())
+            .replace("{options}", &self.options)
+            .replace("{ports}", &ports.join(" "))
+            .replace("{supplies}", supplies.trim_end())
+            .replace("{inputs}", inputs.trim_end())
+            .replace("{output}", &stimulus.output.to_lowercase())
+            .replace("{load}", &spice_number(stimulus.load))
+            .replace("{step}", &spice_number(step))
+            .replace("{stop}", &spice_number(stimulus.stop))
+            .replace("{tmax}", &spice_number(stimulus.tmax))
+            .replace("{control}", control.trim_end()))
+    }
+}
+
+/// Delay and output transition of one edge, in seconds.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct EdgeResult {
+    pub delay: f64,
+    pub transition: f64,
+}
+
+/// Delay from the input's threshold crossing to the output's, and the output slew.
+pub fn measure_edge(
+    time: &[f64],
+    input: &[f64],
+    output: &[f64],
+    input_rising: bool,
+    output_rising: bool,
+    thresholds: &Thresholds,
+) -> Result<EdgeResult> {
+    let (input_level, input_edge) = if input_rising {
+        (thresholds.input_rise * VDD, Edge::Rise)
+    } else {
+        (thresholds.input_fall * VDD, Edge::Fall)
+    };
+    let t_in = measure::crossing(time, input, input_level, input_edge, 0.0).context("input")?;
+
+    let (out_level, lower, upper, edge) = if output_rising {
+        (thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise, Edge::Rise)
+    } else {
+        (thresholds.output_fall, thresholds.slew_lower_fall, thresholds.slew_upper_fall, Edge::Fall)
+    };
+    let t_out = measure::crossing(time, output, out_level * VDD, edge, 0.0).context("output")?;
+
+    // Output slew is timed in the order the edge passes its thresholds.
+    let (first, second) = if output_rising { (lower, upper) } else { (upper, lower) };
+    let t_first = measure::crossing(time, output, first * VDD, edge, 0.0).context("output slew")?;
+    let t_second = measure::crossing(time, output, second * VDD, edge, t_first).context("output slew")?;
+
+    Ok(EdgeResult { delay: t_out - t_in, transition: (t_second - t_first) * thresholds.slew_derate })
+}
+
+/// Charge delivered into a pin by its source over [from, to] (positive into the pin).
+pub fn pin_charge(time: &[f64], source_current: &[f64], from: f64, to: f64) -> Result<f64> {
+    // ngspice's sign: a source feeding its node reads negative.
+    Ok(-measure::integral(time, source_current, from, to)?)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn thresholds() -> Thresholds {
+        Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+
+    fn ramp(t0: f64, t1: f64, rising: bool, time: &[f64]) -> Vec<f64> {
+        time.iter()
+            .map(|&t| {
+                let f = ((t - t0) / (t1 - t0)).clamp(0.0, 1.0);
+                if rising { f * VDD } else { (1.0 - f) * VDD }
+            })
+            .collect()
+    }
+
+    #[test]
+    fn falling_output_delay_and_slew() {
+        let time: Vec<f64> = (0..=1000).map(|k| k as f64 * 1e-12).collect();
+        let input = ramp(100e-12, 200e-12, true, &time);
+        let output = ramp(180e-12, 280e-12, false, &time);
+        let r = measure_edge(&time, &input, &output, true, false, &thresholds()).unwrap();
+        assert!((r.delay - 80e-12).abs() < 1e-15, "{r:?}");
+        assert!((r.transition - 60e-12).abs() < 1e-15, "{r:?}");
+    }
+
+    #[test]
+    fn rising_output_delay_and_slew() {
+        let time: Vec<f64> = (0..=1000).map(|k| k as f64 * 1e-12).collect();
+        let input = ramp(100e-12, 200e-12, false, &time);
+        let output = ramp(130e-12, 330e-12, true, &time);
+        let r = measure_edge(&time, &input, &output, false, true, &thresholds()).unwrap();
+        assert!((r.delay - 80e-12).abs() < 1e-15, "{r:?}");
+        assert!((r.transition - 120e-12).abs() < 1e-15, "{r:?}");
+    }
+
+    #[test]
+    fn output_that_never_switches_fails() {
+        let time: Vec<f64> = (0..=100).map(|k| k as f64 * 1e-12).collect();
+        let input = ramp(10e-12, 20e-12, true, &time);
+        let output = vec![VDD; time.len()];
+        assert!(measure_edge(&time, &input, &output, true, false, &thresholds()).is_err());
+    }
+
+    #[test]
+    fn wrong_edge_sense_fails() {
+        let time: Vec<f64> = (0..=1000).map(|k| k as f64 * 1e-12).collect();
+        let input = ramp(100e-12, 200e-12, true, &time);
+        let output = ramp(180e-12, 280e-12, false, &time);
+        assert!(measure_edge(&time, &input, &output, true, true, &thresholds()).is_err());
+    }
+
+    #[test]
+    fn level_and_edge_drives() {
+        assert_eq!(Drive::Level(true).pwl(1e-9), vec![(0.0, VDD), (1e-9, VDD)]);
+        let edge = Drive::Edge { rising: false, start: 50e-12, shape: vec![(0.0, 0.0), (10e-12, 0.5), (20e-12, 1.0)] };
+        let p = edge.pwl(1e-9);
+        assert_eq!(p.first().unwrap().1, VDD);
+        assert_eq!(p[2], (60e-12, 0.9));
+        assert_eq!(p.last().unwrap(), &(1e-9, 0.0));
+    }
+}

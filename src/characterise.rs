@@ -1,1 +1,470 @@
-// characterise
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use rayon::prelude::*;
+
+use crate::bail;
+use crate::bench::{self, Bench, Drive, EdgeResult, Stimulus, Thresholds, VDD};
+use crate::circuit::Models;
+use crate::error::{Context, Result};
+use crate::solver::{self, Waveforms};
+use crate::spice;
+
+/// Input edge starts here, after the DC point has settled.
+pub const EDGE_START: f64 = 50e-12;
+
+/// Upper bound on the step of every bench, ngspice and solver alike.
+pub const TMAX: f64 = 10e-12;
+
+/// Relative and absolute bounds of the bilinear midpoint test.
+pub const REFINE_PERCENT: f64 = 2.0;
+pub const REFINE_PS: f64 = 0.8;
+pub const REFINE_PASSES: usize = 4;
+
+// INPUT EDGES
+
+/// Driver waveform of one slew: (seconds from the edge start, fraction of swing).
+pub trait Driver: Sync {
+    fn shape(&self, slew: f64, rising: bool) -> Result<Vec<(f64, f64)>>;
+}
+
+/// Run length that lets the slowest output settle at this load.
+pub fn stop_time(shape_end: f64, load: f64) -> f64 {
+    EDGE_START + shape_end + 300e-12 + 60e3 * (load + 5e-15)
+}
+
+// ARCS
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Arc {
+    pub input: String,
+    pub output: String,
+    pub side: Vec<(String, bool)>,
+    pub positive: bool,
+}
+
+impl Arc {
+    pub fn timing_sense(&self) -> &'static str {
+        if self.positive { "positive_unate" } else { "negative_unate" }
+    }
+
+    /// Input edge that makes the given output edge.
+    pub fn input_rising(&self, output_rising: bool) -> bool {
+        output_rising == self.positive
+    }
+}
+
+/// Delay and transition of both output edges at one (slew, load).
+#[derive(Clone, Copy, Debug)]
+pub struct PointResult {
+    pub rise: EdgeResult,
+    pub fall: EdgeResult,
+}
+
+impl PointResult {
+    /// cell_rise, rise_transition, cell_fall, fall_transition in seconds.
+    pub fn figures(&self) -> [f64; 4] {
+        [self.rise.delay, self.rise.transition, self.fall.delay, self.fall.transition]
+    }
+}
+
+pub const FIGURES: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
+
+pub struct Setup<'a> {
+    pub bench: Bench,
+    pub models: &'a Models,
+    pub thresholds: Thresholds,
+    pub driver: &'a dyn Driver,
+}
+
+impl Setup<'_> {
+    pub fn edge_stimulus(&self, arc: &Arc, output_rising: bool, slew: f64, load: f64) -> Result<Stimulus> {
+        let rising = arc.input_rising(output_rising);
+        let shape = self.driver.shape(slew, rising)?;
+        let end = shape.last().map_or(0.0, |p| p.0);
+        let stop = stop_time(end, load);
+        let mut drives = vec![(arc.input.clone(), Drive::Edge { rising, start: EDGE_START, shape })];
+        for (pin, level) in &arc.side {
+            drives.push((pin.clone(), Drive::Level(*level)));
+        }
+        Ok(Stimulus { drives, output: arc.output.clone(), load, stop, tmax: TMAX })
+    }
+
+    pub fn simulate(&self, stimulus: &Stimulus) -> Result<Waveforms> {
+        let deck = self.bench.deck(stimulus, "")?;
+        let circuit = spice::parse_deck(&deck, Path::new("."))?;
+        solver::transient(&circuit, self.models)
+    }
+
+    pub fn edge(&self, arc: &Arc, output_rising: bool, slew: f64, load: f64) -> Result<EdgeResult> {
+        let stimulus = self.edge_stimulus(arc, output_rising, slew, load)?;
+        let wave = self.simulate(&stimulus)?;
+        let input = wave.node(&arc.input.to_lowercase())?;
+        let output = wave.node(&arc.output.to_lowercase())?;
+        bench::measure_edge(&wave.time, input, output, arc.input_rising(output_rising), output_rising, &self.thresholds)
+            .context(format!(
+                "{} {}->{} {} at slew {:.4} ns, load {:.5} pF",
+                self.bench.cell,
+                arc.input,
+                arc.output,
+                if output_rising { "rise" } else { "fall" },
+                slew * 1e9,
+                load * 1e12
+            ))
+    }
+
+    pub fn point(&self, arc: &Arc, slew: f64, load: f64) -> Result<PointResult> {
+        Ok(PointResult { rise: self.edge(arc, true, slew, load)?, fall: self.edge(arc, false, slew, load)? })
+    }
+
+    /// Logic level of every output for one input vector, from the DC point.
+    pub fn dc_outputs(&self, inputs: &BTreeMap<String, bool>, outputs: &[String]) -> Result<BTreeMap<String, bool>> {
+        let drives = inputs.iter().map(|(pin, level)| (pin.clone(), Drive::Level(*level))).collect();
+        let stimulus = Stimulus { drives, output: outputs[0].clone(), load: 1e-15, stop: 1e-9, tmax: TMAX };
+        let deck = self.bench.deck(&stimulus, "")?;
+        let circuit = spice::parse_deck(&deck, Path::new("."))?;
+        let voltages = solver::operating_point(&circuit, self.models)?;
+        let mut out = BTreeMap::new();
+        for pin in outputs {
+            let v = voltages[circuit.find_node(&pin.to_lowercase())?];
+            let level = if v > 0.9 * VDD {
+                true
+            } else if v < 0.1 * VDD {
+                false
+            } else {
+                bail!("{} output {pin} settles at {v:.3} V for inputs {inputs:?}, not within 10 % of a rail", self.bench.cell);
+            };
+            out.insert(pin.clone(), level);
+        }
+        Ok(out)
+    }
+
+    /// Charge into `pin` over its whole edge at this slew and load, over the swing.
+    pub fn pin_capacitance(&self, arc: &Arc, pin_rising: bool, slew: f64, load: f64) -> Result<f64> {
+        let output_rising = pin_rising == arc.positive;
+        let stimulus = self.edge_stimulus(arc, output_rising, slew, load)?;
+        let wave = self.simulate(&stimulus)?;
+        let current = wave.source_current(&format!("v{}", arc.input.to_lowercase()))?;
+        let charge = bench::pin_charge(&wave.time, current, 0.0, stimulus.stop)?;
+        let c = if pin_rising { charge / VDD } else { -charge / VDD };
+        if c <= 0.0 {
+            bail!("{} pin {} draws {:.4e} C on its {} edge, which is no capacitance", self.bench.cell, arc.input, charge, if pin_rising { "rising" } else { "falling" });
+        }
+        Ok(c)
+    }
+}
+
+// TRUTH TABLE
+
+pub fn input_vectors(inputs: &[String]) -> Vec<BTreeMap<String, bool>> {
+    (0..1usize << inputs.len())
+        .map(|code| inputs.iter().enumerate().map(|(bit, pin)| (pin.clone(), code >> bit & 1 == 1)).collect())
+        .collect()
+}
+
+/// Every arc whose side-input state lets the input move the output, with its sense.
+pub fn find_arcs(
+    inputs: &[String],
+    outputs: &[String],
+    table: &[(BTreeMap<String, bool>, BTreeMap<String, bool>)],
+) -> Result<Vec<Arc>> {
+    let lookup = |vector: &BTreeMap<String, bool>| -> Result<&BTreeMap<String, bool>> {
+        match table.iter().find(|(v, _)| v == vector) {
+            Some((_, out)) => Ok(out),
+            None => bail!("truth table has no row for {vector:?}"),
+        }
+    };
+
+    let mut arcs = Vec::new();
+    for output in outputs {
+        for input in inputs {
+            let mut found: Vec<Arc> = Vec::new();
+            for (vector, _) in table.iter().filter(|(v, _)| !v[input]) {
+                let mut high = vector.clone();
+                high.insert(input.clone(), true);
+                let y0 = lookup(vector)?[output];
+                let y1 = lookup(&high)?[output];
+                if y0 != y1 {
+                    let side = vector.iter().filter(|(p, _)| *p != input).map(|(p, l)| (p.clone(), *l)).collect();
+                    found.push(Arc { input: input.clone(), output: output.clone(), side, positive: y1 });
+                }
+            }
+            match found.len() {
+                0 => {}
+                1 => arcs.push(found.remove(0)),
+                n => bail!(
+                    "{input}->{output} is sensitised by {n} side states; only cells with one sensitising state are characterised"
+                ),
+            }
+        }
+    }
+    Ok(arcs)
+}
+
+// GRID REFINEMENT
+
+pub fn bilinear(slews: &[f64], loads: &[f64], values: &[Vec<f64>], slew: f64, load: f64) -> f64 {
+    let locate = |axis: &[f64], x: f64| -> (usize, f64) {
+        let n = axis.len();
+        let mut i = 0;
+        while i + 2 < n && x > axis[i + 1] {
+            i += 1;
+        }
+        (i, (x - axis[i]) / (axis[i + 1] - axis[i]))
+    };
+    let (i, u) = locate(slews, slew);
+    let (j, w) = locate(loads, load);
+    let v00 = values[i][j];
+    let v01 = values[i][j + 1];
+    let v10 = values[i + 1][j];
+    let v11 = values[i + 1][j + 1];
+    v00 * (1.0 - u) * (1.0 - w) + v01 * (1.0 - u) * w + v10 * u * (1.0 - w) + v11 * u * w
+}
+
+/// Whether an interpolated value misses the simulated one by more than the refinement bound.
+pub fn misses(simulated: f64, interpolated: f64) -> bool {
+    let error = (interpolated - simulated).abs();
+    error > (REFINE_PERCENT / 100.0 * simulated.abs()).max(REFINE_PS * 1e-12)
+}
+
+#[derive(Clone, Debug)]
+pub struct ArcTables {
+    pub arc: Arc,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// [figure][slew][load] in seconds, figures as in FIGURES.
+    pub values: [Vec<Vec<f64>>; 4],
+    pub passes: usize,
+}
+
+/// Worst midpoint miss left when refinement gives up.
+#[derive(Clone, Debug)]
+pub struct RefineMiss {
+    pub figure: &'static str,
+    pub slew: f64,
+    pub load: f64,
+    pub simulated: f64,
+    pub interpolated: f64,
+}
+
+pub enum Refined {
+    Done(ArcTables),
+    Missed(ArcTables, RefineMiss),
+}
+
+fn key(slew: f64, load: f64) -> (u64, u64) {
+    (slew.to_bits(), load.to_bits())
+}
+
+pub fn refine(setup: &Setup, arc: &Arc, slews: &[f64], loads: &[f64]) -> Result<Refined> {
+    let mut slews = slews.to_vec();
+    let mut loads = loads.to_vec();
+    let mut done: BTreeMap<(u64, u64), PointResult> = BTreeMap::new();
+
+    let mut pass = 0;
+    loop {
+        pass += 1;
+
+        // grid and midpoints of this pass
+        let mid = |axis: &[f64]| -> Vec<f64> { axis.windows(2).map(|w| 0.5 * (w[0] + w[1])).collect() };
+        let mid_slews = mid(&slews);
+        let mid_loads = mid(&loads);
+        let mut wanted: Vec<(f64, f64)> = Vec::new();
+        for &s in slews.iter().chain(&mid_slews) {
+            for &l in loads.iter().chain(&mid_loads) {
+                if !done.contains_key(&key(s, l)) {
+                    wanted.push((s, l));
+                }
+            }
+        }
+        eprintln!(
+            "nuvtro: {} {}->{} pass {pass}: {}x{} grid, {} new points",
+            setup.bench.cell,
+            arc.input,
+            arc.output,
+            slews.len(),
+            loads.len(),
+            wanted.len()
+        );
+        let results: Vec<Result<PointResult>> = wanted.par_iter().map(|&(s, l)| setup.point(arc, s, l)).collect();
+        for (&(s, l), r) in wanted.iter().zip(results) {
+            done.insert(key(s, l), r?);
+        }
+
+        let tables: [Vec<Vec<f64>>; 4] = std::array::from_fn(|f| {
+            slews.iter().map(|&s| loads.iter().map(|&l| done[&key(s, l)].figures()[f]).collect()).collect()
+        });
+
+        // midpoint test
+        let mut new_slews: Vec<f64> = Vec::new();
+        let mut new_loads: Vec<f64> = Vec::new();
+        let mut worst: Option<(f64, RefineMiss)> = None;
+        let mut check = |s: f64, l: f64, slew_mid: bool, load_mid: bool| {
+            let simulated = done[&key(s, l)].figures();
+            for f in 0..4 {
+                let interpolated = bilinear(&slews, &loads, &tables[f], s, l);
+                if misses(simulated[f], interpolated) {
+                    if slew_mid && !new_slews.contains(&s) {
+                        new_slews.push(s);
+                    }
+                    if load_mid && !new_loads.contains(&l) {
+                        new_loads.push(l);
+                    }
+                    let excess = (interpolated - simulated[f]).abs()
+                        / (REFINE_PERCENT / 100.0 * simulated[f].abs()).max(REFINE_PS * 1e-12);
+                    if worst.as_ref().is_none_or(|(e, _)| excess > *e) {
+                        worst = Some((excess, RefineMiss { figure: FIGURES[f], slew: s, load: l, simulated: simulated[f], interpolated }));
+                    }
+                }
+            }
+        };
+        for &s in &mid_slews {
+            for &l in &loads {
+                check(s, l, true, false);
+            }
+        }
+        for &s in &slews {
+            for &l in &mid_loads {
+                check(s, l, false, true);
+            }
+        }
+        for &s in &mid_slews {
+            for &l in &mid_loads {
+                check(s, l, true, true);
+            }
+        }
+
+        let result = ArcTables { arc: arc.clone(), slews: slews.clone(), loads: loads.clone(), values: tables, passes: pass };
+        match worst {
+            None => return Ok(Refined::Done(result)),
+            Some((_, miss)) if pass > REFINE_PASSES => return Ok(Refined::Missed(result, miss)),
+            Some(_) => {
+                slews.extend(new_slews);
+                loads.extend(new_loads);
+                slews.sort_by(f64::total_cmp);
+                loads.sort_by(f64::total_cmp);
+            }
+        }
+    }
+}
+
+// OUTPUT PULL-UP
+
+/// Supply port that the PFETs driving `output` connect it to, from the netlist's transistor lines.
+pub fn pull_up_supply(netlist: &str, cell: &str, output: &str) -> Result<String> {
+    let mut inside = false;
+    let mut found: Vec<String> = Vec::new();
+    for line in netlist.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.is_empty() {
+            continue;
+        }
+        if words[0].eq_ignore_ascii_case(".subckt") {
+            inside = words.get(1) == Some(&cell);
+            continue;
+        }
+        if words[0].eq_ignore_ascii_case(".ends") {
+            inside = false;
+            continue;
+        }
+        if !inside || !words[0].to_ascii_uppercase().starts_with('X') || words.len() < 6 || !words[5].contains("pfet") {
+            continue;
+        }
+        let (drain, source) = (words[1], words[3]);
+        for (a, b) in [(drain, source), (source, drain)] {
+            if a == output && bench::supply_level(b) == Some(VDD) && !found.iter().any(|f| f == b) {
+                found.push(b.to_string());
+            }
+        }
+    }
+    match found.len() {
+        1 => Ok(found.remove(0)),
+        0 => bail!("{cell}: no PFET connects {output} to a supply"),
+        _ => bail!("{cell}: {output} is pulled up from several supplies ({})", found.join(", ")),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(a: bool, b: bool, y: bool) -> (BTreeMap<String, bool>, BTreeMap<String, bool>) {
+        (
+            [("A".to_string(), a), ("B".to_string(), b)].into_iter().collect(),
+            [("Y".to_string(), y)].into_iter().collect(),
+        )
+    }
+
+    #[test]
+    fn nand_arcs_and_senses() {
+        let table: Vec<_> = [(false, false), (false, true), (true, false), (true, true)]
+            .iter()
+            .map(|&(a, b)| row(a, b, !(a && b)))
+            .collect();
+        let arcs = find_arcs(&["A".into(), "B".into()], &["Y".into()], &table).unwrap();
+        assert_eq!(arcs.len(), 2);
+        assert_eq!(arcs[0].side, vec![("B".to_string(), true)]);
+        assert_eq!(arcs[1].side, vec![("A".to_string(), true)]);
+        assert!(arcs.iter().all(|a| !a.positive && a.timing_sense() == "negative_unate"));
+        assert!(!arcs[0].input_rising(true));
+    }
+
+    #[test]
+    fn and_arcs_are_positive() {
+        let table: Vec<_> = [(false, false), (false, true), (true, false), (true, true)]
+            .iter()
+            .map(|&(a, b)| row(a, b, a && b))
+            .collect();
+        let arcs = find_arcs(&["A".into(), "B".into()], &["Y".into()], &table).unwrap();
+        assert!(arcs.iter().all(|a| a.positive));
+        assert!(arcs[0].input_rising(true));
+    }
+
+    #[test]
+    fn xor_has_two_sensitising_states() {
+        let table: Vec<_> = [(false, false), (false, true), (true, false), (true, true)]
+            .iter()
+            .map(|&(a, b)| row(a, b, a ^ b))
+            .collect();
+        assert!(find_arcs(&["A".into(), "B".into()], &["Y".into()], &table).is_err());
+    }
+
+    #[test]
+    fn missing_truth_table_row_fails() {
+        let table = vec![row(false, false, true)];
+        assert!(find_arcs(&["A".into(), "B".into()], &["Y".into()], &table).is_err());
+    }
+
+    #[test]
+    fn bilinear_off_grid_and_last_interval() {
+        // f = 1 + 2s + 3l + 4sl has four unequal corners in every cell
+        let slews = [0.0, 1.0, 3.0];
+        let loads = [0.0, 2.0, 5.0];
+        let f = |s: f64, l: f64| 1.0 + 2.0 * s + 3.0 * l + 4.0 * s * l;
+        let values: Vec<Vec<f64>> = slews.iter().map(|&s| loads.iter().map(|&l| f(s, l)).collect()).collect();
+        for (s, l) in [(0.3, 0.0), (0.0, 1.1), (0.4, 1.7), (2.5, 4.2), (3.0, 5.0), (1.7, 0.6)] {
+            let v = bilinear(&slews, &loads, &values, s, l);
+            assert!((v - f(s, l)).abs() < 1e-12, "{s} {l} {v}");
+        }
+    }
+
+    #[test]
+    fn refinement_bound_either_side() {
+        // 2 % of 100 ps is 2 ps, above the 0.8 ps floor
+        assert!(!misses(100e-12, 101.99e-12));
+        assert!(misses(100e-12, 102.01e-12));
+        assert!(misses(100e-12, 97.99e-12));
+        // 2 % of 10 ps is under the 0.8 ps floor
+        assert!(!misses(10e-12, 10.79e-12));
+        assert!(misses(10e-12, 10.81e-12));
+    }
+
+    #[test]
+    fn pull_up_traced_to_kapwr() {
+        let netlist = ".subckt inv A KAPWR VGND VNB VPB VPWR Y\n\
+            X0 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n\
+            X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n";
+        assert_eq!(pull_up_supply(netlist, "inv", "Y").unwrap(), "KAPWR");
+        assert!(pull_up_supply(netlist, "inv", "A").is_err());
+    }
+}

@@ -1,1 +1,510 @@
-// unseen
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use rayon::prelude::*;
+
+use crate::bail;
+use crate::bench::{self, Bench, EdgeResult, Stimulus, Thresholds};
+use crate::characterise::{Arc, Driver, Setup};
+use crate::circuit::Models;
+use crate::error::{Context, Result};
+use crate::kit::Kit;
+use crate::ngspice;
+
+/// Solver bound at unseen points: half of the specification's 5 % or 2 ps.
+pub const LIMIT_PERCENT: f64 = 2.5;
+pub const LIMIT_PS: f64 = 1.0;
+
+pub const HEADER: &str = "cell,input,output,output_edge,slew_ns,load_pf,dvtn_mv,dvtp_mv";
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub cell: String,
+    pub input: String,
+    pub output: String,
+    pub output_rising: bool,
+    pub slew: f64,
+    pub load: f64,
+    pub dvtn_mv: f64,
+    pub dvtp_mv: f64,
+}
+
+impl Point {
+    pub fn edge_name(&self) -> &'static str {
+        if self.output_rising { "rise" } else { "fall" }
+    }
+
+    pub fn csv(&self) -> String {
+        format!(
+            "{},{},{},{},{:.6},{:.7},{},{}",
+            self.cell,
+            self.input,
+            self.output,
+            self.edge_name(),
+            self.slew * 1e9,
+            self.load * 1e12,
+            self.dvtn_mv,
+            self.dvtp_mv
+        )
+    }
+}
+
+// POINT LIST
+
+pub fn parse_points(text: &str) -> Result<Vec<Point>> {
+    let mut points = Vec::new();
+    let mut header_seen = false;
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        if !header_seen {
+            if line != HEADER {
+                bail!("line {}: expected the header '{HEADER}'", number + 1);
+            }
+            header_seen = true;
+            continue;
+        }
+        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+        if fields.len() != 8 {
+            bail!("line {}: {} fields, expected 8: {line}", number + 1, fields.len());
+        }
+        let number_at = |k: usize| -> Result<f64> {
+            match fields[k].parse::<f64>() {
+                Ok(x) if x.is_finite() => Ok(x),
+                _ => bail!("line {}: '{}' is not a number", number + 1, fields[k]),
+            }
+        };
+        let output_rising = match fields[3] {
+            "rise" => true,
+            "fall" => false,
+            other => bail!("line {}: output edge '{other}' is neither rise nor fall", number + 1),
+        };
+        let point = Point {
+            cell: fields[0].to_string(),
+            input: fields[1].to_string(),
+            output: fields[2].to_string(),
+            output_rising,
+            slew: number_at(4)? * 1e-9,
+            load: number_at(5)? * 1e-12,
+            dvtn_mv: number_at(6)?,
+            dvtp_mv: number_at(7)?,
+        };
+        if point.slew <= 0.0 || point.load <= 0.0 {
+            bail!("line {}: slew and load must be positive", number + 1);
+        }
+        points.push(point);
+    }
+    if !header_seen {
+        bail!("no header line '{HEADER}'");
+    }
+    if points.is_empty() {
+        bail!("no points");
+    }
+    Ok(points)
+}
+
+/// A value at `fraction` of interval `interval` of an index.
+pub fn inside(axis: &[f64], interval: usize, fraction: f64) -> f64 {
+    axis[interval] + fraction * (axis[interval + 1] - axis[interval])
+}
+
+/// First, middle and last interval of an index with n points.
+pub fn intervals(n: usize) -> [usize; 3] {
+    [0, (n - 1) / 2, n - 2]
+}
+
+/// The fixed list: every arc and edge, first, middle and last interval of each axis, at
+/// 0.3 of a slew interval and 0.7 of a load interval so that no bisection of the grid lands on them.
+pub fn fixed_points(arcs: &[(String, Arc, Vec<f64>, Vec<f64>)]) -> Vec<Point> {
+    let shifts = [(20.0, 0.0), (-20.0, 0.0), (60.0, 0.0), (-60.0, 0.0), (0.0, 20.0), (0.0, -20.0), (0.0, 60.0), (0.0, -60.0)];
+    let mut points = Vec::new();
+    for (cell, arc, slews, loads) in arcs {
+        let si = intervals(slews.len());
+        let li = intervals(loads.len());
+        for output_rising in [true, false] {
+            let make = |s: usize, l: usize, dvtn_mv: f64, dvtp_mv: f64| Point {
+                cell: cell.clone(),
+                input: arc.input.clone(),
+                output: arc.output.clone(),
+                output_rising,
+                slew: inside(slews, s, 0.3),
+                load: inside(loads, l, 0.7),
+                dvtn_mv,
+                dvtp_mv,
+            };
+            for &s in &si {
+                for &l in &li {
+                    points.push(make(s, l, 0.0, 0.0));
+                }
+            }
+            for &(dvtn, dvtp) in &shifts {
+                for (s, l) in [(si[0], li[2]), (si[1], li[1]), (si[2], li[0])] {
+                    points.push(make(s, l, dvtn, dvtp));
+                }
+            }
+        }
+    }
+    points
+}
+
+/// splitmix64, so a seed gives the same draw on every machine.
+pub struct Draw(u64);
+
+impl Draw {
+    pub fn new(seed: u64) -> Self {
+        Draw(seed)
+    }
+
+    pub fn next(&mut self) -> u64 {
+        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
+        let mut z = self.0;
+        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
+        z ^ (z >> 31)
+    }
+
+    pub fn unit(&mut self) -> f64 {
+        (self.next() >> 11) as f64 / (1u64 << 53) as f64
+    }
+}
+
+/// Random points inside each arc's grid range, log-uniform in slew and load.
+pub fn random_points(arcs: &[(String, Arc, Vec<f64>, Vec<f64>)], count: usize, seed: u64) -> Vec<Point> {
+    let shifts = [0.0, 20.0, -20.0, 60.0, -60.0];
+    let mut draw = Draw::new(seed);
+    (0..count)
+        .map(|_| {
+            let (cell, arc, slews, loads) = &arcs[(draw.next() % arcs.len() as u64) as usize];
+            let log_between = |lo: f64, hi: f64, u: f64| (lo.ln() + u * (hi.ln() - lo.ln())).exp();
+            let slew = log_between(slews[0], *slews.last().unwrap(), draw.unit());
+            let load = log_between(loads[0], *loads.last().unwrap(), draw.unit());
+            let shift = shifts[(draw.next() % shifts.len() as u64) as usize];
+            let nfet = draw.next() % 2 == 0;
+            Point {
+                cell: cell.clone(),
+                input: arc.input.clone(),
+                output: arc.output.clone(),
+                output_rising: draw.next() % 2 == 0,
+                slew,
+                load,
+                dvtn_mv: if nfet { shift } else { 0.0 },
+                dvtp_mv: if nfet { 0.0 } else { shift },
+            }
+        })
+        .collect()
+}
+
+// COMPARISON
+
+/// Error of the solver against ngspice, and whether it is inside the bound.
+pub fn within(solver: f64, reference: f64) -> (f64, bool) {
+    let error = solver - reference;
+    let allowed = (LIMIT_PERCENT / 100.0 * reference.abs()).max(LIMIT_PS * 1e-12);
+    (error, error.abs() <= allowed)
+}
+
+#[derive(Clone, Debug)]
+pub struct Outcome {
+    pub point: Point,
+    pub solver: EdgeResult,
+    pub ngspice: EdgeResult,
+}
+
+impl Outcome {
+    pub fn delay(&self) -> (f64, bool) {
+        within(self.solver.delay, self.ngspice.delay)
+    }
+
+    pub fn transition(&self) -> (f64, bool) {
+        within(self.solver.transition, self.ngspice.transition)
+    }
+
+    pub fn passes(&self) -> bool {
+        self.delay().1 && self.transition().1
+    }
+}
+
+/// Worst absolute error over outcomes, with its relative size; None for an empty set.
+pub fn worst(outcomes: &[&Outcome], figure: impl Fn(&Outcome) -> (f64, f64)) -> Option<(f64, f64)> {
+    outcomes
+        .iter()
+        .map(|o| {
+            let (solver, reference) = figure(o);
+            (solver - reference, (solver - reference) / reference)
+        })
+        .max_by(|a, b| a.0.abs().total_cmp(&b.0.abs()))
+}
+
+// RUNS
+
+pub struct Context<'a> {
+    pub kit: &'a Kit,
+    pub models: &'a Models,
+    pub thresholds: Thresholds,
+    pub driver: &'a dyn Driver,
+    pub options: String,
+    pub netlist: &'a dyn Fn(&str, &str) -> Result<PathBuf>,
+    pub arcs: &'a BTreeMap<(String, String, String), Arc>,
+    pub workdir: PathBuf,
+}
+
+fn corner(point: &Point) -> String {
+    crate::netlist::Shift { dvtn_mv: point.dvtn_mv, dvtp_mv: point.dvtp_mv }.corner()
+}
+
+fn alter_vector(points: &[(f64, f64)]) -> String {
+    let body: Vec<String> = points.iter().map(|(t, v)| format!("{t:.9e} {v:.9e}")).collect();
+    format!("[ {} ]", body.join(" "))
+}
+
+/// Runs every point of one group in a single ngspice session and measures each.
+fn ngspice_group(context: &Context, bench: &Bench, group: &[(usize, Stimulus, &Arc, &Point)], folder: &Path) -> Result<Vec<EdgeResult>> {
+    std::fs::create_dir_all(folder)?;
+    let mut control = String::from(".control\nset wr_singlescale\n");
+    for (k, (_, stimulus, arc, _)) in group.iter().enumerate() {
+        if k > 0 {
+            for (pin, drive) in &stimulus.drives {
+                writeln!(control, "alter @v{}[pwl] = {}", pin.to_lowercase(), alter_vector(&drive.pwl(stimulus.stop))).unwrap();
+            }
+            writeln!(control, "alter cload = {:.9e}", stimulus.load).unwrap();
+        }
+        let step = (stimulus.stop / 1000.0).min(1e-12);
+        writeln!(control, "tran {step:.9e} {:.9e} 0 {:.9e}", stimulus.stop, stimulus.tmax).unwrap();
+        writeln!(control, "wrdata point{k}.txt v({}) v({})", arc.input.to_lowercase(), arc.output.to_lowercase()).unwrap();
+        writeln!(control, "destroy all").unwrap();
+    }
+    control.push_str(".endc");
+
+    let deck = bench.deck(&group[0].1, &control)?;
+    let path = folder.join("unseen.sp");
+    std::fs::write(&path, deck)?;
+    ngspice::run(&path, folder, context.kit)?;
+
+    let mut results = Vec::new();
+    for (k, (_, _, arc, point)) in group.iter().enumerate() {
+        let columns = ngspice::read_wrdata(&folder.join(format!("point{k}.txt")))?;
+        if columns.len() != 3 {
+            bail!("{}: point{k}.txt holds {} columns, expected time and two voltages", folder.display(), columns.len());
+        }
+        let result = bench::measure_edge(
+            &columns[0],
+            &columns[1],
+            &columns[2],
+            arc.input_rising(point.output_rising),
+            point.output_rising,
+            &context.thresholds,
+        )
+        .context(format!("ngspice {}", point.csv()))?;
+        results.push(result);
+    }
+    Ok(results)
+}
+
+pub struct Timing {
+    pub ngspice_seconds: f64,
+    pub solver_seconds: f64,
+    pub transients: usize,
+}
+
+pub fn run(context: &Context, points: &[Point]) -> Result<(Vec<Outcome>, Timing)> {
+    // benches and stimuli
+    let mut prepared = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let arc = match context.arcs.get(&(point.cell.clone(), point.input.clone(), point.output.clone())) {
+            Some(a) => a,
+            None => bail!("{} has no arc {}->{}", point.cell, point.input, point.output),
+        };
+        let corner = corner(point);
+        let netlist = (context.netlist)(&point.cell, &corner)?;
+        let bench = Bench::new(&point.cell, &corner, &netlist, &context.kit.models_lib()?, &context.options)?;
+        prepared.push((index, bench, arc, point));
+    }
+
+    // solver
+    let started = Instant::now();
+    let solver: Vec<Result<EdgeResult>> = prepared
+        .par_iter()
+        .map(|(_, bench, arc, point)| {
+            let setup = Setup { bench: bench.clone(), models: context.models, thresholds: context.thresholds, driver: context.driver };
+            setup.edge(arc, point.output_rising, point.slew, point.load)
+        })
+        .collect();
+    let solver_seconds = started.elapsed().as_secs_f64();
+
+    // ngspice, one session a group
+    let mut groups: BTreeMap<(String, String, String), Vec<usize>> = BTreeMap::new();
+    for (k, (_, bench, _, point)) in prepared.iter().enumerate() {
+        groups.entry((point.cell.clone(), bench.corner.clone(), point.output.clone())).or_default().push(k);
+    }
+    let started = Instant::now();
+    let group_list: Vec<_> = groups.into_iter().collect();
+    let reference: Vec<Result<Vec<(usize, EdgeResult)>>> = group_list
+        .par_iter()
+        .map(|((cell, corner, output), members)| {
+            let mut items = Vec::new();
+            for &k in members {
+                let (_, bench, arc, point) = &prepared[k];
+                let setup = Setup { bench: bench.clone(), models: context.models, thresholds: context.thresholds, driver: context.driver };
+                items.push((k, setup.edge_stimulus(arc, point.output_rising, point.slew, point.load)?, *arc, *point));
+            }
+            let folder = context.workdir.join(format!("{cell}.{corner}.{output}"));
+            let bench = &prepared[members[0]].1;
+            eprintln!("nuvtro: unseen {cell} at {corner}: {} points in ngspice", items.len());
+            let results = ngspice_group(context, bench, &items, &folder)?;
+            Ok(members.iter().copied().zip(results).collect())
+        })
+        .collect();
+    let ngspice_seconds = started.elapsed().as_secs_f64();
+
+    let mut by_index: BTreeMap<usize, EdgeResult> = BTreeMap::new();
+    for group in reference {
+        for (k, r) in group? {
+            by_index.insert(k, r);
+        }
+    }
+
+    let mut outcomes = Vec::new();
+    for (k, result) in solver.into_iter().enumerate() {
+        let point = prepared[k].3.clone();
+        let solver = result.context(format!("solver {}", point.csv()))?;
+        let ngspice = by_index[&k];
+        outcomes.push(Outcome { point, solver, ngspice });
+    }
+    Ok((outcomes, Timing { ngspice_seconds, solver_seconds, transients: points.len() }))
+}
+
+// REPORT
+
+pub fn report_csv(outcomes: &[Outcome]) -> String {
+    let mut out = format!("{HEADER},solver_delay_ps,ngspice_delay_ps,solver_transition_ps,ngspice_transition_ps,pass\n");
+    for o in outcomes {
+        writeln!(
+            out,
+            "{},{:.4},{:.4},{:.4},{:.4},{}",
+            o.point.csv(),
+            o.solver.delay * 1e12,
+            o.ngspice.delay * 1e12,
+            o.solver.transition * 1e12,
+            o.ngspice.transition * 1e12,
+            if o.passes() { "yes" } else { "no" }
+        )
+        .unwrap();
+    }
+    out
+}
+
+pub fn summary(outcomes: &[Outcome]) -> String {
+    let mut keys: Vec<(String, &'static str)> = outcomes.iter().map(|o| (o.point.cell.clone(), o.point.edge_name())).collect();
+    keys.sort();
+    keys.dedup();
+    let mut out = String::from("| cell | output edge | points | worst delay error | worst transition error |\n|---|---|---|---|---|\n");
+    for (cell, edge) in keys {
+        let set: Vec<&Outcome> = outcomes.iter().filter(|o| o.point.cell == cell && o.point.edge_name() == edge).collect();
+        let d = worst(&set, |o| (o.solver.delay, o.ngspice.delay)).unwrap();
+        let t = worst(&set, |o| (o.solver.transition, o.ngspice.transition)).unwrap();
+        writeln!(
+            out,
+            "| {cell} | {edge} | {} | {:+.3} ps ({:+.2} %) | {:+.3} ps ({:+.2} %) |",
+            set.len(),
+            d.0 * 1e12,
+            d.1 * 100.0,
+            t.0 * 1e12,
+            t.1 * 100.0
+        )
+        .unwrap();
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn list(body: &str) -> String {
+        format!("# test list\n{HEADER}\n{body}")
+    }
+
+    #[test]
+    fn reads_a_point() {
+        let p = parse_points(&list("sky130_fd_sc_hd__nand2_1,A,Y,fall,0.0163,0.00089,20,0\n")).unwrap();
+        assert_eq!(p.len(), 1);
+        assert!(!p[0].output_rising);
+        assert!((p[0].slew - 16.3e-12).abs() < 1e-20);
+        assert!((p[0].load - 0.89e-15).abs() < 1e-25);
+        assert_eq!(p[0].dvtn_mv, 20.0);
+    }
+
+    #[test]
+    fn garbled_lists_fail() {
+        assert!(parse_points("").is_err());
+        assert!(parse_points(&list("")).is_err());
+        assert!(parse_points(&list("cell,A,Y,fall,0.01,0.001,0\n")).is_err());
+        assert!(parse_points(&list("cell,A,Y,up,0.01,0.001,0,0\n")).is_err());
+        assert!(parse_points(&list("cell,A,Y,rise,fast,0.001,0,0\n")).is_err());
+        assert!(parse_points(&list("cell,A,Y,rise,-0.01,0.001,0,0\n")).is_err());
+        assert!(parse_points("cell,input\nx,y\n").is_err());
+    }
+
+    #[test]
+    fn bound_just_either_side() {
+        // 2.5 % of 100 ps is 2.5 ps
+        assert!(within(102.49e-12, 100e-12).1);
+        assert!(!within(102.51e-12, 100e-12).1);
+        assert!(!within(97.49e-12, 100e-12).1);
+        // 1 ps floor under 40 ps
+        assert!(within(20.99e-12, 20e-12).1);
+        assert!(!within(21.01e-12, 20e-12).1);
+        assert!(!within(18.99e-12, 20e-12).1);
+    }
+
+    #[test]
+    fn worst_picks_largest_magnitude_in_either_order() {
+        let make = |s: f64, r: f64| Outcome {
+            point: parse_points(&list("c,A,Y,rise,0.01,0.001,0,0\n")).unwrap().remove(0),
+            solver: EdgeResult { delay: s, transition: s },
+            ngspice: EdgeResult { delay: r, transition: r },
+        };
+        let small = make(10.5, 10.0);
+        let large = make(8.0, 10.0);
+        for set in [vec![&small, &large], vec![&large, &small]] {
+            let w = worst(&set, |o| (o.solver.delay, o.ngspice.delay)).unwrap();
+            assert_eq!(w.0, -2.0);
+        }
+        assert!(worst(&[], |o| (o.solver.delay, o.ngspice.delay)).is_none());
+    }
+
+    #[test]
+    fn fixed_points_stay_off_bisected_grids() {
+        let slews = vec![0.01e-9, 0.023e-9, 0.053e-9, 0.122e-9];
+        let loads = vec![0.5e-15, 1.3e-15, 3.6e-15];
+        let arc = Arc { input: "A".into(), output: "Y".into(), side: vec![], positive: false };
+        let points = fixed_points(&[("c".into(), arc, slews.clone(), loads.clone())]);
+        assert_eq!(points.len(), 2 * (3 * 3 + 8 * 3));
+        // four bisections put grid points at k/16 of an interval
+        for p in &points {
+            for (axis, x) in [(&slews, p.slew), (&loads, p.load)] {
+                let i = axis.windows(2).position(|w| x > w[0] && x < w[1]).expect("inside an interval");
+                let fraction = (x - axis[i]) / (axis[i + 1] - axis[i]);
+                assert!((0..=16).all(|k| (fraction - k as f64 / 16.0).abs() > 0.01), "{fraction}");
+            }
+        }
+        assert!(points.iter().any(|p| p.slew < slews[1] && p.load > loads[1]));
+        assert!(points.iter().any(|p| p.slew > slews[2] && p.load < loads[1]));
+    }
+
+    #[test]
+    fn same_seed_same_draw() {
+        let mut a = Draw::new(7);
+        let mut b = Draw::new(7);
+        let mut c = Draw::new(8);
+        let x: Vec<u64> = (0..4).map(|_| a.next()).collect();
+        let y: Vec<u64> = (0..4).map(|_| b.next()).collect();
+        let z: Vec<u64> = (0..4).map(|_| c.next()).collect();
+        assert_eq!(x, y);
+        assert_ne!(x, z);
+    }
+}

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. A row whose part is not built yet names the pending row that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Device tables too narrow for the flip-flop's off transmission gates (p·Vgs down to −1.88 V) and for bootstrapped or undershooting nodes of fast edges, so runs fail.
+     - high
+     - Axes p·Vgs −2.4 to 2.4 V, p·Vds 0 to 2.6 V, p·Vbs −2.6 to 0.6 V. A converged bias outside a table fails the run with the device and bias named.
+     - ``tests/range.rs`` runs both cells at the fastest slew and least load at tt and ±80 mV inside the tables, and shows the failure outside them. dfxtp_1 stands in ``nuvtro:liberty:*/tt/present``.
+   * - R2
+     - A shift-physics rule that a PFET shift always slows the pull-up edge more fails correct multi-stage cells and slow-slew entries.
+     - high
+     - Edge rule on single-stage arcs at the fastest slew and middle load only. Multi-stage cells judged by the mean of rise and fall.
+     - Not built yet: ``faults:shift_wrong_device_type``, ``faults:shift_sign_inverted`` and the shift corner rows.
+   * - R3
+     - Solver error and Liberty interpolation error each took the whole 5 % or 2 ps, so a table could fail between grid points.
+     - high
+     - Solver gate at 2.5 % or 1 ps, midpoint refinement at 2 % or 0.8 ps, repeated for at most four passes.
+     - ``nuvtro unseen`` on ``tests/cases/unseen_points.csv`` in CI, and signoff's arcs check between grid points.
+   * - R4
+     - CI budget on 2 cores was exceeded by per-fault re-characterisation.
+     - high
+     - Budget in core-minutes, heavy steps on the solver, ngspice on fixed samples only.
+     - Wall time per step printed by ``make test`` on every CI run.
+   * - R5
+     - The 4mtf-to-2mtf fault could not fail the equation 1a check as first planned.
+     - high
+     - The check reads D_c = 1/(4nmf) − d_NAND/(2n).
+     - Not built yet: ``rings:oscillators``, ``faults:ring_2mtf``.
+   * - R6
+     - The locked pending list, with no tt library, made signoff error, and a corner without a library left rows under which nothing failed.
+     - medium
+     - The first landing writes a tt library with cells. ``*/CORNER/present`` rows are dropped while their corner has no library.
+     - ``signoff run signoff/nuvtro.toml`` in CI.
+   * - R7
+     - The CI ring set left out the rings that the derate Tcl, sensitivities and ranking read.
+     - medium
+     - A fixed CI ring set matched to its readers.
+     - Not built yet: ``rings:oscillators``, ``rings:derate_tcl``, ``chart:sensitivity_ranking``.
+   * - R8
+     - dfxtp_1 has no DC truth table, so its Liberty would lack the ff group and Yosys could not map the counter.
+     - medium
+     - The ff group and clock attributes are read from the shipped Liberty and checked with a capture transient.
+     - Not built yet: ``nuvtro:liberty:*/tt/present`` (dfxtp_1), ``counter:mapped_and_timed``.
+   * - R9
+     - ngspice aborts aged benches at the stop time ("timestep too small") when TMAX is free.
+     - medium
+     - Every deck template sets TMAX (10 ps).
+     - ``tests/tmax.rs`` runs one aged bench in ngspice over a range of stop times.
+   * - R10
+     - ngspice's BSIM4 charges are intrinsic only, so tables of them miss 29 % of the gate charge, and the default gmin shows as false leakage.
+     - high
+     - Terminal charges add the overlap charges and the integrated junction charges, with the PFET sign restored. Sweeps run with gmin 1e-15.
+     - Gate-charge test in ``tests/device.rs`` (within 1 % of ngspice), and the output-node charge test in ``tests/charge.rs``.
+   * - C1
+     - The derate Tcl gives nand2_1 and dfxtp_1 no value, so a register-to-register path keeps fresh delays and setup under the Tcl.
+     - high
+     - The Tcl must carry delay and check derates for every library cell, those of nand2_1 and dfxtp_1 taken from their aged and fresh tables and labelled so, and the counter must be timed with the Tcl as well as with the aged library.
+     - Not built yet: ``rings:derate_tcl``, ``counter:mapped_and_timed``.
+   * - C2
+     - Aged setup, hold, pulse width, leakage and internal power have no independent check, so a swapped rise and fall constraint ships.
+     - high
+     - One ngspice comparison for each kind at one aged corner: setup and hold for both D edges, min_pulse_width, leakage and internal power.
+     - Not built yet: ``nuvtro:liberty:*/tt/present`` (dfxtp_1), ``liberty:leakage_and_power``.
+   * - C3
+     - Device tables and libraries were reused after a kit or code change, because the cache key hashed the sweep deck alone and make targets ignored the code.
+     - medium
+     - The table key hashes the sweep deck, every model file that the tt section pulls in, the spinit, the ngspice version and the table code. make results carry a stamp named by the hash of the sources.
+     - Cache-key tests in ``src/device.rs``.

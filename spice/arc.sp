@@ -1,0 +1,12 @@
+* nuvtro arc bench {cell} at {corner}
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+{options}
+xdut {ports} {cell}
+{supplies}
+{inputs}
+cload {output} 0 {load}
+.tran {step} {stop} 0 {tmax}
+{control}
+.end

@@ -1,0 +1,24 @@
+# nuvtro
+
+nuvtro writes threshold-shift ageing views of the sky130_fd_sc_hd lpflow cells, for signing off the aged timing of an always-on domain. The kit ships no ageing data, so every table here comes from our own ngspice runs of the kit's transistor netlists at tt (25 °C, 1.8 V).
+
+A shift is a DC source in series with the gate of each transistor of one type. ngspice and our own transient solver read the very same aged netlist. The solver plays the kit's transistors back from tables that ngspice sweeps once per geometry, and it characterises every timing arc into NLDM Liberty, one library per shift. Ring oscillators built from each cell will give per-cell derates for OpenSTA (Ring Oscillators for CMOS Process Tuning and Variability Control, Section II).
+
+## Set-up and use
+
+Two commands do everything on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make` | builds the tool, sweeps the device tables, writes the aged netlists and characterises the cells into `build/lib/nuvtro_tt_025C_1v80.lib` |
+| `make test` | the above, then the unit and integration tests, the unseen-point gate against ngspice, `signoff run signoff/nuvtro.toml` and the pending list |
+
+`make samples` renews the committed sample under `lib/`. `.ci/run` installs what the tests use and calls `make test`.
+
+## Tools
+
+The machine must provide ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, the sky130A kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off and is required: it reads the libraries with OpenSTA and Yosys, compares the tt library with the kit's tables and simulates the arcs again in ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`.
+
+## Status
+
+This landing covers two cells at tt: sky130_fd_sc_hd__lpflow_clkinvkapwr_1 and sky130_fd_sc_hd__nand2_1. Everything not built yet, the shift corners included, stands in `signoff/pending`. The design is in `doc/`.
