@@ -1,0 +1,3 @@
+missing include
+.include "cells/absent.spice"
+.end
