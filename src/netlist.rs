@@ -33,7 +33,8 @@ impl Shift {
                 _ => return Err(garbled()),
             };
             let digits: &str = &after[1..after.find('_').unwrap_or(after.len())];
-            let canonical = !digits.is_empty() && !digits.starts_with('0') && digits.bytes().all(|b| b.is_ascii_digit());
+            let canonical =
+                !digits.is_empty() && !digits.starts_with('0') && digits.bytes().all(|b| b.is_ascii_digit());
             if !canonical || digits.len() > 6 {
                 return Err(garbled());
             }
@@ -258,8 +259,23 @@ X3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
     #[test]
     fn garbled_corner_names_fail() {
         for name in [
-            "", "ss", "TT", "tt_", "tt_vtn_80", "tt_vtn_p", "tt_vtn_p0", "tt_vtn_p080", "tt_vtn_x80", "tt_vtp_m20_vtn_p20",
-            "tt_vtn_p20_", "tt_vtn_p2.5", "tt_vtn_p20_vtn_p20", "tt_vtq_p20", "ff_vtn_p20", "tt_vtn_p20x", "tt_vtn_p1234567",
+            "",
+            "ss",
+            "TT",
+            "tt_",
+            "tt_vtn_80",
+            "tt_vtn_p",
+            "tt_vtn_p0",
+            "tt_vtn_p080",
+            "tt_vtn_x80",
+            "tt_vtp_m20_vtn_p20",
+            "tt_vtn_p20_",
+            "tt_vtn_p2.5",
+            "tt_vtn_p20_vtn_p20",
+            "tt_vtq_p20",
+            "ff_vtn_p20",
+            "tt_vtn_p20x",
+            "tt_vtn_p1234567",
         ] {
             assert!(Shift::from_corner(name).is_err(), "'{name}' was read as a corner");
         }
@@ -274,11 +290,16 @@ X3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 
     #[test]
     fn kit_subckt_extracts_one_cell() {
-        let text = format!("* header\n.subckt other A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n\n{NAND}\n* tail\n");
+        let text = format!(
+            "* header\n.subckt other A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n\n{NAND}\n* tail\n"
+        );
         assert_eq!(kit_subckt(&text, "sky130_fd_sc_hd__nand2_1").unwrap(), NAND);
         assert!(kit_subckt(&text, "sky130_fd_sc_hd__nand2").unwrap_err().0.contains("not in the kit"));
         assert!(kit_subckt(&format!("{NAND}{NAND}"), "sky130_fd_sc_hd__nand2_1").is_err());
-        assert!(kit_subckt(".subckt sky130_fd_sc_hd__nand2_1 A\nX0 a b c d e w=1 l=1\n", "sky130_fd_sc_hd__nand2_1").is_err());
+        assert!(
+            kit_subckt(".subckt sky130_fd_sc_hd__nand2_1 A\nX0 a b c d e w=1 l=1\n", "sky130_fd_sc_hd__nand2_1")
+                .is_err()
+        );
     }
 
     #[test]

@@ -12,7 +12,7 @@ use nom::multi::many1;
 use nom::sequence::{delimited, preceded};
 use nom::{IResult, Parser};
 
-use crate::circuit::{Circuit, Element, Geometry, Mos, Source, Tran, GROUND};
+use crate::circuit::{Circuit, Element, GROUND, Geometry, Mos, Source, Tran};
 use crate::error::{Error, Result};
 use crate::{bail, err};
 
@@ -76,42 +76,62 @@ fn read(text: &str, label: &str, dir: &Path) -> Result<Deck> {
 
 // NUMBERS
 
-fn mantissa(input: &str) -> IResult<&str, f64> {
-    let (rest, _) = (
-        opt(one_of("+-")),
-        alt(((digit1, opt((char('.'), digit0))).map(|_| ()), (char('.'), digit1).map(|_| ()))),
-        opt((one_of("eE"), opt(one_of("+-")), digit1)),
-    )
-        .parse(input)?;
-    // Cut the text by length. nom 8.0.0's recognize drops the tail when digit0 ends the
-    // input (rust-bakery/nom#1808), which would read 1.8 as 1.
-    let text = &input[..input.len() - rest.len()];
-    match text.parse::<f64>() {
-        Ok(v) => Ok((rest, v)),
-        Err(_) => Err(nom::Err::Error(nom::error::Error::new(input, nom::error::ErrorKind::Float))),
-    }
+/// Significand text and decimal exponent. The significand is cut from the input by length
+/// because nom 8.0.0's recognize drops the tail when digit0 ends the input
+/// (rust-bakery/nom#1808), which would read 1.8 as 1.
+fn mantissa(input: &str) -> IResult<&str, (&str, i32)> {
+    let (after, _) =
+        (opt(one_of("+-")), alt(((digit1, opt((char('.'), digit0))).map(|_| ()), (char('.'), digit1).map(|_| ()))))
+            .parse(input)?;
+    let significand = &input[..input.len() - after.len()];
+    let (rest, exponent) = opt(preceded(one_of("eE"), (opt(one_of("+-")), digit1))).parse(after)?;
+    let exponent = match exponent {
+        None => 0,
+        Some((sign, digits)) => match digits.parse::<i32>() {
+            Ok(e) if sign == Some('-') => -e,
+            Ok(e) => e,
+            Err(_) => return Err(nom::Err::Error(nom::error::Error::new(after, nom::error::ErrorKind::Digit))),
+        },
+    };
+    Ok((rest, (significand, exponent)))
 }
 
-fn scale_factor(input: &str) -> IResult<&str, f64> {
+#[derive(Clone, Copy)]
+enum Scale {
+    Decade(i32),
+    Factor(f64),
+}
+
+fn scale_factor(input: &str) -> IResult<&str, Scale> {
     alt((
-        value(1e6, tag_no_case("meg")),
-        value(25.4e-6, tag_no_case("mil")),
-        value(1e12, one_of("tT")),
-        value(1e9, one_of("gG")),
-        value(1e3, one_of("kK")),
-        value(1e-3, one_of("mM")),
-        value(1e-6, one_of("uU")),
-        value(1e-9, one_of("nN")),
-        value(1e-12, one_of("pP")),
-        value(1e-15, one_of("fF")),
-        value(1e-18, one_of("aA")),
+        value(Scale::Decade(6), tag_no_case("meg")),
+        value(Scale::Factor(25.4e-6), tag_no_case("mil")),
+        value(Scale::Decade(12), one_of("tT")),
+        value(Scale::Decade(9), one_of("gG")),
+        value(Scale::Decade(3), one_of("kK")),
+        value(Scale::Decade(-3), one_of("mM")),
+        value(Scale::Decade(-6), one_of("uU")),
+        value(Scale::Decade(-9), one_of("nN")),
+        value(Scale::Decade(-12), one_of("pP")),
+        value(Scale::Decade(-15), one_of("fF")),
+        value(Scale::Decade(-18), one_of("aA")),
     ))
     .parse(input)
 }
 
 /// A SPICE number: mantissa, optional scale letter, then unit letters that are ignored (1fF, 10ps).
+/// Decimal scales go into the exponent, so 6n reads as exactly the double nearest 6e-9.
 fn spice_number(input: &str) -> IResult<&str, f64> {
-    map((mantissa, opt(scale_factor), alpha0), |(m, s, _)| m * s.unwrap_or(1.0)).parse(input)
+    let (rest, ((significand, exponent), scale, _)) = (mantissa, opt(scale_factor), alpha0).parse(input)?;
+    let (decade, factor) = match scale {
+        None => (0, 1.0),
+        Some(Scale::Decade(k)) => (k, 1.0),
+        Some(Scale::Factor(f)) => (0, f),
+    };
+    match format!("{significand}e{}", exponent.saturating_add(decade)).parse::<f64>() {
+        Ok(v) => Ok((rest, v * factor)),
+        Err(_) => Err(nom::Err::Error(nom::error::Error::new(input, nom::error::ErrorKind::Float))),
+    }
 }
 
 /// Read one SPICE number such as `1.8`, `420000u`, `1meg` or `10ps`.
@@ -187,12 +207,12 @@ pub(crate) fn words(text: &str) -> Vec<String> {
     let mut out: Vec<String> = Vec::new();
     let mut glue = false;
     for word in text.split_whitespace() {
-        if glue || word.starts_with('=') {
-            if let Some(last) = out.last_mut() {
-                last.push_str(word);
-                glue = word.ends_with('=');
-                continue;
-            }
+        if (glue || word.starts_with('='))
+            && let Some(last) = out.last_mut()
+        {
+            last.push_str(word);
+            glue = word.ends_with('=');
+            continue;
         }
         glue = word.ends_with('=');
         out.push(word.to_string());
@@ -363,10 +383,10 @@ impl Layout {
                 let Some((name, definition)) = open.take() else {
                     return Err(line.fail(".ends with no .subckt"));
                 };
-                if let Some(given) = line.words().get(1) {
-                    if given.to_ascii_lowercase() != name {
-                        return Err(line.fail(format!(".ends names '{given}' but the open subcircuit is '{name}'")));
-                    }
+                if let Some(given) = line.words().get(1)
+                    && given.to_ascii_lowercase() != name
+                {
+                    return Err(line.fail(format!(".ends names '{given}' but the open subcircuit is '{name}'")));
                 }
                 if let Some(first) = layout.subckts.get(&name) {
                     return Err(definition.line.fail(format!(
@@ -627,7 +647,7 @@ fn parse_source(spec: &str, params: &Params) -> Result<Source> {
 }
 
 fn pwl(values: &[f64]) -> Result<Source> {
-    if values.is_empty() || values.len() % 2 != 0 {
+    if values.is_empty() || !values.len().is_multiple_of(2) {
         bail!("PWL needs time and value pairs, got {} numbers", values.len());
     }
     let points: Vec<(f64, f64)> = values.chunks(2).map(|p| (p[0], p[1])).collect();
@@ -686,9 +706,10 @@ fn parse_tran(line: &Line, params: &Params) -> Result<Tran> {
 
 fn ic_entry(input: &str) -> IResult<&str, (&str, &str)> {
     (
-        preceded((multispace0, tag_no_case("v"), multispace0, char('('), multispace0), take_while1(|c: char| {
-            !c.is_whitespace() && c != ')' && c != '('
-        })),
+        preceded(
+            (multispace0, tag_no_case("v"), multispace0, char('('), multispace0),
+            take_while1(|c: char| !c.is_whitespace() && c != ')' && c != '('),
+        ),
         preceded(
             (multispace0, char(')'), multispace0, char('='), multispace0),
             take_while1(|c: char| !c.is_whitespace()),
@@ -779,7 +800,7 @@ const DEVICE_DEFAULTS: [(&str, f64); 6] = [("nf", 1.0), ("m", 1.0), ("as", 0.0),
 fn nanometres(what: &str, value: f64) -> Result<u64> {
     let nm = value * 1e3;
     let whole = nm.round();
-    if !(whole >= 1.0) || (nm - whole).abs() > 1e-6 * whole {
+    if whole.is_nan() || whole < 1.0 || (nm - whole).abs() > 1e-6 * whole {
         bail!("{what}={value} is not a positive whole number of nanometres after the 1e-6 scale");
     }
     Ok(whole as u64)
@@ -817,7 +838,8 @@ impl Flattener<'_> {
                 }
                 Card::Vsource { name, pos, neg, source } => {
                     let (pos, neg) = (self.node(pos, prefix, ports), self.node(neg, prefix, ports));
-                    let element = Element::Vsource { name: format!("{prefix}{name}"), pos, neg, source: source.clone() };
+                    let element =
+                        Element::Vsource { name: format!("{prefix}{name}"), pos, neg, source: source.clone() };
                     self.add(element, line)?;
                 }
                 Card::Instance { name, nodes, model, params } => {
@@ -916,8 +938,16 @@ mod tests {
     }
 
     #[test]
+    fn decimal_scales_are_exact() {
+        assert_eq!(number("6n").unwrap(), 6e-9);
+        assert_eq!(number("420000u").unwrap(), 0.42);
+        assert_eq!(number("1.5e3k").unwrap(), 1.5e6);
+        assert_eq!(number("2.2meg").unwrap(), 2.2e6);
+    }
+
+    #[test]
     fn garbled_numbers_fail() {
-        for text in ["", "abc", "1.5.3", "1k5", "--1", "e3", "1u_m", ".", "1e5.2"] {
+        for text in ["", "abc", "1.5.3", "1k5", "--1", "e3", "1u_m", ".", "1e5.2", "1e99999999999", "1e400"] {
             assert!(number(text).is_err(), "'{text}' was read as a number");
         }
     }
@@ -1052,7 +1082,8 @@ mod tests {
 
     #[test]
     fn default_transistor_parameters_pass() {
-        let c = deck("t\nX1 d g s b sky130_fd_pr__nfet_01v8 w=420000u l=150000u nf=1 m=1 as=0 ad=0 ps=0 pd=0\n").unwrap();
+        let c =
+            deck("t\nX1 d g s b sky130_fd_pr__nfet_01v8 w=420000u l=150000u nf=1 m=1 as=0 ad=0 ps=0 pd=0\n").unwrap();
         assert_eq!(c.elements.len(), 1);
     }
 
@@ -1064,10 +1095,7 @@ mod tests {
         )
         .unwrap();
         let names: Vec<&str> = c.elements.iter().map(|e| e.name()).collect();
-        assert_eq!(
-            names,
-            ["xtop.x1.x0", "xtop.x1.r1", "xtop.x1.r2", "xtop.x2.x0", "xtop.x2.r1", "xtop.x2.r2", "v1"]
-        );
+        assert_eq!(names, ["xtop.x1.x0", "xtop.x1.r1", "xtop.x1.r2", "xtop.x2.x0", "xtop.x2.r1", "xtop.x2.r2", "v1"]);
         assert_eq!(c.nodes, ["0", "p", "q", "xtop.m", "xtop.x1.mid", "xtop.x2.mid"]);
         let Element::Mos(m) = &c.elements[3] else { panic!() };
         assert_eq!((c.nodes[m.drain].as_str(), c.nodes[m.gate].as_str()), ("q", "xtop.m"));
@@ -1169,8 +1197,11 @@ mod tests {
 
     #[test]
     fn libraries_are_recorded() {
-        let d = read_deck("t\n.lib \"/opt/x/sky130.lib.spice\" TT\n.lib models.spice ff\nR1 a 0 1\n", Path::new("/tmp/bench"))
-            .unwrap();
+        let d = read_deck(
+            "t\n.lib \"/opt/x/sky130.lib.spice\" TT\n.lib models.spice ff\nR1 a 0 1\n",
+            Path::new("/tmp/bench"),
+        )
+        .unwrap();
         assert_eq!(
             d.libraries,
             vec![
