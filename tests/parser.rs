@@ -265,9 +265,12 @@ fn unknown_cell_and_missing_kit() {
     let text = fs::read_to_string(kit_spice()).unwrap();
     let e = kit_subckt(&text, "sky130_fd_sc_hd__nokit_1").unwrap_err();
     assert!(e.0.contains("sky130_fd_sc_hd__nokit_1") && e.0.contains("not in the kit"), "{e}");
-    let out = scratch("missing").join("x.spice");
+    let dir = scratch("missing");
+    let out = dir.join("x.spice");
     let e = write_netlist(Path::new("/nonexistent/nokit.spice"), NAND2, &Shift::FRESH, &out).unwrap_err();
     assert!(e.0.contains("cannot read the kit netlist /nonexistent/nokit.spice"), "{e}");
+    assert!(!out.exists());
+    fs::remove_dir_all(&dir).unwrap();
 }
 
 // NGSPICE
