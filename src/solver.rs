@@ -1,9 +1,94 @@
-use crate::circuit::{Circuit, Models};
-use crate::error::Result;
+use std::sync::Arc;
+
+use faer::dyn_stack::{MemBuffer, MemStack, StackReq};
+use faer::sparse::linalg::lu::{NumericLu, SymbolicLu, factorize_symbolic_lu};
+use faer::sparse::{SparseColMatRef, SymbolicSparseColMatRef};
+use faer::{Conj, MatMut, Par};
+use nalgebra::{DMatrix, DVectorViewMut};
+
+use crate::bail;
+use crate::circuit::{
+    Circuit, Device, Element, GROUND, IB, ID, IS, Models, QB, QD, QG, QS, Source, Tran,
+};
+use crate::error::{Error, Result};
+
+// OPTIONS
+
+/// Counts that end a run. Each may be reached but not exceeded.
+#[derive(Clone, Debug)]
+pub struct Limits {
+    pub newton_iterations: usize, // a time point
+    pub halvings: usize,          // rejected steps in a row
+    pub steps: usize,             // accepted steps a run
+    pub dc_iterations: usize,     // a DC Newton solve
+}
+
+impl Default for Limits {
+    fn default() -> Self {
+        Limits { newton_iterations: 100, halvings: 20, steps: 500_000, dc_iterations: 200 }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum LinearSolver {
+    Auto,
+    Dense,
+    Sparse,
+}
+
+#[derive(Clone, Debug)]
+pub struct Options {
+    pub reltol: f64,
+    pub vntol: f64,      // V
+    pub abstol: f64,     // A
+    pub max_update: f64, // V a Newton iteration
+    /// Local truncation error allowed in a step, relative to the current of each charge.
+    pub lte_reltol: f64,
+    pub lte_abstol: f64, // A
+    pub gmin_start: f64, // S, divided by ten a stage
+    pub gmin_steps: usize,
+    pub source_steps: usize,
+    pub linear: LinearSolver,
+    pub limits: Limits,
+}
+
+impl Default for Options {
+    fn default() -> Self {
+        Options {
+            reltol: 1e-4,
+            vntol: 10e-6,
+            abstol: 1e-12,
+            max_update: 0.2,
+            lte_reltol: 1e-3,
+            lte_abstol: 1e-9,
+            gmin_start: 1e-3,
+            gmin_steps: 10,
+            source_steps: 20,
+            linear: LinearSolver::Auto,
+            limits: Limits::default(),
+        }
+    }
+}
+
+/// Systems up to this many unknowns are factored densely under LinearSolver::Auto.
+pub const DENSE_LIMIT: usize = 128;
+
+// RESULTS
+
+#[derive(Clone, Debug, Default)]
+pub struct Stats {
+    pub accepted: usize,
+    pub rejected: usize,
+    pub newton_iterations: usize,
+    pub most_halvings: usize, // longest run of rejections
+    pub sparse: bool,
+}
 
 /// Node voltages and source currents at every accepted time point.
-/// current[k] is the current of the k-th voltage source, ngspice's sign
-/// (flowing into its positive terminal from the circuit).
+/// voltage[node][k] is indexed by circuit node (ground included) and
+/// current[j][k] by voltage source in circuit order. A source current flows
+/// through the source from its positive to its negative terminal, the sign
+/// of ngspice's i(vname), so a supply that delivers current reads negative.
 #[derive(Clone, Debug, Default)]
 pub struct Waveforms {
     pub time: Vec<f64>,
@@ -11,14 +96,1524 @@ pub struct Waveforms {
     pub voltage: Vec<Vec<f64>>,
     pub sources: Vec<String>,
     pub current: Vec<Vec<f64>>,
+    pub stats: Stats,
 }
 
+impl Waveforms {
+    fn unrecord(&mut self) {
+        self.time.pop();
+        for v in self.voltage.iter_mut().chain(self.current.iter_mut()) {
+            v.pop();
+        }
+    }
+
+    pub fn node(&self, name: &str) -> Result<&[f64]> {
+        let name = name.to_ascii_lowercase();
+        let index = if name == "gnd" { Some(GROUND) } else { self.nodes.iter().position(|n| *n == name) };
+        match index {
+            Some(i) => Ok(&self.voltage[i]),
+            None => bail!("waveforms hold no node '{}'", name),
+        }
+    }
+
+    pub fn source_current(&self, name: &str) -> Result<&[f64]> {
+        let name = name.to_ascii_lowercase();
+        match self.sources.iter().position(|n| *n == name) {
+            Some(i) => Ok(&self.current[i]),
+            None => bail!("waveforms hold no voltage source '{}'", name),
+        }
+    }
+}
+
+// ENTRY POINTS
+
 pub fn transient(circuit: &Circuit, models: &Models) -> Result<Waveforms> {
-    let _ = (circuit, models);
-    todo!("solver")
+    transient_with(circuit, models, &Options::default())
+}
+
+pub fn transient_with(circuit: &Circuit, models: &Models, options: &Options) -> Result<Waveforms> {
+    let Some(tran) = circuit.tran.clone() else {
+        bail!("circuit '{}' has no .tran", circuit.title);
+    };
+    check_tran(circuit, &tran)?;
+    let mut system = System::build(circuit, models, options)?;
+    system.run_transient(&tran).map_err(|e| e.context(format!("transient of '{}'", circuit.title)))
 }
 
 pub fn operating_point(circuit: &Circuit, models: &Models) -> Result<Vec<f64>> {
-    let _ = (circuit, models);
-    todo!("solver")
+    operating_point_with(circuit, models, &Options::default())
+}
+
+pub fn operating_point_with(circuit: &Circuit, models: &Models, options: &Options) -> Result<Vec<f64>> {
+    let mut system = System::build(circuit, models, options)?;
+    let x = system
+        .operating_point()
+        .map_err(|e| e.context(format!("operating point of '{}'", circuit.title)))?;
+    Ok(system.node_voltages(&x))
+}
+
+fn check_tran(circuit: &Circuit, tran: &Tran) -> Result<()> {
+    let finite = tran.stop.is_finite() && tran.start.is_finite();
+    if !finite || tran.stop <= 0.0 || tran.start < 0.0 || tran.start >= tran.stop {
+        bail!("circuit '{}' has an unusable .tran (start {} s, stop {} s)", circuit.title, tran.start, tran.stop);
+    }
+    if let Some(tmax) = tran.tmax {
+        if !(tmax > 0.0 && tmax.is_finite()) {
+            bail!("circuit '{}' has an unusable .tran TMAX of {} s", circuit.title, tmax);
+        }
+    }
+    Ok(())
+}
+
+// TRANSISTOR STAMP
+
+/// Terminal currents and charges of one transistor in the circuit frame,
+/// terminals ordered drain, gate, source, body.
+#[derive(Clone, Copy, Debug, Default)]
+pub(crate) struct MosStamp {
+    pub current: [f64; 4],
+    pub charge: [f64; 4],
+    pub dcurrent: [[f64; 4]; 4], // [terminal][by terminal voltage]
+    pub dcharge: [[f64; 4]; 4],
+}
+
+const DRAIN: usize = 0;
+const GATE: usize = 1;
+const SOURCE: usize = 2;
+const BODY: usize = 3;
+
+/// Folded bias (p*Vgs, p*Vds, p*Vbs) and whether drain and source swap roles.
+pub(crate) fn folded_bias(polarity: f64, v: [f64; 4]) -> ([f64; 3], bool) {
+    let swapped = polarity * (v[DRAIN] - v[SOURCE]) < 0.0;
+    let (rd, rs) = if swapped { (v[SOURCE], v[DRAIN]) } else { (v[DRAIN], v[SOURCE]) };
+    (
+        [polarity * (v[GATE] - rs), polarity * (rd - rs), polarity * (v[BODY] - rs)],
+        swapped,
+    )
+}
+
+/// Evaluates the device at a bias clamped into its bounds and extends it
+/// linearly beyond them, so Newton keeps a usable slope off the table.
+pub(crate) fn mos_stamp(device: &dyn Device, bounds: &[(f64, f64); 3], polarity: f64, v: [f64; 4]) -> MosStamp {
+    let (x, swapped) = folded_bias(polarity, v);
+    let mut clamped = x;
+    for axis in 0..3 {
+        clamped[axis] = x[axis].clamp(bounds[axis].0, bounds[axis].1);
+    }
+    let point = device.eval(clamped);
+
+    let mut value = [0.0; 7];
+    for q in 0..7 {
+        let g = &point.grad[q];
+        value[q] = point.value[q]
+            + g[0] * (x[0] - clamped[0])
+            + g[1] * (x[1] - clamped[1])
+            + g[2] * (x[2] - clamped[2]);
+    }
+
+    // role drain and role source
+    let (rd, rs) = if swapped { (SOURCE, DRAIN) } else { (DRAIN, SOURCE) };
+    let mut stamp = MosStamp::default();
+    let mut put = |terminal: usize, q: usize, is_charge: bool| {
+        let g = point.grad[q];
+        let mut row = [0.0; 4];
+        row[GATE] = g[0];
+        row[rd] += g[1];
+        row[BODY] += g[2];
+        row[rs] -= g[0] + g[1] + g[2];
+        if is_charge {
+            stamp.charge[terminal] = polarity * value[q];
+            stamp.dcharge[terminal] = row;
+        } else {
+            stamp.current[terminal] = polarity * value[q];
+            stamp.dcurrent[terminal] = row;
+        }
+    };
+    put(rd, ID, false);
+    put(rs, IS, false);
+    put(BODY, IB, false);
+    put(GATE, QG, true);
+    put(rd, QD, true);
+    put(rs, QS, true);
+    put(BODY, QB, true);
+    stamp
+}
+
+// SYSTEM
+
+struct Mosfet {
+    name: String,
+    label: String,
+    nodes: [usize; 4], // drain, gate, source, body
+    polarity: f64,
+    device: Arc<dyn Device>,
+    bounds: [(f64, f64); 3],
+    slots: [[Option<usize>; 4]; 4],
+    charge: usize,
+}
+
+struct Resistor {
+    nodes: [usize; 2],
+    conductance: f64,
+    slots: [[Option<usize>; 2]; 2],
+}
+
+struct Capacitor {
+    nodes: [usize; 2],
+    farads: f64,
+    slots: [[Option<usize>; 2]; 2],
+    charge: usize,
+}
+
+struct Vsource {
+    pos: usize,
+    neg: usize,
+    source: Source,
+    branch: usize,
+    slots: [Option<usize>; 4], // (pos, branch), (neg, branch), (branch, pos), (branch, neg)
+}
+
+#[derive(Clone, Copy)]
+enum Mode {
+    Dc { gmin: f64, source_scale: f64 },
+    Tran { time: f64, a: f64, b: f64 },
+}
+
+enum Failure {
+    Iterations(usize),
+    Singular,
+}
+
+impl Failure {
+    fn describe(&self) -> String {
+        match self {
+            Failure::Iterations(n) => format!("Newton did not converge within {n} iterations"),
+            Failure::Singular => "the circuit matrix is singular".to_string(),
+        }
+    }
+}
+
+struct System {
+    nodes: Vec<String>,
+    unknowns: usize,
+    node_unknowns: usize,
+    mosfets: Vec<Mosfet>,
+    resistors: Vec<Resistor>,
+    capacitors: Vec<Capacitor>,
+    vsources: Vec<Vsource>,
+    source_names: Vec<String>,
+    charges: usize,
+    ic: Vec<(usize, f64)>, // unknown, value
+    diagonal: Vec<usize>,  // slot of each node row's diagonal
+    row_slots: Vec<Vec<usize>>,
+    linear: Linear,
+    options: Options,
+
+    // Newton workspace
+    values: Vec<f64>,
+    residual: Vec<f64>,
+    scale: Vec<f64>,
+    floor: Vec<f64>,
+    update: Vec<f64>,
+    charge: Vec<f64>,
+    flow: Vec<f64>,
+    prev_charge: Vec<f64>,
+    prev_flow: Vec<f64>,
+    newton_total: usize,
+}
+
+fn unknown(node: usize) -> Option<usize> {
+    if node == GROUND { None } else { Some(node - 1) }
+}
+
+struct PatternBuilder {
+    entries: Vec<(usize, usize)>, // (column, row)
+}
+
+impl PatternBuilder {
+    fn want(&mut self, row: Option<usize>, col: Option<usize>) {
+        if let (Some(r), Some(c)) = (row, col) {
+            self.entries.push((c, r));
+        }
+    }
+
+    fn finish(mut self) -> Vec<(usize, usize)> {
+        self.entries.sort_unstable();
+        self.entries.dedup();
+        self.entries
+    }
+}
+
+fn slot_of(pattern: &[(usize, usize)], row: Option<usize>, col: Option<usize>) -> Option<usize> {
+    let (r, c) = (row?, col?);
+    pattern.binary_search(&(c, r)).ok()
+}
+
+impl System {
+    fn build(circuit: &Circuit, models: &Models, options: &Options) -> Result<System> {
+        let node_count = circuit.nodes.len();
+        let node_unknowns = node_count.saturating_sub(1);
+        let check = |node: usize, element: &str| -> Result<()> {
+            if node >= node_count {
+                bail!("element {} of '{}' names node {} of {}", element, circuit.title, node, node_count);
+            }
+            Ok(())
+        };
+
+        // PATTERN
+        let mut builder = PatternBuilder { entries: Vec::new() };
+        let mut branch = node_unknowns;
+        for k in 0..node_unknowns {
+            builder.want(Some(k), Some(k));
+        }
+        for element in &circuit.elements {
+            match element {
+                Element::Resistor { name, a, b, .. } | Element::Capacitor { name, a, b, .. } => {
+                    check(*a, name)?;
+                    check(*b, name)?;
+                    for r in [*a, *b] {
+                        for c in [*a, *b] {
+                            builder.want(unknown(r), unknown(c));
+                        }
+                    }
+                }
+                Element::Vsource { name, pos, neg, .. } => {
+                    check(*pos, name)?;
+                    check(*neg, name)?;
+                    for n in [*pos, *neg] {
+                        builder.want(unknown(n), Some(branch));
+                        builder.want(Some(branch), unknown(n));
+                    }
+                    branch += 1;
+                }
+                Element::Mos(m) => {
+                    let terminals = [m.drain, m.gate, m.source, m.body];
+                    for &n in &terminals {
+                        check(n, &m.name)?;
+                    }
+                    for r in terminals {
+                        for c in terminals {
+                            builder.want(unknown(r), unknown(c));
+                        }
+                    }
+                }
+            }
+        }
+        let unknowns = branch;
+        for k in node_unknowns..unknowns {
+            // keeps every branch row and column in the pattern even for a shorted source
+            builder.want(Some(k), Some(k));
+        }
+        let pattern = builder.finish();
+
+        // ELEMENTS
+        let mut mosfets = Vec::new();
+        let mut resistors = Vec::new();
+        let mut capacitors = Vec::new();
+        let mut vsources = Vec::new();
+        let mut source_names = Vec::new();
+        let mut charges = 0;
+        let mut branch = node_unknowns;
+        for element in &circuit.elements {
+            match element {
+                Element::Resistor { name, a, b, ohms } => {
+                    if !(ohms.is_finite() && *ohms != 0.0) {
+                        bail!("resistor {} of '{}' has an unusable value of {} ohm", name, circuit.title, ohms);
+                    }
+                    let nodes = [*a, *b];
+                    let slots = two_slots(&pattern, nodes);
+                    resistors.push(Resistor { nodes, conductance: 1.0 / ohms, slots });
+                }
+                Element::Capacitor { name, a, b, farads } => {
+                    if !farads.is_finite() {
+                        bail!("capacitor {} of '{}' has an unusable value of {} F", name, circuit.title, farads);
+                    }
+                    let nodes = [*a, *b];
+                    let slots = two_slots(&pattern, nodes);
+                    capacitors.push(Capacitor { nodes, farads: *farads, slots, charge: charges });
+                    charges += 1;
+                }
+                Element::Vsource { name, pos, neg, source } => {
+                    let k = Some(branch);
+                    let slots = [
+                        slot_of(&pattern, unknown(*pos), k),
+                        slot_of(&pattern, unknown(*neg), k),
+                        slot_of(&pattern, k, unknown(*pos)),
+                        slot_of(&pattern, k, unknown(*neg)),
+                    ];
+                    vsources.push(Vsource { pos: *pos, neg: *neg, source: source.clone(), branch, slots });
+                    source_names.push(name.to_ascii_lowercase());
+                    branch += 1;
+                }
+                Element::Mos(m) => {
+                    let device = Arc::clone(models.get(&m.geometry)?);
+                    let bounds = device.bounds();
+                    let nodes = [m.drain, m.gate, m.source, m.body];
+                    let mut slots = [[None; 4]; 4];
+                    for t in 0..4 {
+                        for u in 0..4 {
+                            slots[t][u] = slot_of(&pattern, unknown(nodes[t]), unknown(nodes[u]));
+                        }
+                    }
+                    mosfets.push(Mosfet {
+                        name: m.name.clone(),
+                        label: m.geometry.label(),
+                        nodes,
+                        polarity: m.geometry.polarity(),
+                        device,
+                        bounds,
+                        slots,
+                        charge: charges,
+                    });
+                    charges += 4;
+                }
+            }
+        }
+
+        // INITIAL CONDITIONS
+        let mut ic = Vec::new();
+        for &(node, value) in &circuit.ic {
+            let Some(k) = unknown(node).filter(|_| node < node_count) else {
+                bail!("'{}' has an .ic on node {}, which is ground or unknown", circuit.title, node);
+            };
+            if !value.is_finite() {
+                bail!("'{}' has an unusable .ic of {} V on node {}", circuit.title, value, circuit.nodes[node]);
+            }
+            ic.push((k, value));
+        }
+
+        let diagonal = (0..unknowns).map(|k| slot_of(&pattern, Some(k), Some(k)).unwrap()).collect();
+        let mut row_slots = vec![Vec::new(); unknowns];
+        for (s, &(_, r)) in pattern.iter().enumerate() {
+            row_slots[r].push(s);
+        }
+
+        let sparse = match options.linear {
+            LinearSolver::Auto => unknowns > DENSE_LIMIT,
+            LinearSolver::Dense => false,
+            LinearSolver::Sparse => true,
+        };
+        let nnz = pattern.len();
+        let linear = if sparse { Linear::sparse(unknowns, &pattern)? } else { Linear::Dense { n: unknowns, pattern } };
+
+        Ok(System {
+            nodes: circuit.nodes.clone(),
+            unknowns,
+            node_unknowns,
+            mosfets,
+            resistors,
+            capacitors,
+            vsources,
+            source_names,
+            charges,
+            ic,
+            diagonal,
+            row_slots,
+            linear,
+            options: options.clone(),
+            values: vec![0.0; nnz],
+            residual: vec![0.0; unknowns],
+            scale: vec![0.0; unknowns],
+            floor: vec![0.0; unknowns],
+            update: vec![0.0; unknowns],
+            charge: vec![0.0; charges],
+            flow: vec![0.0; charges],
+            prev_charge: vec![0.0; charges],
+            prev_flow: vec![0.0; charges],
+            newton_total: 0,
+        })
+    }
+
+    fn node_voltages(&self, x: &[f64]) -> Vec<f64> {
+        let mut out = vec![0.0; self.nodes.len()];
+        out[1..].copy_from_slice(&x[..self.node_unknowns]);
+        out
+    }
+
+    // ASSEMBLY
+
+    /// Fills the Jacobian values, the residual and the charges at x.
+    fn assemble(&mut self, x: &[f64], mode: Mode) {
+        let volt = |node: usize| if node == GROUND { 0.0 } else { x[node - 1] };
+        self.values.fill(0.0);
+        self.residual.fill(0.0);
+        self.scale.fill(0.0);
+        let (a, b, time, source_scale, gmin) = match mode {
+            Mode::Dc { gmin, source_scale } => (0.0, 0.0, 0.0, source_scale, gmin),
+            Mode::Tran { time, a, b } => (a, b, time, 1.0, 0.0),
+        };
+        let dynamic = matches!(mode, Mode::Tran { .. });
+        let abstol = self.options.abstol;
+        let vntol = self.options.vntol;
+        self.floor[..self.node_unknowns].fill(abstol);
+        self.floor[self.node_unknowns..].fill(vntol);
+
+        for r in &self.resistors {
+            let i = r.conductance * (volt(r.nodes[0]) - volt(r.nodes[1]));
+            for (t, sign) in [(0, 1.0), (1, -1.0)] {
+                if let Some(k) = unknown(r.nodes[t]) {
+                    self.residual[k] += sign * i;
+                    self.scale[k] = self.scale[k].max(i.abs());
+                }
+                for (u, sign_u) in [(0, 1.0), (1, -1.0)] {
+                    if let Some(s) = r.slots[t][u] {
+                        self.values[s] += sign * sign_u * r.conductance;
+                    }
+                }
+            }
+        }
+
+        for c in &self.capacitors {
+            let q = c.farads * (volt(c.nodes[0]) - volt(c.nodes[1]));
+            self.charge[c.charge] = q;
+            if !dynamic {
+                self.flow[c.charge] = 0.0;
+                continue;
+            }
+            let i = a * (q - self.prev_charge[c.charge]) - b * self.prev_flow[c.charge];
+            self.flow[c.charge] = i;
+            for (t, sign) in [(0, 1.0), (1, -1.0)] {
+                if let Some(k) = unknown(c.nodes[t]) {
+                    self.residual[k] += sign * i;
+                    self.scale[k] = self.scale[k].max(i.abs());
+                }
+                for (u, sign_u) in [(0, 1.0), (1, -1.0)] {
+                    if let Some(s) = c.slots[t][u] {
+                        self.values[s] += sign * sign_u * a * c.farads;
+                    }
+                }
+            }
+        }
+
+        for m in &self.mosfets {
+            let v = [volt(m.nodes[0]), volt(m.nodes[1]), volt(m.nodes[2]), volt(m.nodes[3])];
+            let st = mos_stamp(m.device.as_ref(), &m.bounds, m.polarity, v);
+            for t in 0..4 {
+                let slot = m.charge + t;
+                self.charge[slot] = st.charge[t];
+                let i = if dynamic { a * (st.charge[t] - self.prev_charge[slot]) - b * self.prev_flow[slot] } else { 0.0 };
+                self.flow[slot] = i;
+                if let Some(k) = unknown(m.nodes[t]) {
+                    self.residual[k] += st.current[t] + i;
+                    self.scale[k] = self.scale[k].max(st.current[t].abs()).max(i.abs());
+                }
+                for u in 0..4 {
+                    if let Some(s) = m.slots[t][u] {
+                        self.values[s] += st.dcurrent[t][u] + a * st.dcharge[t][u];
+                    }
+                }
+            }
+        }
+
+        for v in &self.vsources {
+            let current = x[v.branch];
+            if let Some(k) = unknown(v.pos) {
+                self.residual[k] += current;
+                self.scale[k] = self.scale[k].max(current.abs());
+            }
+            if let Some(k) = unknown(v.neg) {
+                self.residual[k] -= current;
+                self.scale[k] = self.scale[k].max(current.abs());
+            }
+            let target = source_scale * v.source.value(time);
+            self.residual[v.branch] = volt(v.pos) - volt(v.neg) - target;
+            self.scale[v.branch] = target.abs();
+            for (s, value) in v.slots.iter().zip([1.0, -1.0, 1.0, -1.0]) {
+                if let Some(s) = s {
+                    self.values[*s] += value;
+                }
+            }
+        }
+
+        if gmin > 0.0 {
+            for k in 0..self.node_unknowns {
+                self.values[self.diagonal[k]] += gmin;
+                self.residual[k] += gmin * x[k];
+            }
+        }
+
+        // .ic rows replace KCL by the held voltage during the DC point
+        if !dynamic {
+            for &(k, value) in &self.ic {
+                for &s in &self.row_slots[k] {
+                    self.values[s] = 0.0;
+                }
+                self.values[self.diagonal[k]] = 1.0;
+                self.residual[k] = x[k] - value;
+                self.scale[k] = value.abs();
+                self.floor[k] = vntol;
+            }
+        }
+    }
+
+    // NEWTON
+
+    /// Solves at mode from the guess in x. On success x holds the last
+    /// iterate, at which the charges and flows were evaluated.
+    fn newton(&mut self, x: &mut [f64], mode: Mode, limit: usize) -> std::result::Result<usize, Failure> {
+        let reltol = self.options.reltol;
+        let vntol = self.options.vntol;
+        let abstol = self.options.abstol;
+        for iteration in 1..=limit {
+            self.newton_total += 1;
+            self.assemble(x, mode);
+
+            let mut balanced = true;
+            for k in 0..self.unknowns {
+                if !(self.residual[k].abs() <= reltol * self.scale[k] + self.floor[k]) {
+                    balanced = false;
+                }
+                self.update[k] = -self.residual[k];
+            }
+            if !self.linear.solve(&self.values, &mut self.update) {
+                return Err(Failure::Singular);
+            }
+
+            let mut largest: f64 = 0.0;
+            for k in 0..self.node_unknowns {
+                largest = largest.max(self.update[k].abs());
+            }
+            let limited = largest > self.options.max_update;
+            if limited {
+                let factor = self.options.max_update / largest;
+                for u in self.update.iter_mut() {
+                    *u *= factor;
+                }
+            }
+
+            let mut settled = !limited;
+            for k in 0..self.unknowns {
+                let floor = if k < self.node_unknowns { vntol } else { abstol };
+                let size = x[k].abs().max((x[k] + self.update[k]).abs());
+                if !(self.update[k].abs() <= reltol * size + floor) {
+                    settled = false;
+                }
+            }
+            if settled && balanced {
+                return Ok(iteration);
+            }
+            for k in 0..self.unknowns {
+                x[k] += self.update[k];
+            }
+        }
+        Err(Failure::Iterations(limit))
+    }
+
+    // DC OPERATING POINT
+
+    fn operating_point(&mut self) -> Result<Vec<f64>> {
+        let limit = self.options.limits.dc_iterations;
+        let mut x = vec![0.0; self.unknowns];
+
+        let direct = self.newton(&mut x, Mode::Dc { gmin: 0.0, source_scale: 1.0 }, limit);
+        let failure = match direct {
+            Ok(_) => return self.accept_dc(x),
+            Err(f) => f,
+        };
+        let mut story = format!("direct Newton failed ({})", failure.describe());
+
+        // GMIN STEPPING
+        x.fill(0.0);
+        let mut gmin_failed = None;
+        for stage in 0..=self.options.gmin_steps {
+            let gmin = if stage == self.options.gmin_steps {
+                0.0
+            } else {
+                self.options.gmin_start * 10f64.powi(-(stage as i32))
+            };
+            if let Err(f) = self.newton(&mut x, Mode::Dc { gmin, source_scale: 1.0 }, limit) {
+                gmin_failed = Some(format!("gmin stepping failed at {gmin:e} S ({})", f.describe()));
+                break;
+            }
+        }
+        match gmin_failed {
+            None => return self.accept_dc(x),
+            Some(s) => story = format!("{story}, {s}"),
+        }
+
+        // SOURCE STEPPING
+        x.fill(0.0);
+        let steps = self.options.source_steps.max(1);
+        for stage in 1..=steps {
+            let source_scale = stage as f64 / steps as f64;
+            if let Err(f) = self.newton(&mut x, Mode::Dc { gmin: 0.0, source_scale }, limit) {
+                bail!(
+                    "no DC solution: {}, source stepping failed at {:.1} % of the sources ({}); the limit is dc_iterations = {}",
+                    story,
+                    100.0 * source_scale,
+                    f.describe(),
+                    limit
+                );
+            }
+        }
+        self.accept_dc(x)
+    }
+
+    fn accept_dc(&mut self, x: Vec<f64>) -> Result<Vec<f64>> {
+        self.check_bounds(&x, None)?;
+        Ok(x)
+    }
+
+    fn check_bounds(&self, x: &[f64], time: Option<f64>) -> Result<()> {
+        let volt = |node: usize| if node == GROUND { 0.0 } else { x[node - 1] };
+        for m in &self.mosfets {
+            let v = [volt(m.nodes[0]), volt(m.nodes[1]), volt(m.nodes[2]), volt(m.nodes[3])];
+            let (bias, swapped) = folded_bias(m.polarity, v);
+            for (axis, name) in ["p*Vgs", "p*Vds", "p*Vbs"].iter().enumerate() {
+                let (lo, hi) = m.bounds[axis];
+                let side = if bias[axis] < lo {
+                    Some(format!("below its lower bound {lo} V"))
+                } else if bias[axis] > hi {
+                    Some(format!("above its upper bound {hi} V"))
+                } else {
+                    None
+                };
+                if let Some(side) = side {
+                    let when = match time {
+                        Some(t) => format!("at t = {t:e} s"),
+                        None => "at the DC point".to_string(),
+                    };
+                    bail!(
+                        "device {} ({}) leaves its table {}: {} = {:.4} V is {} (p*Vgs = {:.4} V, p*Vds = {:.4} V, p*Vbs = {:.4} V{})",
+                        m.name,
+                        m.label,
+                        when,
+                        name,
+                        bias[axis],
+                        side,
+                        bias[0],
+                        bias[1],
+                        bias[2],
+                        if swapped { ", drain and source exchanged" } else { "" }
+                    );
+                }
+            }
+        }
+        Ok(())
+    }
+
+    // TRANSIENT
+
+    fn run_transient(&mut self, tran: &Tran) -> Result<Waveforms> {
+        let x0 = self.operating_point().map_err(|e| e.context("initial operating point"))?;
+        self.assemble(&x0, Mode::Dc { gmin: 0.0, source_scale: 1.0 });
+        self.prev_charge.copy_from_slice(&self.charge);
+        self.prev_flow.fill(0.0);
+
+        let stop = tran.stop;
+        let largest_step = tran.tmax.unwrap_or((tran.stop - tran.start) / 50.0);
+        let breakpoints = self.breakpoints(stop);
+        let limits = self.options.limits.clone();
+
+        let mut out = Waveforms {
+            nodes: self.nodes.clone(),
+            voltage: vec![Vec::new(); self.nodes.len()],
+            sources: self.source_names.clone(),
+            current: vec![Vec::new(); self.vsources.len()],
+            stats: Stats { sparse: self.linear.is_sparse(), ..Stats::default() },
+            ..Waveforms::default()
+        };
+        self.record(&mut out, 0.0, &x0);
+
+        let mut x = x0.clone();
+        let mut x_last = x0.clone();
+        let mut t_last = 0.0;
+        let mut guess = vec![0.0; self.unknowns];
+        let mut t = 0.0;
+        let mut next_break = 0;
+        let mut history = History::new(self.charges);
+        history.restart(0.0, &self.prev_charge);
+        let mut anchor = Anchor::new(&x, &self.prev_charge, &self.prev_flow);
+        let mut step = 0.1 * largest_step.min(breakpoints[0]);
+        let mut halvings = 0;
+        let mut last_reason = String::new();
+
+        while t < stop {
+            while breakpoints[next_break] <= t {
+                next_break += 1;
+            }
+            let target = breakpoints[next_break];
+            step = step.min(largest_step);
+            let mut t_new = t + step;
+            if t_new >= target || target - t_new <= 1e-9 * step {
+                t_new = target;
+            } else if t + 2.0 * step > target {
+                t_new = t + 0.5 * (target - t);
+            }
+            let h = t_new - t;
+            if !(h > 0.0) || t_new <= t {
+                bail!("the time step fell below the time resolution at t = {t:e} s ({last_reason})");
+            }
+
+            // predictor
+            guess.copy_from_slice(&x);
+            if history.len() >= 2 && t_last < t {
+                let ratio = h / (t - t_last);
+                for k in 0..self.unknowns {
+                    guess[k] += (x[k] - x_last[k]) * ratio;
+                }
+            }
+
+            let trapezoidal = history.len() >= 3;
+            let (a, b) = if trapezoidal { (2.0 / h, 1.0) } else { (1.0 / h, 0.0) };
+            let outcome = self.newton(&mut guess, Mode::Tran { time: t_new, a, b }, limits.newton_iterations);
+
+            let mut ratio = 0.0;
+            let mut order = 1.0;
+            let mut rollback = false;
+            let rejection = match outcome {
+                Err(f) => Some((f.describe(), 0.5 * h)),
+                Ok(_) => {
+                    (ratio, order) = self.truncation_ratio(&history, t_new, h);
+                    // The first step after a breakpoint had no error estimate of its own.
+                    // The second one estimates q'' over both, and a first step too long
+                    // for it is taken again from the breakpoint.
+                    let first = if history.len() == 2 { history.step() } else { 0.0 };
+                    let first_ratio = ratio * first / h;
+                    if first_ratio > 1.0 {
+                        rollback = true;
+                        Some((
+                            format!("local truncation error of the first step after t = {:e} s {first_ratio:.3} times its tolerance", anchor.time),
+                            first * (0.9 / first_ratio).min(0.5),
+                        ))
+                    } else if ratio > 1.0 {
+                        let shrink = 0.9 * ratio.powf(-1.0 / order);
+                        Some((format!("local truncation error {ratio:.3} times its tolerance"), h * shrink.min(0.5)))
+                    } else {
+                        None
+                    }
+                }
+            };
+            if let Some((reason, smaller)) = rejection {
+                out.stats.rejected += 1;
+                halvings += 1;
+                out.stats.most_halvings = out.stats.most_halvings.max(halvings);
+                last_reason = format!("{reason} at t = {t_new:e} s with a step of {h:e} s");
+                if halvings > limits.halvings {
+                    bail!(
+                        "{} step halvings in a row exceed the limit halvings = {} (last rejection: {})",
+                        halvings,
+                        limits.halvings,
+                        last_reason
+                    );
+                }
+                if rollback {
+                    t = anchor.time;
+                    x.copy_from_slice(&anchor.x);
+                    x_last.copy_from_slice(&anchor.x);
+                    t_last = t;
+                    self.prev_charge.copy_from_slice(&anchor.charge);
+                    self.prev_flow.copy_from_slice(&anchor.flow);
+                    history.restart(t, &self.prev_charge);
+                    out.unrecord();
+                    out.stats.accepted -= 1;
+                }
+                step = smaller;
+                continue;
+            }
+
+            // ACCEPT
+            halvings = 0;
+            self.check_bounds(&guess, Some(t_new))?;
+            self.prev_charge.copy_from_slice(&self.charge);
+            self.prev_flow.copy_from_slice(&self.flow);
+            x_last.copy_from_slice(&x);
+            t_last = t;
+            x.copy_from_slice(&guess);
+            t = t_new;
+            self.record(&mut out, t, &x);
+            out.stats.accepted += 1;
+            if out.stats.accepted > limits.steps && t < stop {
+                bail!(
+                    "{} accepted steps exceed the limit steps = {} at t = {:e} s of {:e} s",
+                    out.stats.accepted,
+                    limits.steps,
+                    t,
+                    stop
+                );
+            }
+
+            let growth = if ratio > 0.0 { (0.9 * ratio.powf(-1.0 / order)).min(2.0) } else { 2.0 };
+            let wanted = if history.len() >= 2 { h * growth } else { h };
+            if t == target {
+                history.restart(t, &self.prev_charge);
+                anchor.set(t, &x, &self.prev_charge, &self.prev_flow);
+                let gap = breakpoints.get(next_break + 1).map_or(f64::INFINITY, |&next| next - t);
+                step = 0.1 * wanted.min(gap);
+            } else {
+                history.push(t, &self.prev_charge);
+                step = wanted;
+            }
+        }
+
+        out.stats.newton_iterations = self.newton_total;
+        Ok(out)
+    }
+
+    fn record(&self, out: &mut Waveforms, t: f64, x: &[f64]) {
+        out.time.push(t);
+        out.voltage[0].push(0.0);
+        for k in 0..self.node_unknowns {
+            out.voltage[k + 1].push(x[k]);
+        }
+        for (j, v) in self.vsources.iter().enumerate() {
+            out.current[j].push(x[v.branch]);
+        }
+    }
+
+    /// Sorted corner times in (0, stop] with stop last.
+    fn breakpoints(&self, stop: f64) -> Vec<f64> {
+        let mut all: Vec<f64> = self.vsources.iter().flat_map(|v| v.source.breakpoints(stop)).collect();
+        all.push(stop);
+        all.retain(|t| t.is_finite() && *t > 0.0 && *t <= stop);
+        all.sort_by(f64::total_cmp);
+        let mut out: Vec<f64> = Vec::with_capacity(all.len());
+        for t in all {
+            match out.last() {
+                Some(&last) if t - last <= 1e-12 * t => {}
+                _ => out.push(t),
+            }
+        }
+        // a corner at stop within the merge distance must not replace stop
+        if let Some(last) = out.last_mut() {
+            *last = last.max(stop);
+        }
+        out
+    }
+
+    /// Worst ratio of estimated truncation error to tolerance over all charges,
+    /// with the order of the method that produced the candidate point.
+    fn truncation_ratio(&self, history: &History, t_new: f64, h: f64) -> (f64, f64) {
+        let reltol = self.options.lte_reltol;
+        let abstol = self.options.lte_abstol;
+        let n = history.len();
+        if n < 2 {
+            return (0.0, 1.0);
+        }
+        let mut worst: f64 = 0.0;
+        for k in 0..self.charges {
+            let tolerance = h * (reltol * self.flow[k].abs().max(self.prev_flow[k].abs()) + abstol);
+            let error = if n == 2 {
+                // backward Euler: h^2/2 * q''
+                let (t0, q0) = history.point(1, k);
+                let (t1, q1) = history.point(0, k);
+                let d = second_difference([t0, t1, t_new], [q0, q1, self.charge[k]]);
+                h * h * d.abs()
+            } else {
+                // trapezoidal: h^3/12 * q'''
+                let (t0, q0) = history.point(2, k);
+                let (t1, q1) = history.point(1, k);
+                let (t2, q2) = history.point(0, k);
+                let d = third_difference([t0, t1, t2, t_new], [q0, q1, q2, self.charge[k]]);
+                0.5 * h * h * h * d.abs()
+            };
+            worst = worst.max(error / tolerance);
+        }
+        (worst, if n == 2 { 1.0 } else { 2.0 })
+    }
+}
+
+fn two_slots(pattern: &[(usize, usize)], nodes: [usize; 2]) -> [[Option<usize>; 2]; 2] {
+    let mut slots = [[None; 2]; 2];
+    for t in 0..2 {
+        for u in 0..2 {
+            slots[t][u] = slot_of(pattern, unknown(nodes[t]), unknown(nodes[u]));
+        }
+    }
+    slots
+}
+
+fn second_difference(t: [f64; 3], q: [f64; 3]) -> f64 {
+    let d0 = (q[1] - q[0]) / (t[1] - t[0]);
+    let d1 = (q[2] - q[1]) / (t[2] - t[1]);
+    (d1 - d0) / (t[2] - t[0])
+}
+
+fn third_difference(t: [f64; 4], q: [f64; 4]) -> f64 {
+    let a = second_difference([t[0], t[1], t[2]], [q[0], q[1], q[2]]);
+    let b = second_difference([t[1], t[2], t[3]], [q[1], q[2], q[3]]);
+    (b - a) / (t[3] - t[0])
+}
+
+/// State at the last breakpoint, kept to take its first step again.
+struct Anchor {
+    time: f64,
+    x: Vec<f64>,
+    charge: Vec<f64>,
+    flow: Vec<f64>,
+}
+
+impl Anchor {
+    fn new(x: &[f64], charge: &[f64], flow: &[f64]) -> Anchor {
+        Anchor { time: 0.0, x: x.to_vec(), charge: charge.to_vec(), flow: flow.to_vec() }
+    }
+
+    fn set(&mut self, time: f64, x: &[f64], charge: &[f64], flow: &[f64]) {
+        self.time = time;
+        self.x.copy_from_slice(x);
+        self.charge.copy_from_slice(charge);
+        self.flow.copy_from_slice(flow);
+    }
+}
+
+/// Accepted charges since the last breakpoint, newest first, at most three.
+struct History {
+    charges: usize,
+    times: [f64; 3],
+    values: [Vec<f64>; 3],
+    len: usize,
+    head: usize,
+}
+
+impl History {
+    fn new(charges: usize) -> History {
+        History {
+            charges,
+            times: [0.0; 3],
+            values: [vec![0.0; charges], vec![0.0; charges], vec![0.0; charges]],
+            len: 0,
+            head: 0,
+        }
+    }
+
+    fn len(&self) -> usize {
+        self.len
+    }
+
+    fn restart(&mut self, t: f64, q: &[f64]) {
+        self.len = 0;
+        self.push(t, q);
+    }
+
+    fn push(&mut self, t: f64, q: &[f64]) {
+        self.head = (self.head + 1) % 3;
+        self.times[self.head] = t;
+        self.values[self.head][..self.charges].copy_from_slice(q);
+        self.len = (self.len + 1).min(3);
+    }
+
+    /// Length of the newest step.
+    fn step(&self) -> f64 {
+        self.times[self.head] - self.times[(self.head + 2) % 3]
+    }
+
+    /// (time, charge k) of the point `age` steps back, 0 being the newest.
+    fn point(&self, age: usize, k: usize) -> (f64, f64) {
+        let i = (self.head + 3 - age) % 3;
+        (self.times[i], self.values[i][k])
+    }
+}
+
+// LINEAR SOLVERS
+
+enum Linear {
+    Dense {
+        n: usize,
+        pattern: Vec<(usize, usize)>,
+    },
+    Sparse {
+        n: usize,
+        col_ptr: Vec<usize>,
+        row_idx: Vec<usize>,
+        symbolic: SymbolicLu<usize>,
+        numeric: NumericLu<usize, f64>,
+        buffer: MemBuffer,
+    },
+}
+
+impl Linear {
+    fn sparse(n: usize, pattern: &[(usize, usize)]) -> Result<Linear> {
+        let mut col_ptr = vec![0usize; n + 1];
+        for &(c, _) in pattern {
+            col_ptr[c + 1] += 1;
+        }
+        for c in 0..n {
+            col_ptr[c + 1] += col_ptr[c];
+        }
+        let row_idx: Vec<usize> = pattern.iter().map(|&(_, r)| r).collect();
+        let structure = SymbolicSparseColMatRef::new_checked(n, n, &col_ptr, None, &row_idx);
+        let symbolic = factorize_symbolic_lu(structure, Default::default())
+            .map_err(|e| Error(format!("sparse LU analysis failed: {e:?}")))?;
+        let scratch = StackReq::any_of(&[
+            symbolic.factorize_numeric_lu_scratch::<f64>(Par::Seq, Default::default()),
+            symbolic.solve_in_place_scratch::<f64>(1, Par::Seq),
+        ]);
+        let buffer = MemBuffer::try_new(scratch).map_err(|_| Error("sparse LU workspace could not be allocated".into()))?;
+        Ok(Linear::Sparse { n, col_ptr, row_idx, symbolic, numeric: NumericLu::new(), buffer })
+    }
+
+    fn is_sparse(&self) -> bool {
+        matches!(self, Linear::Sparse { .. })
+    }
+
+    /// Solves J x = rhs in place, returning false for a singular J.
+    fn solve(&mut self, values: &[f64], rhs: &mut [f64]) -> bool {
+        match self {
+            Linear::Dense { n, pattern } => {
+                let n = *n;
+                let mut matrix = DMatrix::<f64>::zeros(n, n);
+                for (&(c, r), &v) in pattern.iter().zip(values) {
+                    matrix[(r, c)] += v;
+                }
+                let lu = matrix.lu();
+                let mut view = DVectorViewMut::from_slice(rhs, n);
+                if !lu.solve_mut(&mut view) {
+                    return false;
+                }
+            }
+            Linear::Sparse { n, col_ptr, row_idx, symbolic, numeric, buffer } => {
+                let n = *n;
+                let structure = SymbolicSparseColMatRef::new_checked(n, n, col_ptr, None, row_idx);
+                let matrix = SparseColMatRef::new(structure, values);
+                let stack = MemStack::new(buffer);
+                let Ok(lu) = symbolic.factorize_numeric_lu(numeric, matrix, Par::Seq, stack, Default::default()) else {
+                    return false;
+                };
+                let rhs_view = MatMut::from_column_major_slice_mut(rhs, n, 1);
+                lu.solve_in_place_with_conj(Conj::No, rhs_view, Par::Seq, stack);
+            }
+        }
+        rhs.iter().all(|v| v.is_finite())
+    }
+}
+
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeMap;
+    use std::time::Instant;
+
+    use super::*;
+    use crate::circuit::{Geometry, Mos, MosPoint};
+    use crate::measure::{Edge, crossing, delay, integral, transition};
+
+    // ANALYTIC TEST DEVICE
+
+    /// Symmetric square-law transistor on the folded axes, smoothed below
+    /// threshold, with linear junction leakage and bias-dependent charges.
+    struct SquareLaw {
+        k: f64,
+        vt0: f64,
+        gamma: f64,
+        smooth: f64,
+        lambda: f64,
+        leak: f64,
+        channel: f64,
+        overlap: f64,
+        junction: f64,
+        bounds: [(f64, f64); 3],
+    }
+
+    const WIDE: [(f64, f64); 3] = [(-2.4, 2.4), (0.0, 2.6), (-2.6, 0.6)];
+
+    impl SquareLaw {
+        fn nfet() -> SquareLaw {
+            SquareLaw {
+                k: 4.4e-4,
+                vt0: 0.45,
+                gamma: 0.2,
+                smooth: 0.04,
+                lambda: 0.1,
+                leak: 1e-9,
+                channel: 1.0e-15,
+                overlap: 0.2e-15,
+                junction: 0.5e-15,
+                bounds: WIDE,
+            }
+        }
+
+        fn pfet() -> SquareLaw {
+            SquareLaw { k: 2.2e-4, vt0: 0.5, channel: 1.6e-15, overlap: 0.3e-15, junction: 0.8e-15, ..SquareLaw::nfet() }
+        }
+
+        fn softplus(&self, u: f64) -> (f64, f64) {
+            let z = u / self.smooth;
+            let value = if z > 30.0 { u } else { self.smooth * z.exp().ln_1p() };
+            (value, 1.0 / (1.0 + (-z).exp()))
+        }
+    }
+
+    impl Device for SquareLaw {
+        fn bounds(&self) -> [(f64, f64); 3] {
+            self.bounds
+        }
+
+        fn eval(&self, x: [f64; 3]) -> MosPoint {
+            let [vgs, vds, vbs] = x;
+            let g = self.gamma;
+            let (fs, ss) = self.softplus(vgs - self.vt0 + g * vbs);
+            let (fd, sd) = self.softplus(vgs - vds - self.vt0 + g * (vbs - vds));
+            let dus = [1.0, 0.0, g];
+            let dud = [1.0, -(1.0 + g), g];
+            let m = 1.0 + self.lambda * vds;
+            let p = fs * fs - fd * fd;
+            let mut point = MosPoint::default();
+
+            let channel = 0.5 * self.k * p * m;
+            let mut dchannel = [0.0; 3];
+            for j in 0..3 {
+                dchannel[j] = 0.5 * self.k * m * (2.0 * fs * ss * dus[j] - 2.0 * fd * sd * dud[j]);
+            }
+            dchannel[1] += 0.5 * self.k * p * self.lambda;
+
+            let vbd = vbs - vds;
+            let dvbd = [0.0, -1.0, 1.0];
+            let dvbs = [0.0, 0.0, 1.0];
+            let dvgs = [1.0, 0.0, 0.0];
+            let dvgd = [1.0, -1.0, 0.0];
+            point.value[ID] = channel - self.leak * vbd;
+            point.value[IS] = -channel - self.leak * vbs;
+            point.value[IB] = self.leak * (vbs + vbd);
+            for j in 0..3 {
+                point.grad[ID][j] = dchannel[j] - self.leak * dvbd[j];
+                point.grad[IS][j] = -dchannel[j] - self.leak * dvbs[j];
+                point.grad[IB][j] = self.leak * (dvbs[j] + dvbd[j]);
+            }
+
+            let inversion = 0.5 * self.channel * (fs + fd);
+            let vgd = vgs - vds;
+            point.value[QG] = inversion + self.overlap * (vgs + vgd);
+            point.value[QD] = -0.5 * inversion - self.overlap * vgd - self.junction * vbd;
+            point.value[QS] = -0.5 * inversion - self.overlap * vgs - self.junction * vbs;
+            point.value[QB] = self.junction * (vbd + vbs);
+            for j in 0..3 {
+                let dinv = 0.5 * self.channel * (ss * dus[j] + sd * dud[j]);
+                point.grad[QG][j] = dinv + self.overlap * (dvgs[j] + dvgd[j]);
+                point.grad[QD][j] = -0.5 * dinv - self.overlap * dvgd[j] - self.junction * dvbd[j];
+                point.grad[QS][j] = -0.5 * dinv - self.overlap * dvgs[j] - self.junction * dvbs[j];
+                point.grad[QB][j] = self.junction * (dvbd[j] + dvbs[j]);
+            }
+            point
+        }
+    }
+
+    fn nfet_geometry() -> Geometry {
+        Geometry { model: "test_nfet".into(), w_nm: 650, l_nm: 150 }
+    }
+
+    fn pfet_geometry() -> Geometry {
+        Geometry { model: "test_pfet".into(), w_nm: 1000, l_nm: 150 }
+    }
+
+    fn models_with(nfet: SquareLaw, pfet: SquareLaw) -> Models {
+        let mut devices: BTreeMap<Geometry, Arc<dyn Device>> = BTreeMap::new();
+        devices.insert(nfet_geometry(), Arc::new(nfet));
+        devices.insert(pfet_geometry(), Arc::new(pfet));
+        Models { devices }
+    }
+
+    fn models() -> Models {
+        models_with(SquareLaw::nfet(), SquareLaw::pfet())
+    }
+
+    // CIRCUIT HELPERS
+
+    fn vsource(c: &mut Circuit, name: &str, pos: &str, neg: &str, source: Source) {
+        let (pos, neg) = (c.node(pos), c.node(neg));
+        c.elements.push(Element::Vsource { name: name.into(), pos, neg, source });
+    }
+
+    fn resistor(c: &mut Circuit, name: &str, a: &str, b: &str, ohms: f64) {
+        let (a, b) = (c.node(a), c.node(b));
+        c.elements.push(Element::Resistor { name: name.into(), a, b, ohms });
+    }
+
+    fn capacitor(c: &mut Circuit, name: &str, a: &str, b: &str, farads: f64) {
+        let (a, b) = (c.node(a), c.node(b));
+        c.elements.push(Element::Capacitor { name: name.into(), a, b, farads });
+    }
+
+    fn mos(c: &mut Circuit, name: &str, d: &str, g: &str, s: &str, b: &str, geometry: Geometry) {
+        let m = Mos { name: name.into(), drain: c.node(d), gate: c.node(g), source: c.node(s), body: c.node(b), geometry };
+        c.elements.push(Element::Mos(m));
+    }
+
+    fn inverter(c: &mut Circuit, name: &str, input: &str, output: &str) {
+        mos(c, &format!("{name}.mp"), output, input, "vdd", "vdd", pfet_geometry());
+        mos(c, &format!("{name}.mn"), output, input, "0", "0", nfet_geometry());
+    }
+
+    fn tran(stop: f64, tmax: Option<f64>) -> Option<Tran> {
+        Some(Tran { step: stop / 100.0, stop, start: 0.0, tmax })
+    }
+
+    fn input_ramps() -> Source {
+        Source::Pwl(vec![(0.0, 0.0), (20e-12, 0.0), (40e-12, 1.8), (300e-12, 1.8), (320e-12, 0.0)])
+    }
+
+    /// Supply, a ramped input, two inverters and a load capacitor.
+    fn inverter_bench() -> Circuit {
+        let mut c = Circuit::new("inverter bench");
+        vsource(&mut c, "vdd", "vdd", "0", Source::Dc(1.8));
+        vsource(&mut c, "vin", "in", "0", input_ramps());
+        inverter(&mut c, "x1", "in", "mid");
+        inverter(&mut c, "x2", "mid", "out");
+        capacitor(&mut c, "cl", "out", "0", 2e-15);
+        c.tran = tran(600e-12, Some(10e-12));
+        c
+    }
+
+    // JACOBIAN
+
+    fn finite_difference_check(polarity: f64, device: &SquareLaw, v: [f64; 4]) {
+        let stamp = mos_stamp(device, &device.bounds, polarity, v);
+        let h = 1e-6;
+        for u in 0..4 {
+            let mut up = v;
+            let mut down = v;
+            up[u] += h;
+            down[u] -= h;
+            let sp = mos_stamp(device, &device.bounds, polarity, up);
+            let sm = mos_stamp(device, &device.bounds, polarity, down);
+            for t in 0..4 {
+                let di = (sp.current[t] - sm.current[t]) / (2.0 * h);
+                let dq = (sp.charge[t] - sm.charge[t]) / (2.0 * h);
+                let ai = stamp.dcurrent[t][u];
+                let aq = stamp.dcharge[t][u];
+                assert!((di - ai).abs() <= 1e-6 * ai.abs().max(1e-6), "current {t} by {u} at {v:?}: {ai} against {di}");
+                assert!((dq - aq).abs() <= 1e-6 * aq.abs().max(1e-15), "charge {t} by {u} at {v:?}: {aq} against {dq}");
+            }
+        }
+    }
+
+    #[test]
+    fn jacobian_matches_finite_differences() {
+        let nfet = SquareLaw::nfet();
+        let pfet = SquareLaw::pfet();
+        // drain, gate, source, body
+        let nfet_forward = [1.1, 1.3, 0.2, -0.1];
+        let nfet_reverse = [0.2, 1.3, 1.1, -0.1];
+        let pfet_forward = [0.4, 0.5, 1.7, 1.8];
+        let pfet_reverse = [1.7, 0.5, 0.4, 1.8];
+        finite_difference_check(1.0, &nfet, nfet_forward);
+        finite_difference_check(1.0, &nfet, nfet_reverse);
+        finite_difference_check(-1.0, &pfet, pfet_forward);
+        finite_difference_check(-1.0, &pfet, pfet_reverse);
+        assert!(!folded_bias(1.0, nfet_forward).1 && folded_bias(1.0, nfet_reverse).1);
+        assert!(!folded_bias(-1.0, pfet_forward).1 && folded_bias(-1.0, pfet_reverse).1);
+    }
+
+    #[test]
+    fn terminal_signs_follow_polarity_and_exchange() {
+        let nfet = SquareLaw::nfet();
+        let pfet = SquareLaw::pfet();
+
+        // an on NFET draws current into its drain, and the exchange mirrors it
+        let forward = mos_stamp(&nfet, &WIDE, 1.0, [1.0, 1.8, 0.0, 0.0]);
+        let reverse = mos_stamp(&nfet, &WIDE, 1.0, [0.0, 1.8, 1.0, 0.0]);
+        assert!(forward.current[DRAIN] > 1e-5 && forward.current[SOURCE] < -1e-5);
+        assert!((forward.current[DRAIN] - reverse.current[SOURCE]).abs() < 1e-12);
+        assert!((forward.charge[DRAIN] - reverse.charge[SOURCE]).abs() < 1e-24);
+        assert_eq!(forward.current[GATE], 0.0);
+
+        // an on PFET sends current out of its drain, and its gate charge is negative
+        let p = mos_stamp(&pfet, &WIDE, -1.0, [0.8, 0.0, 1.8, 1.8]);
+        assert!(p.current[DRAIN] < -1e-5 && p.current[SOURCE] > 1e-5);
+        assert!(p.charge[GATE] < 0.0);
+        let sum: f64 = p.current.iter().sum();
+        assert!(sum.abs() < 1e-15);
+
+        // both exchange directions agree at zero drain-source voltage
+        let a = mos_stamp(&nfet, &WIDE, 1.0, [0.5, 1.2, 0.5 + 1e-13, 0.0]);
+        let b = mos_stamp(&nfet, &WIDE, 1.0, [0.5, 1.2, 0.5 - 1e-13, 0.0]);
+        for t in 0..4 {
+            assert!((a.charge[t] - b.charge[t]).abs() < 1e-25);
+            assert!((a.current[t] - b.current[t]).abs() < 1e-15);
+        }
+    }
+
+    #[test]
+    fn assembled_jacobian_matches_finite_differences() {
+        let mut c = Circuit::new("jacobian");
+        vsource(&mut c, "vdd", "vdd", "0", Source::Dc(1.8));
+        mos(&mut c, "mp", "out", "in", "vdd", "vdd", pfet_geometry());
+        mos(&mut c, "mn", "out", "in", "x", "0", nfet_geometry());
+        mos(&mut c, "mb", "x", "out", "0", "0", nfet_geometry());
+        resistor(&mut c, "r1", "in", "0", 5e3);
+        capacitor(&mut c, "c1", "out", "x", 1e-15);
+        let options = Options { linear: LinearSolver::Dense, ..Options::default() };
+        let mut system = System::build(&c, &models(), &options).unwrap();
+        // the "mn" exchange and both polarities are crossed by these voltages
+        for x in [vec![1.8, 0.9, 0.7, 0.3, -1e-4], vec![1.8, 0.2, 1.5, 0.6, -1e-4], vec![1.8, 1.2, 0.1, 0.4, 2e-5]] {
+            let (a, b) = (2.0 / 1e-12, 1.0);
+            for k in 0..system.charges {
+                system.prev_charge[k] = 1e-16 * k as f64;
+                system.prev_flow[k] = 1e-6;
+            }
+            let mode = Mode::Tran { time: 0.0, a, b };
+            system.assemble(&x, mode);
+            let values = system.values.clone();
+            let Linear::Dense { pattern, .. } = &system.linear else { panic!() };
+            let pattern = pattern.clone();
+            let h = 1e-7;
+            for col in 0..system.unknowns {
+                let mut up = x.clone();
+                let mut down = x.clone();
+                up[col] += h;
+                down[col] -= h;
+                system.assemble(&up, mode);
+                let plus = system.residual.clone();
+                system.assemble(&down, mode);
+                let minus = system.residual.clone();
+                for row in 0..system.unknowns {
+                    let numeric = (plus[row] - minus[row]) / (2.0 * h);
+                    let exact: f64 = pattern
+                        .iter()
+                        .zip(&values)
+                        .filter(|((c, r), _)| *c == col && *r == row)
+                        .map(|(_, v)| *v)
+                        .sum();
+                    assert!(
+                        (numeric - exact).abs() <= 1e-6 * exact.abs().max(1e-3),
+                        "J[{row}][{col}] = {exact} against {numeric} at {x:?}"
+                    );
+                }
+            }
+        }
+    }
+
+    // HAND CALCULATIONS
+
+    /// Response of an RC low-pass to a piecewise-linear input, by superposing
+    /// the ramp response at every change of slope.
+    fn rc_response(points: &[(f64, f64)], tau: f64, t: f64) -> f64 {
+        let ramp = |s: f64| if s <= 0.0 { 0.0 } else { s - tau * (1.0 - (-s / tau).exp()) };
+        let mut v = points[0].1;
+        let mut slope = 0.0;
+        for w in points.windows(2) {
+            let new_slope = (w[1].1 - w[0].1) / (w[1].0 - w[0].0);
+            v += (new_slope - slope) * ramp(t - w[0].0);
+            slope = new_slope;
+        }
+        v - slope * ramp(t - points[points.len() - 1].0)
+    }
+
+    fn rc_circuit(points: Vec<(f64, f64)>, stop: f64, tmax: Option<f64>) -> Circuit {
+        let mut c = Circuit::new("rc");
+        vsource(&mut c, "vin", "in", "0", Source::Pwl(points));
+        resistor(&mut c, "r1", "in", "out", 1e3);
+        capacitor(&mut c, "c1", "out", "0", 10e-15);
+        c.tran = tran(stop, tmax);
+        c
+    }
+
+    fn rc_points() -> Vec<(f64, f64)> {
+        vec![(0.0, 0.0), (10e-12, 0.0), (30e-12, 1.0), (80e-12, 1.0), (90e-12, 0.0)]
+    }
+
+    #[test]
+    fn rc_ramp_matches_closed_form() {
+        let points = rc_points();
+        let c = rc_circuit(points.clone(), 150e-12, None);
+        let w = transient(&c, &Models::default()).unwrap();
+        let out = w.node("out").unwrap();
+        let tau = 10e-12;
+        let mut worst: f64 = 0.0;
+        for (i, &t) in w.time.iter().enumerate() {
+            worst = worst.max((out[i] - rc_response(&points, tau, t)).abs());
+        }
+        // checks at chosen times, interpolated between steps
+        for t in [15e-12, 20e-12, 30e-12, 35e-12, 50e-12, 85e-12, 90e-12, 100e-12, 140e-12] {
+            let v = crate::measure::value_at(&w.time, out, t).unwrap();
+            let exact = rc_response(&points, tau, t);
+            assert!((v - exact).abs() < 1e-3, "t = {t:e}: {v} against {exact}");
+        }
+        assert!(worst < 1e-3, "worst error {worst} V over {} points", w.time.len());
+        // every corner is a time point
+        for (t, _) in &points[1..] {
+            assert!(w.time.contains(t), "no time point at {t:e}");
+        }
+        assert_eq!(*w.time.last().unwrap(), 150e-12);
+        eprintln!("rc: worst {worst:.3e} V, {} points, {:?}", w.time.len(), w.stats);
+    }
+
+    #[test]
+    fn rc_response_catches_a_swapped_edge() {
+        // the closed form is itself checked against plain values
+        let points = rc_points();
+        let tau = 10e-12;
+        assert!(rc_response(&points, tau, 5e-12).abs() < 1e-15);
+        let settled = rc_response(&points, tau, 79e-12);
+        assert!((settled - 1.0).abs() < 1e-2);
+        let late = rc_response(&points, tau, 400e-12);
+        assert!(late.abs() < 1e-9);
+    }
+
+    #[test]
+    fn held_node_is_released_for_the_transient() {
+        let mut c = Circuit::new("discharge");
+        resistor(&mut c, "r1", "n", "0", 2e3);
+        capacitor(&mut c, "c1", "n", "0", 5e-15);
+        let n = c.find_node("n").unwrap();
+        c.ic.push((n, 1.2));
+        c.tran = tran(50e-12, Some(1e-12));
+        let dc = operating_point(&c, &Models::default()).unwrap();
+        assert_eq!(dc[n], 1.2);
+        let w = transient(&c, &Models::default()).unwrap();
+        let v = w.node("n").unwrap();
+        for (i, &t) in w.time.iter().enumerate() {
+            let exact = 1.2 * (-t / 10e-12).exp();
+            assert!((v[i] - exact).abs() < 1e-3, "t = {t:e}: {} against {exact}", v[i]);
+        }
+    }
+
+    fn pin_capacitance(edge: Edge) -> f64 {
+        let (v0, v1) = match edge {
+            Edge::Rise => (0.0, 1.8),
+            Edge::Fall => (1.8, 0.0),
+        };
+        let mut c = Circuit::new("pin");
+        vsource(&mut c, "vp", "p", "0", Source::Pwl(vec![(0.0, v0), (10e-12, v0), (30e-12, v1)]));
+        resistor(&mut c, "rs", "p", "pin", 100.0);
+        capacitor(&mut c, "cpin", "pin", "0", 10e-15);
+        c.tran = tran(60e-12, None);
+        let w = transient(&c, &Models::default()).unwrap();
+        let i = w.source_current("vp").unwrap();
+        // a source that charges the pin delivers current, read negative
+        let charge = -integral(&w.time, i, 0.0, 60e-12).unwrap();
+        charge / (v1 - v0)
+    }
+
+    #[test]
+    fn pin_capacitance_from_source_charge() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let cap = pin_capacitance(edge);
+            assert!((cap - 10e-15).abs() < 1e-3 * 10e-15, "{edge:?}: {cap:e} F");
+        }
+    }
+
+    // INVERTERS
+
+    #[test]
+    fn inverter_bench_switches() {
+        let c = inverter_bench();
+        let m = models();
+        let dc = operating_point(&c, &m).unwrap();
+        let mid = c.find_node("mid").unwrap();
+        let out = c.find_node("out").unwrap();
+        assert!((dc[mid] - 1.8).abs() < 1e-3 && dc[out].abs() < 1e-3, "{dc:?}");
+
+        let started = Instant::now();
+        let w = transient(&c, &m).unwrap();
+        let elapsed = started.elapsed();
+        let (vin, vmid, vout) = (w.node("in").unwrap(), w.node("mid").unwrap(), w.node("out").unwrap());
+        let fall = delay(&w.time, vin, 0.9, Edge::Rise, vmid, 0.9, Edge::Fall, 0.0).unwrap();
+        let rise = delay(&w.time, vin, 0.9, Edge::Fall, vmid, 0.9, Edge::Rise, 200e-12).unwrap();
+        let out_rise = crossing(&w.time, vout, 0.9, Edge::Rise, 0.0).unwrap();
+        let slew = transition(&w.time, vout, 0.36, 1.44, Edge::Rise, 0.0).unwrap();
+        assert!(fall > 0.0 && rise > 0.0 && out_rise > 30e-12 && slew > 0.0);
+        let supply = w.source_current("vdd").unwrap();
+        let delivered = integral(&w.time, supply, 0.0, 600e-12).unwrap();
+        assert!(delivered < 0.0, "the supply must deliver charge, not {delivered:e} C");
+        eprintln!(
+            "inverters: fall {:.3} ps, rise {:.3} ps, out slew {:.3} ps, {} points in {:?}, {:?}",
+            fall * 1e12,
+            rise * 1e12,
+            slew * 1e12,
+            w.time.len(),
+            elapsed,
+            w.stats
+        );
+    }
+
 }
