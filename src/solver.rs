@@ -59,7 +59,7 @@ impl Default for Options {
             vntol: 10e-6,
             abstol: 1e-12,
             max_update: 0.2,
-            lte_reltol: 1e-3,
+            lte_reltol: 3e-4,
             lte_abstol: 1e-9,
             gmin_start: 1e-3,
             gmin_steps: 10,
@@ -316,6 +316,9 @@ struct System {
     floor: Vec<f64>,
     update: Vec<f64>,
     charge: Vec<f64>,
+    charge_grad: Vec<[f64; 4]>,  // by the voltages of charge_nodes
+    charge_nodes: Vec<[usize; 4]>,
+    charge_home: Vec<[usize; 2]>, // nodes whose currents scale its tolerance
     flow: Vec<f64>,
     prev_charge: Vec<f64>,
     prev_flow: Vec<f64>,
@@ -482,6 +485,19 @@ impl System {
             ic.push((k, value));
         }
 
+        let mut charge_nodes = vec![[GROUND; 4]; charges];
+        let mut charge_home = vec![[GROUND; 2]; charges];
+        for c in &capacitors {
+            charge_nodes[c.charge] = [c.nodes[0], c.nodes[1], GROUND, GROUND];
+            charge_home[c.charge] = c.nodes;
+        }
+        for m in &mosfets {
+            for t in 0..4 {
+                charge_nodes[m.charge + t] = m.nodes;
+                charge_home[m.charge + t] = [m.nodes[t], GROUND];
+            }
+        }
+
         let diagonal = (0..unknowns).map(|k| slot_of(&pattern, Some(k), Some(k)).unwrap()).collect();
         let mut row_slots = vec![Vec::new(); unknowns];
         for (s, &(_, r)) in pattern.iter().enumerate() {
@@ -517,6 +533,9 @@ impl System {
             floor: vec![0.0; unknowns],
             update: vec![0.0; unknowns],
             charge: vec![0.0; charges],
+            charge_grad: vec![[0.0; 4]; charges],
+            charge_nodes,
+            charge_home,
             flow: vec![0.0; charges],
             prev_charge: vec![0.0; charges],
             prev_flow: vec![0.0; charges],
@@ -566,6 +585,7 @@ impl System {
         for c in &self.capacitors {
             let q = c.farads * (volt(c.nodes[0]) - volt(c.nodes[1]));
             self.charge[c.charge] = q;
+            self.charge_grad[c.charge] = [c.farads, -c.farads, 0.0, 0.0];
             if !dynamic {
                 self.flow[c.charge] = 0.0;
                 continue;
@@ -591,6 +611,7 @@ impl System {
             for t in 0..4 {
                 let slot = m.charge + t;
                 self.charge[slot] = st.charge[t];
+                self.charge_grad[slot] = st.dcharge[t];
                 let i = if dynamic { a * (st.charge[t] - self.prev_charge[slot]) - b * self.prev_flow[slot] } else { 0.0 };
                 self.flow[slot] = i;
                 if let Some(k) = unknown(m.nodes[t]) {
@@ -648,8 +669,29 @@ impl System {
 
     // NEWTON
 
-    /// Solves at mode from the guess in x. On success x holds the last
-    /// iterate, at which the charges and flows were evaluated.
+    /// Carries the charges and flows of the last assembly to the final
+    /// Newton update to first order. Charges taken at the last iterate
+    /// instead carry its error of up to vntol, which the truncation error
+    /// estimate would read as a third derivative on short steps.
+    fn follow_charges(&mut self, mode: Mode) {
+        let a = match mode {
+            Mode::Tran { a, .. } => a,
+            Mode::Dc { .. } => 0.0,
+        };
+        for k in 0..self.charges {
+            let mut change = 0.0;
+            for (u, &node) in self.charge_nodes[k].iter().enumerate() {
+                if node != GROUND {
+                    change += self.charge_grad[k][u] * self.update[node - 1];
+                }
+            }
+            self.charge[k] += change;
+            self.flow[k] += a * change;
+        }
+    }
+
+    /// Solves at mode from the guess in x. On success x holds the solution
+    /// and the charges and flows follow it.
     fn newton(&mut self, x: &mut [f64], mode: Mode, limit: usize) -> std::result::Result<usize, Failure> {
         let reltol = self.options.reltol;
         let vntol = self.options.vntol;
@@ -689,11 +731,12 @@ impl System {
                     settled = false;
                 }
             }
-            if settled && balanced {
-                return Ok(iteration);
-            }
             for k in 0..self.unknowns {
                 x[k] += self.update[k];
+            }
+            if settled && balanced {
+                self.follow_charges(mode);
+                return Ok(iteration);
             }
         }
         Err(Failure::Iterations(limit))
@@ -992,7 +1035,13 @@ impl System {
         }
         let mut worst: f64 = 0.0;
         for k in 0..self.charges {
-            let tolerance = h * (reltol * self.flow[k].abs().max(self.prev_flow[k].abs()) + abstol);
+            let mut current = self.flow[k].abs().max(self.prev_flow[k].abs());
+            for &node in &self.charge_home[k] {
+                if let Some(row) = unknown(node) {
+                    current = current.max(self.scale[row]);
+                }
+            }
+            let tolerance = h * (reltol * current + abstol);
             let error = if n == 2 {
                 // backward Euler: h^2/2 * q''
                 let (t0, q0) = history.point(1, k);
@@ -1516,9 +1565,9 @@ mod tests {
         for t in [15e-12, 20e-12, 30e-12, 35e-12, 50e-12, 85e-12, 90e-12, 100e-12, 140e-12] {
             let v = crate::measure::value_at(&w.time, out, t).unwrap();
             let exact = rc_response(&points, tau, t);
-            assert!((v - exact).abs() < 1e-3, "t = {t:e}: {v} against {exact}");
+            assert!((v - exact).abs() < 2e-4, "t = {t:e}: {v} against {exact}");
         }
-        assert!(worst < 1e-3, "worst error {worst} V over {} points", w.time.len());
+        assert!(worst < 2e-4, "worst error {worst} V over {} points", w.time.len());
         // every corner is a time point
         for (t, _) in &points[1..] {
             assert!(w.time.contains(t), "no time point at {t:e}");
@@ -1614,6 +1663,59 @@ mod tests {
             elapsed,
             w.stats
         );
+    }
+
+
+    /// Two inverters behind a 5 ps input ramp, driving `load`.
+    fn fast_pair(load: f64, tmax: f64) -> Circuit {
+        let mut c = Circuit::new("fast pair");
+        vsource(&mut c, "vdd", "vdd", "0", Source::Dc(1.8));
+        let ramp = 5e-12;
+        let input = vec![(0.0, 0.0), (20e-12, 0.0), (20e-12 + ramp, 1.8), (500e-12, 1.8), (500e-12 + ramp, 0.0)];
+        vsource(&mut c, "vin", "in", "0", Source::Pwl(input));
+        inverter(&mut c, "x1", "in", "mid");
+        inverter(&mut c, "x2", "mid", "out");
+        capacitor(&mut c, "cl", "out", "0", load);
+        c.tran = tran(1000e-12, Some(tmax));
+        c
+    }
+
+    /// Delays and 20 to 80 % transitions of both output edges.
+    fn timing(w: &Waveforms) -> [f64; 4] {
+        let (vin, vout) = (w.node("in").unwrap(), w.node("out").unwrap());
+        [
+            delay(&w.time, vin, 0.9, Edge::Rise, vout, 0.9, Edge::Rise, 0.0).unwrap(),
+            delay(&w.time, vin, 0.9, Edge::Fall, vout, 0.9, Edge::Fall, 400e-12).unwrap(),
+            transition(&w.time, vout, 0.36, 1.44, Edge::Rise, 0.0).unwrap(),
+            transition(&w.time, vout, 0.36, 1.44, Edge::Fall, 400e-12).unwrap(),
+        ]
+    }
+
+    #[test]
+    fn time_step_error_is_small() {
+        let m = models();
+        let reference_options = Options { lte_reltol: 1e-7, ..Options::default() };
+        for load in [0.2e-15, 20e-15] {
+            let reference = timing(&transient_with(&fast_pair(load, 0.05e-12), &m, &reference_options).unwrap());
+            let started = Instant::now();
+            let w = transient(&fast_pair(load, 10e-12), &m).unwrap();
+            let elapsed = started.elapsed();
+            let got = timing(&w);
+            let worst = (0..4).map(|j| (got[j] - reference[j]).abs()).fold(0.0, f64::max);
+            eprintln!(
+                "fast pair, {:.1} fF: delays {:.3} {:.3} ps, transitions {:.3} {:.3} ps, worst step error {:.4} ps, {} steps, {} rejected, {:?}",
+                load * 1e15,
+                got[0] * 1e12,
+                got[1] * 1e12,
+                got[2] * 1e12,
+                got[3] * 1e12,
+                worst * 1e12,
+                w.stats.accepted,
+                w.stats.rejected,
+                elapsed
+            );
+            assert!(worst < 0.05e-12, "time-step error {worst:e} s at {load:e} F");
+        }
     }
 
 }
