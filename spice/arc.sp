@@ -1,7 +1,6 @@
 * nuvtro arc bench {cell} at {corner}
 .lib "{models}" tt
 .include "{netlist}"
-.temp 25
 {options}
 xdut {ports} {cell}
 {supplies}

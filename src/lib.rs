@@ -13,5 +13,7 @@ pub mod liberty;
 pub mod bench;
 pub mod characterise;
 pub mod unseen;
+pub mod pending;
+pub mod flow;
 
 pub use error::{Context, Error, Result};

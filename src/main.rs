@@ -1,4 +1,179 @@
-fn main() {
-    eprintln!("nuvtro: no command yet");
-    std::process::exit(2);
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use nuvtro::error::{Context, Result};
+use nuvtro::kit::Kit;
+use nuvtro::{bail, flow, pending, unseen};
+
+#[derive(Parser)]
+#[command(name = "nuvtro", about = "Threshold-shift ageing views of sky130_fd_sc_hd cells")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Write the aged netlist of a cell at a corner (tt, tt_vtn_p80, tt_vtp_m20, ...)
+    Netlist {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Sweep (or load) the device tables of every transistor in the given netlists
+    Tables {
+        #[arg(long)]
+        cache: PathBuf,
+        netlists: Vec<PathBuf>,
+    },
+    /// Write the library header from the shipped tt Liberty
+    Header {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        library: String,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Characterise one cell at one corner into OUT/CELL.lib
+    Characterise {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        netlist: PathBuf,
+        #[arg(long)]
+        cache: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Solver against ngspice at the fixed unseen points; --seed adds a random draw that is scored only
+    Unseen {
+        #[arg(long)]
+        points: PathBuf,
+        #[arg(long)]
+        cache: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+        #[arg(long)]
+        seed: Option<u64>,
+        #[arg(long, default_value_t = 20)]
+        extra: usize,
+    },
+    /// Write the fixed unseen-point list from the shipped index grids
+    UnseenPoints {
+        #[arg(long)]
+        out: PathBuf,
+        cells: Vec<String>,
+    },
+    /// Print the pending list and fail on any row that holds an accuracy check
+    Pending { file: PathBuf },
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match cli.command {
+        Command::Netlist { cell, corner, out } => flow::write_cell_netlist(&Kit::from_env()?, &cell, &corner, &out),
+        Command::Tables { cache, netlists } => {
+            if netlists.is_empty() {
+                bail!("tables: no netlist given");
+            }
+            let named = netlists.iter().map(|p| Ok((p.clone(), flow::cell_of(p)?))).collect::<Result<Vec<_>>>()?;
+            let models = flow::models_for(&named, &Kit::from_env()?, &cache)?;
+            println!("nuvtro: {} device tables in {}", models.devices.len(), cache.display());
+            Ok(())
+        }
+        Command::Header { corner, library, out } => {
+            if corner != "tt" {
+                bail!("header: only the tt corner has a shipped header here, not '{corner}'");
+            }
+            flow::write_header(&Kit::from_env()?, &library, &out)
+        }
+        Command::Characterise { cell, corner, netlist, cache, out } => {
+            let kit = Kit::from_env()?;
+            if flow::characterise_cell(&kit, &cell, &corner, &netlist, &cache, &out)? {
+                println!("nuvtro: {cell} at {corner} written to {}", out.join(format!("{cell}.lib")).display());
+            }
+            Ok(())
+        }
+        Command::Unseen { points, cache, out, seed, extra } => unseen_command(&points, &cache, &out, seed, extra),
+        Command::UnseenPoints { out, cells } => {
+            if cells.is_empty() {
+                bail!("unseen-points: no cell given");
+            }
+            flow::write_points(&Kit::from_env()?, &cells, &out)
+        }
+        Command::Pending { file } => {
+            let text = std::fs::read_to_string(&file).context(file.display())?;
+            let rows = pending::parse(&text)?;
+            let accuracy: Vec<_> = rows.iter().filter(|r| pending::is_accuracy(r)).collect();
+            println!("nuvtro: {} open rows in {}", rows.len(), file.display());
+            for row in &accuracy {
+                println!("  accuracy check on the list, line {}: {}", row.line, row.key);
+            }
+            if !accuracy.is_empty() {
+                bail!("{} pending rows hold an accuracy check open", accuracy.len());
+            }
+            Ok(())
+        }
+    }
+}
+
+fn unseen_command(points: &PathBuf, cache: &PathBuf, out: &PathBuf, seed: Option<u64>, extra: usize) -> Result<()> {
+    let kit = Kit::from_env()?;
+    let text = std::fs::read_to_string(points).context(points.display())?;
+    let fixed = unseen::parse_points(&text).context(points.display())?;
+    std::fs::create_dir_all(out).context(out.display())?;
+    let build = PathBuf::from("build");
+
+    let run = flow::run_unseen(&kit, &fixed, cache, &build, &out.join("fixed"))?;
+    std::fs::write(out.join("fixed.csv"), unseen::report_csv(&run.outcomes))?;
+    println!("Unseen points, solver against ngspice (limit {} % or {} ps):", unseen::LIMIT_PERCENT, unseen::LIMIT_PS);
+    print!("{}", unseen::summary(&run.outcomes));
+    println!(
+        "{} transients: ngspice {:.1} s, solver {:.1} s wall on the thread pool",
+        run.timing.transients, run.timing.ngspice_seconds, run.timing.solver_seconds
+    );
+    let failed: Vec<_> = run.outcomes.iter().filter(|o| !o.passes()).collect();
+
+    if let Some(seed) = seed {
+        let cells: Vec<String> = {
+            let mut c: Vec<String> = fixed.iter().map(|p| p.cell.clone()).collect();
+            c.sort();
+            c.dedup();
+            c
+        };
+        let shipped = flow::shipped_library(&kit)?;
+        let arcs = flow::arcs_with_grids(&kit, &shipped, &cells)?;
+        let drawn = unseen::random_points(&arcs, extra, seed);
+        let random = flow::run_unseen(&kit, &drawn, cache, &build, &out.join(format!("seed{seed}")))?;
+        std::fs::write(out.join(format!("seed{seed}.csv")), unseen::report_csv(&random.outcomes))?;
+        let held = random.outcomes.iter().filter(|o| o.passes()).count();
+        println!("Random draw, seed {seed} (a score, not a gate): {held} of {} points within the limit", random.outcomes.len());
+        print!("{}", unseen::summary(&random.outcomes));
+    }
+
+    if !failed.is_empty() {
+        for o in &failed {
+            println!("  miss: {} delay {:+.3} ps, transition {:+.3} ps", o.point.csv(), o.delay().0 * 1e12, o.transition().0 * 1e12);
+        }
+        bail!("{} of {} unseen points miss the solver limit", failed.len(), run.outcomes.len());
+    }
+    println!("all {} unseen points within the limit", run.outcomes.len());
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("nuvtro: error: {e}");
+            ExitCode::FAILURE
+        }
+    }
 }

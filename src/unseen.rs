@@ -9,7 +9,7 @@ use crate::bail;
 use crate::bench::{self, Bench, EdgeResult, Stimulus, Thresholds};
 use crate::characterise::{Arc, Driver, Setup};
 use crate::circuit::Models;
-use crate::error::{Context, Result};
+use crate::error::{Context as _, Result};
 use crate::kit::Kit;
 use crate::ngspice;
 
@@ -241,18 +241,18 @@ pub fn worst(outcomes: &[&Outcome], figure: impl Fn(&Outcome) -> (f64, f64)) -> 
 
 // RUNS
 
-pub struct Context<'a> {
+pub struct Gate<'a> {
     pub kit: &'a Kit,
     pub models: &'a Models,
     pub thresholds: Thresholds,
     pub driver: &'a dyn Driver,
     pub options: String,
-    pub netlist: &'a dyn Fn(&str, &str) -> Result<PathBuf>,
+    pub netlist: &'a (dyn Fn(&str, &str) -> Result<PathBuf> + Sync),
     pub arcs: &'a BTreeMap<(String, String, String), Arc>,
     pub workdir: PathBuf,
 }
 
-fn corner(point: &Point) -> String {
+fn corner(point: &Point) -> Result<String> {
     crate::netlist::Shift { dvtn_mv: point.dvtn_mv, dvtp_mv: point.dvtp_mv }.corner()
 }
 
@@ -262,7 +262,7 @@ fn alter_vector(points: &[(f64, f64)]) -> String {
 }
 
 /// Runs every point of one group in a single ngspice session and measures each.
-fn ngspice_group(context: &Context, bench: &Bench, group: &[(usize, Stimulus, &Arc, &Point)], folder: &Path) -> Result<Vec<EdgeResult>> {
+fn ngspice_group(context: &Gate, bench: &Bench, group: &[(usize, Stimulus, &Arc, &Point)], folder: &Path) -> Result<Vec<EdgeResult>> {
     std::fs::create_dir_all(folder)?;
     let mut control = String::from(".control\nset wr_singlescale\n");
     for (k, (_, stimulus, arc, _)) in group.iter().enumerate() {
@@ -310,7 +310,7 @@ pub struct Timing {
     pub transients: usize,
 }
 
-pub fn run(context: &Context, points: &[Point]) -> Result<(Vec<Outcome>, Timing)> {
+pub fn run(context: &Gate, points: &[Point]) -> Result<(Vec<Outcome>, Timing)> {
     // benches and stimuli
     let mut prepared = Vec::new();
     for (index, point) in points.iter().enumerate() {
@@ -318,7 +318,7 @@ pub fn run(context: &Context, points: &[Point]) -> Result<(Vec<Outcome>, Timing)
             Some(a) => a,
             None => bail!("{} has no arc {}->{}", point.cell, point.input, point.output),
         };
-        let corner = corner(point);
+        let corner = corner(point)?;
         let netlist = (context.netlist)(&point.cell, &corner)?;
         let bench = Bench::new(&point.cell, &corner, &netlist, &context.kit.models_lib()?, &context.options)?;
         prepared.push((index, bench, arc, point));

@@ -1,0 +1,380 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::bail;
+use crate::bench::{self, Bench, Drive, Stimulus, Thresholds};
+use crate::characterise::{self, Arc, Driver, Refined, Setup};
+use crate::circuit::{Geometry, Models};
+use crate::device;
+use crate::error::{Context, Result};
+use crate::kit::Kit;
+use crate::liberty::{self, Group, Header};
+use crate::netlist::{self, Shift};
+use crate::spice;
+use crate::unseen::{self, Point};
+use crate::verilog;
+
+pub const SHIPPED_CORNER: &str = "tt_025C_1v80";
+
+// SHARED INPUTS
+
+pub struct HeaderDriver<'a>(pub &'a Header);
+
+impl Driver for HeaderDriver<'_> {
+    fn shape(&self, slew: f64, _rising: bool) -> Result<Vec<(f64, f64)>> {
+        // Always the rising shape: Drive turns it over for a falling edge.
+        let ramp = self.0.driver_ramp(slew * 1e9, true)?;
+        Ok(ramp.into_iter().map(|(t, level)| (t * 1e-9, level)).collect())
+    }
+}
+
+pub fn thresholds(header: &Header) -> Thresholds {
+    Thresholds {
+        input_rise: header.input_threshold_pct_rise / 100.0,
+        input_fall: header.input_threshold_pct_fall / 100.0,
+        output_rise: header.output_threshold_pct_rise / 100.0,
+        output_fall: header.output_threshold_pct_fall / 100.0,
+        slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+        slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+        slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+        slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+        slew_derate: header.slew_derate_from_library,
+    }
+}
+
+pub fn shipped_library(kit: &Kit) -> Result<Group> {
+    let path = kit.liberty(SHIPPED_CORNER)?;
+    eprintln!("nuvtro: reading {}", path.display());
+    liberty::read_liberty(&path)
+}
+
+fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir).context(dir.display())?;
+    }
+    let temporary = path.with_extension(format!("tmp{}", std::process::id()));
+    std::fs::write(&temporary, text).context(temporary.display())?;
+    std::fs::rename(&temporary, path).context(path.display())?;
+    Ok(())
+}
+
+/// Transistor geometries of a cell, read by flattening one instance of its netlist.
+pub fn cell_geometries(netlist: &Path, cell: &str) -> Result<Vec<Geometry>> {
+    let text = std::fs::read_to_string(netlist).context(netlist.display())?;
+    let ports = bench::subckt_ports(&text, cell).context(netlist.display())?;
+    let deck = format!("* geometries of {cell}\n.include \"{}\"\nxdut {} {cell}\n.end\n", netlist.display(), ports.join(" "));
+    let circuit = spice::parse_deck(&deck, Path::new("."))?;
+    Ok(circuit.geometries())
+}
+
+pub fn models_for(netlists: &[(PathBuf, String)], kit: &Kit, cache: &Path) -> Result<Models> {
+    let mut geometries = Vec::new();
+    for (path, cell) in netlists {
+        geometries.extend(cell_geometries(path, cell)?);
+    }
+    geometries.sort();
+    geometries.dedup();
+    device::models(&geometries, kit, cache)
+}
+
+/// The cell name a netlist file holds, from its file name.
+pub fn cell_of(netlist: &Path) -> Result<String> {
+    match netlist.file_stem().and_then(|s| s.to_str()) {
+        Some(stem) => Ok(stem.to_string()),
+        None => bail!("{} does not name a cell", netlist.display()),
+    }
+}
+
+// COMMANDS
+
+pub fn write_cell_netlist(kit: &Kit, cell: &str, corner: &str, out: &Path) -> Result<()> {
+    let shift = Shift::from_corner(corner)?;
+    netlist::write_netlist(&kit.cell_spice()?, cell, &shift, out)
+}
+
+pub fn write_header(kit: &Kit, library: &str, out: &Path) -> Result<()> {
+    let shipped = shipped_library(kit)?;
+    let header = Header::from_library(&shipped)?;
+    write_atomic(out, &liberty::write_header(&header, library))
+}
+
+/// Truth table of the kit's Verilog model.
+pub fn verilog_table(model: &verilog::Model) -> Result<Vec<(BTreeMap<String, bool>, BTreeMap<String, bool>)>> {
+    characterise::input_vectors(model.inputs())
+        .into_iter()
+        .map(|vector| {
+            let out = model.eval(&vector)?;
+            Ok((vector, out))
+        })
+        .collect()
+}
+
+pub fn kit_model(kit: &Kit, cell: &str) -> Result<verilog::Model> {
+    let path = kit.verilog()?;
+    let text = std::fs::read_to_string(&path).context(path.display())?;
+    verilog::cell_function(&text, cell)
+}
+
+/// Slews and loads of the shipped cell_rise table of an arc, in seconds and farads.
+pub fn shipped_grid(shipped_cell: &Group, arc: &Arc) -> Result<(Vec<f64>, Vec<f64>)> {
+    let index = liberty::shipped_index(shipped_cell, &arc.output, &arc.input, None, "cell_rise")?;
+    if index.index_2.len() < 2 || index.index_1.len() < 2 {
+        bail!("{}->{}: shipped cell_rise is not a two-dimensional table", arc.input, arc.output);
+    }
+    Ok((index.index_1.iter().map(|x| x * 1e-9).collect(), index.index_2.iter().map(|x| x * 1e-12).collect()))
+}
+
+fn ns_table(slews: &[f64], loads: &[f64], values: &[Vec<f64>]) -> liberty::Table {
+    liberty::Table {
+        index_1: slews.iter().map(|x| x * 1e9).collect(),
+        index_2: loads.iter().map(|x| x * 1e12).collect(),
+        values: values.iter().map(|row| row.iter().map(|x| x * 1e9).collect()).collect(),
+    }
+}
+
+/// Characterises one cell at one corner into `out/CELL.lib`, or leaves `out/CELL.miss`
+/// with the measured error when a table cannot be refined within bounds.
+pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, cache: &Path, out: &Path) -> Result<bool> {
+    let shipped = shipped_library(kit)?;
+    let header = Header::from_library(&shipped)?;
+    let shipped_cell = liberty::shipped_cell(&shipped, cell)?;
+    let driver = HeaderDriver(&header);
+
+    let models = models_for(&[(netlist.to_path_buf(), cell.to_string())], kit, cache)?;
+    let bench = Bench::new(cell, corner, netlist, &kit.models_lib()?, device::SIM_OPTIONS)?;
+    let setup = Setup { bench, models: &models, thresholds: thresholds(&header), driver: &driver };
+
+    // truth table against the kit's Verilog model
+    let model = kit_model(kit, cell)?;
+    let inputs = model.inputs().to_vec();
+    let outputs = model.outputs().to_vec();
+    let logic: Vec<String> = setup.bench.logic_ports();
+    for pin in inputs.iter().chain(&outputs) {
+        if !logic.contains(pin) {
+            bail!("{cell}: Verilog pin {pin} is not a port of the netlist");
+        }
+    }
+    let mut table = Vec::new();
+    for (vector, expected) in verilog_table(&model)? {
+        let got = setup.dc_outputs(&vector, &outputs)?;
+        if got != expected {
+            bail!("{cell}: inputs {vector:?} give {got:?} in the solver, the kit's Verilog model says {expected:?}");
+        }
+        table.push((vector, got));
+    }
+    let arcs = characterise::find_arcs(&inputs, &outputs, &table)?;
+    eprintln!("nuvtro: {cell} at {corner}: {} arcs from the truth table", arcs.len());
+
+    // timing tables
+    let mut refined = Vec::new();
+    for arc in &arcs {
+        let (slews, loads) = shipped_grid(shipped_cell, arc)?;
+        match characterise::refine(&setup, arc, &slews, &loads)? {
+            Refined::Done(tables) => refined.push(tables),
+            Refined::Missed(_, miss) => {
+                let text = format!(
+                    "{cell} {}->{} {} at {corner}: bilinear {:.3} ps against {:.3} ps simulated at slew {:.4} ns, load {:.5} pF after {} passes",
+                    arc.input,
+                    arc.output,
+                    miss.figure,
+                    miss.interpolated * 1e12,
+                    miss.simulated * 1e12,
+                    miss.slew * 1e9,
+                    miss.load * 1e12,
+                    characterise::REFINE_PASSES
+                );
+                eprintln!("nuvtro: left out: {text}");
+                write_atomic(&out.join(format!("{cell}.miss")), &format!("{text}\n"))?;
+                let _ = std::fs::remove_file(out.join(format!("{cell}.lib")));
+                return Ok(false);
+            }
+        }
+    }
+
+    // pin capacitance at the middle slew and load of the pin's own arc
+    let mut capacitance: BTreeMap<String, (f64, f64)> = BTreeMap::new();
+    for pin in &inputs {
+        let arc = match arcs.iter().find(|a| a.input == *pin) {
+            Some(a) => a,
+            None => bail!("{cell}: input {pin} moves no output, so its capacitance has no bench"),
+        };
+        let (slews, loads) = shipped_grid(shipped_cell, arc)?;
+        let (slew, load) = (slews[slews.len() / 2], loads[loads.len() / 2]);
+        let rise = setup.pin_capacitance(arc, true, slew, load)?;
+        let fall = setup.pin_capacitance(arc, false, slew, load)?;
+        capacitance.insert(pin.clone(), (rise, fall));
+    }
+
+    // Liberty cell
+    let netlist_text = std::fs::read_to_string(netlist).context(netlist.display())?;
+    let lef = std::fs::read_to_string(kit.lef()?).context("kit LEF")?;
+    let shipped_pins = liberty::shipped_pins(shipped_cell)?;
+    let mut pins = Vec::new();
+    for name in inputs.iter().chain(&outputs) {
+        let shipped_pin = match shipped_pins.iter().find(|p| p.name == *name) {
+            Some(p) => p,
+            None => bail!("{cell}: the shipped Liberty has no pin {name}"),
+        };
+        let power = shipped_pin.related_power_pin.clone().unwrap_or_default();
+        let ground = shipped_pin.related_ground_pin.clone().unwrap_or_default();
+        let mut pin = liberty::Pin {
+            name: name.clone(),
+            direction: shipped_pin.direction.clone(),
+            related_power_pin: power.clone(),
+            related_ground_pin: ground,
+            attributes: shipped_pin.attributes.clone(),
+            ..Default::default()
+        };
+        if let Some(&(rise, fall)) = capacitance.get(name) {
+            pin.rise_capacitance = Some(rise * 1e12);
+            pin.fall_capacitance = Some(fall * 1e12);
+            pin.capacitance = Some(0.5 * (rise + fall) * 1e12);
+        } else {
+            let traced = characterise::pull_up_supply(&netlist_text, cell, name)?;
+            if traced != power {
+                bail!("{cell}: output {name} is pulled up from {traced} in the netlist, the shipped related_power_pin is {power}");
+            }
+            pin.function = shipped_pin.function.clone();
+            for tables in refined.iter().filter(|t| t.arc.output == *name) {
+                let make = |f: usize| Some(ns_table(&tables.slews, &tables.loads, &tables.values[f]));
+                pin.timing.push(liberty::Timing {
+                    related_pin: tables.arc.input.clone(),
+                    timing_sense: tables.arc.timing_sense().to_string(),
+                    timing_type: "combinational".to_string(),
+                    cell_rise: make(0),
+                    rise_transition: make(1),
+                    cell_fall: make(2),
+                    fall_transition: make(3),
+                    ..Default::default()
+                });
+                let max_load = tables.loads.last().unwrap() * 1e12;
+                pin.attributes.retain(|(k, _)| k != "max_capacitance");
+                pin.attributes.push(("max_capacitance".to_string(), liberty::fmt_num(max_load)));
+            }
+        }
+        pins.push(pin);
+    }
+    let written = liberty::Cell {
+        name: cell.to_string(),
+        area: liberty::lef_area(&lef, cell)?,
+        attributes: liberty::shipped_cell_attributes(shipped_cell),
+        groups: liberty::shipped_cell_groups(shipped_cell)?,
+        pg_pins: liberty::shipped_pg_pins(shipped_cell)?,
+        pins,
+    };
+    write_atomic(&out.join(format!("{cell}.lib")), &liberty::write_cell(&written)?)?;
+    let _ = std::fs::remove_file(out.join(format!("{cell}.miss")));
+    for tables in &refined {
+        eprintln!(
+            "nuvtro: {cell} {}->{}: {}x{} grid after {} passes",
+            tables.arc.input,
+            tables.arc.output,
+            tables.slews.len(),
+            tables.loads.len(),
+            tables.passes
+        );
+    }
+    Ok(true)
+}
+
+/// Arcs of the kit's Verilog model with the shipped grid of each, for the point lists.
+pub fn arcs_with_grids(kit: &Kit, shipped: &Group, cells: &[String]) -> Result<Vec<(String, Arc, Vec<f64>, Vec<f64>)>> {
+    let mut out = Vec::new();
+    for cell in cells {
+        let model = kit_model(kit, cell)?;
+        let arcs = characterise::find_arcs(model.inputs(), model.outputs(), &verilog_table(&model)?)?;
+        let shipped_cell = liberty::shipped_cell(shipped, cell)?;
+        for arc in arcs {
+            let (slews, loads) = shipped_grid(shipped_cell, &arc)?;
+            out.push((cell.clone(), arc, slews, loads));
+        }
+    }
+    Ok(out)
+}
+
+pub fn write_points(kit: &Kit, cells: &[String], out: &Path) -> Result<()> {
+    let shipped = shipped_library(kit)?;
+    let arcs = arcs_with_grids(kit, &shipped, cells)?;
+    let mut text = String::from(
+        "# Generated by 'nuvtro unseen-points' from the shipped tt index grids; slews at 0.3 and loads at 0.7 of an interval.\n",
+    );
+    text.push_str(unseen::HEADER);
+    text.push('\n');
+    for point in unseen::fixed_points(&arcs) {
+        text.push_str(&point.csv());
+        text.push('\n');
+    }
+    write_atomic(out, &text)
+}
+
+pub struct UnseenRun {
+    pub outcomes: Vec<unseen::Outcome>,
+    pub timing: unseen::Timing,
+}
+
+pub fn run_unseen(kit: &Kit, points: &[Point], cache: &Path, build: &Path, workdir: &Path) -> Result<UnseenRun> {
+    let shipped = shipped_library(kit)?;
+    let header = Header::from_library(&shipped)?;
+    let driver = HeaderDriver(&header);
+
+    let mut cells: Vec<String> = points.iter().map(|p| p.cell.clone()).collect();
+    cells.sort();
+    cells.dedup();
+    let mut arcs = BTreeMap::new();
+    for (cell, arc, _, _) in arcs_with_grids(kit, &shipped, &cells)? {
+        arcs.insert((cell, arc.input.clone(), arc.output.clone()), arc);
+    }
+
+    // netlists of every corner the points name
+    let mut netlists = Vec::new();
+    for point in points {
+        let shift = Shift { dvtn_mv: point.dvtn_mv, dvtp_mv: point.dvtp_mv };
+        let path = netlist::netlist_path(build, &point.cell, &shift)?;
+        if !netlists.iter().any(|(p, _)| *p == path) {
+            netlist::write_netlist(&kit.cell_spice()?, &point.cell, &shift, &path)?;
+            netlists.push((path, point.cell.clone()));
+        }
+    }
+    let models = models_for(&netlists, kit, cache)?;
+
+    let netlist_of = |cell: &str, corner: &str| -> Result<PathBuf> {
+        netlist::netlist_path(build, cell, &Shift::from_corner(corner)?)
+    };
+    let gate = unseen::Gate {
+        kit,
+        models: &models,
+        thresholds: thresholds(&header),
+        driver: &driver,
+        options: device::SIM_OPTIONS.to_string(),
+        netlist: &netlist_of,
+        arcs: &arcs,
+        workdir: workdir.to_path_buf(),
+    };
+    let (outcomes, timing) = unseen::run(&gate, points)?;
+    Ok(UnseenRun { outcomes, timing })
+}
+
+/// One stimulus of a cell's first arc, for the tests that need a real bench.
+pub fn first_arc_stimulus(kit: &Kit, cell: &str, slew: f64, load: f64, output_rising: bool) -> Result<(Arc, Stimulus)> {
+    let shipped = shipped_library(kit)?;
+    let header = Header::from_library(&shipped)?;
+    let model = kit_model(kit, cell)?;
+    let arcs = characterise::find_arcs(model.inputs(), model.outputs(), &verilog_table(&model)?)?;
+    let arc = arcs.into_iter().next().ok_or_else(|| crate::err!("{cell} has no arc"))?;
+    let driver = HeaderDriver(&header);
+    let rising = arc.input_rising(output_rising);
+    let shape = driver.shape(slew, rising)?;
+    let end = shape.last().map_or(0.0, |p| p.0);
+    let mut drives = vec![(arc.input.clone(), Drive::Edge { rising, start: characterise::EDGE_START, shape })];
+    for (pin, level) in &arc.side {
+        drives.push((pin.clone(), Drive::Level(*level)));
+    }
+    let stimulus = Stimulus {
+        drives,
+        output: arc.output.clone(),
+        load,
+        stop: characterise::stop_time(end, load),
+        tmax: characterise::TMAX,
+    };
+    Ok((arc, stimulus))
+}

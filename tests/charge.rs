@@ -1,0 +1,43 @@
+mod common;
+
+use nuvtro::characterise::Setup;
+use nuvtro::flow;
+use nuvtro::kit::Kit;
+use nuvtro::liberty::Header;
+use nuvtro::measure;
+use nuvtro::ngspice;
+
+// A fast input step on clkinvkapwr_1 moves the same charge through the input source and
+// through ground (the output node and its load discharging) in the solver as in ngspice.
+#[test]
+fn input_and_output_charge_match_ngspice() {
+    let kit = Kit::from_env().unwrap();
+    let dir = common::scratch("charge");
+    let cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+    let (bench, models) = common::bench(&kit, cell, "tt", &dir);
+    let shipped = flow::shipped_library(&kit).unwrap();
+    let header = Header::from_library(&shipped).unwrap();
+    let driver = flow::HeaderDriver(&header);
+    let (_, stimulus) = flow::first_arc_stimulus(&kit, cell, 0.01e-9, 5e-15, false).unwrap();
+
+    let control = ".control\nset wr_singlescale\nrun\nwrdata charge.txt i(va) i(vvgnd)\n.endc";
+    let deck = dir.join("charge.sp");
+    std::fs::write(&deck, bench.deck(&stimulus, control).unwrap()).unwrap();
+    ngspice::run(&deck, &dir, &kit).unwrap();
+    let columns = ngspice::read_wrdata(&dir.join("charge.txt")).unwrap();
+    let stop = stimulus.stop;
+    let gate_ngspice = -measure::integral(&columns[0], &columns[1], 0.0, stop).unwrap();
+    let ground_ngspice = measure::integral(&columns[0], &columns[2], 0.0, stop).unwrap();
+
+    let setup = Setup { bench, models: &models, thresholds: flow::thresholds(&header), driver: &driver };
+    let wave = setup.simulate(&stimulus).unwrap();
+    let gate_solver = -measure::integral(&wave.time, wave.source_current("va").unwrap(), 0.0, stop).unwrap();
+    let ground_solver = measure::integral(&wave.time, wave.source_current("vvgnd").unwrap(), 0.0, stop).unwrap();
+
+    println!("gate charge: ngspice {:.4} fC, solver {:.4} fC", gate_ngspice * 1e15, gate_solver * 1e15);
+    println!("ground charge: ngspice {:.4} fC, solver {:.4} fC", ground_ngspice * 1e15, ground_solver * 1e15);
+    assert!(gate_ngspice > 3e-15, "an input step moves a few fC into the gate, not {gate_ngspice}");
+    assert!(ground_ngspice > 5e-15 * 1.8, "ground takes at least the load's charge, not {ground_ngspice}");
+    assert!(((gate_solver - gate_ngspice) / gate_ngspice).abs() < 0.01);
+    assert!(((ground_solver - ground_ngspice) / ground_ngspice).abs() < 0.01);
+}
