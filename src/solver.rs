@@ -966,7 +966,7 @@ impl System {
             t = t_new;
             self.record(&mut out, t, &x);
             out.stats.accepted += 1;
-            if out.stats.accepted > limits.steps && t < stop {
+            if out.stats.accepted > limits.steps {
                 bail!(
                     "{} accepted steps exceed the limit steps = {} at t = {:e} s of {:e} s",
                     out.stats.accepted,
@@ -1402,6 +1402,13 @@ mod tests {
         c
     }
 
+    fn failure<T>(result: Result<T>) -> String {
+        match result {
+            Ok(_) => panic!("the run was expected to fail"),
+            Err(e) => e.to_string(),
+        }
+    }
+
     // JACOBIAN
 
     fn finite_difference_check(polarity: f64, device: &SquareLaw, v: [f64; 4]) {
@@ -1716,6 +1723,263 @@ mod tests {
             );
             assert!(worst < 0.05e-12, "time-step error {worst:e} s at {load:e} F");
         }
+    }
+
+
+    // DENSE AND SPARSE
+
+    /// A chain of inverters joined by RC sections, over 128 unknowns.
+    fn long_chain(stages: usize) -> Circuit {
+        let mut c = Circuit::new("chain");
+        vsource(&mut c, "vdd", "vdd", "0", Source::Dc(1.8));
+        vsource(&mut c, "vin", "n0", "0", Source::Pwl(vec![(0.0, 0.0), (20e-12, 0.0), (40e-12, 1.8)]));
+        for k in 0..stages {
+            inverter(&mut c, &format!("x{k}"), &format!("n{k}"), &format!("o{k}"));
+            resistor(&mut c, &format!("r{k}"), &format!("o{k}"), &format!("n{}", k + 1), 200.0);
+            capacitor(&mut c, &format!("c{k}"), &format!("n{}", k + 1), "0", 0.5e-15);
+        }
+        c.tran = tran(250e-12, Some(10e-12));
+        c
+    }
+
+    #[test]
+    fn sparse_path_matches_dense_path() {
+        let c = long_chain(64);
+        let m = models();
+        let started = Instant::now();
+        let sparse = transient(&c, &m).unwrap();
+        let sparse_time = started.elapsed();
+        let dense_options = Options { linear: LinearSolver::Dense, ..Options::default() };
+        let started = Instant::now();
+        let dense = transient_with(&c, &m, &dense_options).unwrap();
+        let dense_time = started.elapsed();
+        assert!(sparse.stats.sparse && !dense.stats.sparse);
+        assert!(c.nodes.len() - 1 + 2 > DENSE_LIMIT);
+
+        // the edge reaches the fourth stage with the same timing
+        let a = crossing(&sparse.time, sparse.node("n4").unwrap(), 0.9, Edge::Rise, 0.0).unwrap();
+        let b = crossing(&dense.time, dense.node("n4").unwrap(), 0.9, Edge::Rise, 0.0).unwrap();
+        assert!(a > 100e-12, "the edge must travel down the chain, arrived at {a:e}");
+        assert!((a - b).abs() < 1e-15, "sparse {a:e} s, dense {b:e} s");
+
+        // and the same waveforms, read at the sparse time points
+        let mut worst: f64 = 0.0;
+        let mut worst_time: f64 = 0.0;
+        for (k, &t) in sparse.time.iter().enumerate() {
+            let j = dense.time.partition_point(|&x| x < t).clamp(1, dense.time.len() - 1);
+            let (t0, t1) = (dense.time[j - 1], dense.time[j]);
+            let share = ((t - t0) / (t1 - t0)).clamp(0.0, 1.0);
+            for node in 1..c.nodes.len() {
+                let v = &dense.voltage[node];
+                let other = v[j - 1] + (v[j] - v[j - 1]) * share;
+                worst = worst.max((sparse.voltage[node][k] - other).abs());
+            }
+        }
+        for (s, d) in sparse.time.iter().zip(&dense.time) {
+            worst_time = worst_time.max((s - d).abs());
+        }
+        assert_eq!(sparse.time.len(), dense.time.len());
+        // the two factorisations round differently, so Newton stops at points up to vntol apart
+        assert!(worst < 10e-6, "sparse and dense differ by {worst:e} V");
+        eprintln!(
+            "chain of 64: {} unknowns, sparse {} steps in {:?}, dense {} steps in {:?}, time points {:e} s and voltages {:e} V apart, arrival {:.3} ps",
+            c.nodes.len() + 1,
+            sparse.time.len(),
+            sparse_time,
+            dense.time.len(),
+            dense_time,
+            worst_time,
+            worst,
+            a * 1e12,
+        );
+    }
+
+    #[test]
+    fn sparse_path_on_a_small_circuit() {
+        let points = rc_points();
+        let mut c = rc_circuit(points.clone(), 150e-12, None);
+        c.tran = tran(150e-12, None);
+        let options = Options { linear: LinearSolver::Sparse, ..Options::default() };
+        let w = transient_with(&c, &Models::default(), &options).unwrap();
+        assert!(w.stats.sparse);
+        let out = w.node("out").unwrap();
+        for (i, &t) in w.time.iter().enumerate() {
+            assert!((out[i] - rc_response(&points, 10e-12, t)).abs() < 2e-4);
+        }
+    }
+
+    // LIMITS
+
+    fn limited(limits: Limits) -> Options {
+        Options { limits, ..Options::default() }
+    }
+
+    #[test]
+    fn newton_limit_is_named() {
+        // a linear circuit needs two iterations, one to solve and one to confirm
+        let c = rc_circuit(rc_points(), 150e-12, None);
+        let pass = limited(Limits { newton_iterations: 2, ..Limits::default() });
+        transient_with(&c, &Models::default(), &pass).unwrap();
+        let fail = limited(Limits { newton_iterations: 1, ..Limits::default() });
+        let e = failure(transient_with(&c, &Models::default(), &fail));
+        assert!(e.contains("halvings = 20") && e.contains("Newton did not converge within 1 iterations"), "{e}");
+    }
+
+    #[test]
+    fn halving_limit_is_named() {
+        let c = inverter_bench();
+        let m = models();
+        let most = transient(&c, &m).unwrap().stats.most_halvings;
+        assert!(most >= 1);
+        transient_with(&c, &m, &limited(Limits { halvings: most, ..Limits::default() })).unwrap();
+        let e = failure(transient_with(&c, &m, &limited(Limits { halvings: most - 1, ..Limits::default() })));
+        assert!(e.contains(&format!("{most} step halvings in a row exceed the limit halvings = {}", most - 1)), "{e}");
+        assert!(e.contains("inverter bench"), "{e}");
+    }
+
+    #[test]
+    fn step_limit_is_named() {
+        let c = rc_circuit(rc_points(), 150e-12, None);
+        let steps = transient(&c, &Models::default()).unwrap().stats.accepted;
+        transient_with(&c, &Models::default(), &limited(Limits { steps, ..Limits::default() })).unwrap();
+        let e = failure(transient_with(&c, &Models::default(), &limited(Limits { steps: steps - 1, ..Limits::default() })));
+        assert!(e.contains(&format!("{steps} accepted steps exceed the limit steps = {}", steps - 1)), "{e}");
+    }
+
+    #[test]
+    fn dc_limit_is_named() {
+        let mut c = Circuit::new("divider");
+        vsource(&mut c, "v1", "a", "0", Source::Dc(0.5));
+        resistor(&mut c, "r1", "a", "b", 1e3);
+        resistor(&mut c, "r2", "b", "0", 1e3);
+        let pass = limited(Limits { dc_iterations: 2, ..Limits::default() });
+        let v = operating_point_with(&c, &Models::default(), &pass).unwrap();
+        assert!((v[c.find_node("b").unwrap()] - 0.25).abs() < 1e-9);
+        let fail = limited(Limits { dc_iterations: 1, ..Limits::default() });
+        let e = failure(operating_point_with(&c, &Models::default(), &fail));
+        assert!(e.contains("dc_iterations = 1") && e.contains("divider"), "{e}");
+    }
+
+    #[test]
+    fn dc_point_of_inverters_by_every_strategy() {
+        // plain Newton, and gmin and source stepping each forced by failing the steps before
+        let c = inverter_bench();
+        let m = models();
+        let direct = operating_point(&c, &m).unwrap();
+        let mut system = System::build(&c, &m, &Options::default()).unwrap();
+        let out = c.find_node("out").unwrap() - 1;
+        let mut x = vec![0.0; system.unknowns];
+        for gmin in [1e-3, 1e-6, 1e-9] {
+            system.newton(&mut x, Mode::Dc { gmin, source_scale: 1.0 }, 200).ok().unwrap();
+        }
+        assert!((x[out] - direct[out + 1]).abs() < 1e-3);
+        let mut x = vec![0.0; system.unknowns];
+        for stage in 1..=4 {
+            system.newton(&mut x, Mode::Dc { gmin: 0.0, source_scale: stage as f64 / 4.0 }, 200).ok().unwrap();
+        }
+        for k in 0..c.nodes.len() - 1 {
+            assert!((x[k] - direct[k + 1]).abs() < 1e-6);
+        }
+    }
+
+    // TABLE BOUNDS
+
+    #[test]
+    fn bias_outside_the_table_at_the_dc_point_fails() {
+        let narrow = SquareLaw { bounds: [(-2.4, 1.5), (0.0, 2.6), (-2.6, 0.6)], ..SquareLaw::nfet() };
+        let m = models_with(narrow, SquareLaw::pfet());
+        // x2.mn sees 1.8 V on its gate at the DC point
+        let e = failure(operating_point(&inverter_bench(), &m));
+        assert!(e.contains("device x2.mn (test_nfet w=0.65 l=0.15)"), "{e}");
+        assert!(e.contains("at the DC point") && e.contains("p*Vgs = 1.8000 V is above its upper bound 1.5 V"), "{e}");
+    }
+
+    #[test]
+    fn bias_outside_the_table_in_the_transient_fails() {
+        let narrow = SquareLaw { bounds: [(-2.4, 1.5), (0.0, 2.6), (-2.6, 0.6)], ..SquareLaw::pfet() };
+        let m = models_with(SquareLaw::nfet(), narrow);
+        // the PFET reaches p*Vgs = 1.8 V only once the input has fallen, after 20 ps
+        let mut c = Circuit::new("falling input");
+        vsource(&mut c, "vdd", "vdd", "0", Source::Dc(1.8));
+        vsource(&mut c, "vin", "in", "0", Source::Pwl(vec![(0.0, 1.8), (20e-12, 1.8), (40e-12, 0.0)]));
+        inverter(&mut c, "x1", "in", "out");
+        c.tran = tran(100e-12, None);
+        operating_point(&c, &m).unwrap();
+        let e = failure(transient(&c, &m));
+        assert!(e.contains("device x1.mp (test_pfet w=1 l=0.15)"), "{e}");
+        assert!(e.contains("p*Vgs = 1.5") && e.contains("above its upper bound 1.5 V"), "{e}");
+        assert!(e.contains("at t = 3."), "{e}");
+    }
+
+    #[test]
+    fn bias_on_the_other_bounds_fails() {
+        // body above its source bound, and drain-source beyond its bound, on an NFET
+        let mut c = Circuit::new("bounds");
+        vsource(&mut c, "vd", "d", "0", Source::Dc(1.0));
+        vsource(&mut c, "vb", "b", "0", Source::Dc(0.7));
+        mos(&mut c, "m1", "d", "0", "0", "b", nfet_geometry());
+        let e = failure(operating_point(&c, &models()));
+        assert!(e.contains("device m1") && e.contains("p*Vbs = 0.7000 V is above its upper bound 0.6 V"), "{e}");
+
+        let narrow = SquareLaw { bounds: [(-2.4, 2.4), (0.0, 0.9), (-2.6, 0.6)], ..SquareLaw::nfet() };
+        let mut c = Circuit::new("bounds");
+        vsource(&mut c, "vd", "d", "0", Source::Dc(-1.0));
+        mos(&mut c, "m1", "d", "0", "0", "0", nfet_geometry());
+        let e = failure(operating_point(&c, &models_with(narrow, SquareLaw::pfet())));
+        assert!(e.contains("p*Vds = 1.0000 V is above its upper bound 0.9 V") && e.contains("exchanged"), "{e}");
+    }
+
+    // ERRORS AND SOURCES
+
+    #[test]
+    fn missing_pieces_fail() {
+        let mut c = rc_circuit(rc_points(), 150e-12, None);
+        c.tran = None;
+        assert!(failure(transient(&c, &Models::default())).contains("no .tran"));
+
+        let c = inverter_bench();
+        let e = failure(transient(&c, &Models::default()));
+        assert!(e.contains("no device table for test_pfet"), "{e}");
+
+        let w = transient(&rc_circuit(rc_points(), 150e-12, None), &Models::default()).unwrap();
+        assert!(w.node("nowhere").is_err());
+        assert!(w.source_current("vnone").is_err());
+        assert!(w.node("0").unwrap().iter().all(|v| *v == 0.0));
+        assert!(w.node("OUT").is_ok() && w.source_current("VIN").is_ok());
+
+        let mut c = rc_circuit(rc_points(), 150e-12, None);
+        c.tran = Some(Tran { step: 1e-12, stop: 0.0, start: 0.0, tmax: None });
+        assert!(transient(&c, &Models::default()).is_err());
+    }
+
+    #[test]
+    fn floating_node_fails() {
+        let mut c = Circuit::new("floating");
+        vsource(&mut c, "v1", "a", "0", Source::Dc(1.0));
+        capacitor(&mut c, "c1", "a", "b", 1e-15);
+        let e = failure(operating_point(&c, &Models::default()));
+        assert!(e.contains("singular") && e.contains("floating"), "{e}");
+    }
+
+    #[test]
+    fn pulse_corners_are_time_points() {
+        let mut c = Circuit::new("pulse");
+        let pulse = Source::Pulse { v1: 0.0, v2: 1.0, delay: 10e-12, rise: 5e-12, fall: 7e-12, width: 20e-12, period: 60e-12 };
+        vsource(&mut c, "vp", "p", "0", pulse.clone());
+        resistor(&mut c, "r1", "p", "q", 1e3);
+        capacitor(&mut c, "c1", "q", "0", 5e-15);
+        c.tran = tran(200e-12, None);
+        let w = transient(&c, &Models::default()).unwrap();
+        let corners = pulse.breakpoints(200e-12);
+        assert!(corners.len() >= 12);
+        for t in corners {
+            assert!(w.time.contains(&t), "no time point at {t:e}");
+        }
+        let p = w.node("p").unwrap();
+        for (i, &t) in w.time.iter().enumerate() {
+            assert!((p[i] - pulse.value(t)).abs() < 1e-6);
+        }
+        assert!(w.time.windows(2).all(|s| s[1] - s[0] <= 200e-12 / 50.0 * (1.0 + 1e-12)));
     }
 
 }
