@@ -34,7 +34,12 @@ fn check(time: &[f64], v: &[f64]) -> Result<()> {
         bail!("waveform holds a non-finite number at index {}", i % time.len());
     }
     if let Some(i) = time.windows(2).position(|w| w[1] <= w[0]) {
-        bail!("waveform time is not increasing at index {} ({:e} s then {:e} s)", i + 1, time[i], time[i + 1]);
+        bail!(
+            "waveform time is not increasing at index {} ({:e} s then {:e} s)",
+            i + 1,
+            time[i],
+            time[i + 1]
+        );
     }
     Ok(())
 }
@@ -167,7 +172,15 @@ mod tests {
             .iter()
             .map(|&t| {
                 let ps = t * 1e12;
-                if ps <= 10.0 { ps / 10.0 } else if ps <= 40.0 { 1.0 } else if ps <= 50.0 { 1.0 - (ps - 40.0) / 10.0 } else { 0.0 }
+                if ps <= 10.0 {
+                    ps / 10.0
+                } else if ps <= 40.0 {
+                    1.0
+                } else if ps <= 50.0 {
+                    1.0 - (ps - 40.0) / 10.0
+                } else {
+                    0.0
+                }
             })
             .collect();
         let output = time

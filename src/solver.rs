@@ -7,9 +7,7 @@ use faer::{Conj, MatMut, Par};
 use nalgebra::{DMatrix, DVectorViewMut};
 
 use crate::bail;
-use crate::circuit::{
-    Circuit, Device, Element, GROUND, IB, ID, IS, Models, QB, QD, QG, QS, Source, Tran,
-};
+use crate::circuit::{Circuit, Device, Element, GROUND, IB, ID, IS, Models, QB, QD, QG, QS, Source, Tran};
 use crate::error::{Error, Result};
 
 // OPTIONS
@@ -42,7 +40,8 @@ pub struct Options {
     pub vntol: f64,      // V
     pub abstol: f64,     // A
     pub max_update: f64, // V a Newton iteration
-    /// Local truncation error allowed in a step, relative to the current of each charge.
+    /// Truncation error allowed in the charge of a step, relative to the charge that
+    /// the larger of its own current and the currents at its node move in the step.
     pub lte_reltol: f64,
     pub lte_abstol: f64, // A
     pub gmin_start: f64, // S, divided by ten a stage
@@ -136,6 +135,7 @@ pub fn transient_with(circuit: &Circuit, models: &Models, options: &Options) -> 
         bail!("circuit '{}' has no .tran", circuit.title);
     };
     check_tran(circuit, &tran)?;
+    check_options(options)?;
     let mut system = System::build(circuit, models, options)?;
     system.run_transient(&tran).map_err(|e| e.context(format!("transient of '{}'", circuit.title)))
 }
@@ -145,22 +145,46 @@ pub fn operating_point(circuit: &Circuit, models: &Models) -> Result<Vec<f64>> {
 }
 
 pub fn operating_point_with(circuit: &Circuit, models: &Models, options: &Options) -> Result<Vec<f64>> {
+    check_options(options)?;
     let mut system = System::build(circuit, models, options)?;
-    let x = system
-        .operating_point()
-        .map_err(|e| e.context(format!("operating point of '{}'", circuit.title)))?;
+    let x =
+        system.operating_point().map_err(|e| e.context(format!("operating point of '{}'", circuit.title)))?;
     Ok(system.node_voltages(&x))
+}
+
+fn check_options(options: &Options) -> Result<()> {
+    let positive = [
+        ("reltol", options.reltol),
+        ("vntol", options.vntol),
+        ("abstol", options.abstol),
+        ("max_update", options.max_update),
+        ("lte_reltol", options.lte_reltol),
+        ("lte_abstol", options.lte_abstol),
+        ("gmin_start", options.gmin_start),
+    ];
+    for (name, value) in positive {
+        if !(value > 0.0 && value.is_finite()) {
+            bail!("solver option {name} must be positive, not {value}");
+        }
+    }
+    if options.source_steps == 0 {
+        bail!("solver option source_steps must be at least 1");
+    }
+    Ok(())
 }
 
 fn check_tran(circuit: &Circuit, tran: &Tran) -> Result<()> {
     let finite = tran.stop.is_finite() && tran.start.is_finite();
     if !finite || tran.stop <= 0.0 || tran.start < 0.0 || tran.start >= tran.stop {
-        bail!("circuit '{}' has an unusable .tran (start {} s, stop {} s)", circuit.title, tran.start, tran.stop);
+        bail!(
+            "circuit '{}' has an unusable .tran (start {} s, stop {} s)",
+            circuit.title,
+            tran.start,
+            tran.stop
+        );
     }
-    if let Some(tmax) = tran.tmax {
-        if !(tmax > 0.0 && tmax.is_finite()) {
-            bail!("circuit '{}' has an unusable .tran TMAX of {} s", circuit.title, tmax);
-        }
+    if let Some(tmax) = tran.tmax.filter(|t| !(*t > 0.0 && t.is_finite())) {
+        bail!("circuit '{}' has an unusable .tran TMAX of {} s", circuit.title, tmax);
     }
     Ok(())
 }
@@ -186,15 +210,17 @@ const BODY: usize = 3;
 pub(crate) fn folded_bias(polarity: f64, v: [f64; 4]) -> ([f64; 3], bool) {
     let swapped = polarity * (v[DRAIN] - v[SOURCE]) < 0.0;
     let (rd, rs) = if swapped { (v[SOURCE], v[DRAIN]) } else { (v[DRAIN], v[SOURCE]) };
-    (
-        [polarity * (v[GATE] - rs), polarity * (rd - rs), polarity * (v[BODY] - rs)],
-        swapped,
-    )
+    ([polarity * (v[GATE] - rs), polarity * (rd - rs), polarity * (v[BODY] - rs)], swapped)
 }
 
 /// Evaluates the device at a bias clamped into its bounds and extends it
 /// linearly beyond them, so Newton keeps a usable slope off the table.
-pub(crate) fn mos_stamp(device: &dyn Device, bounds: &[(f64, f64); 3], polarity: f64, v: [f64; 4]) -> MosStamp {
+pub(crate) fn mos_stamp(
+    device: &dyn Device,
+    bounds: &[(f64, f64); 3],
+    polarity: f64,
+    v: [f64; 4],
+) -> MosStamp {
     let (x, swapped) = folded_bias(polarity, v);
     let mut clamped = x;
     for axis in 0..3 {
@@ -276,7 +302,7 @@ struct Vsource {
 #[derive(Clone, Copy)]
 enum Mode {
     Dc { gmin: f64, source_scale: f64 },
-    Tran { time: f64, a: f64, b: f64 },
+    Tran { time: f64, a: f64, b: f64 }, // flow = a * (q - q_prev) - b * flow_prev
 }
 
 enum Failure {
@@ -285,9 +311,11 @@ enum Failure {
 }
 
 impl Failure {
-    fn describe(&self) -> String {
+    fn describe(&self, limit: &str) -> String {
         match self {
-            Failure::Iterations(n) => format!("Newton did not converge within {n} iterations"),
+            Failure::Iterations(n) => {
+                format!("Newton did not converge within {n} iterations, the limit {limit} = {n}")
+            }
             Failure::Singular => "the circuit matrix is singular".to_string(),
         }
     }
@@ -316,7 +344,7 @@ struct System {
     floor: Vec<f64>,
     update: Vec<f64>,
     charge: Vec<f64>,
-    charge_grad: Vec<[f64; 4]>,  // by the voltages of charge_nodes
+    charge_grad: Vec<[f64; 4]>, // by the voltages of charge_nodes
     charge_nodes: Vec<[usize; 4]>,
     charge_home: Vec<[usize; 2]>, // nodes whose currents scale its tolerance
     flow: Vec<f64>,
@@ -421,7 +449,12 @@ impl System {
             match element {
                 Element::Resistor { name, a, b, ohms } => {
                     if !(ohms.is_finite() && *ohms != 0.0) {
-                        bail!("resistor {} of '{}' has an unusable value of {} ohm", name, circuit.title, ohms);
+                        bail!(
+                            "resistor {} of '{}' has an unusable value of {} ohm",
+                            name,
+                            circuit.title,
+                            ohms
+                        );
                     }
                     let nodes = [*a, *b];
                     let slots = two_slots(&pattern, nodes);
@@ -429,7 +462,12 @@ impl System {
                 }
                 Element::Capacitor { name, a, b, farads } => {
                     if !farads.is_finite() {
-                        bail!("capacitor {} of '{}' has an unusable value of {} F", name, circuit.title, farads);
+                        bail!(
+                            "capacitor {} of '{}' has an unusable value of {} F",
+                            name,
+                            circuit.title,
+                            farads
+                        );
                     }
                     let nodes = [*a, *b];
                     let slots = two_slots(&pattern, nodes);
@@ -480,7 +518,12 @@ impl System {
                 bail!("'{}' has an .ic on node {}, which is ground or unknown", circuit.title, node);
             };
             if !value.is_finite() {
-                bail!("'{}' has an unusable .ic of {} V on node {}", circuit.title, value, circuit.nodes[node]);
+                bail!(
+                    "'{}' has an unusable .ic of {} V on node {}",
+                    circuit.title,
+                    value,
+                    circuit.nodes[node]
+                );
             }
             ic.push((k, value));
         }
@@ -510,7 +553,8 @@ impl System {
             LinearSolver::Sparse => true,
         };
         let nnz = pattern.len();
-        let linear = if sparse { Linear::sparse(unknowns, &pattern)? } else { Linear::Dense { n: unknowns, pattern } };
+        let linear =
+            if sparse { Linear::sparse(unknowns, &pattern)? } else { Linear::Dense { n: unknowns, pattern } };
 
         Ok(System {
             nodes: circuit.nodes.clone(),
@@ -612,7 +656,11 @@ impl System {
                 let slot = m.charge + t;
                 self.charge[slot] = st.charge[t];
                 self.charge_grad[slot] = st.dcharge[t];
-                let i = if dynamic { a * (st.charge[t] - self.prev_charge[slot]) - b * self.prev_flow[slot] } else { 0.0 };
+                let i = if dynamic {
+                    a * (st.charge[t] - self.prev_charge[slot]) - b * self.prev_flow[slot]
+                } else {
+                    0.0
+                };
                 self.flow[slot] = i;
                 if let Some(k) = unknown(m.nodes[t]) {
                     self.residual[k] += st.current[t] + i;
@@ -753,7 +801,7 @@ impl System {
             Ok(_) => return self.accept_dc(x),
             Err(f) => f,
         };
-        let mut story = format!("direct Newton failed ({})", failure.describe());
+        let mut story = format!("direct Newton failed ({})", failure.describe("dc_iterations"));
 
         // GMIN STEPPING
         x.fill(0.0);
@@ -765,7 +813,8 @@ impl System {
                 self.options.gmin_start * 10f64.powi(-(stage as i32))
             };
             if let Err(f) = self.newton(&mut x, Mode::Dc { gmin, source_scale: 1.0 }, limit) {
-                gmin_failed = Some(format!("gmin stepping failed at {gmin:e} S ({})", f.describe()));
+                gmin_failed =
+                    Some(format!("gmin stepping failed at {gmin:e} S ({})", f.describe("dc_iterations")));
                 break;
             }
         }
@@ -776,16 +825,15 @@ impl System {
 
         // SOURCE STEPPING
         x.fill(0.0);
-        let steps = self.options.source_steps.max(1);
+        let steps = self.options.source_steps;
         for stage in 1..=steps {
             let source_scale = stage as f64 / steps as f64;
             if let Err(f) = self.newton(&mut x, Mode::Dc { gmin: 0.0, source_scale }, limit) {
                 bail!(
-                    "no DC solution: {}, source stepping failed at {:.1} % of the sources ({}); the limit is dc_iterations = {}",
+                    "no DC solution: {}, source stepping failed at {:.1} % of the sources ({})",
                     story,
                     100.0 * source_scale,
-                    f.describe(),
-                    limit
+                    f.describe("dc_iterations")
                 );
             }
         }
@@ -905,7 +953,7 @@ impl System {
             let mut order = 1.0;
             let mut rollback = false;
             let rejection = match outcome {
-                Err(f) => Some((f.describe(), 0.5 * h)),
+                Err(f) => Some((f.describe("newton_iterations"), 0.5 * h)),
                 Ok(_) => {
                     (ratio, order) = self.truncation_ratio(&history, t_new, h);
                     // The first step after a breakpoint had no error estimate of its own.
@@ -916,12 +964,18 @@ impl System {
                     if first_ratio > 1.0 {
                         rollback = true;
                         Some((
-                            format!("local truncation error of the first step after t = {:e} s {first_ratio:.3} times its tolerance", anchor.time),
+                            format!(
+                                "local truncation error of the first step after t = {:e} s {first_ratio:.3} times its tolerance",
+                                anchor.time
+                            ),
                             first * (0.9 / first_ratio).min(0.5),
                         ))
                     } else if ratio > 1.0 {
                         let shrink = 0.9 * ratio.powf(-1.0 / order);
-                        Some((format!("local truncation error {ratio:.3} times its tolerance"), h * shrink.min(0.5)))
+                        Some((
+                            format!("local truncation error {ratio:.3} times its tolerance"),
+                            h * shrink.min(0.5),
+                        ))
                     } else {
                         None
                     }
@@ -956,7 +1010,11 @@ impl System {
             }
 
             // ACCEPT
-            halvings = 0;
+            // An unchecked first step after a breakpoint leaves the count running, so
+            // repeated retakes of it still reach the halving limit.
+            if history.len() >= 2 {
+                halvings = 0;
+            }
             self.check_bounds(&guess, Some(t_new))?;
             self.prev_charge.copy_from_slice(&self.charge);
             self.prev_flow.copy_from_slice(&self.flow);
@@ -1187,7 +1245,8 @@ impl Linear {
             symbolic.factorize_numeric_lu_scratch::<f64>(Par::Seq, Default::default()),
             symbolic.solve_in_place_scratch::<f64>(1, Par::Seq),
         ]);
-        let buffer = MemBuffer::try_new(scratch).map_err(|_| Error("sparse LU workspace could not be allocated".into()))?;
+        let buffer = MemBuffer::try_new(scratch)
+            .map_err(|_| Error("sparse LU workspace could not be allocated".into()))?;
         Ok(Linear::Sparse { n, col_ptr, row_idx, symbolic, numeric: NumericLu::new(), buffer })
     }
 
@@ -1215,7 +1274,9 @@ impl Linear {
                 let structure = SymbolicSparseColMatRef::new_checked(n, n, col_ptr, None, row_idx);
                 let matrix = SparseColMatRef::new(structure, values);
                 let stack = MemStack::new(buffer);
-                let Ok(lu) = symbolic.factorize_numeric_lu(numeric, matrix, Par::Seq, stack, Default::default()) else {
+                let Ok(lu) =
+                    symbolic.factorize_numeric_lu(numeric, matrix, Par::Seq, stack, Default::default())
+                else {
                     return false;
                 };
                 let rhs_view = MatMut::from_column_major_slice_mut(rhs, n, 1);
@@ -1225,7 +1286,6 @@ impl Linear {
         rhs.iter().all(|v| v.is_finite())
     }
 }
-
 
 #[cfg(test)]
 mod tests {
@@ -1272,7 +1332,14 @@ mod tests {
         }
 
         fn pfet() -> SquareLaw {
-            SquareLaw { k: 2.2e-4, vt0: 0.5, channel: 1.6e-15, overlap: 0.3e-15, junction: 0.8e-15, ..SquareLaw::nfet() }
+            SquareLaw {
+                k: 2.2e-4,
+                vt0: 0.5,
+                channel: 1.6e-15,
+                overlap: 0.3e-15,
+                junction: 0.8e-15,
+                ..SquareLaw::nfet()
+            }
         }
 
         fn softplus(&self, u: f64) -> (f64, f64) {
@@ -1373,7 +1440,14 @@ mod tests {
     }
 
     fn mos(c: &mut Circuit, name: &str, d: &str, g: &str, s: &str, b: &str, geometry: Geometry) {
-        let m = Mos { name: name.into(), drain: c.node(d), gate: c.node(g), source: c.node(s), body: c.node(b), geometry };
+        let m = Mos {
+            name: name.into(),
+            drain: c.node(d),
+            gate: c.node(g),
+            source: c.node(s),
+            body: c.node(b),
+            geometry,
+        };
         c.elements.push(Element::Mos(m));
     }
 
@@ -1426,8 +1500,14 @@ mod tests {
                 let dq = (sp.charge[t] - sm.charge[t]) / (2.0 * h);
                 let ai = stamp.dcurrent[t][u];
                 let aq = stamp.dcharge[t][u];
-                assert!((di - ai).abs() <= 1e-6 * ai.abs().max(1e-6), "current {t} by {u} at {v:?}: {ai} against {di}");
-                assert!((dq - aq).abs() <= 1e-6 * aq.abs().max(1e-15), "charge {t} by {u} at {v:?}: {aq} against {dq}");
+                assert!(
+                    (di - ai).abs() <= 1e-6 * ai.abs().max(1e-6),
+                    "current {t} by {u} at {v:?}: {ai} against {di}"
+                );
+                assert!(
+                    (dq - aq).abs() <= 1e-6 * aq.abs().max(1e-15),
+                    "charge {t} by {u} at {v:?}: {aq} against {dq}"
+                );
             }
         }
     }
@@ -1490,7 +1570,9 @@ mod tests {
         let options = Options { linear: LinearSolver::Dense, ..Options::default() };
         let mut system = System::build(&c, &models(), &options).unwrap();
         // the "mn" exchange and both polarities are crossed by these voltages
-        for x in [vec![1.8, 0.9, 0.7, 0.3, -1e-4], vec![1.8, 0.2, 1.5, 0.6, -1e-4], vec![1.8, 1.2, 0.1, 0.4, 2e-5]] {
+        for x in
+            [vec![1.8, 0.9, 0.7, 0.3, -1e-4], vec![1.8, 0.2, 1.5, 0.6, -1e-4], vec![1.8, 1.2, 0.1, 0.4, 2e-5]]
+        {
             let (a, b) = (2.0 / 1e-12, 1.0);
             for k in 0..system.charges {
                 system.prev_charge[k] = 1e-16 * k as f64;
@@ -1634,7 +1716,8 @@ mod tests {
     fn pin_capacitance_from_source_charge() {
         for edge in [Edge::Rise, Edge::Fall] {
             let cap = pin_capacitance(edge);
-            assert!((cap - 10e-15).abs() < 1e-3 * 10e-15, "{edge:?}: {cap:e} F");
+            eprintln!("pin capacitance, {edge:?}: {:.6} fF", cap * 1e15);
+            assert!((cap - 10e-15).abs() < 1e-4 * 10e-15, "{edge:?}: {cap:e} F");
         }
     }
 
@@ -1672,13 +1755,13 @@ mod tests {
         );
     }
 
-
     /// Two inverters behind a 5 ps input ramp, driving `load`.
     fn fast_pair(load: f64, tmax: f64) -> Circuit {
         let mut c = Circuit::new("fast pair");
         vsource(&mut c, "vdd", "vdd", "0", Source::Dc(1.8));
         let ramp = 5e-12;
-        let input = vec![(0.0, 0.0), (20e-12, 0.0), (20e-12 + ramp, 1.8), (500e-12, 1.8), (500e-12 + ramp, 0.0)];
+        let input =
+            vec![(0.0, 0.0), (20e-12, 0.0), (20e-12 + ramp, 1.8), (500e-12, 1.8), (500e-12 + ramp, 0.0)];
         vsource(&mut c, "vin", "in", "0", Source::Pwl(input));
         inverter(&mut c, "x1", "in", "mid");
         inverter(&mut c, "x2", "mid", "out");
@@ -1703,7 +1786,8 @@ mod tests {
         let m = models();
         let reference_options = Options { lte_reltol: 1e-7, ..Options::default() };
         for load in [0.2e-15, 20e-15] {
-            let reference = timing(&transient_with(&fast_pair(load, 0.05e-12), &m, &reference_options).unwrap());
+            let reference =
+                timing(&transient_with(&fast_pair(load, 0.05e-12), &m, &reference_options).unwrap());
             let started = Instant::now();
             let w = transient(&fast_pair(load, 10e-12), &m).unwrap();
             let elapsed = started.elapsed();
@@ -1724,7 +1808,6 @@ mod tests {
             assert!(worst < 0.05e-12, "time-step error {worst:e} s at {load:e} F");
         }
     }
-
 
     // DENSE AND SPARSE
 
@@ -1822,7 +1905,11 @@ mod tests {
         transient_with(&c, &Models::default(), &pass).unwrap();
         let fail = limited(Limits { newton_iterations: 1, ..Limits::default() });
         let e = failure(transient_with(&c, &Models::default(), &fail));
-        assert!(e.contains("halvings = 20") && e.contains("Newton did not converge within 1 iterations"), "{e}");
+        assert!(
+            e.contains("halvings = 20")
+                && e.contains("Newton did not converge within 1 iterations, the limit newton_iterations = 1"),
+            "{e}"
+        );
     }
 
     #[test]
@@ -1833,7 +1920,10 @@ mod tests {
         assert!(most >= 1);
         transient_with(&c, &m, &limited(Limits { halvings: most, ..Limits::default() })).unwrap();
         let e = failure(transient_with(&c, &m, &limited(Limits { halvings: most - 1, ..Limits::default() })));
-        assert!(e.contains(&format!("{most} step halvings in a row exceed the limit halvings = {}", most - 1)), "{e}");
+        assert!(
+            e.contains(&format!("{most} step halvings in a row exceed the limit halvings = {}", most - 1)),
+            "{e}"
+        );
         assert!(e.contains("inverter bench"), "{e}");
     }
 
@@ -1842,7 +1932,11 @@ mod tests {
         let c = rc_circuit(rc_points(), 150e-12, None);
         let steps = transient(&c, &Models::default()).unwrap().stats.accepted;
         transient_with(&c, &Models::default(), &limited(Limits { steps, ..Limits::default() })).unwrap();
-        let e = failure(transient_with(&c, &Models::default(), &limited(Limits { steps: steps - 1, ..Limits::default() })));
+        let e = failure(transient_with(
+            &c,
+            &Models::default(),
+            &limited(Limits { steps: steps - 1, ..Limits::default() }),
+        ));
         assert!(e.contains(&format!("{steps} accepted steps exceed the limit steps = {}", steps - 1)), "{e}");
     }
 
@@ -1875,7 +1969,10 @@ mod tests {
         assert!((x[out] - direct[out + 1]).abs() < 1e-3);
         let mut x = vec![0.0; system.unknowns];
         for stage in 1..=4 {
-            system.newton(&mut x, Mode::Dc { gmin: 0.0, source_scale: stage as f64 / 4.0 }, 200).ok().unwrap();
+            system
+                .newton(&mut x, Mode::Dc { gmin: 0.0, source_scale: stage as f64 / 4.0 }, 200)
+                .ok()
+                .unwrap();
         }
         for k in 0..c.nodes.len() - 1 {
             assert!((x[k] - direct[k + 1]).abs() < 1e-6);
@@ -1891,7 +1988,10 @@ mod tests {
         // x2.mn sees 1.8 V on its gate at the DC point
         let e = failure(operating_point(&inverter_bench(), &m));
         assert!(e.contains("device x2.mn (test_nfet w=0.65 l=0.15)"), "{e}");
-        assert!(e.contains("at the DC point") && e.contains("p*Vgs = 1.8000 V is above its upper bound 1.5 V"), "{e}");
+        assert!(
+            e.contains("at the DC point") && e.contains("p*Vgs = 1.8000 V is above its upper bound 1.5 V"),
+            "{e}"
+        );
     }
 
     #[test]
@@ -1919,14 +2019,20 @@ mod tests {
         vsource(&mut c, "vb", "b", "0", Source::Dc(0.7));
         mos(&mut c, "m1", "d", "0", "0", "b", nfet_geometry());
         let e = failure(operating_point(&c, &models()));
-        assert!(e.contains("device m1") && e.contains("p*Vbs = 0.7000 V is above its upper bound 0.6 V"), "{e}");
+        assert!(
+            e.contains("device m1") && e.contains("p*Vbs = 0.7000 V is above its upper bound 0.6 V"),
+            "{e}"
+        );
 
         let narrow = SquareLaw { bounds: [(-2.4, 2.4), (0.0, 0.9), (-2.6, 0.6)], ..SquareLaw::nfet() };
         let mut c = Circuit::new("bounds");
         vsource(&mut c, "vd", "d", "0", Source::Dc(-1.0));
         mos(&mut c, "m1", "d", "0", "0", "0", nfet_geometry());
         let e = failure(operating_point(&c, &models_with(narrow, SquareLaw::pfet())));
-        assert!(e.contains("p*Vds = 1.0000 V is above its upper bound 0.9 V") && e.contains("exchanged"), "{e}");
+        assert!(
+            e.contains("p*Vds = 1.0000 V is above its upper bound 0.9 V") && e.contains("exchanged"),
+            "{e}"
+        );
     }
 
     // ERRORS AND SOURCES
@@ -1964,7 +2070,15 @@ mod tests {
     #[test]
     fn pulse_corners_are_time_points() {
         let mut c = Circuit::new("pulse");
-        let pulse = Source::Pulse { v1: 0.0, v2: 1.0, delay: 10e-12, rise: 5e-12, fall: 7e-12, width: 20e-12, period: 60e-12 };
+        let pulse = Source::Pulse {
+            v1: 0.0,
+            v2: 1.0,
+            delay: 10e-12,
+            rise: 5e-12,
+            fall: 7e-12,
+            width: 20e-12,
+            period: 60e-12,
+        };
         vsource(&mut c, "vp", "p", "0", pulse.clone());
         resistor(&mut c, "r1", "p", "q", 1e3);
         capacitor(&mut c, "c1", "q", "0", 5e-15);
@@ -1982,4 +2096,17 @@ mod tests {
         assert!(w.time.windows(2).all(|s| s[1] - s[0] <= 200e-12 / 50.0 * (1.0 + 1e-12)));
     }
 
+    #[test]
+    fn unusable_options_fail() {
+        let c = rc_circuit(rc_points(), 150e-12, None);
+        let zero = Options { reltol: 0.0, ..Options::default() };
+        assert!(failure(transient_with(&c, &Models::default(), &zero)).contains("reltol must be positive"));
+        let nan = Options { lte_reltol: f64::NAN, ..Options::default() };
+        assert!(
+            failure(operating_point_with(&c, &Models::default(), &nan))
+                .contains("lte_reltol must be positive")
+        );
+        let none = Options { source_steps: 0, ..Options::default() };
+        assert!(failure(operating_point_with(&c, &Models::default(), &none)).contains("source_steps"));
+    }
 }
