@@ -16,8 +16,9 @@ use crate::kit::Kit;
 use crate::ngspice;
 
 /// Temperature and options shared by every deck that is compared with the tables.
-/// ngspice's default gmin of 1e-12 S shows as picoamps of false junction leakage.
-pub const SIM_OPTIONS: &str = ".temp 25\n.options gmin=1e-15";
+/// ngspice's default gmin of 1e-12 S shows as picoamps of false junction leakage, and its
+/// default chgtol of 1e-14 C is loose for femtocoulomb nodes (an inverter's slew moved 11 %).
+pub const SIM_OPTIONS: &str = ".temp 25\n.options gmin=1e-15 reltol=1e-4 chgtol=1e-17 trtol=1";
 
 const TEMPLATE: &str = include_str!("../spice/sweep.sp");
 const TABLE_CODE: &str = include_str!("device.rs");
