@@ -25,8 +25,8 @@ pub struct Template {
 pub struct DriverWaveform {
     pub template: String,
     pub name: Option<String>, // driver_waveform_name
-    pub slews: Vec<f64>, // index_1 (ns)
-    pub voltages: Vec<f64>, // index_2, fraction of the swing
+    pub slews: Vec<f64>,      // index_1 (ns)
+    pub voltages: Vec<f64>,   // index_2, fraction of the swing
     pub times: Vec<Vec<f64>>, // values (ns), [slew][voltage]
 }
 
@@ -63,8 +63,13 @@ pub struct Header {
     pub attributes: Vec<(String, Value)>, // other library-level simple attributes
 }
 
-const UNIT_NAMES: [&str; 5] =
-    ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"];
+const UNIT_NAMES: [&str; 5] = [
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+];
 
 const THRESHOLD_NAMES: [&str; 9] = [
     "input_threshold_pct_rise",
@@ -94,7 +99,12 @@ fn is_held_in_field(name: &str) -> bool {
 }
 
 fn required<'a>(group: &'a Group, name: &str) -> Result<&'a Value> {
-    group.attr(name).ok_or_else(|| Error(format!("{}: required attribute {name} is missing", group.label())))
+    group.attr(name).ok_or_else(|| {
+        Error(format!(
+            "{}: required attribute {name} is missing",
+            group.label()
+        ))
+    })
 }
 
 fn required_text(group: &Group, name: &str) -> Result<String> {
@@ -104,7 +114,11 @@ fn required_text(group: &Group, name: &str) -> Result<String> {
 fn required_number(group: &Group, name: &str) -> Result<f64> {
     match required(group, name)? {
         Value::Number(x) => Ok(*x),
-        other => bail!("{}: {name} is '{}', not a number", group.label(), other.text()),
+        other => bail!(
+            "{}: {name} is '{}', not a number",
+            group.label(),
+            other.text()
+        ),
     }
 }
 
@@ -117,27 +131,46 @@ fn index_of(group: &Group, name: &str) -> Result<Vec<f64>> {
 }
 
 fn read_template(group: &Group) -> Result<Template> {
-    let name = group.name().ok_or_else(|| Error(format!("{}: template has no name", group.label())))?;
+    let name = group
+        .name()
+        .ok_or_else(|| Error(format!("{}: template has no name", group.label())))?;
     let mut variables = Vec::new();
     let mut indices = Vec::new();
     for axis in 1.. {
-        let Some(variable) = group.attr_text(&format!("variable_{axis}")) else { break };
+        let Some(variable) = group.attr_text(&format!("variable_{axis}")) else {
+            break;
+        };
         variables.push(variable);
         indices.push(index_of(group, &format!("index_{axis}")).unwrap_or_default());
     }
-    Ok(Template { kind: group.kind.clone(), name: name.to_string(), variables, indices })
+    Ok(Template {
+        kind: group.kind.clone(),
+        name: name.to_string(),
+        variables,
+        indices,
+    })
 }
 
 fn read_driver_waveform(library: &Group) -> Result<DriverWaveform> {
     let groups: Vec<&Group> = library.groups_of("normalized_driver_waveform").collect();
     let group = match groups.as_slice() {
         [one] => *one,
-        [] => bail!("{}: required group normalized_driver_waveform is missing", library.label()),
-        many => bail!("{}: {} normalized_driver_waveform groups, expected one", library.label(), many.len()),
+        [] => bail!(
+            "{}: required group normalized_driver_waveform is missing",
+            library.label()
+        ),
+        many => bail!(
+            "{}: {} normalized_driver_waveform groups, expected one",
+            library.label(),
+            many.len()
+        ),
     };
-    let template = group
-        .name()
-        .ok_or_else(|| Error(format!("{}: normalized_driver_waveform names no template", group.label())))?;
+    let template = group.name().ok_or_else(|| {
+        Error(format!(
+            "{}: normalized_driver_waveform names no template",
+            group.label()
+        ))
+    })?;
     let slews = index_of(group, "index_1")?;
     let voltages = index_of(group, "index_2")?;
     let rows = group
@@ -149,7 +182,12 @@ fn read_driver_waveform(library: &Group) -> Result<DriverWaveform> {
         .collect::<Result<Vec<_>>>()
         .map_err(|e| e.context(group.label()))?;
     if times.len() != slews.len() || times.iter().any(|row| row.len() != voltages.len()) {
-        bail!("{}: values are not {} by {}", group.label(), slews.len(), voltages.len());
+        bail!(
+            "{}: values are not {} by {}",
+            group.label(),
+            slews.len(),
+            voltages.len()
+        );
     }
     check_ascending(&slews).map_err(|e| e.context(format!("{} index_1", group.label())))?;
     check_ascending(&voltages).map_err(|e| e.context(format!("{} index_2", group.label())))?;
@@ -180,16 +218,31 @@ impl Header {
             bail!("{}: expected a library group", library.label());
         }
         let numbers = |names: &[&str]| -> Result<Vec<f64>> {
-            names.iter().map(|name| required_number(library, name)).collect()
+            names
+                .iter()
+                .map(|name| required_number(library, name))
+                .collect()
         };
-        let units = UNIT_NAMES.iter().map(|name| required_text(library, name)).collect::<Result<Vec<_>>>()?;
+        let units = UNIT_NAMES
+            .iter()
+            .map(|name| required_text(library, name))
+            .collect::<Result<Vec<_>>>()?;
         let thresholds = numbers(&THRESHOLD_NAMES)?;
         let nominal = numbers(&NOMINAL_NAMES)?;
 
-        let capacitive_load_unit = match library.complex_first("capacitive_load_unit").map(Vec::as_slice) {
+        let capacitive_load_unit = match library
+            .complex_first("capacitive_load_unit")
+            .map(Vec::as_slice)
+        {
             Some([Value::Number(scale), unit]) => (*scale, unit.text()),
-            Some(_) => bail!("{}: capacitive_load_unit is not (number, unit)", library.label()),
-            None => bail!("{}: required attribute capacitive_load_unit is missing", library.label()),
+            Some(_) => bail!(
+                "{}: capacitive_load_unit is not (number, unit)",
+                library.label()
+            ),
+            None => bail!(
+                "{}: required attribute capacitive_load_unit is missing",
+                library.label()
+            ),
         };
 
         let default_operating_conditions = required_text(library, "default_operating_conditions")?;
@@ -211,11 +264,17 @@ impl Header {
         for args in library.complex_all("voltage_map") {
             match args.as_slice() {
                 [name, Value::Number(volts)] => voltage_map.push((name.text(), *volts)),
-                _ => bail!("{}: voltage_map entry is not (name, volts)", library.label()),
+                _ => bail!(
+                    "{}: voltage_map entry is not (name, volts)",
+                    library.label()
+                ),
             }
         }
         if voltage_map.is_empty() {
-            bail!("{}: required attribute voltage_map is missing", library.label());
+            bail!(
+                "{}: required attribute voltage_map is missing",
+                library.label()
+            );
         }
 
         let templates = library
@@ -225,16 +284,30 @@ impl Header {
             .map(read_template)
             .collect::<Result<Vec<_>>>()?;
         let driver_waveform = read_driver_waveform(library)?;
-        if !templates.iter().any(|template| template.name == driver_waveform.template) {
-            bail!("{}: template {} of normalized_driver_waveform is missing", library.label(), driver_waveform.template);
+        if !templates
+            .iter()
+            .any(|template| template.name == driver_waveform.template)
+        {
+            bail!(
+                "{}: template {} of normalized_driver_waveform is missing",
+                library.label(),
+                driver_waveform.template
+            );
         }
 
         let defines = library
             .complex_all("define")
             .map(|args| args.iter().map(Value::text).collect())
             .collect();
-        let library_features = library.complex_all("library_features").flatten().map(Value::text).collect();
-        let technology = library.complex_first("technology").and_then(|args| args.first()).map(Value::text);
+        let library_features = library
+            .complex_all("library_features")
+            .flatten()
+            .map(Value::text)
+            .collect();
+        let technology = library
+            .complex_first("technology")
+            .and_then(|args| args.first())
+            .map(Value::text);
         let attributes = library
             .attributes
             .iter()
@@ -282,19 +355,35 @@ impl Header {
     // THRESHOLDS AS FRACTIONS OF THE SWING
 
     pub fn input_threshold(&self, rising: bool) -> f64 {
-        0.01 * if rising { self.input_threshold_pct_rise } else { self.input_threshold_pct_fall }
+        0.01 * if rising {
+            self.input_threshold_pct_rise
+        } else {
+            self.input_threshold_pct_fall
+        }
     }
 
     pub fn output_threshold(&self, rising: bool) -> f64 {
-        0.01 * if rising { self.output_threshold_pct_rise } else { self.output_threshold_pct_fall }
+        0.01 * if rising {
+            self.output_threshold_pct_rise
+        } else {
+            self.output_threshold_pct_fall
+        }
     }
 
     pub fn slew_lower_threshold(&self, rising: bool) -> f64 {
-        0.01 * if rising { self.slew_lower_threshold_pct_rise } else { self.slew_lower_threshold_pct_fall }
+        0.01 * if rising {
+            self.slew_lower_threshold_pct_rise
+        } else {
+            self.slew_lower_threshold_pct_fall
+        }
     }
 
     pub fn slew_upper_threshold(&self, rising: bool) -> f64 {
-        0.01 * if rising { self.slew_upper_threshold_pct_rise } else { self.slew_upper_threshold_pct_fall }
+        0.01 * if rising {
+            self.slew_upper_threshold_pct_rise
+        } else {
+            self.slew_upper_threshold_pct_fall
+        }
     }
 
     /// Input edge for a given transition, as (time in ns, level as a fraction of the supply).
@@ -318,7 +407,11 @@ impl Header {
             points.push((time, level));
         }
         if let Some(pair) = points.windows(2).find(|pair| pair[1].0 <= pair[0].0) {
-            bail!("driver ramp at {slew_ns} ns: times do not increase ({} then {})", pair[0].0, pair[1].0);
+            bail!(
+                "driver ramp at {slew_ns} ns: times do not increase ({} then {})",
+                pair[0].0,
+                pair[1].0
+            );
         }
         Ok(points)
     }
@@ -350,17 +443,31 @@ fn simple_line(out: &mut String, name: &str, value: &Value) {
 }
 
 fn list(values: &[f64]) -> String {
-    values.iter().map(|&x| fmt_num(x)).collect::<Vec<_>>().join(", ")
+    values
+        .iter()
+        .map(|&x| fmt_num(x))
+        .collect::<Vec<_>>()
+        .join(", ")
 }
 
 fn write_template(out: &mut String, template: &Template) {
-    out.push_str(&format!("    {} (\"{}\") {{\n", template.kind, template.name));
+    out.push_str(&format!(
+        "    {} (\"{}\") {{\n",
+        template.kind, template.name
+    ));
     for (axis, variable) in template.variables.iter().enumerate() {
-        out.push_str(&format!("        variable_{} : \"{variable}\";\n", axis + 1));
+        out.push_str(&format!(
+            "        variable_{} : \"{variable}\";\n",
+            axis + 1
+        ));
     }
     for (axis, index) in template.indices.iter().enumerate() {
         if !index.is_empty() {
-            out.push_str(&format!("        index_{} (\"{}\");\n", axis + 1, list(index)));
+            out.push_str(&format!(
+                "        index_{} (\"{}\");\n",
+                axis + 1,
+                list(index)
+            ));
         }
     }
     out.push_str("    }\n");
@@ -376,7 +483,11 @@ pub fn write_header(header: &Header, library_name: &str) -> String {
     if let Some(technology) = &header.technology {
         out.push_str(&format!("    technology (\"{technology}\");\n"));
     }
-    simple_line(&mut out, "delay_model", &Value::Str(header.delay_model.clone()));
+    simple_line(
+        &mut out,
+        "delay_model",
+        &Value::Str(header.delay_model.clone()),
+    );
 
     // UNITS
     let units = [
@@ -390,7 +501,10 @@ pub fn write_header(header: &Header, library_name: &str) -> String {
         simple_line(&mut out, name, &Value::Str(unit.clone()));
     }
     let (scale, unit) = &header.capacitive_load_unit;
-    out.push_str(&format!("    capacitive_load_unit ({}, \"{unit}\");\n", fmt_num(*scale)));
+    out.push_str(&format!(
+        "    capacitive_load_unit ({}, \"{unit}\");\n",
+        fmt_num(*scale)
+    ));
 
     // THRESHOLDS AND NOMINAL CONDITIONS
     let thresholds = [
@@ -407,7 +521,11 @@ pub fn write_header(header: &Header, library_name: &str) -> String {
     for (name, value) in THRESHOLD_NAMES.iter().zip(thresholds) {
         simple_line(&mut out, name, &Value::Number(value));
     }
-    let nominal = [header.nom_process, header.nom_voltage, header.nom_temperature];
+    let nominal = [
+        header.nom_process,
+        header.nom_voltage,
+        header.nom_temperature,
+    ];
     for (name, value) in NOMINAL_NAMES.iter().zip(nominal) {
         simple_line(&mut out, name, &Value::Number(value));
     }
@@ -417,23 +535,49 @@ pub fn write_header(header: &Header, library_name: &str) -> String {
         simple_line(&mut out, name, value);
     }
     if !header.library_features.is_empty() {
-        let features: Vec<String> = header.library_features.iter().map(|f| quote_value(f)).collect();
-        out.push_str(&format!("    library_features ({});\n", features.join(", ")));
+        let features: Vec<String> = header
+            .library_features
+            .iter()
+            .map(|f| quote_value(f))
+            .collect();
+        out.push_str(&format!(
+            "    library_features ({});\n",
+            features.join(", ")
+        ));
     }
 
     // OPERATING CONDITIONS
     let conditions = &header.operating_conditions;
-    out.push_str(&format!("    operating_conditions (\"{}\") {{\n", conditions.name));
-    out.push_str(&format!("        process : {};\n", fmt_num(conditions.process)));
-    out.push_str(&format!("        voltage : {};\n", fmt_num(conditions.voltage)));
-    out.push_str(&format!("        temperature : {};\n", fmt_num(conditions.temperature)));
+    out.push_str(&format!(
+        "    operating_conditions (\"{}\") {{\n",
+        conditions.name
+    ));
+    out.push_str(&format!(
+        "        process : {};\n",
+        fmt_num(conditions.process)
+    ));
+    out.push_str(&format!(
+        "        voltage : {};\n",
+        fmt_num(conditions.voltage)
+    ));
+    out.push_str(&format!(
+        "        temperature : {};\n",
+        fmt_num(conditions.temperature)
+    ));
     if let Some(tree_type) = &conditions.tree_type {
         out.push_str(&format!("        tree_type : \"{tree_type}\";\n"));
     }
     out.push_str("    }\n");
-    simple_line(&mut out, "default_operating_conditions", &Value::Str(header.default_operating_conditions.clone()));
+    simple_line(
+        &mut out,
+        "default_operating_conditions",
+        &Value::Str(header.default_operating_conditions.clone()),
+    );
     for (name, volts) in &header.voltage_map {
-        out.push_str(&format!("    voltage_map (\"{name}\", {});\n", fmt_num(*volts)));
+        out.push_str(&format!(
+            "    voltage_map (\"{name}\", {});\n",
+            fmt_num(*volts)
+        ));
     }
 
     // DRIVER WAVEFORM
@@ -441,14 +585,30 @@ pub fn write_header(header: &Header, library_name: &str) -> String {
     if let Some(template) = header.template(&waveform.template) {
         write_template(&mut out, template);
     }
-    out.push_str(&format!("    normalized_driver_waveform (\"{}\") {{\n", waveform.template));
+    out.push_str(&format!(
+        "    normalized_driver_waveform (\"{}\") {{\n",
+        waveform.template
+    ));
     if let Some(name) = &waveform.name {
         out.push_str(&format!("        driver_waveform_name : \"{name}\";\n"));
     }
-    out.push_str(&format!("        index_1 (\"{}\");\n", list(&waveform.slews)));
-    out.push_str(&format!("        index_2 (\"{}\");\n", list(&waveform.voltages)));
-    let rows: Vec<String> = waveform.times.iter().map(|row| format!("\"{}\"", list(row))).collect();
-    out.push_str(&format!("        values ({});\n", rows.join(", \\\n            ")));
+    out.push_str(&format!(
+        "        index_1 (\"{}\");\n",
+        list(&waveform.slews)
+    ));
+    out.push_str(&format!(
+        "        index_2 (\"{}\");\n",
+        list(&waveform.voltages)
+    ));
+    let rows: Vec<String> = waveform
+        .times
+        .iter()
+        .map(|row| format!("\"{}\"", list(row)))
+        .collect();
+    out.push_str(&format!(
+        "        values ({});\n",
+        rows.join(", \\\n            ")
+    ));
     out.push_str("    }\n");
     out
 }

@@ -8,7 +8,7 @@ use crate::error::{Error, Result};
 #[derive(Clone, Debug, PartialEq)]
 pub enum Value {
     Number(f64),
-    Str(String), // quoted in the source
+    Str(String),  // quoted in the source
     Word(String), // bare and not a number
 }
 
@@ -29,7 +29,7 @@ impl Value {
     }
 }
 
-#[derive(Clone, Debug, Default, PartialEq)]
+#[derive(Clone, Debug, Default)]
 pub struct Group {
     pub kind: String,
     pub args: Vec<String>,
@@ -39,38 +39,67 @@ pub struct Group {
     pub line: usize, // of the group's opening statement
 }
 
+// Two groups are equal when their contents are, wherever they stand in a file.
+impl PartialEq for Group {
+    fn eq(&self, other: &Self) -> bool {
+        self.kind == other.kind
+            && self.args == other.args
+            && self.attributes == other.attributes
+            && self.complex == other.complex
+            && self.groups == other.groups
+    }
+}
+
 impl Group {
     pub fn name(&self) -> Option<&str> {
         self.args.first().map(String::as_str)
     }
 
     pub fn attr(&self, name: &str) -> Option<&Value> {
-        self.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value)
+        self.attributes
+            .iter()
+            .find(|(key, _)| key == name)
+            .map(|(_, value)| value)
     }
 
     pub fn attr_text(&self, name: &str) -> Option<String> {
         self.attr(name).map(Value::text)
     }
 
-    pub fn complex_all<'a, 'b>(&'a self, name: &'b str) -> impl Iterator<Item = &'a Vec<Value>> + use<'a, 'b> {
-        self.complex.iter().filter(move |(key, _)| key == name).map(|(_, args)| args)
+    pub fn complex_all<'a, 'b>(
+        &'a self,
+        name: &'b str,
+    ) -> impl Iterator<Item = &'a Vec<Value>> + use<'a, 'b> {
+        self.complex
+            .iter()
+            .filter(move |(key, _)| key == name)
+            .map(|(_, args)| args)
     }
 
     pub fn complex_first(&self, name: &str) -> Option<&Vec<Value>> {
         self.complex_all(name).next()
     }
 
-    pub fn groups_of<'a, 'b>(&'a self, kind: &'b str) -> impl Iterator<Item = &'a Group> + use<'a, 'b> {
+    pub fn groups_of<'a, 'b>(
+        &'a self,
+        kind: &'b str,
+    ) -> impl Iterator<Item = &'a Group> + use<'a, 'b> {
         self.groups.iter().filter(move |group| group.kind == kind)
     }
 
     pub fn group(&self, kind: &str, name: &str) -> Option<&Group> {
-        self.groups_of(kind).find(|group| group.name() == Some(name))
+        self.groups_of(kind)
+            .find(|group| group.name() == Some(name))
     }
 
     /// Describes the group for error messages, e.g. `pin (A) at line 12`.
     pub fn label(&self) -> String {
-        format!("{} ({}) at line {}", self.kind, self.args.join(", "), self.line)
+        format!(
+            "{} ({}) at line {}",
+            self.kind,
+            self.args.join(", "),
+            self.line
+        )
     }
 }
 
@@ -96,9 +125,11 @@ pub fn parse_liberty(text: &str) -> Result<Group> {
         Error(format!("liberty line {line}: {expected}"))
     };
     match top_level(text) {
-        Ok((rest, group)) if rest.is_empty() => Ok(group),
+        Ok(("", group)) => Ok(group),
         Ok((rest, _)) => Err(located(rest, "text after the end of the top-level group")),
-        Err(nom::Err::Error(fail) | nom::Err::Failure(fail)) => Err(located(fail.at, &fail.expected)),
+        Err(nom::Err::Error(fail) | nom::Err::Failure(fail)) => {
+            Err(located(fail.at, &fail.expected))
+        }
         Err(nom::Err::Incomplete(_)) => Err(Error("liberty: input ends early".into())),
     }
 }
@@ -124,7 +155,10 @@ struct Fail<'a> {
 
 impl<'a> ParseError<&'a str> for Fail<'a> {
     fn from_error_kind(input: &'a str, kind: ErrorKind) -> Self {
-        Fail { at: input, expected: format!("parse error ({})", kind.description()) }
+        Fail {
+            at: input,
+            expected: format!("parse error ({})", kind.description()),
+        }
     }
 
     fn append(_input: &'a str, _kind: ErrorKind, other: Self) -> Self {
@@ -133,7 +167,10 @@ impl<'a> ParseError<&'a str> for Fail<'a> {
 }
 
 fn failure<'a>(at: &'a str, expected: &str) -> nom::Err<Fail<'a>> {
-    nom::Err::Failure(Fail { at, expected: expected.to_string() })
+    nom::Err::Failure(Fail {
+        at,
+        expected: expected.to_string(),
+    })
 }
 
 // Offsets of every newline, so that a line number costs one binary search.
@@ -144,7 +181,12 @@ struct Source<'a> {
 
 impl<'a> Source<'a> {
     fn new(text: &'a str) -> Self {
-        let newlines = text.bytes().enumerate().filter(|&(_, b)| b == b'\n').map(|(at, _)| at).collect();
+        let newlines = text
+            .bytes()
+            .enumerate()
+            .filter(|&(_, b)| b == b'\n')
+            .map(|(at, _)| at)
+            .collect();
         Source { text, newlines }
     }
 
@@ -177,7 +219,8 @@ fn skip(mut input: &str) -> IResult<&str, (), Fail<'_>> {
 fn continuation(input: &str) -> Option<&str> {
     let rest = input.strip_prefix('\\')?;
     let rest = rest.trim_start_matches([' ', '\t']);
-    rest.strip_prefix("\r\n").or_else(|| rest.strip_prefix('\n'))
+    rest.strip_prefix("\r\n")
+        .or_else(|| rest.strip_prefix('\n'))
 }
 
 fn skip_blanks(input: &str) -> &str {
@@ -197,7 +240,9 @@ fn quoted(input: &str) -> IResult<&str, String, Fail<'_>> {
     let mut out = String::new();
     let mut rest = body;
     loop {
-        let stop = rest.find(['"', '\\']).ok_or_else(|| failure(input, "string is never closed"))?;
+        let stop = rest
+            .find(['"', '\\'])
+            .ok_or_else(|| failure(input, "string is never closed"))?;
         out.push_str(&rest[..stop]);
         rest = &rest[stop..];
         if let Some(after) = rest.strip_prefix('"') {
@@ -277,7 +322,8 @@ enum Statement {
 
 fn statement<'a>(input: &'a str, source: &Source<'a>) -> IResult<&'a str, Statement, Fail<'a>> {
     let line = source.line(input);
-    let (rest, name) = identifier(input).map_err(|_| failure(input, "expected an attribute or group name"))?;
+    let (rest, name) =
+        identifier(input).map_err(|_| failure(input, "expected an attribute or group name"))?;
     let (rest, _) = skip(rest)?;
 
     if let Some(rest) = rest.strip_prefix(':') {
@@ -288,7 +334,10 @@ fn statement<'a>(input: &'a str, source: &Source<'a>) -> IResult<&'a str, Statem
     }
 
     let Some(rest) = rest.strip_prefix('(') else {
-        return Err(failure(rest, &format!("expected ':' or '(' after '{name}'")));
+        return Err(failure(
+            rest,
+            &format!("expected ':' or '(' after '{name}'"),
+        ));
     };
     let (rest, args) = arguments(rest)?;
     let (after, _) = skip(rest)?;
@@ -312,7 +361,10 @@ fn statement<'a>(input: &'a str, source: &Source<'a>) -> IResult<&'a str, Statem
             return Ok((next, Statement::Group(group)));
         }
         if next.is_empty() {
-            return Err(failure(next, &format!("group {name} opened at line {line} is never closed")));
+            return Err(failure(
+                next,
+                &format!("group {name} opened at line {line} is never closed"),
+            ));
         }
         let (next, inner) = statement(next, source)?;
         match inner {
@@ -345,9 +397,22 @@ mod tests {
         );
         let cell = library.group("cell", "inv").unwrap();
         assert_eq!(cell.line, 7);
-        assert_eq!(cell.group("pin", "A").unwrap().attr_text("direction").as_deref(), Some("input"));
-        let values = library.group("table", "t").unwrap().complex_first("values").unwrap();
-        assert_eq!(values, &vec![Value::Str("1, 2".into()), Value::Str("3, 4".into())]);
+        assert_eq!(
+            cell.group("pin", "A")
+                .unwrap()
+                .attr_text("direction")
+                .as_deref(),
+            Some("input")
+        );
+        let values = library
+            .group("table", "t")
+            .unwrap()
+            .complex_first("values")
+            .unwrap();
+        assert_eq!(
+            values,
+            &vec![Value::Str("1, 2".into()), Value::Str("3, 4".into())]
+        );
     }
 
     #[test]

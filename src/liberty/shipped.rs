@@ -12,7 +12,7 @@ pub struct ShippedPin {
     pub related_ground_pin: Option<String>,
     pub function: Option<String>,
     pub clock: Option<bool>,
-    pub max_transition: Option<f64>, // ns
+    pub max_transition: Option<f64>,       // ns
     pub attributes: Vec<(String, String)>, // every other non-numeric attribute, ready for Pin::attributes
 }
 
@@ -24,9 +24,12 @@ pub struct ShippedIndex {
 }
 
 pub fn shipped_cell<'a>(library: &'a Group, cell: &str) -> Result<&'a Group> {
-    library
-        .group("cell", cell)
-        .ok_or_else(|| Error(format!("cell {cell} is not in library {}", library.name().unwrap_or("?"))))
+    library.group("cell", cell).ok_or_else(|| {
+        Error(format!(
+            "cell {cell} is not in library {}",
+            library.name().unwrap_or("?")
+        ))
+    })
 }
 
 fn text_of(value: &Value) -> Option<String> {
@@ -49,9 +52,20 @@ pub fn shipped_cell_attributes(cell: &Group) -> Vec<(String, String)> {
 /// of a register. They hold no numbers.
 pub fn shipped_cell_groups(cell: &Group) -> Result<Vec<Group>> {
     let mut groups = Vec::new();
-    for group in cell.groups.iter().filter(|g| matches!(g.kind.as_str(), "ff" | "latch" | "ff_bank" | "statetable")) {
-        if let Some((name, _)) = group.attributes.iter().find(|(_, value)| matches!(value, Value::Number(_))) {
-            bail!("{}: numeric attribute {name} in a function group", group.label());
+    for group in cell
+        .groups
+        .iter()
+        .filter(|g| matches!(g.kind.as_str(), "ff" | "latch" | "ff_bank" | "statetable"))
+    {
+        if let Some((name, _)) = group
+            .attributes
+            .iter()
+            .find(|(_, value)| matches!(value, Value::Number(_)))
+        {
+            bail!(
+                "{}: numeric attribute {name} in a function group",
+                group.label()
+            );
         }
         groups.push(group.clone());
     }
@@ -75,7 +89,12 @@ pub fn shipped_pg_pins(cell: &Group) -> Result<Vec<PgPin>> {
 }
 
 pub fn shipped_pins(cell: &Group) -> Result<Vec<ShippedPin>> {
-    const FIELDS: [&str; 4] = ["direction", "related_power_pin", "related_ground_pin", "function"];
+    const FIELDS: [&str; 4] = [
+        "direction",
+        "related_power_pin",
+        "related_ground_pin",
+        "function",
+    ];
     cell.groups_of("pin")
         .map(|group| {
             let clock = match group.attr_text("clock").as_deref() {
@@ -113,7 +132,8 @@ fn index(group: &Group, name: &str) -> Result<Vec<f64>> {
         None => Ok(Vec::new()),
         Some(args) => {
             let joined: Vec<String> = args.iter().map(Value::text).collect();
-            number_list(&joined.join(",")).map_err(|e| e.context(format!("{} {name}", group.label())))
+            number_list(&joined.join(","))
+                .map_err(|e| e.context(format!("{} {name}", group.label())))
         }
     }
 }
@@ -135,15 +155,29 @@ pub fn shipped_index(
     let timings: Vec<&Group> = pin_group
         .groups_of("timing")
         .filter(|timing| timing.attr_text("related_pin").as_deref() == Some(related_pin))
-        .filter(|timing| timing_type.is_none() || timing.attr_text("timing_type").as_deref() == timing_type)
+        .filter(|timing| {
+            timing_type.is_none() || timing.attr_text("timing_type").as_deref() == timing_type
+        })
         .collect();
     let arc = format!("cell {cell_name} pin {pin} related_pin {related_pin}");
     let timing = match timings.as_slice() {
         [one] => *one,
-        [] => bail!("{arc}: no timing group{}", timing_type.map(|t| format!(" of type {t}")).unwrap_or_default()),
+        [] => bail!(
+            "{arc}: no timing group{}",
+            timing_type
+                .map(|t| format!(" of type {t}"))
+                .unwrap_or_default()
+        ),
         many => {
-            let types: Vec<String> = many.iter().map(|t| t.attr_text("timing_type").unwrap_or_default()).collect();
-            bail!("{arc}: {} timing groups ({}), name the timing_type", many.len(), types.join(", "))
+            let types: Vec<String> = many
+                .iter()
+                .map(|t| t.attr_text("timing_type").unwrap_or_default())
+                .collect();
+            bail!(
+                "{arc}: {} timing groups ({}), name the timing_type",
+                many.len(),
+                types.join(", ")
+            )
         }
     };
     let group = timing
@@ -154,7 +188,10 @@ pub fn shipped_index(
     if index_1.is_empty() {
         bail!("{arc}: {table} has no index_1");
     }
-    Ok(ShippedIndex { index_1, index_2: index(group, "index_2")? })
+    Ok(ShippedIndex {
+        index_1,
+        index_2: index(group, "index_2")?,
+    })
 }
 
 /// Cell area in µm² from the SIZE line of the cell's MACRO in a LEF file.
@@ -166,13 +203,25 @@ pub fn lef_area(lef_text: &str, cell: &str) -> Result<f64> {
             ["MACRO", name, ..] => inside = *name == cell,
             ["END", name] if inside && *name == cell => break,
             ["SIZE", width, "BY", height, ..] if inside => {
-                let parse = |text: &str| text.parse::<f64>().ok().filter(|x| x.is_finite() && *x > 0.0);
+                let parse = |text: &str| {
+                    text.parse::<f64>()
+                        .ok()
+                        .filter(|x| x.is_finite() && *x > 0.0)
+                };
                 return match (parse(width), parse(height)) {
                     (Some(width), Some(height)) => Ok(width * height),
-                    _ => bail!("LEF line {}: SIZE of {cell} is garbled: {}", number + 1, line.trim()),
+                    _ => bail!(
+                        "LEF line {}: SIZE of {cell} is garbled: {}",
+                        number + 1,
+                        line.trim()
+                    ),
                 };
             }
-            ["SIZE", ..] if inside => bail!("LEF line {}: SIZE of {cell} is garbled: {}", number + 1, line.trim()),
+            ["SIZE", ..] if inside => bail!(
+                "LEF line {}: SIZE of {cell} is garbled: {}",
+                number + 1,
+                line.trim()
+            ),
             _ => {}
         }
     }
@@ -188,7 +237,12 @@ mod tests {
         let lef = "MACRO cell_16\n  SIZE 11.04 BY 2.72 ;\nEND cell_16\nMACRO cell_1\n  CLASS CORE ;\n  SIZE 1.380 BY 2.720 ;\nEND cell_1\n";
         assert!((lef_area(lef, "cell_1").unwrap() - 3.7536).abs() < 1e-12);
         assert!((lef_area(lef, "cell_16").unwrap() - 30.0288).abs() < 1e-12);
-        assert!(lef_area(lef, "cell_2").unwrap_err().0.contains("no SIZE for MACRO cell_2"));
+        assert!(
+            lef_area(lef, "cell_2")
+                .unwrap_err()
+                .0
+                .contains("no SIZE for MACRO cell_2")
+        );
         let garbled = "MACRO c\n  SIZE 1.38 BY x ;\nEND c\n";
         assert!(lef_area(garbled, "c").unwrap_err().0.contains("line 2"));
         let short = "MACRO c\n  SIZE 1.38 ;\nEND c\n";

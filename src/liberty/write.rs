@@ -6,8 +6,8 @@ use crate::error::{Error, Result};
 /// An NLDM table. A one-dimensional table has an empty index_2 and one value per row.
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Table {
-    pub index_1: Vec<f64>, // ns, input or related pin transition
-    pub index_2: Vec<f64>, // pF for delay tables, ns for constraint tables
+    pub index_1: Vec<f64>,     // ns, input or related pin transition
+    pub index_2: Vec<f64>,     // pF for delay tables, ns for constraint tables
     pub values: Vec<Vec<f64>>, // ns, [i1][i2]
 }
 
@@ -61,7 +61,7 @@ pub struct Cell {
 /// Which template variables a table is written with.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum TableKind {
-    Delay, // input_net_transition by total_output_net_capacitance
+    Delay,      // input_net_transition by total_output_net_capacitance
     Constraint, // related_pin_transition by constrained_pin_transition
 }
 
@@ -117,10 +117,16 @@ impl Table {
             check_ascending(&self.index_2).map_err(|e| e.context("index_2"))?;
             self.index_2.len()
         };
-        if self.values.len() != self.index_1.len() || self.values.iter().any(|row| row.len() != columns) {
+        if self.values.len() != self.index_1.len()
+            || self.values.iter().any(|row| row.len() != columns)
+        {
             bail!("values are not {} by {columns}", self.index_1.len());
         }
-        let all = self.index_1.iter().chain(&self.index_2).chain(self.values.iter().flatten());
+        let all = self
+            .index_1
+            .iter()
+            .chain(&self.index_2)
+            .chain(self.values.iter().flatten());
         if let Some(bad) = all.into_iter().find(|x| !x.is_finite()) {
             bail!("table holds {bad}");
         }
@@ -146,7 +152,11 @@ pub fn quote_value(text: &str) -> String {
 }
 
 fn list(values: &[f64]) -> String {
-    values.iter().map(|&x| fmt_num(x)).collect::<Vec<_>>().join(", ")
+    values
+        .iter()
+        .map(|&x| fmt_num(x))
+        .collect::<Vec<_>>()
+        .join(", ")
 }
 
 fn indent(depth: usize) -> String {
@@ -173,8 +183,16 @@ pub fn template_line_for(kind: TableKind, table: &Table) -> String {
         TableKind::Delay => ("input_net_transition", "total_output_net_capacitance"),
         TableKind::Constraint => ("related_pin_transition", "constrained_pin_transition"),
     };
-    let count = |size: usize| (1..=size).map(|n| n.to_string()).collect::<Vec<_>>().join(", ");
-    let mut line = format!("{TEMPLATE_PREFIX}\"{}\") {{ variable_1 : {first};", template_name(kind, table));
+    let count = |size: usize| {
+        (1..=size)
+            .map(|n| n.to_string())
+            .collect::<Vec<_>>()
+            .join(", ")
+    };
+    let mut line = format!(
+        "{TEMPLATE_PREFIX}\"{}\") {{ variable_1 : {first};",
+        template_name(kind, table)
+    );
     if !table.is_one_dimensional() {
         line.push_str(&format!(" variable_2 : {second};"));
     }
@@ -186,7 +204,6 @@ pub fn template_line_for(kind: TableKind, table: &Table) -> String {
     line
 }
 
-/// One-line delay template for the table's size.
 pub fn template_line(table: &Table) -> String {
     template_line_for(TableKind::Delay, table)
 }
@@ -194,20 +211,40 @@ pub fn template_line(table: &Table) -> String {
 // CELL WRITER
 
 fn push_attribute(out: &mut String, depth: usize, name: &str, text: &str) {
-    out.push_str(&format!("{}{name} : {};\n", indent(depth), quote_value(text)));
+    out.push_str(&format!(
+        "{}{name} : {};\n",
+        indent(depth),
+        quote_value(text)
+    ));
 }
 
 fn write_table(out: &mut String, depth: usize, name: &str, kind: TableKind, table: &Table) {
     let pad = indent(depth);
-    out.push_str(&format!("{pad}{name} (\"{}\") {{\n", template_name(kind, table)));
-    out.push_str(&format!("{pad}    index_1 (\"{}\");\n", list(&table.index_1)));
+    out.push_str(&format!(
+        "{pad}{name} (\"{}\") {{\n",
+        template_name(kind, table)
+    ));
+    out.push_str(&format!(
+        "{pad}    index_1 (\"{}\");\n",
+        list(&table.index_1)
+    ));
     if table.is_one_dimensional() {
         let column: Vec<f64> = table.values.iter().map(|row| row[0]).collect();
         out.push_str(&format!("{pad}    values (\"{}\");\n", list(&column)));
     } else {
-        out.push_str(&format!("{pad}    index_2 (\"{}\");\n", list(&table.index_2)));
-        let rows: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", list(row))).collect();
-        out.push_str(&format!("{pad}    values ({});\n", rows.join(&format!(", \\\n{pad}        "))));
+        out.push_str(&format!(
+            "{pad}    index_2 (\"{}\");\n",
+            list(&table.index_2)
+        ));
+        let rows: Vec<String> = table
+            .values
+            .iter()
+            .map(|row| format!("\"{}\"", list(row)))
+            .collect();
+        out.push_str(&format!(
+            "{pad}    values ({});\n",
+            rows.join(&format!(", \\\n{pad}        "))
+        ));
     }
     out.push_str(&format!("{pad}}}\n"));
 }
@@ -247,7 +284,10 @@ fn check_cell(cell: &Cell) -> Result<()> {
         bail!("area {} is not a positive number", cell.area);
     }
     for pin in &cell.pins {
-        for value in [pin.capacitance, pin.rise_capacitance, pin.fall_capacitance].into_iter().flatten() {
+        for value in [pin.capacitance, pin.rise_capacitance, pin.fall_capacitance]
+            .into_iter()
+            .flatten()
+        {
             if !value.is_finite() {
                 bail!("pin {} has capacitance {value}", pin.name);
             }
@@ -256,7 +296,10 @@ fn check_cell(cell: &Cell) -> Result<()> {
             for ((name, _), table) in TABLE_NAMES.iter().zip(timing.tables()) {
                 if let Some(table) = table {
                     table.check().map_err(|e| {
-                        e.context(format!("pin {} related_pin {} {name}", pin.name, timing.related_pin))
+                        e.context(format!(
+                            "pin {} related_pin {} {name}",
+                            pin.name, timing.related_pin
+                        ))
                     })?;
                 }
             }
@@ -314,8 +357,11 @@ pub fn write_cell(cell: &Cell) -> Result<String> {
     for pin in &cell.pins {
         out.push_str(&format!("        pin (\"{}\") {{\n", pin.name));
         push_attribute(&mut out, 3, "direction", &pin.direction);
-        let capacitances =
-            [("capacitance", pin.capacitance), ("rise_capacitance", pin.rise_capacitance), ("fall_capacitance", pin.fall_capacitance)];
+        let capacitances = [
+            ("capacitance", pin.capacitance),
+            ("rise_capacitance", pin.rise_capacitance),
+            ("fall_capacitance", pin.fall_capacitance),
+        ];
         for (name, value) in capacitances {
             if let Some(value) = value {
                 out.push_str(&format!("            {name} : {};\n", fmt_num(value)));
@@ -368,7 +414,10 @@ pub fn merge_library(header: &str, fragments: &[&str]) -> String {
         out.push('\n');
     }
     for fragment in fragments {
-        for line in fragment.lines().filter(|line| !line.starts_with(TEMPLATE_PREFIX)) {
+        for line in fragment
+            .lines()
+            .filter(|line| !line.starts_with(TEMPLATE_PREFIX))
+        {
             out.push_str(line);
             out.push('\n');
         }
@@ -392,22 +441,28 @@ fn number(group: &Group, name: &str) -> Result<Option<f64>> {
     match group.attr(name) {
         None => Ok(None),
         Some(Value::Number(x)) => Ok(Some(*x)),
-        Some(other) => bail!("{}: {name} is '{}', not a number", group.label(), other.text()),
+        Some(other) => bail!(
+            "{}: {name} is '{}', not a number",
+            group.label(),
+            other.text()
+        ),
     }
 }
 
 fn text(group: &Group, name: &str) -> Result<String> {
-    group.attr_text(name).ok_or_else(|| Error(format!("{}: {name} is missing", group.label())))
+    group
+        .attr_text(name)
+        .ok_or_else(|| Error(format!("{}: {name} is missing", group.label())))
 }
 
-/// Reads the index and values of a table group.
 pub fn read_table(group: &Group) -> Result<Table> {
     let index = |name: &str| -> Result<Vec<f64>> {
         match group.complex_first(name) {
             None => Ok(Vec::new()),
             Some(args) => {
                 let joined: Vec<String> = args.iter().map(Value::text).collect();
-                number_list(&joined.join(",")).map_err(|e| e.context(format!("{} {name}", group.label())))
+                number_list(&joined.join(","))
+                    .map_err(|e| e.context(format!("{} {name}", group.label())))
             }
         }
     };
@@ -426,15 +481,22 @@ pub fn read_table(group: &Group) -> Result<Table> {
     } else {
         rows
     };
-    let table = Table { index_1, index_2, values };
+    let table = Table {
+        index_1,
+        index_2,
+        values,
+    };
     table.check().map_err(|e| e.context(group.label()))?;
     Ok(table)
 }
 
 /// Reads a cell group in the form that `write_cell` produces, for checking what was written.
 pub fn read_cell(group: &Group) -> Result<Cell> {
-    let name = group.name().ok_or_else(|| Error(format!("{}: cell has no name", group.label())))?;
-    let area = number(group, "area")?.ok_or_else(|| Error(format!("{}: area is missing", group.label())))?;
+    let name = group
+        .name()
+        .ok_or_else(|| Error(format!("{}: cell has no name", group.label())))?;
+    let area = number(group, "area")?
+        .ok_or_else(|| Error(format!("{}: area is missing", group.label())))?;
     let mut cell = Cell {
         name: name.to_string(),
         area,
@@ -499,4 +561,72 @@ fn read_pin(group: &Group) -> Result<Pin> {
         pin.timing.push(timing);
     }
     Ok(pin)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn square() -> Table {
+        Table {
+            index_1: vec![0.1, 0.2],
+            index_2: vec![0.001, 0.002],
+            values: vec![vec![1.0, 2.0], vec![3.0, 4.0]],
+        }
+    }
+
+    #[test]
+    fn table_check_limits() {
+        assert!(square().check().is_ok());
+        let mut equal = square();
+        equal.index_1[1] = 0.1;
+        assert!(equal.check().unwrap_err().0.contains("index_1"));
+        let mut descending = square();
+        descending.index_2 = vec![0.002, 0.001];
+        assert!(descending.check().unwrap_err().0.contains("index_2"));
+        let mut single = square();
+        single.index_1.truncate(1);
+        single.values.truncate(1);
+        assert!(single.check().unwrap_err().0.contains("two points"));
+        let mut ragged = square();
+        ragged.values[1].push(5.0);
+        assert!(ragged.check().unwrap_err().0.contains("2 by 2"));
+        let mut infinite = square();
+        infinite.index_2[1] = f64::INFINITY;
+        assert!(infinite.check().is_err());
+        let one_dimensional = Table {
+            index_1: vec![0.1, 0.2],
+            index_2: vec![],
+            values: vec![vec![1.0], vec![2.0]],
+        };
+        assert!(one_dimensional.check().is_ok());
+        let wide = Table {
+            values: vec![vec![1.0, 1.5], vec![2.0, 2.5]],
+            ..one_dimensional
+        };
+        assert!(wide.check().unwrap_err().0.contains("2 by 1"));
+    }
+
+    #[test]
+    fn numbers_read_back_exactly() {
+        let mut x = 0.123_456_789_f64;
+        for step in 0..200 {
+            x = (x * 7.391 + 0.017 * step as f64).fract() * 10f64.powi(step % 13 - 8);
+            for value in [x, -x] {
+                assert_eq!(fmt_num(value).parse::<f64>().unwrap(), value);
+                assert!(!fmt_num(value).contains('e'));
+            }
+        }
+        assert_eq!(fmt_num(1e-20).parse::<f64>().unwrap(), 1e-20);
+        assert_eq!(fmt_num(0.0), "0");
+    }
+
+    #[test]
+    fn only_numbers_go_bare() {
+        assert_eq!(quote_value("1.5"), "1.5");
+        assert_eq!(quote_value("-2e-3"), "-2e-3");
+        for word in ["true", "inf", "nan", "-", "1ns", "(!A)", ""] {
+            assert_eq!(quote_value(word), format!("\"{word}\""));
+        }
+    }
 }

@@ -1,0 +1,10 @@
+library ("garbled") {
+    time_unit : "1ns";
+    cell ("inv") {
+        area : 1.5;
+        pin ("A") {
+            direction : "input";
+            capacitance = 0.002;
+        }
+    }
+}
