@@ -50,9 +50,11 @@ $(BUILD)/lib/tt/header.lib: $(STAMP)
 	$(NUVTRO) header --corner tt --library $(LIBRARY) --out $@
 
 # A cell that misses leaves a .miss file and no fragment, so the merge leaves it out.
+CELL_LIBS = $(filter-out %/header.lib,$(wildcard $(BUILD)/lib/tt/*.lib))
 $(BUILD)/lib/$(LIBRARY).lib: $(BUILD)/lib/tt/header.lib $(FRAGMENTS)
-	@ls $(BUILD)/lib/tt/*.lib | grep -qv header.lib || { echo "no cell fragment in $(BUILD)/lib/tt" >&2; exit 1; }
-	{ cat $<; cat $(BUILD)/lib/tt/*.tpl | sort -u; cat $(filter-out $<,$(wildcard $(BUILD)/lib/tt/*.lib)); echo "}"; } > $@
+	@test -n "$(CELL_LIBS)" || { echo "no cell fragment in $(BUILD)/lib/tt" >&2; exit 1; }
+	{ cat $<; LC_ALL=C grep -h '^    lu_table_template (' $(CELL_LIBS) | LC_ALL=C sort -u; \
+	  grep -hv '^    lu_table_template (' $(CELL_LIBS); echo "}"; } > $@
 	@for miss in $(wildcard $(BUILD)/lib/tt/*.miss); do echo "left out: $$(cat $$miss)"; done
 
 # CHECKS

@@ -273,6 +273,49 @@ mod tests {
     }
 
     #[test]
+    fn deck_reads_back_through_the_parser() {
+        let dir = std::env::temp_dir().join(format!("nuvtro-bench-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let netlist = dir.join("inv.spice");
+        std::fs::write(
+            &netlist,
+            ".subckt inv A KAPWR VGND VNB VPB VPWR Y\n\
+             X0 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n\
+             X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n",
+        )
+        .unwrap();
+        let bench = Bench::new("inv", "tt", &netlist, Path::new("/nokit/models.lib"), ".temp 25\n.options gmin=1e-15").unwrap();
+        assert_eq!(bench.logic_ports(), vec!["A".to_string(), "Y".to_string()]);
+        let shape = vec![(0.0, 0.0), (20e-12, 1.0)];
+        let stimulus = Stimulus {
+            drives: vec![("A".to_string(), Drive::Edge { rising: true, start: 50e-12, shape })],
+            output: "Y".to_string(),
+            load: 2e-15,
+            stop: 1e-9,
+            tmax: 10e-12,
+        };
+        let deck = bench.deck(&stimulus, "").unwrap();
+        let circuit = crate::spice::parse_deck(&deck, &dir).unwrap();
+        std::fs::remove_dir_all(&dir).unwrap();
+
+        assert_eq!(circuit.temp, Some(25.0));
+        assert_eq!(circuit.tran.as_ref().unwrap().tmax, Some(10e-12));
+        assert_eq!(circuit.geometries().len(), 2);
+        let load = circuit.elements.iter().find(|e| e.name() == "cload").unwrap();
+        assert!(matches!(load, crate::circuit::Element::Capacitor { farads, .. } if (*farads - 2e-15).abs() < 1e-24));
+        let input = circuit.elements.iter().find(|e| e.name() == "va").unwrap();
+        match input {
+            crate::circuit::Element::Vsource { source, .. } => {
+                assert_eq!(source.value(0.0), 0.0);
+                assert!((source.value(60e-12) - 0.9).abs() < 1e-9);
+                assert_eq!(source.value(1e-9), VDD);
+            }
+            _ => panic!("va is not a source"),
+        }
+        assert!(bench.deck(&Stimulus { output: "Z".to_string(), ..stimulus.clone() }, "").is_err());
+    }
+
+    #[test]
     fn level_and_edge_drives() {
         assert_eq!(Drive::Level(true).pwl(1e-9), vec![(0.0, VDD), (1e-9, VDD)]);
         let edge = Drive::Edge { rising: false, start: 50e-12, shape: vec![(0.0, 0.0), (10e-12, 0.5), (20e-12, 1.0)] };
