@@ -15,7 +15,7 @@ set filetype=binary
 set appendwrite
 
 * CHANNEL SWEEP
-save v(d) v(g) v(b) i(vd) i(vs) i(vb) {device}[qg] {device}[qd] {device}[qs] {device}[qb] {device}[cgso] {device}[cgdo] {device}[cgbo]
+save v(d) v(g) v(b) i(vd) i(vs) i(vb) {device}[vgs] {device}[vds] {device}[vbs] {device}[qg] {device}[qd] {device}[qs] {device}[qb] {device}[cgso] {device}[cgdo] {device}[cgbo]
 foreach vbs {vbs_values}
   alter vb = $vbs
   dc vd {vds_sweep} vg {vgs_on_sweep}
@@ -31,5 +31,11 @@ alter vs = 0
 save v(b) {device}[capbd] {device}[capbs]
 dc vb {junction_sweep}
 write {junction_raw}
+
+* OVERLAP
+alter vb = 0
+save v(g) {device}[cgso] {device}[cgdo] {device}[cgbo]
+dc vg {overlap_sweep}
+write {overlap_raw}
 .endc
 .end

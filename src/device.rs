@@ -29,15 +29,19 @@ const VGS_FINE: (i32, i32, f64) = (-25, 120, 50.0); // fiftieths
 const VDS: (i32, i32, f64) = (0, 130, 50.0);
 const VBS: (i32, i32, f64) = (-26, 6, 10.0);
 
-// JUNCTIONS
-// Capacitance is sampled at the midpoints of a 10 mV grid and summed, so no sample
+// CAPACITANCE PROFILES
+// Junction and overlap capacitances are swept against their own voltage at 5 mV.
+// Charge sums the samples at the midpoints of the 10 mV grid, so no summed sample
 // falls on 0 V, where the kit's capbd and capbs step.
-const JUNCTION_STEP: f64 = 0.01;
-const JUNCTION_LOW: i32 = -520;
-const JUNCTION_HIGH: i32 = 60;
+const PROFILE_STEP: f64 = 0.01;
+const JUNCTION_RANGE: (i32, i32) = (-520, 60); // p*Vbd down to -5.2 V
+const OVERLAP_RANGE: (i32, i32) = (-500, 240); // p*Vgd down to -5.0 V
 
 const GRID_TOLERANCE: f64 = 1e-9;
-const OVERLAP_TOLERANCE: f64 = 1e-9;
+const CONSTANT_TOLERANCE: f64 = 1e-9;
+// An overlap capacitance that also followed another terminal voltage would differ by
+// percents. A few parts per million remain from ngspice settling node voltages to 1 uV.
+const PROFILE_TOLERANCE: f64 = 1e-6;
 
 fn steps((low, high, per_volt): (i32, i32, f64)) -> Vec<f64> {
     (low..=high).map(|k| k as f64 / per_volt).collect()
@@ -80,6 +84,12 @@ impl DeviceTable {
             bail!("table of {} holds {} points, expected {expected}", geometry.label(), data.len());
         }
         Ok(DeviceTable { geometry, key, axes, data })
+    }
+}
+
+impl std::fmt::Debug for DeviceTable {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "DeviceTable({}, {} points, key {})", self.geometry.label(), self.data.len(), self.key)
     }
 }
 
@@ -133,6 +143,10 @@ fn format_sweep((low, high, per_volt): (i32, i32, f64)) -> String {
     format!("{} {} {}", low as f64 / per_volt, high as f64 / per_volt, 1.0 / per_volt)
 }
 
+fn profile_sweep((low, high): (i32, i32)) -> String {
+    format!("{} {} {}", low as f64 * PROFILE_STEP, high as f64 * PROFILE_STEP, PROFILE_STEP / 2.0)
+}
+
 fn instance(geometry: &Geometry) -> String {
     format!("@m.x1.m{}", geometry.model.to_ascii_lowercase())
 }
@@ -148,8 +162,6 @@ pub fn sweep_deck(geometry: &Geometry, kit: &Kit) -> Result<String> {
     let models_lib = kit.models_lib()?;
     let nodes = |node: &str| if geometry.is_pfet() { format!("0 {node}") } else { format!("{node} 0") };
     let vbs_values: Vec<String> = steps(VBS).iter().map(|v| v.to_string()).collect();
-    let junction_low = (JUNCTION_LOW as f64 + 0.5) * JUNCTION_STEP;
-    let junction_high = (JUNCTION_HIGH as f64 - 0.5) * JUNCTION_STEP;
     let replacements = [
         ("{model}", geometry.model.clone()),
         ("{w_um}", geometry.w_um().to_string()),
@@ -168,8 +180,10 @@ pub fn sweep_deck(geometry: &Geometry, kit: &Kit) -> Result<String> {
         ("{vgs_on_sweep}", format_sweep(VGS_FINE)),
         ("{vgs_off_sweep}", format_sweep(VGS_DEEP)),
         ("{channel_raw}", "channel.raw".to_string()),
-        ("{junction_sweep}", format!("{junction_low:.3} {junction_high:.3} {JUNCTION_STEP}")),
+        ("{junction_sweep}", profile_sweep(JUNCTION_RANGE)),
         ("{junction_raw}", "junction.raw".to_string()),
+        ("{overlap_sweep}", profile_sweep(OVERLAP_RANGE)),
+        ("{overlap_raw}", "overlap.raw".to_string()),
     ];
     let mut deck = TEMPLATE.to_string();
     for (name, value) in replacements {
@@ -202,12 +216,13 @@ fn collect_models(
     if depth > 32 {
         bail!("model includes nest deeper than 32 at {}", path.display());
     }
-    if !seen.insert((path.to_path_buf(), section.unwrap_or("").to_ascii_lowercase())) {
+    let path = &std::fs::canonicalize(path).context(format!("model file {}", path.display()))?;
+    if !seen.insert((path.clone(), section.unwrap_or("").to_ascii_lowercase())) {
         return Ok(());
     }
     let text = std::fs::read_to_string(path).context(format!("reading model file {}", path.display()))?;
     if !order.iter().any(|p| p == path) {
-        order.push(path.to_path_buf());
+        order.push(path.clone());
     }
     let folder = path.parent().unwrap_or(Path::new("."));
     let mut inside = section.is_none();
@@ -254,10 +269,11 @@ fn kit_fingerprint(kit: &Kit) -> Result<String> {
     if let Some(found) = cache.lock().unwrap().get(&kit.root) {
         return Ok(found.clone());
     }
+    let root = std::fs::canonicalize(&kit.root).context(format!("kit folder {}", kit.root.display()))?;
     let mut hasher = Sha256::new();
     for file in model_files(&kit.models_lib()?, "tt")? {
         let bytes = std::fs::read(&file).context(format!("reading model file {}", file.display()))?;
-        let name = file.strip_prefix(&kit.root).unwrap_or(&file);
+        let name = file.strip_prefix(&root).unwrap_or(&file);
         hasher.update(format!("file {} {}\n", name.display(), bytes.len()).as_bytes());
         hasher.update(&bytes);
     }
@@ -362,34 +378,67 @@ fn parse_table(bytes: &[u8], geometry: &Geometry, key: &str) -> Result<DeviceTab
 
 // SWEEP
 
-/// Folded junction charge, integrated from 0 V at the 10 mV nodes.
-struct Junction {
-    charge: Vec<f64>, // at (JUNCTION_LOW + k) steps
+/// A capacitance against its own folded voltage, with its charge integrated from
+/// 0 V at the 10 mV nodes.
+#[derive(Debug)]
+struct Profile {
+    name: &'static str,
+    low: i32,
+    samples: Vec<f64>, // 5 mV apart
+    charge: Vec<f64>,  // at the 10 mV nodes
 }
 
-impl Junction {
-    fn from_capacitance(capacitance: &[f64]) -> Junction {
-        let zero = (-JUNCTION_LOW) as usize;
-        let mut charge = vec![0.0; capacitance.len() + 1];
-        for k in zero..capacitance.len() {
-            charge[k + 1] = charge[k] + JUNCTION_STEP * capacitance[k];
+impl Profile {
+    /// From 5 mV samples: even ones at the nodes, odd ones at the midpoints.
+    fn new(name: &'static str, (low, high): (i32, i32), samples: &[f64]) -> Result<Profile> {
+        let nodes = (high - low) as usize + 1;
+        if samples.len() != 2 * nodes - 1 {
+            bail!("{name} sweep has {} points, expected {}", samples.len(), 2 * nodes - 1);
+        }
+        if let Some(bad) = samples.iter().find(|v| !v.is_finite()) {
+            bail!("{name} sweep holds {bad}");
+        }
+        let zero = (-low) as usize;
+        let mut charge = vec![0.0; nodes];
+        for k in zero..nodes - 1 {
+            charge[k + 1] = charge[k] + PROFILE_STEP * samples[2 * k + 1];
         }
         for k in (0..zero).rev() {
-            charge[k] = charge[k + 1] - JUNCTION_STEP * capacitance[k];
+            charge[k] = charge[k + 1] - PROFILE_STEP * samples[2 * k + 1];
         }
-        Junction { charge }
+        Ok(Profile { name, low, samples: samples.to_vec(), charge })
     }
 
-    fn at(&self, voltage: f64) -> Result<f64> {
-        let step = (voltage / JUNCTION_STEP).round();
-        if (voltage - step * JUNCTION_STEP).abs() > GRID_TOLERANCE {
-            bail!("junction voltage {voltage} V is not on the {JUNCTION_STEP} V grid");
+    fn first(&self) -> f64 {
+        self.low as f64 * PROFILE_STEP
+    }
+
+    fn check_range(&self, voltage: f64) -> Result<()> {
+        let last = self.first() + (self.charge.len() - 1) as f64 * PROFILE_STEP;
+        if !(voltage >= self.first() - GRID_TOLERANCE && voltage <= last + GRID_TOLERANCE) {
+            bail!("{} voltage {voltage} V lies outside its sweep ({} to {last} V)", self.name, self.first());
         }
-        let index = step as i64 - JUNCTION_LOW as i64;
-        if index < 0 || index as usize >= self.charge.len() {
-            bail!("junction voltage {voltage} V lies outside the junction sweep");
-        }
-        Ok(self.charge[index as usize])
+        Ok(())
+    }
+
+    /// Charge at a voltage, the midpoint sample standing for the capacitance
+    /// across its 10 mV interval.
+    fn charge(&self, voltage: f64) -> Result<f64> {
+        self.check_range(voltage)?;
+        let position = (voltage - self.first()) / PROFILE_STEP;
+        let k = (position.max(0.0).floor() as usize).min(self.charge.len() - 2);
+        let node = self.first() + k as f64 * PROFILE_STEP;
+        Ok(self.charge[k] + (voltage - node) * self.samples[2 * k + 1])
+    }
+
+    /// Capacitance at a voltage, quadratic through the three nearest samples.
+    fn capacitance(&self, voltage: f64) -> Result<f64> {
+        self.check_range(voltage)?;
+        let position = (voltage - self.first()) / (PROFILE_STEP / 2.0);
+        let centre = (position.round().max(0.0) as usize).clamp(1, self.samples.len() - 2);
+        let t = position - centre as f64;
+        let (below, at, above) = (self.samples[centre - 1], self.samples[centre], self.samples[centre + 1]);
+        Ok(at + 0.5 * t * (above - below) + 0.5 * t * t * (above - 2.0 * at + below))
     }
 }
 
@@ -405,19 +454,46 @@ fn check_grid(what: &str, found: &[f64], expected: impl Fn(usize) -> f64) -> Res
 fn constant(name: &str, values: impl Iterator<Item = f64>) -> Result<f64> {
     let (mut low, mut high) = (f64::INFINITY, f64::NEG_INFINITY);
     for v in values {
+        if !v.is_finite() {
+            bail!("{name} is not finite somewhere in the sweep");
+        }
         low = low.min(v);
         high = high.max(v);
     }
     if !low.is_finite() || !high.is_finite() {
         bail!("{name} is missing or not finite");
     }
-    if high - low > OVERLAP_TOLERANCE * high.abs().max(low.abs()) {
+    if high - low > CONSTANT_TOLERANCE * high.abs().max(low.abs()) {
         bail!("{name} varies over the sweep, from {low} to {high} F");
     }
     Ok(0.5 * (low + high))
 }
 
-fn assemble(geometry: &Geometry, channel: &[ngspice::RawPlot], junction: &[ngspice::RawPlot]) -> Result<Vec<[f64; QUANTITIES]>> {
+fn single<'a>(plots: &'a [ngspice::RawPlot], what: &str) -> Result<&'a ngspice::RawPlot> {
+    match plots {
+        [plot] => Ok(plot),
+        _ => bail!("{what} sweep wrote {} plots, expected 1", plots.len()),
+    }
+}
+
+fn profile_voltage((low, _): (i32, i32), sample: usize) -> f64 {
+    (low as f64 + sample as f64 / 2.0) * PROFILE_STEP
+}
+
+fn same_capacitance(name: &str, found: f64, profile: &Profile, voltage: f64) -> Result<()> {
+    let expected = profile.capacitance(voltage)?;
+    if (found - expected).abs() > PROFILE_TOLERANCE * found.abs().max(expected.abs()) {
+        bail!("{name} is {found} F in the channel sweep but {expected} F against its own voltage {voltage} V");
+    }
+    Ok(())
+}
+
+fn assemble(
+    geometry: &Geometry,
+    channel: &[ngspice::RawPlot],
+    junction: &[ngspice::RawPlot],
+    overlap: &[ngspice::RawPlot],
+) -> Result<Vec<[f64; QUANTITIES]>> {
     let p = geometry.polarity();
     let axes = axis_values();
     let deep = steps(VGS_DEEP).len();
@@ -429,20 +505,23 @@ fn assemble(geometry: &Geometry, channel: &[ngspice::RawPlot], junction: &[ngspi
     let device = instance(geometry);
     let name = |quantity: &str| format!("{device}[{quantity}]");
 
-    // junction charges by their folded voltage
-    let [plot] = junction else { bail!("junction sweep wrote {} plots, expected 1", junction.len()) };
-    let count = (JUNCTION_HIGH - JUNCTION_LOW) as usize;
-    if plot.points() != count {
-        bail!("junction sweep has {} points, expected {count}", plot.points());
-    }
-    check_grid("junction body voltage", plot.column("v(b)")?, |k| {
-        p * (JUNCTION_LOW as f64 + k as f64 + 0.5) * JUNCTION_STEP
-    })?;
-    let drain_junction = Junction::from_capacitance(plot.column(&name("capbd"))?);
-    let source_junction = Junction::from_capacitance(plot.column(&name("capbs"))?);
+    // capacitance profiles
+    let plot = single(junction, "junction")?;
+    check_grid("junction body voltage", plot.column("v(b)")?, |k| p * profile_voltage(JUNCTION_RANGE, k))?;
+    let drain_junction = Profile::new("capbd", JUNCTION_RANGE, plot.column(&name("capbd"))?)?;
+    let source_junction = Profile::new("capbs", JUNCTION_RANGE, plot.column(&name("capbs"))?)?;
+    let plot = single(overlap, "overlap")?;
+    check_grid("overlap gate voltage", plot.column("v(g)")?, |k| p * profile_voltage(OVERLAP_RANGE, k))?;
+    let source_overlap = Profile::new("cgso", OVERLAP_RANGE, plot.column(&name("cgso"))?)?;
+    let drain_overlap = Profile::new("cgdo", OVERLAP_RANGE, plot.column(&name("cgdo"))?)?;
+    let mut bulk_overlap = plot.column(&name("cgbo"))?.to_vec();
 
+    // channel
+    // The kit's source and drain resistances put the intrinsic device a little
+    // inside the swept bias, so overlap and junction charges follow the internal
+    // voltages that ngspice reports.
     let mut data = vec![[f64::NAN; QUANTITIES]; axes[0].len() * n1 * n2];
-    let mut overlap = [Vec::new(), Vec::new(), Vec::new()];
+    let mut internal = vec![[f64::NAN; 3]; data.len()];
     for (i2, &x2) in axes[2].iter().enumerate() {
         for (part, plot) in channel[2 * i2..2 * i2 + 2].iter().enumerate() {
             let offset = if part == 0 { deep } else { 0 };
@@ -462,13 +541,22 @@ fn assemble(geometry: &Geometry, channel: &[ngspice::RawPlot], junction: &[ngspi
                 plot.column(&name("qs"))?,
                 plot.column(&name("qb"))?,
             ];
-            for (o, quantity) in ["cgso", "cgdo", "cgbo"].iter().enumerate() {
-                overlap[o].extend_from_slice(plot.column(&name(quantity))?);
-            }
+            let voltage = |quantity: &str| plot.column(&format!("v({})", name(quantity)));
+            let voltages = [voltage("vgs")?, voltage("vds")?, voltage("vbs")?];
+            let (cgso, cgdo) = (plot.column(&name("cgso"))?, plot.column(&name("cgdo"))?);
+            bulk_overlap.extend_from_slice(plot.column(&name("cgbo"))?);
             for k in 0..plot.points() {
                 let (i0, i1) = (offset + k / n1, k % n1);
-                let node = &mut data[(i0 * n1 + i1) * n2 + i2];
+                let index = (i0 * n1 + i1) * n2 + i2;
+                let [vgs, vds, vbs] = voltages.map(|column| column[k]);
+                let at = |e: crate::error::Error| {
+                    e.context(format!("at p*Vgs {} V, p*Vds {} V, p*Vbs {x2} V", axes[0][i0], axes[1][i1]))
+                };
+                same_capacitance("cgso", cgso[k], &source_overlap, vgs).map_err(at)?;
+                same_capacitance("cgdo", cgdo[k], &drain_overlap, vgs - vds).map_err(at)?;
+                internal[index] = [vgs, vds, vbs];
                 // Reversed PFET sources make -i(v) the folded current in both types.
+                let node = &mut data[index];
                 for q in 0..3 {
                     node[q] = -columns[q][k];
                 }
@@ -478,24 +566,19 @@ fn assemble(geometry: &Geometry, channel: &[ngspice::RawPlot], junction: &[ngspi
             }
         }
     }
-    let cgso = constant("cgso", overlap[0].iter().copied())?;
-    let cgdo = constant("cgdo", overlap[1].iter().copied())?;
-    let cgbo = constant("cgbo", overlap[2].iter().copied())?;
+    let cgbo = constant("cgbo", bulk_overlap.into_iter())?;
 
     // terminal charges: intrinsic, overlap and junction
     use crate::circuit::{QB, QD, QG, QS};
-    for (i0, &x0) in axes[0].iter().enumerate() {
-        for (i1, &x1) in axes[1].iter().enumerate() {
-            for (i2, &x2) in axes[2].iter().enumerate() {
-                let node = &mut data[(i0 * n1 + i1) * n2 + i2];
-                let (over_s, over_d, over_b) = (cgso * x0, cgdo * (x0 - x1), cgbo * (x0 - x2));
-                let (drain_charge, source_charge) = (drain_junction.at(x2 - x1)?, source_junction.at(x2)?);
-                node[QG] += over_s + over_d + over_b;
-                node[QS] -= over_s + source_charge;
-                node[QD] -= over_d + drain_charge;
-                node[QB] += drain_charge + source_charge - over_b;
-            }
-        }
+    for (node, &[vgs, vds, vbs]) in data.iter_mut().zip(&internal) {
+        let over_s = source_overlap.charge(vgs)?;
+        let over_d = drain_overlap.charge(vgs - vds)?;
+        let over_b = cgbo * (vgs - vbs);
+        let (drain_charge, source_charge) = (drain_junction.charge(vbs - vds)?, source_junction.charge(vbs)?);
+        node[QG] += over_s + over_d + over_b;
+        node[QS] -= over_s + source_charge;
+        node[QD] -= over_d + drain_charge;
+        node[QB] += drain_charge + source_charge - over_b;
     }
     if let Some(k) = data.iter().position(|node| node.iter().any(|v| !v.is_finite())) {
         bail!("sweep left table point {k} unfilled or not finite");
@@ -514,7 +597,8 @@ fn sweep(geometry: &Geometry, kit: &Kit, deck: &str, key: &str, cache_dir: &Path
     ngspice::run(&deck_path, &workdir, kit)?;
     let channel = ngspice::read_raw(&workdir.join("channel.raw"))?;
     let junction = ngspice::read_raw(&workdir.join("junction.raw"))?;
-    let data = assemble(geometry, &channel, &junction).map_err(|e| e.context(format!("sweep of {}", geometry.label())))?;
+    let overlap = ngspice::read_raw(&workdir.join("overlap.raw"))?;
+    let data = assemble(geometry, &channel, &junction, &overlap).map_err(|e| e.context(format!("sweep of {}", geometry.label())))?;
     std::fs::remove_dir_all(&workdir).context(format!("removing {}", workdir.display()))?;
     DeviceTable::new(geometry.clone(), key.to_string(), data)
 }
@@ -550,4 +634,237 @@ pub fn models(geometries: &[Geometry], kit: &Kit, cache_dir: &Path) -> Result<Mo
         out.devices.insert(geometry.clone(), table);
     }
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::circuit::{IB, QG};
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("nuvtro-device-unit-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    fn nfet() -> Geometry {
+        Geometry { model: "sky130_fd_pr__nfet_01v8".to_string(), w_nm: 420, l_nm: 150 }
+    }
+
+    // MODEL FILES
+
+    #[test]
+    fn model_files_follow_the_section_and_its_includes() {
+        let dir = scratch("models");
+        std::fs::create_dir_all(dir.join("sub")).unwrap();
+        std::fs::write(
+            dir.join("top.lib"),
+            "* top\n.lib ss\n.include \"sub/slow.spice\"\n.endl ss\n.lib tt\n.include \"sub/a.spice\"\n.lib 'top.lib' common\n.endl tt\n.lib common\n.inc sub/b.spice\n.endl common\n",
+        )
+        .unwrap();
+        std::fs::write(dir.join("sub/a.spice"), ".include \"../sub/b.spice\"\n").unwrap();
+        std::fs::write(dir.join("sub/b.spice"), "* leaf\n").unwrap();
+        let files = model_files(&dir.join("top.lib"), "tt").unwrap();
+        let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().into_owned()).collect();
+        assert_eq!(names, ["top.lib", "a.spice", "b.spice"]);
+        assert!(model_files(&dir.join("top.lib"), "ff").unwrap_err().0.contains("no section 'ff'"));
+        let message = model_files(&dir.join("top.lib"), "ss").unwrap_err().0;
+        assert!(message.contains("slow.spice"), "{message}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    // DECK
+
+    #[test]
+    fn sweep_deck_fills_the_template_and_reverses_pfet_sources() {
+        let dir = scratch("deck");
+        let lib = dir.join("libs.tech/combined/sky130.lib.spice");
+        std::fs::create_dir_all(lib.parent().unwrap()).unwrap();
+        std::fs::write(&lib, ".lib tt\n.endl tt\n").unwrap();
+        let kit = Kit::at(&dir).unwrap();
+        let deck = sweep_deck(&nfet(), &kit).unwrap();
+        assert!(deck.starts_with("* nuvtro device sweep of sky130_fd_pr__nfet_01v8"));
+        assert!(deck.contains("X1 d g s b sky130_fd_pr__nfet_01v8 w=420000u l=150000u"));
+        assert!(deck.contains("vd d 0 0") && deck.contains(SIM_OPTIONS));
+        assert!(deck.contains("@m.x1.msky130_fd_pr__nfet_01v8[qg]"));
+        assert!(deck.contains("dc vd 0 2.6 0.02 vg -0.5 2.4 0.02"));
+        assert!(deck.contains("dc vd 0 2.6 0.02 vg -2.4 -0.6 0.1"));
+        assert!(deck.contains("dc vb -5.2 0.6 0.005") && deck.contains("dc vg -5 2.4 0.005"));
+        let pfet = Geometry { model: "sky130_fd_pr__pfet_01v8_hvt".to_string(), w_nm: 1000, l_nm: 150 };
+        let deck = sweep_deck(&pfet, &kit).unwrap();
+        assert!(deck.contains("vd 0 d 0") && deck.contains("vb 0 b 0") && deck.contains("w=1000000u"));
+        let wrong = Geometry { model: "nokit__nfet_01v8".to_string(), w_nm: 420, l_nm: 150 };
+        assert!(sweep_deck(&wrong, &kit).unwrap_err().0.contains("nokit__nfet_01v8"));
+        let empty = Geometry { w_nm: 0, ..nfet() };
+        assert!(sweep_deck(&empty, &kit).unwrap_err().0.contains("zero size"));
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    // TABLE FILE
+
+    fn synthetic() -> DeviceTable {
+        let count = axis_values().iter().map(|a| a.len()).product::<usize>();
+        let data = (0..count).map(|k| std::array::from_fn(|q| k as f64 * 1e-9 + q as f64)).collect();
+        DeviceTable::new(nfet(), "ab".repeat(32), data).unwrap()
+    }
+
+    #[test]
+    fn table_file_round_trips() {
+        let dir = scratch("roundtrip");
+        let table = synthetic();
+        let path = dir.join("t.tbl");
+        write_table(&path, &table).unwrap();
+        let back = read_table(&path, &table.geometry, &table.key).unwrap();
+        assert_eq!(back.data, table.data);
+        assert_eq!(std::fs::read_dir(&dir).unwrap().count(), 1);
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn table_file_faults_are_errors() {
+        let table = synthetic();
+        let mut bytes = header(&table.geometry, &table.key).into_bytes();
+        for node in &table.data {
+            for v in node {
+                bytes.extend_from_slice(&v.to_le_bytes());
+            }
+        }
+        let (g, key) = (&table.geometry, table.key.as_str());
+        assert!(parse_table(&bytes, g, key).is_ok());
+        assert!(parse_table(&bytes[..bytes.len() - 1], g, key).unwrap_err().0.contains("truncated"));
+        let mut longer = bytes.clone();
+        longer.push(0);
+        assert!(parse_table(&longer, g, key).unwrap_err().0.contains("overlong"));
+        assert!(parse_table(&bytes, g, &"cd".repeat(32)).unwrap_err().0.contains("does not match its key"));
+        let wider = Geometry { w_nm: 421, ..g.clone() };
+        assert!(parse_table(&bytes, &wider, key).unwrap_err().0.contains("does not match"));
+        assert!(parse_table(&bytes[..50], g, key).unwrap_err().0.contains("incomplete"));
+        let mut poisoned = bytes.clone();
+        let end = poisoned.len();
+        poisoned[end - 8..].copy_from_slice(&f64::NAN.to_le_bytes());
+        assert!(parse_table(&poisoned, g, key).unwrap_err().0.contains("NaN"));
+    }
+
+    // JUNCTIONS AND CHECKS
+
+    fn junction_samples(capacitance: impl Fn(f64) -> f64) -> Vec<f64> {
+        let count = 2 * (JUNCTION_RANGE.1 - JUNCTION_RANGE.0) as usize + 1;
+        (0..count).map(|k| capacitance(profile_voltage(JUNCTION_RANGE, k))).collect()
+    }
+
+    #[test]
+    fn profile_charge_integrates_the_capacitance() {
+        // linear on each side, with a step at 0 V as the kit's junctions have
+        let samples = junction_samples(|v| if v < 0.0 { 2e-16 + 1e-17 * v } else { 1.3e-16 + 7e-17 * v });
+        let profile = Profile::new("capbs", JUNCTION_RANGE, &samples).unwrap();
+        let exact = |v: f64| if v < 0.0 { 2e-16 * v + 0.5e-17 * v * v } else { 1.3e-16 * v + 3.5e-17 * v * v };
+        for v in [-5.2, -2.6, -0.02, 0.0, 0.02, 0.6] {
+            let found = profile.charge(v).unwrap();
+            assert!((found - exact(v)).abs() < 1e-28, "{v}: {found} against {}", exact(v));
+        }
+        assert!(profile.charge(0.6 + 2e-9).unwrap_err().0.contains("outside"));
+        assert!(profile.charge(-5.2 - 2e-9).unwrap_err().0.contains("outside"));
+        assert!(profile.charge(f64::NAN).is_err());
+        assert!(Profile::new("capbs", JUNCTION_RANGE, &samples[1..]).unwrap_err().0.contains("points"));
+        let mut poisoned = samples.clone();
+        poisoned[7] = f64::NAN;
+        assert!(Profile::new("capbs", JUNCTION_RANGE, &poisoned).is_err());
+    }
+
+    #[test]
+    fn profile_charge_between_nodes() {
+        let samples = junction_samples(|v| if v < 0.0 { 2e-16 } else { 1.3e-16 });
+        let profile = Profile::new("capbd", JUNCTION_RANGE, &samples).unwrap();
+        for v in [-5.1963, -0.013, -0.0004, 0.0042, 0.5971, 0.6] {
+            let exact = if v < 0.0 { 2e-16 * v } else { 1.3e-16 * v };
+            assert!((profile.charge(v).unwrap() - exact).abs() < 1e-12 * exact.abs(), "{v}");
+        }
+    }
+
+    #[test]
+    fn profile_capacitance_is_quadratic_between_samples() {
+        let shape = |v: f64| 6e-17 + 2e-18 * v - 3e-18 * v * v;
+        let samples = junction_samples(shape);
+        let profile = Profile::new("cgdo", JUNCTION_RANGE, &samples).unwrap();
+        for v in [-5.2, -5.1987, -1.2345, -0.0011, 0.3, 0.5999, 0.6] {
+            let found = profile.capacitance(v).unwrap();
+            assert!((found - shape(v)).abs() < 1e-30, "{v}: {found} against {}", shape(v));
+        }
+        assert!(profile.capacitance(0.61).is_err());
+    }
+
+    #[test]
+    fn channel_overlap_must_match_its_profile() {
+        let samples = junction_samples(|v| 6e-17 + 1e-18 * v);
+        let profile = Profile::new("cgdo", JUNCTION_RANGE, &samples).unwrap();
+        let at = 6e-17 + 1e-18 * -1.2;
+        assert!(same_capacitance("cgdo", at * (1.0 + 0.5e-6), &profile, -1.2).is_ok());
+        assert!(same_capacitance("cgdo", at * (1.0 + 2e-6), &profile, -1.2).unwrap_err().0.contains("own voltage"));
+        assert!(same_capacitance("cgdo", at * (1.0 - 2e-6), &profile, -1.2).is_err());
+        assert!(same_capacitance("cgdo", at, &profile, -5.3).unwrap_err().0.contains("outside"));
+    }
+
+    #[test]
+    fn overlap_must_be_constant() {
+        let base = 1.0345e-16;
+        assert!((constant("cgso", [base, base].into_iter()).unwrap() - base).abs() < 1e-30);
+        assert!(constant("cgso", [base, base * (1.0 + 0.5e-9)].into_iter()).is_ok());
+        for values in [[base, base * (1.0 + 2e-9)], [base * (1.0 + 2e-9), base]] {
+            assert!(constant("cgso", values.into_iter()).unwrap_err().0.contains("varies"));
+        }
+        assert!(constant("cgso", std::iter::empty()).unwrap_err().0.contains("missing"));
+        assert!(constant("cgso", [base, f64::NAN].into_iter()).unwrap_err().0.contains("not finite"));
+    }
+
+    #[test]
+    fn grid_check_limits() {
+        assert!(check_grid("v", &[0.0, 0.02 + 0.9e-9], |k| k as f64 * 0.02).is_ok());
+        assert!(check_grid("v", &[0.0, 0.02 + 1.1e-9], |k| k as f64 * 0.02).unwrap_err().0.contains("point 1"));
+        assert!(check_grid("v", &[-1.1e-9, 0.02], |k| k as f64 * 0.02).unwrap_err().0.contains("point 0"));
+    }
+
+    // TERMINALS
+
+    /// Quantity q at x is q + x0 + 10 x1 + 100 x2, so every value names its source.
+    struct Probe;
+
+    impl Device for Probe {
+        fn bounds(&self) -> [(f64, f64); 3] {
+            [(-2.4, 2.4), (0.0, 2.6), (-2.6, 0.6)]
+        }
+
+        fn eval(&self, x: [f64; 3]) -> MosPoint {
+            let base = x[0] + 10.0 * x[1] + 100.0 * x[2];
+            MosPoint { value: std::array::from_fn(|q| q as f64 + base), grad: [[1.0, 10.0, 100.0]; QUANTITIES] }
+        }
+    }
+
+    #[test]
+    fn terminals_fold_and_exchange() {
+        // NFET, forward: x = (1.0, 0.5, -0.2)
+        let t = terminals(&Probe, 1.0, [0.7, 1.2, 0.2, 0.0]).unwrap();
+        let base = 1.0 + 5.0 - 20.0;
+        assert_eq!(t.current, [base, 0.0, 1.0 + base, 2.0 + base]);
+        assert_eq!(t.charge, [4.0 + base, 3.0 + base, 5.0 + base, 6.0 + base]);
+
+        // NFET, drain below source: exchanged, x = (1.2 - 0.2, 0.5, 0.0 - 0.2)
+        let t = terminals(&Probe, 1.0, [0.2, 1.2, 0.7, 0.0]).unwrap();
+        assert_eq!(t.current[0], 1.0 + base);
+        assert_eq!(t.current[2], base);
+        assert_eq!(t.charge[0], 5.0 + base);
+        assert_eq!(t.charge[2], 4.0 + base);
+
+        // PFET: folded values carry the sign back
+        let t = terminals(&Probe, -1.0, [1.3, 0.8, 1.8, 1.8]).unwrap();
+        let base = 1.0 + 5.0;
+        assert_eq!(t.current[0], -base);
+        assert_eq!(t.charge[1], -(QG as f64 + base));
+        assert_eq!(t.current[3], -(IB as f64 + base));
+
+        let message = terminals(&Probe, 1.0, [0.0, -3.0, 0.0, 0.0]).unwrap_err().0;
+        assert!(message.contains("axis 0") && message.contains("outside"), "{message}");
+        assert!(terminals(&Probe, 1.0, [0.0, 0.0, 0.0, 0.7]).unwrap_err().0.contains("axis 2"));
+        assert!(terminals(&Probe, 1.0, [2.7, 0.0, 0.0, 0.0]).unwrap_err().0.contains("axis 1"));
+    }
 }
