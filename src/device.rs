@@ -9,7 +9,7 @@ use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
 use crate::bail;
-use crate::circuit::{Device, Geometry, Models, MosPoint, QUANTITIES};
+use crate::circuit::{Device, Geometry, Models, MosPoint, IB, ID, IS, QB, QD, QG, QS, QUANTITIES};
 use crate::error::{Context, Result};
 use crate::interp::{tensor3, Axis};
 use crate::kit::Kit;
@@ -54,13 +54,18 @@ pub fn axis_values() -> [Vec<f64>; 3] {
     [vgs, steps(VDS), steps(VBS)]
 }
 
+const AXIS_NAMES: [&str; 3] = ["p*Vgs", "p*Vds", "p*Vbs"];
+
+// Nodes are padded to eight values so that the interpolation runs in whole vectors.
+const LANES: usize = 8;
+
 /// One transistor geometry on a folded, source-referenced grid. Quantities are
 /// p times the actual terminal currents and charges.
 pub struct DeviceTable {
     pub geometry: Geometry,
     pub key: String,
     axes: [Axis; 3],
-    data: Vec<[f64; QUANTITIES]>,
+    data: Vec<[f64; LANES]>,
 }
 
 impl DeviceTable {
@@ -69,7 +74,8 @@ impl DeviceTable {
     }
 
     pub fn node(&self, i0: usize, i1: usize, i2: usize) -> [f64; QUANTITIES] {
-        self.data[(i0 * self.axes[1].len() + i1) * self.axes[2].len() + i2]
+        let node = &self.data[(i0 * self.axes[1].len() + i1) * self.axes[2].len() + i2];
+        std::array::from_fn(|q| node[q])
     }
 
     pub fn points(&self) -> usize {
@@ -83,6 +89,7 @@ impl DeviceTable {
         if data.len() != expected {
             bail!("table of {} holds {} points, expected {expected}", geometry.label(), data.len());
         }
+        let data = data.iter().map(|node| std::array::from_fn(|q| if q < QUANTITIES { node[q] } else { 0.0 })).collect();
         Ok(DeviceTable { geometry, key, axes, data })
     }
 }
@@ -100,7 +107,7 @@ impl Device for DeviceTable {
 
     fn eval(&self, x: [f64; 3]) -> MosPoint {
         let (value, grad) = tensor3(&self.axes, &self.data, x);
-        MosPoint { value, grad }
+        MosPoint { value: std::array::from_fn(|q| value[q]), grad: std::array::from_fn(|q| grad[q]) }
     }
 }
 
@@ -119,22 +126,14 @@ pub fn terminals(device: &dyn Device, polarity: f64, voltages: [f64; 4]) -> Resu
     let swapped = polarity * (vd - vs) < 0.0;
     let (drain, source) = if swapped { (vs, vd) } else { (vd, vs) };
     let x = [polarity * (vg - source), polarity * (drain - source), polarity * (vb - source)];
-    for (axis, (value, (low, high))) in x.iter().zip(device.bounds()).enumerate() {
-        if *value < low || *value > high {
-            bail!("bias {value} V on axis {axis} lies outside the table ({low} to {high} V)");
+    for ((value, (low, high)), name) in x.iter().zip(device.bounds()).zip(AXIS_NAMES) {
+        if !(*value >= low && *value <= high) {
+            bail!("{name} = {value} V lies outside the table ({low} to {high} V)");
         }
     }
-    let point = device.eval(x);
-    let v = point.value.map(|q| polarity * q);
-    let (id, is, qd, qs) = if swapped {
-        (v[crate::circuit::IS], v[crate::circuit::ID], v[crate::circuit::QS], v[crate::circuit::QD])
-    } else {
-        (v[crate::circuit::ID], v[crate::circuit::IS], v[crate::circuit::QD], v[crate::circuit::QS])
-    };
-    Ok(Terminals {
-        current: [id, 0.0, is, v[crate::circuit::IB]],
-        charge: [qd, v[crate::circuit::QG], qs, v[crate::circuit::QB]],
-    })
+    let v = device.eval(x).value.map(|q| polarity * q);
+    let (id, is, qd, qs) = if swapped { (v[IS], v[ID], v[QS], v[QD]) } else { (v[ID], v[IS], v[QD], v[QS]) };
+    Ok(Terminals { current: [id, 0.0, is, v[IB]], charge: [qd, v[QG], qs, v[QB]] })
 }
 
 // SWEEP DECK
@@ -316,13 +315,18 @@ fn header(geometry: &Geometry, key: &str) -> String {
     text
 }
 
-fn write_table(path: &Path, table: &DeviceTable) -> Result<()> {
+/// A name suffix that no other sweep or write of this process uses.
+fn unique_suffix() -> String {
     static COUNTER: AtomicUsize = AtomicUsize::new(0);
-    let temporary = path.with_extension(format!("tmp.{}.{}", std::process::id(), COUNTER.fetch_add(1, Ordering::Relaxed)));
+    format!("{}.{}", std::process::id(), COUNTER.fetch_add(1, Ordering::Relaxed))
+}
+
+fn write_table(path: &Path, table: &DeviceTable) -> Result<()> {
+    let temporary = path.with_extension(format!("tmp.{}", unique_suffix()));
     let mut bytes = header(&table.geometry, &table.key).into_bytes();
     bytes.reserve(table.data.len() * QUANTITIES * 8);
     for node in &table.data {
-        for value in node {
+        for value in &node[..QUANTITIES] {
             bytes.extend_from_slice(&value.to_le_bytes());
         }
     }
@@ -569,7 +573,6 @@ fn assemble(
     let cgbo = constant("cgbo", bulk_overlap.into_iter())?;
 
     // terminal charges: intrinsic, overlap and junction
-    use crate::circuit::{QB, QD, QG, QS};
     for (node, &[vgs, vds, vbs]) in data.iter_mut().zip(&internal) {
         let over_s = source_overlap.charge(vgs)?;
         let over_d = drain_overlap.charge(vgs - vds)?;
@@ -587,7 +590,7 @@ fn assemble(
 }
 
 fn sweep(geometry: &Geometry, kit: &Kit, deck: &str, key: &str, cache_dir: &Path) -> Result<DeviceTable> {
-    let workdir = cache_dir.join(format!("sweep-{}-{}", &key[..16], std::process::id()));
+    let workdir = cache_dir.join(format!("sweep-{}-{}", &key[..16], unique_suffix()));
     if workdir.exists() {
         std::fs::remove_dir_all(&workdir).context(format!("clearing {}", workdir.display()))?;
     }
@@ -627,10 +630,11 @@ pub fn table(geometry: &Geometry, kit: &Kit, cache_dir: &Path) -> Result<Arc<Dev
 
 /// Tables of every geometry, swept in parallel with one ngspice each.
 pub fn models(geometries: &[Geometry], kit: &Kit, cache_dir: &Path) -> Result<Models> {
-    let tables: Vec<Result<Arc<DeviceTable>>> = geometries.par_iter().map(|g| table(g, kit, cache_dir)).collect();
+    let unique: Vec<&Geometry> = geometries.iter().collect::<BTreeSet<_>>().into_iter().collect();
+    let tables: Vec<Result<Arc<DeviceTable>>> = unique.par_iter().map(|g| table(g, kit, cache_dir)).collect();
     let mut out = Models::default();
-    for (geometry, table) in geometries.iter().zip(tables) {
-        let table: Arc<dyn Device> = table?;
+    for (geometry, table) in unique.into_iter().zip(tables) {
+        let table: Arc<dyn Device> = table.map_err(|e| e.context(format!("device table of {}", geometry.label())))?;
         out.devices.insert(geometry.clone(), table);
     }
     Ok(out)
@@ -639,7 +643,6 @@ pub fn models(geometries: &[Geometry], kit: &Kit, cache_dir: &Path) -> Result<Mo
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::circuit::{IB, QG};
 
     fn scratch(name: &str) -> PathBuf {
         let dir = std::env::temp_dir().join(format!("nuvtro-device-unit-{name}-{}", std::process::id()));
@@ -726,7 +729,7 @@ mod tests {
         let table = synthetic();
         let mut bytes = header(&table.geometry, &table.key).into_bytes();
         for node in &table.data {
-            for v in node {
+            for v in &node[..QUANTITIES] {
                 bytes.extend_from_slice(&v.to_le_bytes());
             }
         }
@@ -863,8 +866,9 @@ mod tests {
         assert_eq!(t.current[3], -(IB as f64 + base));
 
         let message = terminals(&Probe, 1.0, [0.0, -3.0, 0.0, 0.0]).unwrap_err().0;
-        assert!(message.contains("axis 0") && message.contains("outside"), "{message}");
-        assert!(terminals(&Probe, 1.0, [0.0, 0.0, 0.0, 0.7]).unwrap_err().0.contains("axis 2"));
-        assert!(terminals(&Probe, 1.0, [2.7, 0.0, 0.0, 0.0]).unwrap_err().0.contains("axis 1"));
+        assert!(message.contains("p*Vgs") && message.contains("outside"), "{message}");
+        assert!(terminals(&Probe, 1.0, [0.0, 0.0, 0.0, 0.7]).unwrap_err().0.contains("p*Vbs"));
+        assert!(terminals(&Probe, 1.0, [2.7, 0.0, 0.0, 0.0]).unwrap_err().0.contains("p*Vds"));
+        assert!(terminals(&Probe, 1.0, [0.0, f64::NAN, 0.0, 0.0]).is_err());
     }
 }

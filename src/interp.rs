@@ -28,6 +28,7 @@ struct Interval {
     start: usize,
     left: usize,            // offset of the left node within the stencil
     width: f64,
+    inverse_width: f64,
     left_slope: [f64; 4],   // node slope as weights over the stencil
     right_slope: [f64; 4],
 }
@@ -39,7 +40,11 @@ struct Interval {
 pub struct Axis {
     points: Vec<f64>,
     intervals: Vec<Interval>,
+    inverse_bucket_width: f64,
+    buckets: Vec<u32>, // first interval that reaches into each bucket
 }
+
+const MOST_BUCKETS: usize = 1 << 16;
 
 impl Axis {
     pub fn new(points: Vec<f64>) -> Result<Axis> {
@@ -64,9 +69,25 @@ impl Axis {
                     slope[first + k - start] += weights[k];
                 }
             }
-            intervals.push(Interval { start, left: i - start, width: points[i + 1] - points[i], left_slope, right_slope });
+            let width = points[i + 1] - points[i];
+            intervals.push(Interval { start, left: i - start, width, inverse_width: 1.0 / width, left_slope, right_slope });
         }
-        Ok(Axis { points, intervals })
+        // Equal buckets no wider than the narrowest interval find an interval in one
+        // or two steps.
+        let span = points[n - 1] - points[0];
+        let narrowest = points.windows(2).map(|w| w[1] - w[0]).fold(f64::INFINITY, f64::min);
+        let count = ((span / narrowest).ceil() as usize + 1).min(MOST_BUCKETS);
+        let bucket_width = span / (count - 1) as f64;
+        let mut buckets = Vec::with_capacity(count);
+        let mut interval = 0;
+        for b in 0..count {
+            let start = points[0] + b as f64 * bucket_width;
+            while interval + 2 < n && points[interval + 1] <= start {
+                interval += 1;
+            }
+            buckets.push(interval as u32);
+        }
+        Ok(Axis { points, intervals, inverse_bucket_width: 1.0 / bucket_width, buckets })
     }
 
     pub fn points(&self) -> &[f64] {
@@ -92,8 +113,17 @@ impl Axis {
     /// The interval that holds x, the end intervals taking points beyond the grid.
     #[inline]
     pub fn interval(&self, x: f64) -> usize {
-        let above = self.points.partition_point(|&p| p <= x);
-        above.clamp(1, self.points.len() - 1) - 1
+        let position = (x - self.points[0]) * self.inverse_bucket_width;
+        if !(position > 0.0) {
+            return 0;
+        }
+        let bucket = (position as usize).min(self.buckets.len() - 1);
+        let mut interval = self.buckets[bucket] as usize;
+        let last = self.points.len() - 2;
+        while interval < last && self.points[interval + 1] <= x {
+            interval += 1;
+        }
+        interval
     }
 
     /// Weights at x. Beyond the grid the end cubic is continued.
@@ -101,7 +131,7 @@ impl Axis {
     pub fn weights(&self, x: f64) -> Weights {
         let interval = &self.intervals[self.interval(x)];
         let left = self.points[interval.start + interval.left];
-        let t = (x - left) / interval.width;
+        let t = (x - left) * interval.inverse_width;
         let (basis, basis_dt) = hermite_basis(t);
         let h = interval.width;
         let mut value = [0.0; 4];
@@ -112,8 +142,8 @@ impl Axis {
         }
         value[interval.left] += basis[0];
         value[interval.left + 1] += basis[2];
-        slope[interval.left] += basis_dt[0] / h;
-        slope[interval.left + 1] += basis_dt[2] / h;
+        slope[interval.left] += basis_dt[0] * interval.inverse_width;
+        slope[interval.left + 1] += basis_dt[2] * interval.inverse_width;
         Weights { start: interval.start, value, slope }
     }
 }
@@ -134,42 +164,146 @@ fn node_slope(points: &[f64], node: usize) -> (usize, [f64; 3]) {
 }
 
 /// Tensor-product cubic Hermite over three axes. Node data is laid out with the
-/// last axis fastest, Q quantities a node.
+/// last axis fastest, Q quantities a node, Q even.
+#[inline]
 pub fn tensor3<const Q: usize>(axes: &[Axis; 3], data: &[[f64; Q]], x: [f64; 3]) -> ([f64; Q], [[f64; 3]; Q]) {
-    let w0 = axes[0].weights(x[0]);
-    let w1 = axes[1].weights(x[1]);
-    let w2 = axes[2].weights(x[2]);
-    let n1 = axes[1].len();
-    let n2 = axes[2].len();
+    const { assert!(Q % 2 == 0, "tensor3 takes quantities in pairs") };
+    let weights = [axes[0].weights(x[0]), axes[1].weights(x[1]), axes[2].weights(x[2])];
+    let (n1, n2) = (axes[1].len(), axes[2].len());
+    let rows: [&[[f64; Q]; 4]; 16] = std::array::from_fn(|k| {
+        let base = ((weights[0].start + k / 4) * n1 + weights[1].start + k % 4) * n2 + weights[2].start;
+        data[base..base + 4].try_into().unwrap()
+    });
+    // SSE2 is part of every x86_64 processor.
+    #[cfg(target_arch = "x86_64")]
+    let result = if Q % 4 == 0 && std::arch::is_x86_feature_detected!("avx2") && std::arch::is_x86_feature_detected!("fma") {
+        unsafe { contract_avx2(&weights, &rows) }
+    } else {
+        unsafe { contract_sse2(&weights, &rows) }
+    };
+    #[cfg(not(target_arch = "x86_64"))]
+    let result = contract(&weights, &rows);
+    result
+}
+
+/// Contraction of a 4x4x4 stencil, one pair of quantities at a time so that the
+/// accumulators stay in registers. The portable form compiles to about twice the
+/// instructions.
+#[cfg(target_arch = "x86_64")]
+#[target_feature(enable = "sse2")]
+fn contract_sse2<const Q: usize>(w: &[Weights; 3], rows: &[&[[f64; Q]; 4]; 16]) -> ([f64; Q], [[f64; 3]; Q]) {
+    use std::arch::x86_64::{_mm_add_pd, _mm_cvtsd_f64, _mm_mul_pd, _mm_set1_pd, _mm_set_pd, _mm_setzero_pd, _mm_unpackhi_pd};
+    let splat = |v: &[f64; 4]| v.map(|x| _mm_set1_pd(x));
+    let (v0, s0, v1, s1, v2, s2) = (splat(&w[0].value), splat(&w[0].slope), splat(&w[1].value), splat(&w[1].slope), splat(&w[2].value), splat(&w[2].slope));
     let mut value = [0.0; Q];
     let mut grad = [[0.0; 3]; Q];
-    for a in 0..4 {
-        let mut plane = [0.0; Q];
-        let mut plane_d1 = [0.0; Q];
-        let mut plane_d2 = [0.0; Q];
-        for b in 0..4 {
-            let base = ((w0.start + a) * n1 + w1.start + b) * n2 + w2.start;
-            let mut line = [0.0; Q];
-            let mut line_d2 = [0.0; Q];
-            for c in 0..4 {
-                let node = &data[base + c];
-                for q in 0..Q {
-                    line[q] += w2.value[c] * node[q];
-                    line_d2[q] += w2.slope[c] * node[q];
+    for lane in (0..Q).step_by(2) {
+        let zero = _mm_setzero_pd();
+        let (mut total, mut total_d0, mut total_d1, mut total_d2) = (zero, zero, zero, zero);
+        for a in 0..4 {
+            let (mut plane, mut plane_d1, mut plane_d2) = (zero, zero, zero);
+            for b in 0..4 {
+                let row = rows[4 * a + b];
+                let (mut line, mut line_d2) = (zero, zero);
+                for c in 0..4 {
+                    let node = _mm_set_pd(row[c][lane + 1], row[c][lane]);
+                    line = _mm_add_pd(line, _mm_mul_pd(v2[c], node));
+                    line_d2 = _mm_add_pd(line_d2, _mm_mul_pd(s2[c], node));
                 }
+                plane = _mm_add_pd(plane, _mm_mul_pd(v1[b], line));
+                plane_d1 = _mm_add_pd(plane_d1, _mm_mul_pd(s1[b], line));
+                plane_d2 = _mm_add_pd(plane_d2, _mm_mul_pd(v1[b], line_d2));
             }
-            for q in 0..Q {
-                plane[q] += w1.value[b] * line[q];
-                plane_d1[q] += w1.slope[b] * line[q];
-                plane_d2[q] += w1.value[b] * line_d2[q];
+            total = _mm_add_pd(total, _mm_mul_pd(v0[a], plane));
+            total_d0 = _mm_add_pd(total_d0, _mm_mul_pd(s0[a], plane));
+            total_d1 = _mm_add_pd(total_d1, _mm_mul_pd(v0[a], plane_d1));
+            total_d2 = _mm_add_pd(total_d2, _mm_mul_pd(v0[a], plane_d2));
+        }
+        let low = |v| _mm_cvtsd_f64(v);
+        let high = |v| _mm_cvtsd_f64(_mm_unpackhi_pd(v, v));
+        value[lane] = low(total);
+        value[lane + 1] = high(total);
+        grad[lane] = [low(total_d0), low(total_d1), low(total_d2)];
+        grad[lane + 1] = [high(total_d0), high(total_d1), high(total_d2)];
+    }
+    (value, grad)
+}
+
+/// The same contraction four quantities at a time with fused multiply-adds.
+#[cfg(target_arch = "x86_64")]
+#[target_feature(enable = "avx2,fma")]
+fn contract_avx2<const Q: usize>(w: &[Weights; 3], rows: &[&[[f64; Q]; 4]; 16]) -> ([f64; Q], [[f64; 3]; Q]) {
+    use std::arch::x86_64::{__m256d, _mm256_fmadd_pd, _mm256_mul_pd, _mm256_set1_pd, _mm256_set_pd, _mm256_setzero_pd, _mm256_storeu_pd};
+    let splat = |v: &[f64; 4]| v.map(|x| _mm256_set1_pd(x));
+    let (v0, s0, v1, s1, v2, s2) = (splat(&w[0].value), splat(&w[0].slope), splat(&w[1].value), splat(&w[1].slope), splat(&w[2].value), splat(&w[2].slope));
+    let mut value = [0.0; Q];
+    let mut grad = [[0.0; 3]; Q];
+    for lane in (0..Q).step_by(4) {
+        let zero = _mm256_setzero_pd();
+        let (mut total, mut total_d0, mut total_d1, mut total_d2) = (zero, zero, zero, zero);
+        for a in 0..4 {
+            let (mut plane, mut plane_d1, mut plane_d2) = (zero, zero, zero);
+            for b in 0..4 {
+                let row = rows[4 * a + b];
+                let node = |c: usize| _mm256_set_pd(row[c][lane + 3], row[c][lane + 2], row[c][lane + 1], row[c][lane]);
+                let first = node(0);
+                let mut line = _mm256_mul_pd(v2[0], first);
+                let mut line_d2 = _mm256_mul_pd(s2[0], first);
+                for c in 1..4 {
+                    let n = node(c);
+                    line = _mm256_fmadd_pd(v2[c], n, line);
+                    line_d2 = _mm256_fmadd_pd(s2[c], n, line_d2);
+                }
+                plane = _mm256_fmadd_pd(v1[b], line, plane);
+                plane_d1 = _mm256_fmadd_pd(s1[b], line, plane_d1);
+                plane_d2 = _mm256_fmadd_pd(v1[b], line_d2, plane_d2);
             }
+            total = _mm256_fmadd_pd(v0[a], plane, total);
+            total_d0 = _mm256_fmadd_pd(s0[a], plane, total_d0);
+            total_d1 = _mm256_fmadd_pd(v0[a], plane_d1, total_d1);
+            total_d2 = _mm256_fmadd_pd(v0[a], plane_d2, total_d2);
         }
-        for q in 0..Q {
-            value[q] += w0.value[a] * plane[q];
-            grad[q][0] += w0.slope[a] * plane[q];
-            grad[q][1] += w0.value[a] * plane_d1[q];
-            grad[q][2] += w0.value[a] * plane_d2[q];
+        let out = |v: __m256d| {
+            let mut o = [0.0; 4];
+            unsafe { _mm256_storeu_pd(o.as_mut_ptr(), v) };
+            o
+        };
+        let (t, d0, d1, d2) = (out(total), out(total_d0), out(total_d1), out(total_d2));
+        for k in 0..4 {
+            value[lane + k] = t[k];
+            grad[lane + k] = [d0[k], d1[k], d2[k]];
         }
+    }
+    (value, grad)
+}
+
+/// The same contraction in plain arithmetic, in the same order.
+#[cfg(any(test, not(target_arch = "x86_64")))]
+fn contract<const Q: usize>(w: &[Weights; 3], rows: &[&[[f64; Q]; 4]; 16]) -> ([f64; Q], [[f64; 3]; Q]) {
+    let mut value = [0.0; Q];
+    let mut grad = [[0.0; 3]; Q];
+    for q in 0..Q {
+        let (mut total, mut total_d0, mut total_d1, mut total_d2) = (0.0, 0.0, 0.0, 0.0);
+        for a in 0..4 {
+            let (mut plane, mut plane_d1, mut plane_d2) = (0.0, 0.0, 0.0);
+            for b in 0..4 {
+                let row = rows[4 * a + b];
+                let (mut line, mut line_d2) = (0.0, 0.0);
+                for c in 0..4 {
+                    line += w[2].value[c] * row[c][q];
+                    line_d2 += w[2].slope[c] * row[c][q];
+                }
+                plane += w[1].value[b] * line;
+                plane_d1 += w[1].slope[b] * line;
+                plane_d2 += w[1].value[b] * line_d2;
+            }
+            total += w[0].value[a] * plane;
+            total_d0 += w[0].slope[a] * plane;
+            total_d1 += w[0].value[a] * plane_d1;
+            total_d2 += w[0].value[a] * plane_d2;
+        }
+        value[q] = total;
+        grad[q] = [total_d0, total_d1, total_d2];
     }
     (value, grad)
 }
@@ -295,6 +429,23 @@ mod tests {
     }
 
     #[test]
+    fn interval_lookup_agrees_with_a_search() {
+        let axis = Axis::new(vec![-2.4, -2.3, -0.5, -0.48, -0.46, 0.0, 1e-3, 2.4]).unwrap();
+        let search = |x: f64| axis.points().partition_point(|&p| p <= x).clamp(1, axis.len() - 1) - 1;
+        let mut x = -2.6;
+        while x < 2.6 {
+            assert_eq!(axis.interval(x), search(x), "{x}");
+            x += 0.000_37;
+        }
+        for &p in axis.points() {
+            for x in [p, p - 1e-12, p + 1e-12] {
+                assert_eq!(axis.interval(x), search(x), "{x}");
+            }
+        }
+        assert_eq!(axis.interval(f64::NAN), 0);
+    }
+
+    #[test]
     fn axis_rejects_bad_grids() {
         assert!(Axis::new(vec![0.0, 1.0, 2.0]).unwrap_err().0.contains("at least 4"));
         assert!(Axis::new(vec![0.0, 1.0, 1.0, 2.0]).unwrap_err().0.contains("not increasing"));
@@ -362,6 +513,50 @@ mod tests {
                 for d in 0..3 {
                     assert!(close(grad[q][d], exact_grad[q][d], 1e-11), "{x:?} q{q} d{d}: {} against {}", grad[q][d], exact_grad[q][d]);
                 }
+            }
+        }
+    }
+
+    #[cfg(target_arch = "x86_64")]
+    #[test]
+    fn vector_and_plain_contractions_agree() {
+        let axes = [
+            Axis::new(vec![0.0, 0.3, 0.5, 0.6, 1.0]).unwrap(),
+            Axis::new(vec![-1.0, -0.2, 0.0, 0.7]).unwrap(),
+            Axis::new(vec![2.0, 2.1, 2.2, 2.3, 2.5]).unwrap(),
+        ];
+        // a fixed pseudo-random field
+        let mut state = 12345u64;
+        let data: Vec<[f64; 4]> = (0..5 * 4 * 5)
+            .map(|_| {
+                std::array::from_fn(|_| {
+                    state = state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+                    (state >> 11) as f64 / (1u64 << 53) as f64 - 0.5
+                })
+            })
+            .collect();
+        for x in [[0.1, -0.9, 2.05], [0.95, 0.6, 2.45], [0.55, -0.1, 2.2]] {
+            let weights = [axes[0].weights(x[0]), axes[1].weights(x[1]), axes[2].weights(x[2])];
+            let rows: [&[[f64; 4]; 4]; 16] = std::array::from_fn(|k| {
+                let base = ((weights[0].start + k / 4) * 4 + weights[1].start + k % 4) * 5 + weights[2].start;
+                data[base..base + 4].try_into().unwrap()
+            });
+            let plain = contract(&weights, &rows);
+            let vector = unsafe { contract_sse2(&weights, &rows) };
+            assert_eq!(vector.0, plain.0);
+            assert_eq!(vector.1, plain.1);
+            // Fused multiply-adds round differently, so that path agrees to rounding.
+            if std::arch::is_x86_feature_detected!("avx2") && std::arch::is_x86_feature_detected!("fma") {
+                let fused = unsafe { contract_avx2(&weights, &rows) };
+                for q in 0..4 {
+                    assert!((fused.0[q] - plain.0[q]).abs() < 1e-14, "{x:?} q{q}");
+                    for d in 0..3 {
+                        assert!((fused.1[q][d] - plain.1[q][d]).abs() < 1e-12, "{x:?} q{q} d{d}");
+                    }
+                }
+                assert_eq!(tensor3(&axes, &data, x).0, fused.0);
+            } else {
+                assert_eq!(tensor3(&axes, &data, x).0, plain.0);
             }
         }
     }

@@ -177,7 +177,8 @@ fn gradients_match_differences_of_eval() {
 fn off_grid_currents_against_ngspice_op_points() {
     // folded (p*Vgs, p*Vds, p*Vbs), off the grid in every axis
     let biases = [[0.713, 0.331, -0.273], [1.237, 1.113, -0.051], [1.791, 1.577, -1.333], [0.947, 0.093, -0.617], [1.509, 2.287, 0.147]];
-    for (g, tolerance) in [(geometry(NFET), 2e-3), (geometry(PFET), 2e-3)] {
+    let tolerance = 1e-3;
+    for g in [geometry(NFET), geometry(PFET)] {
         let p = g.polarity();
         let table = shared(&g);
         let actual: Vec<[f64; 3]> = biases.iter().map(|[x0, x1, x2]| [p * x1, p * x0, p * x2]).collect();
@@ -389,13 +390,27 @@ fn models_of_clkinvkapwr_1_and_nand2_1() {
 fn eval_speed() {
     let table = shared(&geometry(PFET));
     let count = 200_000;
-    let start = std::time::Instant::now();
     let mut sum = 0.0;
+
+    // nearby points, as a transient visits them
+    let start = std::time::Instant::now();
     for k in 0..count {
         let t = k as f64 / count as f64;
         sum += table.eval([-0.4 + 2.2 * t, 1.7 * t, -0.3 * t]).value[0];
     }
-    let elapsed = start.elapsed().as_secs_f64();
-    eprintln!("eval: {:.0} ns a call over {count} calls ({sum:e})", elapsed / count as f64 * 1e9);
+    let near = start.elapsed().as_secs_f64() / count as f64;
+
+    // scattered points, fixed seed
+    let mut state = 1u64;
+    let mut draw = move || {
+        state = state.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+        (state >> 11) as f64 / (1u64 << 53) as f64
+    };
+    let start = std::time::Instant::now();
+    for _ in 0..count {
+        sum += table.eval([-2.0 + 4.0 * draw(), 2.5 * draw(), -2.5 + 3.0 * draw()]).value[0];
+    }
+    let scattered = start.elapsed().as_secs_f64() / count as f64;
+    eprintln!("eval: {:.0} ns a call at nearby points, {:.0} ns at scattered points ({count} calls each)", near * 1e9, scattered * 1e9);
     assert!(sum.is_finite());
 }
