@@ -111,11 +111,13 @@ impl Bench {
     pub fn new(cell: &str, corner: &str, netlist: &Path, models: &Path, options: &str) -> Result<Bench> {
         let text = std::fs::read_to_string(netlist).context(format!("netlist {}", netlist.display()))?;
         let ports = subckt_ports(&text, cell).context(format!("netlist {}", netlist.display()))?;
+        // ngspice runs in a folder of its own, so the deck names the netlist absolutely
+        let netlist = netlist.canonicalize().context(format!("netlist {}", netlist.display()))?;
         Ok(Bench {
             cell: cell.to_string(),
             corner: corner.to_string(),
             ports,
-            netlist: netlist.to_path_buf(),
+            netlist,
             models: models.to_path_buf(),
             options: options.to_string(),
         })

@@ -97,20 +97,22 @@ impl Setup<'_> {
     }
 
     pub fn edge(&self, arc: &Arc, output_rising: bool, slew: f64, load: f64) -> Result<EdgeResult> {
+        let place = format!(
+            "{} at {} {}->{} {} at slew {:.4} ns, load {:.5} pF",
+            self.bench.cell,
+            self.bench.corner,
+            arc.input,
+            arc.output,
+            if output_rising { "rise" } else { "fall" },
+            slew * 1e9,
+            load * 1e12
+        );
         let stimulus = self.edge_stimulus(arc, output_rising, slew, load)?;
-        let wave = self.simulate(&stimulus)?;
+        let wave = self.simulate(&stimulus).context(&place)?;
         let input = wave.node(&arc.input.to_lowercase())?;
         let output = wave.node(&arc.output.to_lowercase())?;
         bench::measure_edge(&wave.time, input, output, arc.input_rising(output_rising), output_rising, &self.thresholds)
-            .context(format!(
-                "{} {}->{} {} at slew {:.4} ns, load {:.5} pF",
-                self.bench.cell,
-                arc.input,
-                arc.output,
-                if output_rising { "rise" } else { "fall" },
-                slew * 1e9,
-                load * 1e12
-            ))
+            .context(place)
     }
 
     pub fn point(&self, arc: &Arc, slew: f64, load: f64) -> Result<PointResult> {

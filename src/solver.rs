@@ -44,6 +44,10 @@ pub struct Options {
     /// the larger of its own current and the currents at its node move in the step.
     pub lte_reltol: f64,
     pub lte_abstol: f64, // A
+    /// Charge error always allowed in a step. Without it a kink in a charge (where a
+    /// table's one-sided slopes meet at the drain and source exchange) is never resolved,
+    /// because the estimate and the current-based tolerance both shrink with the step.
+    pub lte_chgtol: f64, // C
     pub gmin_start: f64, // S, divided by ten a stage
     pub gmin_steps: usize,
     pub source_steps: usize,
@@ -60,6 +64,7 @@ impl Default for Options {
             max_update: 0.2,
             lte_reltol: 3e-4,
             lte_abstol: 1e-9,
+            lte_chgtol: 1e-18,
             gmin_start: 1e-3,
             gmin_steps: 10,
             source_steps: 20,
@@ -160,6 +165,7 @@ fn check_options(options: &Options) -> Result<()> {
         ("max_update", options.max_update),
         ("lte_reltol", options.lte_reltol),
         ("lte_abstol", options.lte_abstol),
+        ("lte_chgtol", options.lte_chgtol),
         ("gmin_start", options.gmin_start),
     ];
     for (name, value) in positive {
@@ -1099,7 +1105,7 @@ impl System {
                     current = current.max(self.scale[row]);
                 }
             }
-            let tolerance = h * (reltol * current + abstol);
+            let tolerance = h * (reltol * current + abstol) + self.options.lte_chgtol;
             let error = if n == 2 {
                 // backward Euler: h^2/2 * q''
                 let (t0, q0) = history.point(1, k);

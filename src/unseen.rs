@@ -264,7 +264,7 @@ fn alter_vector(points: &[(f64, f64)]) -> String {
 /// Runs every point of one group in a single ngspice session and measures each.
 fn ngspice_group(context: &Gate, bench: &Bench, group: &[(usize, Stimulus, &Arc, &Point)], folder: &Path) -> Result<Vec<EdgeResult>> {
     std::fs::create_dir_all(folder)?;
-    let mut control = String::from(".control\nset wr_singlescale\n");
+    let mut control = String::from(".control\n");
     for (k, (_, stimulus, arc, _)) in group.iter().enumerate() {
         if k > 0 {
             for (pin, drive) in &stimulus.drives {

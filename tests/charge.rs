@@ -20,7 +20,7 @@ fn input_and_output_charge_match_ngspice() {
     let driver = flow::HeaderDriver(&header);
     let (_, stimulus) = flow::first_arc_stimulus(&kit, cell, 0.01e-9, 5e-15, false).unwrap();
 
-    let control = ".control\nset wr_singlescale\nrun\nwrdata charge.txt i(va) i(vvgnd)\n.endc";
+    let control = ".control\nrun\nwrdata charge.txt i(va) i(vvgnd)\n.endc";
     let deck = dir.join("charge.sp");
     std::fs::write(&deck, bench.deck(&stimulus, control).unwrap()).unwrap();
     ngspice::run(&deck, &dir, &kit).unwrap();

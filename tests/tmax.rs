@@ -17,7 +17,7 @@ fn aged_bench_completes_over_a_range_of_stop_times() {
 
     let stops: Vec<f64> = (0..20).map(|k| 10e-9 + k as f64 * 0.5e-9).collect();
     stimulus.stop = stops[0];
-    let mut control = String::from(".control\nset wr_singlescale\n");
+    let mut control = String::from(".control\n");
     for (k, stop) in stops.iter().enumerate() {
         writeln!(control, "tran 1e-12 {stop:.6e} 0 {:.6e}", stimulus.tmax).unwrap();
         writeln!(control, "wrdata stop{k}.txt v({})", arc.output.to_lowercase()).unwrap();
