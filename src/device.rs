@@ -32,10 +32,12 @@ const VBS: (i32, i32, f64) = (-26, 6, 10.0);
 // CAPACITANCE PROFILES
 // Junction and overlap capacitances are swept against their own voltage at 5 mV.
 // Charge sums the samples at the midpoints of the 10 mV grid, so no summed sample
-// falls on 0 V, where the kit's capbd and capbs step.
+// falls on 0 V, where the kit's capbd and capbs step. The ranges reach 0.2 V past
+// the table because the internal biases differ from the swept ones by the drop
+// across the kit's source and drain resistances.
 const PROFILE_STEP: f64 = 0.01;
-const JUNCTION_RANGE: (i32, i32) = (-520, 60); // p*Vbd down to -5.2 V
-const OVERLAP_RANGE: (i32, i32) = (-500, 240); // p*Vgd down to -5.0 V
+const JUNCTION_RANGE: (i32, i32) = (-540, 80); // p*Vbd from -5.2 V, p*Vbs up to 0.6 V
+const OVERLAP_RANGE: (i32, i32) = (-520, 260); // p*Vgd from -5.0 V, p*Vgs up to 2.4 V
 
 const GRID_TOLERANCE: f64 = 1e-9;
 const CONSTANT_TOLERANCE: f64 = 1e-9;
@@ -573,11 +575,16 @@ fn assemble(
     let cgbo = constant("cgbo", bulk_overlap.into_iter())?;
 
     // terminal charges: intrinsic, overlap and junction
-    for (node, &[vgs, vds, vbs]) in data.iter_mut().zip(&internal) {
-        let over_s = source_overlap.charge(vgs)?;
-        let over_d = drain_overlap.charge(vgs - vds)?;
+    for (index, (node, &[vgs, vds, vbs])) in data.iter_mut().zip(&internal).enumerate() {
+        let at = |e: crate::error::Error| {
+            let (i0, i1, i2) = (index / (n1 * n2), index / n2 % n1, index % n2);
+            e.context(format!("at p*Vgs {} V, p*Vds {} V, p*Vbs {} V", axes[0][i0], axes[1][i1], axes[2][i2]))
+        };
+        let over_s = source_overlap.charge(vgs).map_err(at)?;
+        let over_d = drain_overlap.charge(vgs - vds).map_err(at)?;
         let over_b = cgbo * (vgs - vbs);
-        let (drain_charge, source_charge) = (drain_junction.charge(vbs - vds)?, source_junction.charge(vbs)?);
+        let drain_charge = drain_junction.charge(vbs - vds).map_err(at)?;
+        let source_charge = source_junction.charge(vbs).map_err(at)?;
         node[QG] += over_s + over_d + over_b;
         node[QS] -= over_s + source_charge;
         node[QD] -= over_d + drain_charge;
@@ -693,7 +700,7 @@ mod tests {
         assert!(deck.contains("@m.x1.msky130_fd_pr__nfet_01v8[qg]"));
         assert!(deck.contains("dc vd 0 2.6 0.02 vg -0.5 2.4 0.02"));
         assert!(deck.contains("dc vd 0 2.6 0.02 vg -2.4 -0.6 0.1"));
-        assert!(deck.contains("dc vb -5.2 0.6 0.005") && deck.contains("dc vg -5 2.4 0.005"));
+        assert!(deck.contains("dc vb -5.4 0.8 0.005") && deck.contains("dc vg -5.2 2.6 0.005"));
         let pfet = Geometry { model: "sky130_fd_pr__pfet_01v8_hvt".to_string(), w_nm: 1000, l_nm: 150 };
         let deck = sweep_deck(&pfet, &kit).unwrap();
         assert!(deck.contains("vd 0 d 0") && deck.contains("vb 0 b 0") && deck.contains("w=1000000u"));
@@ -762,12 +769,12 @@ mod tests {
         let samples = junction_samples(|v| if v < 0.0 { 2e-16 + 1e-17 * v } else { 1.3e-16 + 7e-17 * v });
         let profile = Profile::new("capbs", JUNCTION_RANGE, &samples).unwrap();
         let exact = |v: f64| if v < 0.0 { 2e-16 * v + 0.5e-17 * v * v } else { 1.3e-16 * v + 3.5e-17 * v * v };
-        for v in [-5.2, -2.6, -0.02, 0.0, 0.02, 0.6] {
+        for v in [-5.4, -2.6, -0.02, 0.0, 0.02, 0.8] {
             let found = profile.charge(v).unwrap();
             assert!((found - exact(v)).abs() < 1e-28, "{v}: {found} against {}", exact(v));
         }
-        assert!(profile.charge(0.6 + 2e-9).unwrap_err().0.contains("outside"));
-        assert!(profile.charge(-5.2 - 2e-9).unwrap_err().0.contains("outside"));
+        assert!(profile.charge(0.8 + 2e-9).unwrap_err().0.contains("outside"));
+        assert!(profile.charge(-5.4 - 2e-9).unwrap_err().0.contains("outside"));
         assert!(profile.charge(f64::NAN).is_err());
         assert!(Profile::new("capbs", JUNCTION_RANGE, &samples[1..]).unwrap_err().0.contains("points"));
         let mut poisoned = samples.clone();
@@ -779,9 +786,9 @@ mod tests {
     fn profile_charge_between_nodes() {
         let samples = junction_samples(|v| if v < 0.0 { 2e-16 } else { 1.3e-16 });
         let profile = Profile::new("capbd", JUNCTION_RANGE, &samples).unwrap();
-        for v in [-5.1963, -0.013, -0.0004, 0.0042, 0.5971, 0.6] {
+        for v in [-5.3963, -0.013, -0.0004, 0.0042, 0.7971, 0.8] {
             let exact = if v < 0.0 { 2e-16 * v } else { 1.3e-16 * v };
-            assert!((profile.charge(v).unwrap() - exact).abs() < 1e-12 * exact.abs(), "{v}");
+            assert!((profile.charge(v).unwrap() - exact).abs() < 1e-28, "{v}");
         }
     }
 
@@ -790,11 +797,11 @@ mod tests {
         let shape = |v: f64| 6e-17 + 2e-18 * v - 3e-18 * v * v;
         let samples = junction_samples(shape);
         let profile = Profile::new("cgdo", JUNCTION_RANGE, &samples).unwrap();
-        for v in [-5.2, -5.1987, -1.2345, -0.0011, 0.3, 0.5999, 0.6] {
+        for v in [-5.4, -5.3987, -1.2345, -0.0011, 0.3, 0.7999, 0.8] {
             let found = profile.capacitance(v).unwrap();
             assert!((found - shape(v)).abs() < 1e-30, "{v}: {found} against {}", shape(v));
         }
-        assert!(profile.capacitance(0.61).is_err());
+        assert!(profile.capacitance(0.81).is_err());
     }
 
     #[test]
@@ -805,7 +812,7 @@ mod tests {
         assert!(same_capacitance("cgdo", at * (1.0 + 0.5e-6), &profile, -1.2).is_ok());
         assert!(same_capacitance("cgdo", at * (1.0 + 2e-6), &profile, -1.2).unwrap_err().0.contains("own voltage"));
         assert!(same_capacitance("cgdo", at * (1.0 - 2e-6), &profile, -1.2).is_err());
-        assert!(same_capacitance("cgdo", at, &profile, -5.3).unwrap_err().0.contains("outside"));
+        assert!(same_capacitance("cgdo", at, &profile, -5.5).unwrap_err().0.contains("outside"));
     }
 
     #[test]
