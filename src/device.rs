@@ -9,9 +9,9 @@ use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
 use crate::bail;
-use crate::circuit::{Device, Geometry, Models, MosPoint, IB, ID, IS, QB, QD, QG, QS, QUANTITIES};
+use crate::circuit::{Device, Geometry, IB, ID, IS, Models, MosPoint, QB, QD, QG, QS, QUANTITIES};
 use crate::error::{Context, Result};
-use crate::interp::{tensor3, Axis};
+use crate::interp::{Axis, tensor3};
 use crate::kit::Kit;
 use crate::ngspice;
 
@@ -91,7 +91,10 @@ impl DeviceTable {
         if data.len() != expected {
             bail!("table of {} holds {} points, expected {expected}", geometry.label(), data.len());
         }
-        let data = data.iter().map(|node| std::array::from_fn(|q| if q < QUANTITIES { node[q] } else { 0.0 })).collect();
+        let data = data
+            .iter()
+            .map(|node| std::array::from_fn(|q| if q < QUANTITIES { node[q] } else { 0.0 }))
+            .collect();
         Ok(DeviceTable { geometry, key, axes, data })
     }
 }
@@ -154,7 +157,9 @@ fn instance(geometry: &Geometry) -> String {
 
 /// The sweep deck for one geometry, raw files written in the working folder.
 pub fn sweep_deck(geometry: &Geometry, kit: &Kit) -> Result<String> {
-    if !geometry.model.starts_with("sky130_fd_pr__") || !(geometry.model.contains("nfet") || geometry.model.contains("pfet")) {
+    if !geometry.model.starts_with("sky130_fd_pr__")
+        || !(geometry.model.contains("nfet") || geometry.model.contains("pfet"))
+    {
         bail!("'{}' is not a sky130A transistor model", geometry.model);
     }
     if geometry.w_nm == 0 || geometry.l_nm == 0 {
@@ -308,7 +313,8 @@ pub fn cache_key(deck: &str, kit: &Kit) -> Result<String> {
 // TABLE FILE
 
 fn header(geometry: &Geometry, key: &str) -> String {
-    let mut text = format!("{FORMAT}\nkey {key}\ngeometry {} {} {}\n", geometry.model, geometry.w_nm, geometry.l_nm);
+    let mut text =
+        format!("{FORMAT}\nkey {key}\ngeometry {} {} {}\n", geometry.model, geometry.w_nm, geometry.l_nm);
     for (i, axis) in axis_values().iter().enumerate() {
         let values: Vec<String> = axis.iter().map(|v| format!("{v:?}")).collect();
         text.push_str(&format!("axis{i} {} {}\n", axis.len(), values.join(" ")));
@@ -336,7 +342,11 @@ fn write_table(path: &Path, table: &DeviceTable) -> Result<()> {
     file.write_all(&bytes).context(format!("writing {}", temporary.display()))?;
     file.sync_all().context(format!("writing {}", temporary.display()))?;
     drop(file);
-    std::fs::rename(&temporary, path).context(format!("renaming {} to {}", temporary.display(), path.display()))?;
+    std::fs::rename(&temporary, path).context(format!(
+        "renaming {} to {}",
+        temporary.display(),
+        path.display()
+    ))?;
     Ok(())
 }
 
@@ -489,7 +499,9 @@ fn profile_voltage((low, _): (i32, i32), sample: usize) -> f64 {
 fn same_capacitance(name: &str, found: f64, profile: &Profile, voltage: f64) -> Result<()> {
     let expected = profile.capacitance(voltage)?;
     if (found - expected).abs() > PROFILE_TOLERANCE * found.abs().max(expected.abs()) {
-        bail!("{name} is {found} F in the channel sweep but {expected} F against its own voltage {voltage} V");
+        bail!(
+            "{name} is {found} F in the channel sweep but {expected} F against its own voltage {voltage} V"
+        );
     }
     Ok(())
 }
@@ -533,7 +545,11 @@ fn assemble(
             let offset = if part == 0 { deep } else { 0 };
             let gate_points = if part == 0 { axes[0].len() - deep } else { deep };
             if plot.points() != gate_points * n1 {
-                bail!("channel plot at p*Vbs = {x2} V has {} points, expected {}", plot.points(), gate_points * n1);
+                bail!(
+                    "channel plot at p*Vbs = {x2} V has {} points, expected {}",
+                    plot.points(),
+                    gate_points * n1
+                );
             }
             check_grid("drain voltage", plot.column("v(d)")?, |k| p * axes[1][k % n1])?;
             check_grid("gate voltage", plot.column("v(g)")?, |k| p * axes[0][offset + k / n1])?;
@@ -608,7 +624,8 @@ fn sweep(geometry: &Geometry, kit: &Kit, deck: &str, key: &str, cache_dir: &Path
     let channel = ngspice::read_raw(&workdir.join("channel.raw"))?;
     let junction = ngspice::read_raw(&workdir.join("junction.raw"))?;
     let overlap = ngspice::read_raw(&workdir.join("overlap.raw"))?;
-    let data = assemble(geometry, &channel, &junction, &overlap).map_err(|e| e.context(format!("sweep of {}", geometry.label())))?;
+    let data = assemble(geometry, &channel, &junction, &overlap)
+        .map_err(|e| e.context(format!("sweep of {}", geometry.label())))?;
     std::fs::remove_dir_all(&workdir).context(format!("removing {}", workdir.display()))?;
     DeviceTable::new(geometry.clone(), key.to_string(), data)
 }
@@ -641,7 +658,8 @@ pub fn models(geometries: &[Geometry], kit: &Kit, cache_dir: &Path) -> Result<Mo
     let tables: Vec<Result<Arc<DeviceTable>>> = unique.par_iter().map(|g| table(g, kit, cache_dir)).collect();
     let mut out = Models::default();
     for (geometry, table) in unique.into_iter().zip(tables) {
-        let table: Arc<dyn Device> = table.map_err(|e| e.context(format!("device table of {}", geometry.label())))?;
+        let table: Arc<dyn Device> =
+            table.map_err(|e| e.context(format!("device table of {}", geometry.label())))?;
         out.devices.insert(geometry.clone(), table);
     }
     Ok(out)
@@ -676,7 +694,8 @@ mod tests {
         std::fs::write(dir.join("sub/a.spice"), ".include \"../sub/b.spice\"\n").unwrap();
         std::fs::write(dir.join("sub/b.spice"), "* leaf\n").unwrap();
         let files = model_files(&dir.join("top.lib"), "tt").unwrap();
-        let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().into_owned()).collect();
+        let names: Vec<String> =
+            files.iter().map(|f| f.file_name().unwrap().to_string_lossy().into_owned()).collect();
         assert_eq!(names, ["top.lib", "a.spice", "b.spice"]);
         assert!(model_files(&dir.join("top.lib"), "ff").unwrap_err().0.contains("no section 'ff'"));
         let message = model_files(&dir.join("top.lib"), "ss").unwrap_err().0;
@@ -768,7 +787,8 @@ mod tests {
         // linear on each side, with a step at 0 V as the kit's junctions have
         let samples = junction_samples(|v| if v < 0.0 { 2e-16 + 1e-17 * v } else { 1.3e-16 + 7e-17 * v });
         let profile = Profile::new("capbs", JUNCTION_RANGE, &samples).unwrap();
-        let exact = |v: f64| if v < 0.0 { 2e-16 * v + 0.5e-17 * v * v } else { 1.3e-16 * v + 3.5e-17 * v * v };
+        let exact =
+            |v: f64| if v < 0.0 { 2e-16 * v + 0.5e-17 * v * v } else { 1.3e-16 * v + 3.5e-17 * v * v };
         for v in [-5.4, -2.6, -0.02, 0.0, 0.02, 0.8] {
             let found = profile.charge(v).unwrap();
             assert!((found - exact(v)).abs() < 1e-28, "{v}: {found} against {}", exact(v));
@@ -810,7 +830,12 @@ mod tests {
         let profile = Profile::new("cgdo", JUNCTION_RANGE, &samples).unwrap();
         let at = 6e-17 + 1e-18 * -1.2;
         assert!(same_capacitance("cgdo", at * (1.0 + 0.5e-6), &profile, -1.2).is_ok());
-        assert!(same_capacitance("cgdo", at * (1.0 + 2e-6), &profile, -1.2).unwrap_err().0.contains("own voltage"));
+        assert!(
+            same_capacitance("cgdo", at * (1.0 + 2e-6), &profile, -1.2)
+                .unwrap_err()
+                .0
+                .contains("own voltage")
+        );
         assert!(same_capacitance("cgdo", at * (1.0 - 2e-6), &profile, -1.2).is_err());
         assert!(same_capacitance("cgdo", at, &profile, -5.5).unwrap_err().0.contains("outside"));
     }
@@ -830,7 +855,9 @@ mod tests {
     #[test]
     fn grid_check_limits() {
         assert!(check_grid("v", &[0.0, 0.02 + 0.9e-9], |k| k as f64 * 0.02).is_ok());
-        assert!(check_grid("v", &[0.0, 0.02 + 1.1e-9], |k| k as f64 * 0.02).unwrap_err().0.contains("point 1"));
+        assert!(
+            check_grid("v", &[0.0, 0.02 + 1.1e-9], |k| k as f64 * 0.02).unwrap_err().0.contains("point 1")
+        );
         assert!(check_grid("v", &[-1.1e-9, 0.02], |k| k as f64 * 0.02).unwrap_err().0.contains("point 0"));
     }
 
@@ -846,7 +873,10 @@ mod tests {
 
         fn eval(&self, x: [f64; 3]) -> MosPoint {
             let base = x[0] + 10.0 * x[1] + 100.0 * x[2];
-            MosPoint { value: std::array::from_fn(|q| q as f64 + base), grad: [[1.0, 10.0, 100.0]; QUANTITIES] }
+            MosPoint {
+                value: std::array::from_fn(|q| q as f64 + base),
+                grad: [[1.0, 10.0, 100.0]; QUANTITIES],
+            }
         }
     }
 

@@ -26,10 +26,10 @@ pub struct Weights {
 #[derive(Clone, Copy, Debug)]
 struct Interval {
     start: usize,
-    left: usize,            // offset of the left node within the stencil
+    left: usize, // offset of the left node within the stencil
     width: f64,
     inverse_width: f64,
-    left_slope: [f64; 4],   // node slope as weights over the stencil
+    left_slope: [f64; 4], // node slope as weights over the stencil
     right_slope: [f64; 4],
 }
 
@@ -55,7 +55,11 @@ impl Axis {
             bail!("interpolation axis holds {bad}");
         }
         if let Some(i) = (1..points.len()).find(|&i| points[i] <= points[i - 1]) {
-            bail!("interpolation axis is not increasing at point {i} ({} after {})", points[i], points[i - 1]);
+            bail!(
+                "interpolation axis is not increasing at point {i} ({} after {})",
+                points[i],
+                points[i - 1]
+            );
         }
         let n = points.len();
         let mut intervals = Vec::with_capacity(n - 1);
@@ -70,7 +74,14 @@ impl Axis {
                 }
             }
             let width = points[i + 1] - points[i];
-            intervals.push(Interval { start, left: i - start, width, inverse_width: 1.0 / width, left_slope, right_slope });
+            intervals.push(Interval {
+                start,
+                left: i - start,
+                width,
+                inverse_width: 1.0 / width,
+                left_slope,
+                right_slope,
+            });
         }
         // Equal buckets no wider than the narrowest interval find an interval in one
         // or two steps.
@@ -166,7 +177,11 @@ fn node_slope(points: &[f64], node: usize) -> (usize, [f64; 3]) {
 /// Tensor-product cubic Hermite over three axes. Node data is laid out with the
 /// last axis fastest, Q quantities a node, Q even.
 #[inline]
-pub fn tensor3<const Q: usize>(axes: &[Axis; 3], data: &[[f64; Q]], x: [f64; 3]) -> ([f64; Q], [[f64; 3]; Q]) {
+pub fn tensor3<const Q: usize>(
+    axes: &[Axis; 3],
+    data: &[[f64; Q]],
+    x: [f64; 3],
+) -> ([f64; Q], [[f64; 3]; Q]) {
     const { assert!(Q % 2 == 0, "tensor3 takes quantities in pairs") };
     let weights = [axes[0].weights(x[0]), axes[1].weights(x[1]), axes[2].weights(x[2])];
     let (n1, n2) = (axes[1].len(), axes[2].len());
@@ -174,9 +189,12 @@ pub fn tensor3<const Q: usize>(axes: &[Axis; 3], data: &[[f64; Q]], x: [f64; 3])
         let base = ((weights[0].start + k / 4) * n1 + weights[1].start + k % 4) * n2 + weights[2].start;
         data[base..base + 4].try_into().unwrap()
     });
-    // SSE2 is part of every x86_64 processor.
+    // SSE2 is part of every x86_64 processor. AVX2 with FMA is taken where present.
     #[cfg(target_arch = "x86_64")]
-    let result = if Q % 4 == 0 && std::arch::is_x86_feature_detected!("avx2") && std::arch::is_x86_feature_detected!("fma") {
+    let result = if Q % 4 == 0
+        && std::arch::is_x86_feature_detected!("avx2")
+        && std::arch::is_x86_feature_detected!("fma")
+    {
         unsafe { contract_avx2(&weights, &rows) }
     } else {
         unsafe { contract_sse2(&weights, &rows) }
@@ -192,9 +210,18 @@ pub fn tensor3<const Q: usize>(axes: &[Axis; 3], data: &[[f64; Q]], x: [f64; 3])
 #[cfg(target_arch = "x86_64")]
 #[target_feature(enable = "sse2")]
 fn contract_sse2<const Q: usize>(w: &[Weights; 3], rows: &[&[[f64; Q]; 4]; 16]) -> ([f64; Q], [[f64; 3]; Q]) {
-    use std::arch::x86_64::{_mm_add_pd, _mm_cvtsd_f64, _mm_mul_pd, _mm_set1_pd, _mm_set_pd, _mm_setzero_pd, _mm_unpackhi_pd};
+    use std::arch::x86_64::{
+        _mm_add_pd, _mm_cvtsd_f64, _mm_mul_pd, _mm_set_pd, _mm_set1_pd, _mm_setzero_pd, _mm_unpackhi_pd,
+    };
     let splat = |v: &[f64; 4]| v.map(|x| _mm_set1_pd(x));
-    let (v0, s0, v1, s1, v2, s2) = (splat(&w[0].value), splat(&w[0].slope), splat(&w[1].value), splat(&w[1].slope), splat(&w[2].value), splat(&w[2].slope));
+    let (v0, s0, v1, s1, v2, s2) = (
+        splat(&w[0].value),
+        splat(&w[0].slope),
+        splat(&w[1].value),
+        splat(&w[1].slope),
+        splat(&w[2].value),
+        splat(&w[2].slope),
+    );
     let mut value = [0.0; Q];
     let mut grad = [[0.0; 3]; Q];
     for lane in (0..Q).step_by(2) {
@@ -233,9 +260,19 @@ fn contract_sse2<const Q: usize>(w: &[Weights; 3], rows: &[&[[f64; Q]; 4]; 16]) 
 #[cfg(target_arch = "x86_64")]
 #[target_feature(enable = "avx2,fma")]
 fn contract_avx2<const Q: usize>(w: &[Weights; 3], rows: &[&[[f64; Q]; 4]; 16]) -> ([f64; Q], [[f64; 3]; Q]) {
-    use std::arch::x86_64::{__m256d, _mm256_fmadd_pd, _mm256_mul_pd, _mm256_set1_pd, _mm256_set_pd, _mm256_setzero_pd, _mm256_storeu_pd};
+    use std::arch::x86_64::{
+        __m256d, _mm256_fmadd_pd, _mm256_mul_pd, _mm256_set_pd, _mm256_set1_pd, _mm256_setzero_pd,
+        _mm256_storeu_pd,
+    };
     let splat = |v: &[f64; 4]| v.map(|x| _mm256_set1_pd(x));
-    let (v0, s0, v1, s1, v2, s2) = (splat(&w[0].value), splat(&w[0].slope), splat(&w[1].value), splat(&w[1].slope), splat(&w[2].value), splat(&w[2].slope));
+    let (v0, s0, v1, s1, v2, s2) = (
+        splat(&w[0].value),
+        splat(&w[0].slope),
+        splat(&w[1].value),
+        splat(&w[1].slope),
+        splat(&w[2].value),
+        splat(&w[2].slope),
+    );
     let mut value = [0.0; Q];
     let mut grad = [[0.0; 3]; Q];
     for lane in (0..Q).step_by(4) {
@@ -245,7 +282,9 @@ fn contract_avx2<const Q: usize>(w: &[Weights; 3], rows: &[&[[f64; Q]; 4]; 16]) 
             let (mut plane, mut plane_d1, mut plane_d2) = (zero, zero, zero);
             for b in 0..4 {
                 let row = rows[4 * a + b];
-                let node = |c: usize| _mm256_set_pd(row[c][lane + 3], row[c][lane + 2], row[c][lane + 1], row[c][lane]);
+                let node = |c: usize| {
+                    _mm256_set_pd(row[c][lane + 3], row[c][lane + 2], row[c][lane + 1], row[c][lane])
+                };
                 let first = node(0);
                 let mut line = _mm256_mul_pd(v2[0], first);
                 let mut line_d2 = _mm256_mul_pd(s2[0], first);
@@ -331,12 +370,7 @@ impl Bilinear {
             }
         }
         if values.len() != index1.len() * index2.len() {
-            bail!(
-                "table has {} values for {} by {} indices",
-                values.len(),
-                index1.len(),
-                index2.len()
-            );
+            bail!("table has {} values for {} by {} indices", values.len(), index1.len(), index2.len());
         }
         if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
             bail!("table holds the value {bad}");
@@ -511,7 +545,12 @@ mod tests {
             for q in 0..2 {
                 assert!(close(value[q], exact[q], 1e-12), "{x:?} q{q}: {} against {}", value[q], exact[q]);
                 for d in 0..3 {
-                    assert!(close(grad[q][d], exact_grad[q][d], 1e-11), "{x:?} q{q} d{d}: {} against {}", grad[q][d], exact_grad[q][d]);
+                    assert!(
+                        close(grad[q][d], exact_grad[q][d], 1e-11),
+                        "{x:?} q{q} d{d}: {} against {}",
+                        grad[q][d],
+                        exact_grad[q][d]
+                    );
                 }
             }
         }
@@ -585,7 +624,9 @@ mod tests {
         let table = bilinear_table();
         let corners = [plane(0.01, 0.001), plane(0.01, 0.03), plane(0.9, 0.001), plane(0.9, 0.03)];
         assert!(corners.iter().enumerate().all(|(i, a)| corners[..i].iter().all(|b| a != b)));
-        for (x, y) in [(0.03, 0.004), (0.05, 0.02), (0.5, 0.02), (0.7, 0.01), (1.3, 0.05), (0.0, 0.0), (0.5, -0.01)] {
+        for (x, y) in
+            [(0.03, 0.004), (0.05, 0.02), (0.5, 0.02), (0.7, 0.01), (1.3, 0.05), (0.0, 0.0), (0.5, -0.01)]
+        {
             let value = table.eval(x, y);
             assert!(close(value, plane(x, y), 1e-13), "({x}, {y}): {value} against {}", plane(x, y));
         }

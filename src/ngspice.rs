@@ -29,12 +29,14 @@ pub fn run(deck: &Path, workdir: &Path, kit: &Kit) -> Result<String> {
     // The kit settings (ngbehavior=hsa gives the cell netlists their scale)
     // are read from .spiceinit in the working folder.
     let spinit_path = kit.spiceinit()?;
-    let mut spinit = std::fs::read_to_string(&spinit_path).context(format!("reading {}", spinit_path.display()))?;
+    let mut spinit =
+        std::fs::read_to_string(&spinit_path).context(format!("reading {}", spinit_path.display()))?;
     if !spinit.ends_with('\n') {
         spinit.push('\n');
     }
     spinit.push_str("set num_threads=1\n");
-    std::fs::write(workdir.join(".spiceinit"), &spinit).context(format!("writing .spiceinit in {}", workdir.display()))?;
+    std::fs::write(workdir.join(".spiceinit"), &spinit)
+        .context(format!("writing .spiceinit in {}", workdir.display()))?;
     if let Some(deck_dir) = deck.parent() {
         let workdir_abs = std::path::absolute(workdir)?;
         if deck_dir != workdir_abs {
@@ -75,7 +77,8 @@ pub fn run(deck: &Path, workdir: &Path, kit: &Kit) -> Result<String> {
 fn first_error_line(log: &str) -> Option<&str> {
     log.lines().find(|line| {
         let lower = line.to_ascii_lowercase();
-        ERROR_MARKS.iter().any(|mark| line.contains(mark)) || FAILURE_MARKS.iter().any(|mark| lower.contains(mark))
+        ERROR_MARKS.iter().any(|mark| line.contains(mark))
+            || FAILURE_MARKS.iter().any(|mark| lower.contains(mark))
     })
 }
 
@@ -134,7 +137,12 @@ fn parse_wrdata(text: &str) -> Result<Vec<Vec<f64>>> {
         }
         for pair in 1..width / 2 {
             if row[2 * pair] != row[0] {
-                bail!("line {number}: scale column {} differs from the first ({} against {})", 2 * pair + 1, row[2 * pair], row[0]);
+                bail!(
+                    "line {number}: scale column {} differs from the first ({} against {})",
+                    2 * pair + 1,
+                    row[2 * pair],
+                    row[0]
+                );
             }
         }
         columns[0].push(row[0]);
@@ -179,7 +187,8 @@ fn parse_raw(bytes: &[u8]) -> Result<Vec<RawPlot>> {
     let mut plots = Vec::new();
     let mut at = 0;
     while at < bytes.len() {
-        let (plot, next) = parse_raw_plot(bytes, at).map_err(|e| e.context(format!("plot {}", plots.len() + 1)))?;
+        let (plot, next) =
+            parse_raw_plot(bytes, at).map_err(|e| e.context(format!("plot {}", plots.len() + 1)))?;
         plots.push(plot);
         at = next;
     }
@@ -193,7 +202,8 @@ fn next_line(bytes: &[u8], at: usize) -> Result<(&str, usize)> {
     let Some(length) = bytes[at..].iter().position(|&b| b == b'\n') else {
         bail!("header ends without a newline at byte {at}");
     };
-    let line = std::str::from_utf8(&bytes[at..at + length]).map_err(|_| crate::err!("header line at byte {at} is not text"))?;
+    let line = std::str::from_utf8(&bytes[at..at + length])
+        .map_err(|_| crate::err!("header line at byte {at} is not text"))?;
     Ok((line, at + length + 1))
 }
 
@@ -297,7 +307,8 @@ mod tests {
 
     #[test]
     fn raw_truncated_is_an_error() {
-        let bytes = raw_bytes(&[("DC transfer characteristic", &["v(v-sweep)", "i(vd)"], &[0.0, 1.0, 0.5, 2.0])]);
+        let bytes =
+            raw_bytes(&[("DC transfer characteristic", &["v(v-sweep)", "i(vd)"], &[0.0, 1.0, 0.5, 2.0])]);
         let message = parse_raw(&bytes[..bytes.len() - 3]).unwrap_err().0;
         assert!(message.contains("truncated"), "{message}");
         let header_only = bytes.iter().position(|&b| b == b'B').unwrap();
@@ -312,7 +323,8 @@ mod tests {
         bytes = text.into_bytes();
         let message = parse_raw(&bytes).unwrap_err().0;
         assert!(message.contains("not a count"), "{message}");
-        let complex = String::from_utf8_lossy(&raw_bytes(&[("p", &["a"], &[0.0])])).replace("real", "complex");
+        let complex =
+            String::from_utf8_lossy(&raw_bytes(&[("p", &["a"], &[0.0])])).replace("real", "complex");
         assert!(parse_raw(complex.as_bytes()).is_err());
     }
 

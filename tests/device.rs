@@ -2,7 +2,7 @@ use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex, OnceLock};
 
-use nuvtro::circuit::{Device, Geometry, ID, IB, IS, QUANTITIES};
+use nuvtro::circuit::{Device, Geometry, IB, ID, IS, QUANTITIES};
 use nuvtro::device::{self, DeviceTable, SIM_OPTIONS};
 use nuvtro::kit::Kit;
 use nuvtro::ngspice;
@@ -74,7 +74,9 @@ fn ngspice_currents(g: &Geometry, biases: &[[f64; 3]], name: &str) -> Vec<[f64; 
         g.l_nm * 1000
     );
     for [vd, vg, vb] in biases {
-        deck.push_str(&format!("alter vd = {vd}\nalter vg = {vg}\nalter vb = {vb}\nop\nprint i(vd) i(vs) i(vb)\n"));
+        deck.push_str(&format!(
+            "alter vd = {vd}\nalter vg = {vg}\nalter vb = {vb}\nop\nprint i(vd) i(vs) i(vb)\n"
+        ));
     }
     deck.push_str(".endc\n.end\n");
     let dir = scratch(name);
@@ -108,7 +110,11 @@ fn cell_transistors(kit: &Kit, cell: &str) -> Vec<(String, [String; 4], Geometry
         .map(|line| {
             let words: Vec<&str> = line.split_whitespace().collect();
             let nodes = [1, 2, 3, 4].map(|i| words[i].to_ascii_lowercase());
-            let g = Geometry { model: words[5].to_string(), w_nm: size(words[6], "w="), l_nm: size(words[7], "l=") };
+            let g = Geometry {
+                model: words[5].to_string(),
+                w_nm: size(words[6], "w="),
+                l_nm: size(words[7], "l="),
+            };
             (words[0].to_string(), nodes, g)
         })
         .collect()
@@ -148,7 +154,13 @@ fn eval_at_a_grid_point_returns_the_stored_value() {
             let value = table.eval(x).value;
             for q in 0..QUANTITIES {
                 let scale = stored[q].abs().max(1e-30);
-                assert!((value[q] - stored[q]).abs() <= 1e-12 * scale, "{} {x:?} q{q}: {} against {}", g.label(), value[q], stored[q]);
+                assert!(
+                    (value[q] - stored[q]).abs() <= 1e-12 * scale,
+                    "{} {x:?} q{q}: {} against {}",
+                    g.label(),
+                    value[q],
+                    stored[q]
+                );
             }
         }
     }
@@ -168,7 +180,11 @@ fn gradients_match_differences_of_eval() {
         for q in 0..QUANTITIES {
             let difference = (above[q] - below[q]) / (2.0 * h);
             let scale = difference.abs().max(point.grad[q].iter().fold(0.0f64, |m, g| m.max(g.abs())));
-            assert!((point.grad[q][axis] - difference).abs() <= 1e-5 * scale, "q{q} axis {axis}: {} against {difference}", point.grad[q][axis]);
+            assert!(
+                (point.grad[q][axis] - difference).abs() <= 1e-5 * scale,
+                "q{q} axis {axis}: {} against {difference}",
+                point.grad[q][axis]
+            );
         }
     }
 }
@@ -176,7 +192,13 @@ fn gradients_match_differences_of_eval() {
 #[test]
 fn off_grid_currents_against_ngspice_op_points() {
     // folded (p*Vgs, p*Vds, p*Vbs), off the grid in every axis
-    let biases = [[0.713, 0.331, -0.273], [1.237, 1.113, -0.051], [1.791, 1.577, -1.333], [0.947, 0.093, -0.617], [1.509, 2.287, 0.147]];
+    let biases = [
+        [0.713, 0.331, -0.273],
+        [1.237, 1.113, -0.051],
+        [1.791, 1.577, -1.333],
+        [0.947, 0.093, -0.617],
+        [1.509, 2.287, 0.147],
+    ];
     let tolerance = 1e-3;
     for g in [geometry(NFET), geometry(PFET)] {
         let p = g.polarity();
@@ -187,7 +209,13 @@ fn off_grid_currents_against_ngspice_op_points() {
         for (x, currents) in biases.iter().zip(&reference) {
             let value = table.eval(*x).value;
             let error = relative(p * value[ID], currents[0]);
-            eprintln!("{} at {x:?}: Id table {:.6e} A, ngspice {:.6e} A, error {:.3e}", g.label(), p * value[ID], currents[0], error);
+            eprintln!(
+                "{} at {x:?}: Id table {:.6e} A, ngspice {:.6e} A, error {:.3e}",
+                g.label(),
+                p * value[ID],
+                currents[0],
+                error
+            );
             worst = worst.max(error);
             assert!(relative(p * value[IS], currents[1]) < tolerance);
         }
@@ -199,7 +227,8 @@ fn off_grid_currents_against_ngspice_op_points() {
 #[test]
 fn negative_vds_matches_the_exchanged_table() {
     // folded (p*Vgs, p*Vds < 0, p*Vbs) chosen so that the exchanged bias is a grid node
-    let biases = [[1.0, -0.2, 0.0], [0.2, -1.6, -1.6], [0.6, -0.4, -0.4], [1.4, -0.06, -1.26], [-0.3, -1.8, -2.0]];
+    let biases =
+        [[1.0, -0.2, 0.0], [0.2, -1.6, -1.6], [0.6, -0.4, -0.4], [1.4, -0.06, -1.26], [-0.3, -1.8, -2.0]];
     let mut worst: f64 = 0.0;
     for g in [geometry(NFET), geometry(PFET)] {
         let p = g.polarity();
@@ -209,7 +238,13 @@ fn negative_vds_matches_the_exchanged_table() {
         for ([vd, vg, vb], currents) in actual.iter().zip(&reference) {
             let t = device::terminals(table.as_ref(), p, [*vd, *vg, 0.0, *vb]).unwrap();
             let error = relative(t.current[0], currents[0]);
-            eprintln!("{} at vd {vd} vg {vg} vb {vb}: Id exchanged table {:.6e} A, ngspice {:.6e} A, difference {:.3e}", g.label(), t.current[0], currents[0], error);
+            eprintln!(
+                "{} at vd {vd} vg {vg} vb {vb}: Id exchanged table {:.6e} A, ngspice {:.6e} A, difference {:.3e}",
+                g.label(),
+                t.current[0],
+                currents[0],
+                error
+            );
             worst = worst.max(error).max(relative(t.current[2], currents[1]));
         }
     }
@@ -227,7 +262,9 @@ fn integrate(time: &[f64], current: &[f64]) -> f64 {
 fn step_charges_match_ngspice() {
     let kit = kit();
     let dir = scratch("charge");
-    let template = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/charge_steps.sp")).unwrap();
+    let template =
+        std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/charge_steps.sp"))
+            .unwrap();
     let deck = fill(
         &template,
         &[
@@ -243,7 +280,12 @@ fn step_charges_match_ngspice() {
     std::fs::remove_dir_all(&dir).unwrap();
     let time = &columns[0];
     let y = &columns[6];
-    assert!(y[0] > 1.799 && y[y.len() - 1].abs() < 1e-3, "output not settled: {} to {}", y[0], y[y.len() - 1]);
+    assert!(
+        y[0] > 1.799 && y[y.len() - 1].abs() < 1e-3,
+        "output not settled: {} to {}",
+        y[0],
+        y[y.len() - 1]
+    );
     for column in &columns[1..6] {
         let last = column[column.len() - 1].abs();
         assert!(last < 1e-9, "a source current has not settled: {last} A");
@@ -293,10 +335,22 @@ fn step_charges_match_ngspice() {
     let names = ["clkinvkapwr_1 gate A", "NFET drain", "NFET body", "PFET drain", "PFET body"];
     for k in 0..5 {
         let error = relative(table_charge[k], ngspice_charge[k]);
-        eprintln!("{}: ngspice {:.4} fC, tables {:.4} fC, difference {:.3e}", names[k], ngspice_charge[k] * 1e15, table_charge[k] * 1e15, error);
+        eprintln!(
+            "{}: ngspice {:.4} fC, tables {:.4} fC, difference {:.3e}",
+            names[k],
+            ngspice_charge[k] * 1e15,
+            table_charge[k] * 1e15,
+            error
+        );
     }
     for k in 0..5 {
-        assert!(relative(table_charge[k], ngspice_charge[k]) < 0.01, "{}: tables {} C, ngspice {} C", names[k], table_charge[k], ngspice_charge[k]);
+        assert!(
+            relative(table_charge[k], ngspice_charge[k]) < 0.01,
+            "{}: tables {} C, ngspice {} C",
+            names[k],
+            table_charge[k],
+            ngspice_charge[k]
+        );
     }
 }
 
@@ -382,7 +436,11 @@ fn models_of_clkinvkapwr_1_and_nand2_1() {
         eprintln!("{}: on {on:.4e} A, off {off:.4e} A", g.label());
         assert!(on > 1e-5 && off > 0.0 && off < 1e-9, "{}: on {on} off {off}", g.label());
         let balance = device.eval([1.2, 0.9, -0.4]).value;
-        assert!((balance[ID] + balance[IS] + balance[IB]).abs() < 1e-12, "{}: currents do not balance", g.label());
+        assert!(
+            (balance[ID] + balance[IS] + balance[IB]).abs() < 1e-12,
+            "{}: currents do not balance",
+            g.label()
+        );
     }
 }
 
@@ -411,6 +469,10 @@ fn eval_speed() {
         sum += table.eval([-2.0 + 4.0 * draw(), 2.5 * draw(), -2.5 + 3.0 * draw()]).value[0];
     }
     let scattered = start.elapsed().as_secs_f64() / count as f64;
-    eprintln!("eval: {:.0} ns a call at nearby points, {:.0} ns at scattered points ({count} calls each)", near * 1e9, scattered * 1e9);
+    eprintln!(
+        "eval: {:.0} ns a call at nearby points, {:.0} ns at scattered points ({count} calls each)",
+        near * 1e9,
+        scattered * 1e9
+    );
     assert!(sum.is_finite());
 }
