@@ -9,9 +9,9 @@ use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
 use crate::bail;
-use crate::circuit::{Device, Geometry, Models, MosPoint, IB, ID, IS, QB, QD, QG, QS, QUANTITIES};
+use crate::circuit::{Device, Geometry, IB, ID, IS, Models, MosPoint, QB, QD, QG, QS, QUANTITIES};
 use crate::error::{Context, Result};
-use crate::interp::{tensor3, Axis};
+use crate::interp::{Axis, tensor3};
 use crate::kit::Kit;
 use crate::ngspice;
 
@@ -33,10 +33,12 @@ const VBS: (i32, i32, f64) = (-26, 6, 10.0);
 // CAPACITANCE PROFILES
 // Junction and overlap capacitances are swept against their own voltage at 5 mV.
 // Charge sums the samples at the midpoints of the 10 mV grid, so no summed sample
-// falls on 0 V, where the kit's capbd and capbs step.
+// falls on 0 V, where the kit's capbd and capbs step. The ranges reach 0.2 V past
+// the table because the internal biases differ from the swept ones by the drop
+// across the kit's source and drain resistances.
 const PROFILE_STEP: f64 = 0.01;
-const JUNCTION_RANGE: (i32, i32) = (-520, 60); // p*Vbd down to -5.2 V
-const OVERLAP_RANGE: (i32, i32) = (-500, 240); // p*Vgd down to -5.0 V
+const JUNCTION_RANGE: (i32, i32) = (-540, 80); // p*Vbd from -5.2 V, p*Vbs up to 0.6 V
+const OVERLAP_RANGE: (i32, i32) = (-520, 260); // p*Vgd from -5.0 V, p*Vgs up to 2.4 V
 
 const GRID_TOLERANCE: f64 = 1e-9;
 const CONSTANT_TOLERANCE: f64 = 1e-9;
@@ -90,7 +92,10 @@ impl DeviceTable {
         if data.len() != expected {
             bail!("table of {} holds {} points, expected {expected}", geometry.label(), data.len());
         }
-        let data = data.iter().map(|node| std::array::from_fn(|q| if q < QUANTITIES { node[q] } else { 0.0 })).collect();
+        let data = data
+            .iter()
+            .map(|node| std::array::from_fn(|q| if q < QUANTITIES { node[q] } else { 0.0 }))
+            .collect();
         Ok(DeviceTable { geometry, key, axes, data })
     }
 }
@@ -153,7 +158,9 @@ fn instance(geometry: &Geometry) -> String {
 
 /// The sweep deck for one geometry, raw files written in the working folder.
 pub fn sweep_deck(geometry: &Geometry, kit: &Kit) -> Result<String> {
-    if !geometry.model.starts_with("sky130_fd_pr__") || !(geometry.model.contains("nfet") || geometry.model.contains("pfet")) {
+    if !geometry.model.starts_with("sky130_fd_pr__")
+        || !(geometry.model.contains("nfet") || geometry.model.contains("pfet"))
+    {
         bail!("'{}' is not a sky130A transistor model", geometry.model);
     }
     if geometry.w_nm == 0 || geometry.l_nm == 0 {
@@ -307,7 +314,8 @@ pub fn cache_key(deck: &str, kit: &Kit) -> Result<String> {
 // TABLE FILE
 
 fn header(geometry: &Geometry, key: &str) -> String {
-    let mut text = format!("{FORMAT}\nkey {key}\ngeometry {} {} {}\n", geometry.model, geometry.w_nm, geometry.l_nm);
+    let mut text =
+        format!("{FORMAT}\nkey {key}\ngeometry {} {} {}\n", geometry.model, geometry.w_nm, geometry.l_nm);
     for (i, axis) in axis_values().iter().enumerate() {
         let values: Vec<String> = axis.iter().map(|v| format!("{v:?}")).collect();
         text.push_str(&format!("axis{i} {} {}\n", axis.len(), values.join(" ")));
@@ -335,7 +343,11 @@ fn write_table(path: &Path, table: &DeviceTable) -> Result<()> {
     file.write_all(&bytes).context(format!("writing {}", temporary.display()))?;
     file.sync_all().context(format!("writing {}", temporary.display()))?;
     drop(file);
-    std::fs::rename(&temporary, path).context(format!("renaming {} to {}", temporary.display(), path.display()))?;
+    std::fs::rename(&temporary, path).context(format!(
+        "renaming {} to {}",
+        temporary.display(),
+        path.display()
+    ))?;
     Ok(())
 }
 
@@ -488,7 +500,9 @@ fn profile_voltage((low, _): (i32, i32), sample: usize) -> f64 {
 fn same_capacitance(name: &str, found: f64, profile: &Profile, voltage: f64) -> Result<()> {
     let expected = profile.capacitance(voltage)?;
     if (found - expected).abs() > PROFILE_TOLERANCE * found.abs().max(expected.abs()) {
-        bail!("{name} is {found} F in the channel sweep but {expected} F against its own voltage {voltage} V");
+        bail!(
+            "{name} is {found} F in the channel sweep but {expected} F against its own voltage {voltage} V"
+        );
     }
     Ok(())
 }
@@ -532,7 +546,11 @@ fn assemble(
             let offset = if part == 0 { deep } else { 0 };
             let gate_points = if part == 0 { axes[0].len() - deep } else { deep };
             if plot.points() != gate_points * n1 {
-                bail!("channel plot at p*Vbs = {x2} V has {} points, expected {}", plot.points(), gate_points * n1);
+                bail!(
+                    "channel plot at p*Vbs = {x2} V has {} points, expected {}",
+                    plot.points(),
+                    gate_points * n1
+                );
             }
             check_grid("drain voltage", plot.column("v(d)")?, |k| p * axes[1][k % n1])?;
             check_grid("gate voltage", plot.column("v(g)")?, |k| p * axes[0][offset + k / n1])?;
@@ -574,11 +592,16 @@ fn assemble(
     let cgbo = constant("cgbo", bulk_overlap.into_iter())?;
 
     // terminal charges: intrinsic, overlap and junction
-    for (node, &[vgs, vds, vbs]) in data.iter_mut().zip(&internal) {
-        let over_s = source_overlap.charge(vgs)?;
-        let over_d = drain_overlap.charge(vgs - vds)?;
+    for (index, (node, &[vgs, vds, vbs])) in data.iter_mut().zip(&internal).enumerate() {
+        let at = |e: crate::error::Error| {
+            let (i0, i1, i2) = (index / (n1 * n2), index / n2 % n1, index % n2);
+            e.context(format!("at p*Vgs {} V, p*Vds {} V, p*Vbs {} V", axes[0][i0], axes[1][i1], axes[2][i2]))
+        };
+        let over_s = source_overlap.charge(vgs).map_err(at)?;
+        let over_d = drain_overlap.charge(vgs - vds).map_err(at)?;
         let over_b = cgbo * (vgs - vbs);
-        let (drain_charge, source_charge) = (drain_junction.charge(vbs - vds)?, source_junction.charge(vbs)?);
+        let drain_charge = drain_junction.charge(vbs - vds).map_err(at)?;
+        let source_charge = source_junction.charge(vbs).map_err(at)?;
         node[QG] += over_s + over_d + over_b;
         node[QS] -= over_s + source_charge;
         node[QD] -= over_d + drain_charge;
@@ -602,7 +625,8 @@ fn sweep(geometry: &Geometry, kit: &Kit, deck: &str, key: &str, cache_dir: &Path
     let channel = ngspice::read_raw(&workdir.join("channel.raw"))?;
     let junction = ngspice::read_raw(&workdir.join("junction.raw"))?;
     let overlap = ngspice::read_raw(&workdir.join("overlap.raw"))?;
-    let data = assemble(geometry, &channel, &junction, &overlap).map_err(|e| e.context(format!("sweep of {}", geometry.label())))?;
+    let data = assemble(geometry, &channel, &junction, &overlap)
+        .map_err(|e| e.context(format!("sweep of {}", geometry.label())))?;
     std::fs::remove_dir_all(&workdir).context(format!("removing {}", workdir.display()))?;
     DeviceTable::new(geometry.clone(), key.to_string(), data)
 }
@@ -635,7 +659,8 @@ pub fn models(geometries: &[Geometry], kit: &Kit, cache_dir: &Path) -> Result<Mo
     let tables: Vec<Result<Arc<DeviceTable>>> = unique.par_iter().map(|g| table(g, kit, cache_dir)).collect();
     let mut out = Models::default();
     for (geometry, table) in unique.into_iter().zip(tables) {
-        let table: Arc<dyn Device> = table.map_err(|e| e.context(format!("device table of {}", geometry.label())))?;
+        let table: Arc<dyn Device> =
+            table.map_err(|e| e.context(format!("device table of {}", geometry.label())))?;
         out.devices.insert(geometry.clone(), table);
     }
     Ok(out)
@@ -670,7 +695,8 @@ mod tests {
         std::fs::write(dir.join("sub/a.spice"), ".include \"../sub/b.spice\"\n").unwrap();
         std::fs::write(dir.join("sub/b.spice"), "* leaf\n").unwrap();
         let files = model_files(&dir.join("top.lib"), "tt").unwrap();
-        let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().into_owned()).collect();
+        let names: Vec<String> =
+            files.iter().map(|f| f.file_name().unwrap().to_string_lossy().into_owned()).collect();
         assert_eq!(names, ["top.lib", "a.spice", "b.spice"]);
         assert!(model_files(&dir.join("top.lib"), "ff").unwrap_err().0.contains("no section 'ff'"));
         let message = model_files(&dir.join("top.lib"), "ss").unwrap_err().0;
@@ -694,7 +720,7 @@ mod tests {
         assert!(deck.contains("@m.x1.msky130_fd_pr__nfet_01v8[qg]"));
         assert!(deck.contains("dc vd 0 2.6 0.02 vg -0.5 2.4 0.02"));
         assert!(deck.contains("dc vd 0 2.6 0.02 vg -2.4 -0.6 0.1"));
-        assert!(deck.contains("dc vb -5.2 0.6 0.005") && deck.contains("dc vg -5 2.4 0.005"));
+        assert!(deck.contains("dc vb -5.4 0.8 0.005") && deck.contains("dc vg -5.2 2.6 0.005"));
         let pfet = Geometry { model: "sky130_fd_pr__pfet_01v8_hvt".to_string(), w_nm: 1000, l_nm: 150 };
         let deck = sweep_deck(&pfet, &kit).unwrap();
         assert!(deck.contains("vd 0 d 0") && deck.contains("vb 0 b 0") && deck.contains("w=1000000u"));
@@ -762,13 +788,14 @@ mod tests {
         // linear on each side, with a step at 0 V as the kit's junctions have
         let samples = junction_samples(|v| if v < 0.0 { 2e-16 + 1e-17 * v } else { 1.3e-16 + 7e-17 * v });
         let profile = Profile::new("capbs", JUNCTION_RANGE, &samples).unwrap();
-        let exact = |v: f64| if v < 0.0 { 2e-16 * v + 0.5e-17 * v * v } else { 1.3e-16 * v + 3.5e-17 * v * v };
-        for v in [-5.2, -2.6, -0.02, 0.0, 0.02, 0.6] {
+        let exact =
+            |v: f64| if v < 0.0 { 2e-16 * v + 0.5e-17 * v * v } else { 1.3e-16 * v + 3.5e-17 * v * v };
+        for v in [-5.4, -2.6, -0.02, 0.0, 0.02, 0.8] {
             let found = profile.charge(v).unwrap();
             assert!((found - exact(v)).abs() < 1e-28, "{v}: {found} against {}", exact(v));
         }
-        assert!(profile.charge(0.6 + 2e-9).unwrap_err().0.contains("outside"));
-        assert!(profile.charge(-5.2 - 2e-9).unwrap_err().0.contains("outside"));
+        assert!(profile.charge(0.8 + 2e-9).unwrap_err().0.contains("outside"));
+        assert!(profile.charge(-5.4 - 2e-9).unwrap_err().0.contains("outside"));
         assert!(profile.charge(f64::NAN).is_err());
         assert!(Profile::new("capbs", JUNCTION_RANGE, &samples[1..]).unwrap_err().0.contains("points"));
         let mut poisoned = samples.clone();
@@ -780,9 +807,9 @@ mod tests {
     fn profile_charge_between_nodes() {
         let samples = junction_samples(|v| if v < 0.0 { 2e-16 } else { 1.3e-16 });
         let profile = Profile::new("capbd", JUNCTION_RANGE, &samples).unwrap();
-        for v in [-5.1963, -0.013, -0.0004, 0.0042, 0.5971, 0.6] {
+        for v in [-5.3963, -0.013, -0.0004, 0.0042, 0.7971, 0.8] {
             let exact = if v < 0.0 { 2e-16 * v } else { 1.3e-16 * v };
-            assert!((profile.charge(v).unwrap() - exact).abs() < 1e-12 * exact.abs(), "{v}");
+            assert!((profile.charge(v).unwrap() - exact).abs() < 1e-28, "{v}");
         }
     }
 
@@ -791,11 +818,11 @@ mod tests {
         let shape = |v: f64| 6e-17 + 2e-18 * v - 3e-18 * v * v;
         let samples = junction_samples(shape);
         let profile = Profile::new("cgdo", JUNCTION_RANGE, &samples).unwrap();
-        for v in [-5.2, -5.1987, -1.2345, -0.0011, 0.3, 0.5999, 0.6] {
+        for v in [-5.4, -5.3987, -1.2345, -0.0011, 0.3, 0.7999, 0.8] {
             let found = profile.capacitance(v).unwrap();
             assert!((found - shape(v)).abs() < 1e-30, "{v}: {found} against {}", shape(v));
         }
-        assert!(profile.capacitance(0.61).is_err());
+        assert!(profile.capacitance(0.81).is_err());
     }
 
     #[test]
@@ -804,9 +831,14 @@ mod tests {
         let profile = Profile::new("cgdo", JUNCTION_RANGE, &samples).unwrap();
         let at = 6e-17 + 1e-18 * -1.2;
         assert!(same_capacitance("cgdo", at * (1.0 + 0.5e-6), &profile, -1.2).is_ok());
-        assert!(same_capacitance("cgdo", at * (1.0 + 2e-6), &profile, -1.2).unwrap_err().0.contains("own voltage"));
+        assert!(
+            same_capacitance("cgdo", at * (1.0 + 2e-6), &profile, -1.2)
+                .unwrap_err()
+                .0
+                .contains("own voltage")
+        );
         assert!(same_capacitance("cgdo", at * (1.0 - 2e-6), &profile, -1.2).is_err());
-        assert!(same_capacitance("cgdo", at, &profile, -5.3).unwrap_err().0.contains("outside"));
+        assert!(same_capacitance("cgdo", at, &profile, -5.5).unwrap_err().0.contains("outside"));
     }
 
     #[test]
@@ -824,7 +856,9 @@ mod tests {
     #[test]
     fn grid_check_limits() {
         assert!(check_grid("v", &[0.0, 0.02 + 0.9e-9], |k| k as f64 * 0.02).is_ok());
-        assert!(check_grid("v", &[0.0, 0.02 + 1.1e-9], |k| k as f64 * 0.02).unwrap_err().0.contains("point 1"));
+        assert!(
+            check_grid("v", &[0.0, 0.02 + 1.1e-9], |k| k as f64 * 0.02).unwrap_err().0.contains("point 1")
+        );
         assert!(check_grid("v", &[-1.1e-9, 0.02], |k| k as f64 * 0.02).unwrap_err().0.contains("point 0"));
     }
 
@@ -840,7 +874,10 @@ mod tests {
 
         fn eval(&self, x: [f64; 3]) -> MosPoint {
             let base = x[0] + 10.0 * x[1] + 100.0 * x[2];
-            MosPoint { value: std::array::from_fn(|q| q as f64 + base), grad: [[1.0, 10.0, 100.0]; QUANTITIES] }
+            MosPoint {
+                value: std::array::from_fn(|q| q as f64 + base),
+                grad: [[1.0, 10.0, 100.0]; QUANTITIES],
+            }
         }
     }
 
