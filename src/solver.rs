@@ -46,7 +46,8 @@ pub struct Options {
     pub lte_abstol: f64, // A
     /// Charge error always allowed in a step. Without it a kink in a charge (where a
     /// table's one-sided slopes meet at the drain and source exchange) is never resolved,
-    /// because the estimate and the current-based tolerance both shrink with the step.
+    /// because the estimate and the current-based tolerance both shrink with the step,
+    /// and the step is halved down to roundoff.
     pub lte_chgtol: f64, // C
     pub gmin_start: f64, // S, divided by ten a stage
     pub gmin_steps: usize,
@@ -62,9 +63,9 @@ impl Default for Options {
             vntol: 10e-6,
             abstol: 1e-12,
             max_update: 0.2,
-            lte_reltol: 3e-4,
+            lte_reltol: 1e-4,
             lte_abstol: 1e-9,
-            lte_chgtol: 1e-18,
+            lte_chgtol: 1e-20,
             gmin_start: 1e-3,
             gmin_steps: 10,
             source_steps: 20,
@@ -1790,7 +1791,7 @@ mod tests {
     #[test]
     fn time_step_error_is_small() {
         let m = models();
-        let reference_options = Options { lte_reltol: 1e-7, ..Options::default() };
+        let reference_options = Options { lte_reltol: 1e-7, lte_chgtol: 1e-26, ..Options::default() };
         for load in [0.2e-15, 20e-15] {
             let reference =
                 timing(&transient_with(&fast_pair(load, 0.05e-12), &m, &reference_options).unwrap());
