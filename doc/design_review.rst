@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. A row whose part is not built yet names the pending row that stands for it.
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. A row whose part is not built yet names the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - Device tables too narrow for the flip-flop's off transmission gates (p·Vgs down to −1.88 V) and for bootstrapped or undershooting nodes of fast edges, so runs fail.
      - high
      - Axes p·Vgs −2.4 to 2.4 V, p·Vds 0 to 2.6 V, p·Vbs −2.6 to 0.6 V. A converged bias outside a table fails the run with the device and bias named.
-     - ``tests/range.rs`` runs both cells at the fastest slew and least load at tt and ±80 mV inside the tables, and shows the failure outside them. dfxtp_1 stands in ``nuvtro:liberty:*/tt/present``.
+     - ``tests/range.rs`` runs both cells at the fastest slew and least load at tt and ±80 mV inside the tables, and shows the failure outside them. ``table_range_holds_the_stated_axes`` in ``tests/device.rs``. dfxtp_1 stands in ``nuvtro:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present``.
    * - R2
      - A shift-physics rule that a PFET shift always slows the pull-up edge more fails correct multi-stage cells and slow-slew entries.
      - high
@@ -51,7 +51,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - dfxtp_1 has no DC truth table, so its Liberty would lack the ff group and Yosys could not map the counter.
      - medium
      - The ff group and clock attributes are read from the shipped Liberty and checked with a capture transient.
-     - Not built yet: ``nuvtro:liberty:*/tt/present`` (dfxtp_1), ``counter:mapped_and_timed``.
+     - Not built yet: ``nuvtro:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present``, ``counter:mapped_and_timed``.
    * - R9
      - ngspice aborts aged benches at the stop time ("timestep too small") when TMAX is free.
      - medium
@@ -61,7 +61,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - ngspice's BSIM4 charges are intrinsic only, so tables of them miss 29 % of the gate charge, and the default gmin shows as false leakage.
      - high
      - Terminal charges add the overlap charges and the integrated junction charges, with the PFET sign restored. Sweeps run with gmin 1e-15.
-     - Gate-charge test in ``tests/device.rs`` (within 1 % of ngspice), and the output-node charge test in ``tests/charge.rs``.
+     - ``step_charges_match_ngspice`` in ``tests/device.rs`` (gate charge of clkinvkapwr_1 within 1 % of ngspice), and ``tests/charge.rs`` (input and ground charge of a step, solver against ngspice, within 1 %).
    * - C1
      - The derate Tcl gives nand2_1 and dfxtp_1 no value, so a register-to-register path keeps fresh delays and setup under the Tcl.
      - high
@@ -71,9 +71,29 @@ The rows below are the failing cases found against the plan, with the fix that t
      - Aged setup, hold, pulse width, leakage and internal power have no independent check, so a swapped rise and fall constraint ships.
      - high
      - One ngspice comparison for each kind at one aged corner: setup and hold for both D edges, min_pulse_width, leakage and internal power.
-     - Not built yet: ``nuvtro:liberty:*/tt/present`` (dfxtp_1), ``liberty:leakage_and_power``.
+     - Not built yet: ``nuvtro:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present``, ``liberty:leakage_and_power``.
    * - C3
      - Device tables and libraries were reused after a kit or code change, because the cache key hashed the sweep deck alone and make targets ignored the code.
      - medium
      - The table key hashes the sweep deck, every model file that the tt section pulls in, the spinit, the ngspice version and the table code. make results carry a stamp named by the hash of the sources.
-     - Cache-key tests in ``src/device.rs``.
+     - ``cache_key_follows_model_files_and_spinit`` in ``tests/device.rs``. The make stamp has no test of its own.
+   * - D1
+     - The hvt PFET uses capmod 2 with cgsl and cgdl nonzero, so its overlap capacitance moves by 7 % over the sweep (6.15e-17 to 6.62e-17 F on the 0.84 µm device, in the first table sweep of ``make``, which then stopped on its constant-overlap check). A constant overlap charge would be wrong there.
+     - high
+     - Overlap and junction charges are integrated from ngspice's cgso, cgdo, cgbo, capbd and capbs over their own voltage, and each sweep point must match its profile.
+     - ``step_charges_match_ngspice`` and the profile tests in ``src/device.rs``.
+   * - D2
+     - The kit's transistors have internal source and drain resistances, so the internal Vgs of a 0.65 µm NFET at 0.5 mA is 70 mV below the terminal value (ngspice operating point of that device during the sweep work). Overlap and junction charges taken at terminal voltages would be off at high current.
+     - medium
+     - The charges are evaluated at the internal biases that ngspice reports, and the profiles run 0.2 V past the table ranges.
+     - ``step_charges_match_ngspice``.
+   * - D3
+     - A charge kink where the table's one-sided slopes meet at the drain and source exchange (p·Vds = 0) made the step-size control halve the step down to roundoff, so arc runs of clkinvkapwr_1 failed near the output's Miller bump.
+     - high
+     - The truncation-error test allows a charge floor of 1e-20 C besides the current-based tolerance, and lte_reltol is 1e-4.
+     - ``time_step_error_is_small`` in ``src/solver.rs`` and the unseen-point gate.
+   * - D4
+     - ngspice's default chgtol of 1e-14 C is loose for femtocoulomb nodes. In ngspice runs of the clkinvkapwr_1 bench (16.7 ps input ramp, 1.3 fF), the falling transition was 14.5 ps with default options and 13.0 ps with reltol 1e-5, chgtol 1e-18 and trtol 0.5.
+     - high
+     - Every deck uses ``.options gmin=1e-15 reltol=1e-4 chgtol=1e-17 trtol=1`` and ``.temp 25``, which gave 13.02 ps and a delay within 0.01 ps of the tighter run in the same comparison.
+     - The unseen-point gate compares against ngspice run with these options.

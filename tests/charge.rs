@@ -41,3 +41,35 @@ fn input_and_output_charge_match_ngspice() {
     assert!(((gate_solver - gate_ngspice) / gate_ngspice).abs() < 0.01);
     assert!(((ground_solver - ground_ngspice) / ground_ngspice).abs() < 0.01);
 }
+
+// The pin capacitance written to the Liberty against ngspice's charge over swing on the same deck.
+#[test]
+fn pin_capacitance_matches_ngspice() {
+    let kit = Kit::from_env().unwrap();
+    let dir = common::scratch("pin_capacitance");
+    let cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+    let (bench, models) = common::bench(&kit, cell, "tt", &dir);
+    let shipped = flow::shipped_library(&kit).unwrap();
+    let header = Header::from_library(&shipped).unwrap();
+    let driver = flow::HeaderDriver(&header);
+    let cells = vec![cell.to_string()];
+    let (_, arc, slews, loads) = flow::arcs_with_grids(&kit, &shipped, &cells).unwrap().remove(0);
+    let (slew, load) = (slews[slews.len() / 2], loads[loads.len() / 2]);
+    let setup = Setup { bench, models: &models, thresholds: flow::thresholds(&header), driver: &driver };
+
+    for pin_rising in [true, false] {
+        let solver = setup.pin_capacitance(&arc, pin_rising, slew, load).unwrap();
+        let stimulus = setup.edge_stimulus(&arc, pin_rising == arc.positive, slew, load).unwrap();
+        let name = if pin_rising { "rise" } else { "fall" };
+        let control = format!(".control\nrun\nwrdata {name}.txt i(va)\n.endc");
+        let deck = dir.join(format!("{name}.sp"));
+        std::fs::write(&deck, setup.bench.deck(&stimulus, &control).unwrap()).unwrap();
+        ngspice::run(&deck, &dir, &kit).unwrap();
+        let columns = ngspice::read_wrdata(&dir.join(format!("{name}.txt"))).unwrap();
+        let charge = -measure::integral(&columns[0], &columns[1], 0.0, stimulus.stop).unwrap();
+        let reference = if pin_rising { charge / 1.8 } else { -charge / 1.8 };
+        println!("{name}: solver {:.4} fF, ngspice {:.4} fF", solver * 1e15, reference * 1e15);
+        assert!(reference > 1e-15, "an inverter input holds more than 1 fF, not {reference}");
+        assert!(((solver - reference) / reference).abs() < 0.01);
+    }
+}

@@ -476,3 +476,30 @@ fn eval_speed() {
     );
     assert!(sum.is_finite());
 }
+
+/// A small kit folder whose tt section pulls in one model file.
+fn small_kit(name: &str, model_text: &str, spinit_text: &str) -> Kit {
+    let root = scratch(name);
+    let combined = root.join("libs.tech/combined");
+    std::fs::create_dir_all(&combined).unwrap();
+    std::fs::create_dir_all(root.join("libs.tech/ngspice")).unwrap();
+    std::fs::write(combined.join("sky130.lib.spice"), ".lib tt\n.include \"models_fet.spice\"\n.endl tt\n").unwrap();
+    std::fs::write(combined.join("models_fet.spice"), model_text).unwrap();
+    std::fs::write(root.join("libs.tech/ngspice/spinit"), spinit_text).unwrap();
+    Kit::at(&root).unwrap()
+}
+
+// A kit update at the same path, or a new spinit, must give tables a new key.
+#[test]
+fn cache_key_follows_model_files_and_spinit() {
+    let deck = "* same sweep deck\n.end\n";
+    let base = device::cache_key(deck, &small_kit("key-base", "* model v1\n", "set ngbehavior=hsa\n")).unwrap();
+    let same = device::cache_key(deck, &small_kit("key-same", "* model v1\n", "set ngbehavior=hsa\n")).unwrap();
+    let model = device::cache_key(deck, &small_kit("key-model", "* model v2\n", "set ngbehavior=hsa\n")).unwrap();
+    let spinit = device::cache_key(deck, &small_kit("key-spinit", "* model v1\n", "set ngbehavior=hs\n")).unwrap();
+    let other_deck = device::cache_key("* another sweep deck\n.end\n", &small_kit("key-deck", "* model v1\n", "set ngbehavior=hsa\n")).unwrap();
+    assert_eq!(base, same);
+    assert_ne!(base, model);
+    assert_ne!(base, spinit);
+    assert_ne!(base, other_deck);
+}
