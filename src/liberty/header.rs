@@ -442,14 +442,6 @@ fn simple_line(out: &mut String, name: &str, value: &Value) {
     out.push_str(&format!("    {name} : {text};\n"));
 }
 
-fn list(values: &[f64]) -> String {
-    values
-        .iter()
-        .map(|&x| fmt_num(x))
-        .collect::<Vec<_>>()
-        .join(", ")
-}
-
 fn write_template(out: &mut String, template: &Template) {
     out.push_str(&format!(
         "    {} (\"{}\") {{\n",
@@ -466,7 +458,7 @@ fn write_template(out: &mut String, template: &Template) {
             out.push_str(&format!(
                 "        index_{} (\"{}\");\n",
                 axis + 1,
-                list(index)
+                super::write::list(index)
             ));
         }
     }
@@ -592,23 +584,7 @@ pub fn write_header(header: &Header, library_name: &str) -> String {
     if let Some(name) = &waveform.name {
         out.push_str(&format!("        driver_waveform_name : \"{name}\";\n"));
     }
-    out.push_str(&format!(
-        "        index_1 (\"{}\");\n",
-        list(&waveform.slews)
-    ));
-    out.push_str(&format!(
-        "        index_2 (\"{}\");\n",
-        list(&waveform.voltages)
-    ));
-    let rows: Vec<String> = waveform
-        .times
-        .iter()
-        .map(|row| format!("\"{}\"", list(row)))
-        .collect();
-    out.push_str(&format!(
-        "        values ({});\n",
-        rows.join(", \\\n            ")
-    ));
+    super::write::write_grid(&mut out, "    ", &waveform.slews, &waveform.voltages, &waveform.times);
     out.push_str("    }\n");
     out
 }

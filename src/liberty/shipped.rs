@@ -127,7 +127,7 @@ pub fn shipped_pins(cell: &Group) -> Result<Vec<ShippedPin>> {
         .collect()
 }
 
-fn index(group: &Group, name: &str) -> Result<Vec<f64>> {
+pub(crate) fn index(group: &Group, name: &str) -> Result<Vec<f64>> {
     match group.complex_first(name) {
         None => Ok(Vec::new()),
         Some(args) => {

@@ -151,12 +151,20 @@ pub fn quote_value(text: &str) -> String {
     }
 }
 
-fn list(values: &[f64]) -> String {
+pub(crate) fn list(values: &[f64]) -> String {
     values
         .iter()
         .map(|&x| fmt_num(x))
         .collect::<Vec<_>>()
         .join(", ")
+}
+
+/// `index_1`, `index_2` and a two-dimensional `values` block, at the group's indent.
+pub(crate) fn write_grid(out: &mut String, pad: &str, index_1: &[f64], index_2: &[f64], rows: &[Vec<f64>]) {
+    out.push_str(&format!("{pad}    index_1 (\"{}\");\n", list(index_1)));
+    out.push_str(&format!("{pad}    index_2 (\"{}\");\n", list(index_2)));
+    let rows: Vec<String> = rows.iter().map(|row| format!("\"{}\"", list(row))).collect();
+    out.push_str(&format!("{pad}    values ({});\n", rows.join(&format!(", \\\n{pad}        "))));
 }
 
 fn indent(depth: usize) -> String {
@@ -224,27 +232,12 @@ fn write_table(out: &mut String, depth: usize, name: &str, kind: TableKind, tabl
         "{pad}{name} (\"{}\") {{\n",
         template_name(kind, table)
     ));
-    out.push_str(&format!(
-        "{pad}    index_1 (\"{}\");\n",
-        list(&table.index_1)
-    ));
     if table.is_one_dimensional() {
         let column: Vec<f64> = table.values.iter().map(|row| row[0]).collect();
+        out.push_str(&format!("{pad}    index_1 (\"{}\");\n", list(&table.index_1)));
         out.push_str(&format!("{pad}    values (\"{}\");\n", list(&column)));
     } else {
-        out.push_str(&format!(
-            "{pad}    index_2 (\"{}\");\n",
-            list(&table.index_2)
-        ));
-        let rows: Vec<String> = table
-            .values
-            .iter()
-            .map(|row| format!("\"{}\"", list(row)))
-            .collect();
-        out.push_str(&format!(
-            "{pad}    values ({});\n",
-            rows.join(&format!(", \\\n{pad}        "))
-        ));
+        write_grid(out, &pad, &table.index_1, &table.index_2, &table.values);
     }
     out.push_str(&format!("{pad}}}\n"));
 }
@@ -456,16 +449,7 @@ fn text(group: &Group, name: &str) -> Result<String> {
 }
 
 pub fn read_table(group: &Group) -> Result<Table> {
-    let index = |name: &str| -> Result<Vec<f64>> {
-        match group.complex_first(name) {
-            None => Ok(Vec::new()),
-            Some(args) => {
-                let joined: Vec<String> = args.iter().map(Value::text).collect();
-                number_list(&joined.join(","))
-                    .map_err(|e| e.context(format!("{} {name}", group.label())))
-            }
-        }
-    };
+    let index = |name: &str| super::shipped::index(group, name);
     let index_1 = index("index_1")?;
     let index_2 = index("index_2")?;
     let rows = group
