@@ -259,6 +259,18 @@ fn key(slew: f64, load: f64) -> (u64, u64) {
 }
 
 pub fn refine(setup: &Setup, arc: &Arc, slews: &[f64], loads: &[f64]) -> Result<Refined> {
+    let label = format!("{} {}->{}", setup.bench.cell, arc.input, arc.output);
+    refine_with(&label, arc, slews, loads, |s, l| setup.point(arc, s, l))
+}
+
+/// Refinement over any point function, so that its passes can be tested on known tables.
+pub fn refine_with(
+    label: &str,
+    arc: &Arc,
+    slews: &[f64],
+    loads: &[f64],
+    point: impl Fn(f64, f64) -> Result<PointResult> + Sync,
+) -> Result<Refined> {
     let mut slews = slews.to_vec();
     let mut loads = loads.to_vec();
     let mut done: BTreeMap<(u64, u64), PointResult> = BTreeMap::new();
@@ -279,16 +291,8 @@ pub fn refine(setup: &Setup, arc: &Arc, slews: &[f64], loads: &[f64]) -> Result<
                 }
             }
         }
-        eprintln!(
-            "nuvtro: {} {}->{} pass {pass}: {}x{} grid, {} new points",
-            setup.bench.cell,
-            arc.input,
-            arc.output,
-            slews.len(),
-            loads.len(),
-            wanted.len()
-        );
-        let results: Vec<Result<PointResult>> = wanted.par_iter().map(|&(s, l)| setup.point(arc, s, l)).collect();
+        eprintln!("nuvtro: {label} pass {pass}: {}x{} grid, {} new points", slews.len(), loads.len(), wanted.len());
+        let results: Vec<Result<PointResult>> = wanted.par_iter().map(|&(s, l)| point(s, l)).collect();
         for (&(s, l), r) in wanted.iter().zip(results) {
             done.insert(key(s, l), r?);
         }
@@ -306,10 +310,13 @@ pub fn refine(setup: &Setup, arc: &Arc, slews: &[f64], loads: &[f64]) -> Result<
             for f in 0..4 {
                 let interpolated = bilinear(&slews, &loads, &tables[f], s, l);
                 if misses(simulated[f], interpolated) {
-                    if slew_mid && !new_slews.contains(&s) {
+                    // A centre that misses where an edge midpoint beside it already refines
+                    // an axis is left to that axis.
+                    let centre_covered = slew_mid && load_mid && (new_slews.contains(&s) || new_loads.contains(&l));
+                    if slew_mid && !centre_covered && !new_slews.contains(&s) {
                         new_slews.push(s);
                     }
-                    if load_mid && !new_loads.contains(&l) {
+                    if load_mid && !centre_covered && !new_loads.contains(&l) {
                         new_loads.push(l);
                     }
                     let excess = (interpolated - simulated[f]).abs()
@@ -459,6 +466,65 @@ mod tests {
         // 2 % of 10 ps is under the 0.8 ps floor
         assert!(!misses(10e-12, 10.79e-12));
         assert!(misses(10e-12, 10.81e-12));
+    }
+
+    fn uniform(delay: impl Fn(f64, f64) -> f64 + Sync) -> impl Fn(f64, f64) -> Result<PointResult> + Sync {
+        move |s, l| {
+            let d = delay(s, l);
+            let edge = EdgeResult { delay: d, transition: d };
+            Ok(PointResult { rise: edge, fall: edge })
+        }
+    }
+
+    fn arc() -> Arc {
+        Arc { input: "A".into(), output: "Y".into(), side: vec![], positive: false }
+    }
+
+    #[test]
+    fn bilinear_table_holds_at_the_first_pass() {
+        let f = uniform(|s, l| 10e-12 + 0.3 * s + 2e3 * l + 1e14 * s * l);
+        match refine_with("test", &arc(), &[10e-12, 50e-12, 200e-12], &[1e-15, 5e-15, 20e-15], f).unwrap() {
+            Refined::Done(t) => {
+                assert_eq!(t.passes, 1);
+                assert_eq!(t.slews.len(), 3);
+            }
+            Refined::Missed(..) => panic!("a bilinear table needs no refinement"),
+        }
+    }
+
+    #[test]
+    fn curved_table_gains_points_until_it_holds() {
+        // quadratic in slew: the midpoint error is a quarter of the interval squared times the curvature
+        let f = uniform(|s, _| 20e-12 + 4e8 * s * s);
+        match refine_with("test", &arc(), &[0.0, 100e-12, 200e-12], &[1e-15, 2e-15], f).unwrap() {
+            Refined::Done(t) => {
+                assert!(t.passes > 1 && t.passes <= REFINE_PASSES + 1, "{}", t.passes);
+                assert!(t.slews.len() > 3);
+                assert_eq!(t.loads.len(), 2);
+            }
+            Refined::Missed(_, m) => panic!("missed {m:?}"),
+        }
+    }
+
+    #[test]
+    fn table_still_missing_after_the_last_pass_is_left_out() {
+        // a step at 1 ps cannot be held by bilinear interpolation within four passes
+        let f = uniform(|s, _| if s < 1e-12 { 10e-12 } else { 60e-12 });
+        match refine_with("test", &arc(), &[0.0, 100e-12], &[1e-15, 2e-15], f).unwrap() {
+            Refined::Missed(t, m) => {
+                assert_eq!(t.passes, REFINE_PASSES + 1);
+                assert!(misses(m.simulated, m.interpolated));
+            }
+            Refined::Done(t) => panic!("a step held after {} passes", t.passes),
+        }
+    }
+
+    #[test]
+    fn failed_point_fails_the_refinement() {
+        let f = |s: f64, _: f64| -> Result<PointResult> {
+            if s > 50e-12 { bail!("crossing never happens") } else { uniform(|_, _| 1e-11)(s, 0.0) }
+        };
+        assert!(refine_with("test", &arc(), &[10e-12, 100e-12], &[1e-15, 2e-15], f).is_err());
     }
 
     #[test]
