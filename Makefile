@@ -8,16 +8,16 @@ NUVTRO := target/release/nuvtro
 export OMP_NUM_THREADS := 1
 export CARGO_HOME ?= $(CURDIR)/.cargo-home
 
-# Results carry a stamp named by the hash of the sources that produce them, so an edit
-# remakes them and a rebuild of the same sources does not.
+# Results depend on one stamp holding the hash of the sources and the fingerprint of the
+# kit and ngspice. It is rewritten only when that changes, so an edit (or going back to
+# earlier sources, or a kit update) remakes the results and a plain rebuild does not.
 SOURCES := Cargo.toml Cargo.lock $(sort $(wildcard src/*.rs src/*/*.rs spice/*.sp))
-HASH := $(shell cat $(SOURCES) | sha256sum | cut -c1-16)
-STAMP := $(BUILD)/stamp/$(HASH)
+STAMP := $(BUILD)/stamp/inputs
 
 NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).spice))
 FRAGMENTS := $(foreach cell,$(CELLS),$(BUILD)/lib/tt/$(cell).done)
 
-.PHONY: all test samples unseen signoff pending clean
+.PHONY: all test samples unseen signoff pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/$(LIBRARY).lib
@@ -26,9 +26,12 @@ $(NUVTRO): $(SOURCES)
 	cargo build --release --locked
 	@touch $@
 
-$(STAMP): | $(NUVTRO)
+$(STAMP): FORCE | $(NUVTRO)
 	@mkdir -p $(dir $@)
-	@touch $@
+	@{ cat $(SOURCES) | sha256sum; $(NUVTRO) fingerprint; } > $@.new
+	@if cmp -s $@.new $@; then rm -f $@.new; else mv $@.new $@; echo "inputs changed, results will be remade"; fi
+
+FORCE:
 
 # NETLISTS AND DEVICE TABLES
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. A row whose part is not built yet names the pending row that stands for it.
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. A row whose part is not built yet names the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - C3
      - Device tables and libraries were reused after a kit or code change, because the cache key hashed the sweep deck alone and make targets ignored the code.
      - medium
-     - The table key hashes the sweep deck, every model file that the tt section pulls in, the spinit, the ngspice version and the table code. make results carry a stamp named by the hash of the sources.
-     - ``cache_key_follows_model_files_and_spinit`` in ``tests/device.rs``. The make stamp has no test of its own.
+     - The table key hashes the sweep deck, every model file that the tt section pulls in, the spinit, the ngspice version and the table code with its raw reader and quantity order. make results depend on one stamp of the sources' hash and ``nuvtro fingerprint`` (models, cell SPICE, tt Liberty, LEF, Verilog, ngspice version), rewritten only when it changes.
+     - ``cache_key_follows_model_files_and_spinit`` in ``tests/device.rs``. The make stamp has no test of its own; a second ``make`` remade nothing and a touched source without a change remade only the binary.
    * - D1
      - The hvt PFET uses capmod 2 with cgsl and cgdl nonzero, so its overlap capacitance moves by 7 % over the sweep (6.15e-17 to 6.62e-17 F on the 0.84 µm device, in the first table sweep of ``make``, which then stopped on its constant-overlap check). A constant overlap charge would be wrong there.
      - high
@@ -97,3 +97,33 @@ The rows below are the failing cases found against the plan, with the fix that t
      - high
      - Every deck uses ``.options gmin=1e-15 reltol=1e-4 chgtol=1e-17 trtol=1`` and ``.temp 25``, which gave 13.02 ps and a delay within 0.01 ps of the tighter run in the same comparison.
      - The unseen-point gate compares against ngspice run with these options.
+   * - E1
+     - Each cell and shift is refined on its own, so the shift libraries get other axes (clkinvkapwr_1 A→Y is 13×15 at tt, 14×16 at tt_vtp_p80 and 13×14 at tt_vtn_p80 in the review's runs), and derates cannot divide entry by entry.
+     - high
+     - Not built yet. Shift corners must refine once per cell over tt and the ±80 mV corners and run every shift on those axes, and a cell that misses at one corner is left out at every corner.
+     - ``nuvtro:liberty:CORNER/present`` rows of the shift corners.
+   * - E2
+     - Characterisation costs more than the plan's 4 core-minutes: clkinvkapwr_1 took 10.8 to 20.7 CPU-seconds an arc and corner, nand2_1 29 s at tt, so eight cells at nine corners would pass the CI budget.
+     - medium
+     - Not built yet. Shift corners on the shared axes of E1 simulate only the grid, and the budget is recorded again from the per-step times that ``make test`` prints.
+     - CI step times (characterisation 21 s on 2 cores for the two cells at tt).
+   * - E3
+     - Stamps named by the source hash piled up, so going back to earlier sources found an old stamp and kept results made by other sources.
+     - medium
+     - One stamp file, rewritten only when its content changes.
+     - ``make`` runs after an edit and after a touch without a change.
+   * - E4
+     - The make stamp ignored the kit and ngspice, so a kit update at the same path kept the old libraries.
+     - medium
+     - ``nuvtro fingerprint`` joins the stamp.
+     - As C3.
+   * - E5
+     - The table key hashed device.rs and the sweep template but not the raw reader or the quantity order, so a fix there would reuse old tables.
+     - low
+     - Both files join the table code hash.
+     - As C3.
+   * - E6
+     - ngspice cost is set by sessions (8.8 CPU-seconds to load the models) more than by transients, so grouping the unseen points by cell, corner and output grows with the cells.
+     - low
+     - No change yet: the gate takes 160 s on 2 cores for 18 sessions. One session a cell with the shift sources altered reproduced a separate corner exactly in the review, and is the way to grow.
+     - Unseen-point timing line in CI.

@@ -22,6 +22,8 @@ pub const SIM_OPTIONS: &str = ".temp 25\n.options gmin=1e-15 reltol=1e-4 chgtol=
 
 const TEMPLATE: &str = include_str!("../spice/sweep.sp");
 const TABLE_CODE: &str = include_str!("device.rs");
+const RAW_READER: &str = include_str!("ngspice.rs");
+const QUANTITY_ORDER: &str = include_str!("circuit.rs");
 const FORMAT: &str = "nuvtro device table 1";
 
 // AXES
@@ -270,7 +272,7 @@ fn collect_models(
     Ok(())
 }
 
-fn kit_fingerprint(kit: &Kit) -> Result<String> {
+pub fn kit_fingerprint(kit: &Kit) -> Result<String> {
     static CACHE: OnceLock<Mutex<HashMap<PathBuf, String>>> = OnceLock::new();
     let cache = CACHE.get_or_init(|| Mutex::new(HashMap::new()));
     if let Some(found) = cache.lock().unwrap().get(&kit.root) {
@@ -306,6 +308,8 @@ pub fn cache_key(deck: &str, kit: &Kit) -> Result<String> {
     hasher.update(format!("kit {}\n", kit_fingerprint(kit)?).as_bytes());
     let mut code = Sha256::new();
     code.update(TABLE_CODE.as_bytes());
+    code.update(RAW_READER.as_bytes());
+    code.update(QUANTITY_ORDER.as_bytes());
     code.update(TEMPLATE.as_bytes());
     hasher.update(format!("code {}\n", hex(&code.finalize())).as_bytes());
     Ok(hex(&hasher.finalize()))

@@ -87,6 +87,23 @@ pub fn cell_of(netlist: &Path) -> Result<String> {
 
 // COMMANDS
 
+/// What the results read from the kit and ngspice, one line each, for make's input stamp.
+pub fn fingerprint(kit: &Kit) -> Result<String> {
+    use sha2::{Digest, Sha256};
+    let mut out = format!("models {}\n", device::kit_fingerprint(kit)?);
+    for (name, path) in [
+        ("cell_spice", kit.cell_spice()?),
+        ("liberty", kit.liberty(SHIPPED_CORNER)?),
+        ("lef", kit.lef()?),
+        ("verilog", kit.verilog()?),
+    ] {
+        let bytes = std::fs::read(&path).context(path.display())?;
+        let digest: String = Sha256::digest(&bytes).iter().map(|b| format!("{b:02x}")).collect();
+        out.push_str(&format!("{name} {digest}\n"));
+    }
+    Ok(out)
+}
+
 pub fn write_cell_netlist(kit: &Kit, cell: &str, corner: &str, out: &Path) -> Result<()> {
     let shift = Shift::from_corner(corner)?;
     netlist::write_netlist(&kit.cell_spice()?, cell, &shift, out)
@@ -124,11 +141,19 @@ pub fn shipped_grid(shipped_cell: &Group, arc: &Arc) -> Result<(Vec<f64>, Vec<f6
     Ok((index.index_1.iter().map(|x| x * 1e-9).collect(), index.index_2.iter().map(|x| x * 1e-12).collect()))
 }
 
+/// Ten significant digits, so that scaled and bisected grid values print cleanly.
+pub fn significant(x: f64) -> f64 {
+    if x == 0.0 || !x.is_finite() {
+        return x;
+    }
+    format!("{x:.9e}").parse().unwrap_or(x)
+}
+
 fn ns_table(slews: &[f64], loads: &[f64], values: &[Vec<f64>]) -> liberty::Table {
     liberty::Table {
-        index_1: slews.iter().map(|x| x * 1e9).collect(),
-        index_2: loads.iter().map(|x| x * 1e12).collect(),
-        values: values.iter().map(|row| row.iter().map(|x| x * 1e9).collect()).collect(),
+        index_1: slews.iter().map(|x| significant(x * 1e9)).collect(),
+        index_2: loads.iter().map(|x| significant(x * 1e12)).collect(),
+        values: values.iter().map(|row| row.iter().map(|x| significant(x * 1e9)).collect()).collect(),
     }
 }
 
@@ -226,9 +251,9 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ca
             ..Default::default()
         };
         if let Some(&(rise, fall)) = capacitance.get(name) {
-            pin.rise_capacitance = Some(rise * 1e12);
-            pin.fall_capacitance = Some(fall * 1e12);
-            pin.capacitance = Some(0.5 * (rise + fall) * 1e12);
+            pin.rise_capacitance = Some(significant(rise * 1e12));
+            pin.fall_capacitance = Some(significant(fall * 1e12));
+            pin.capacitance = Some(significant(0.5 * (rise + fall) * 1e12));
         } else {
             let traced = characterise::pull_up_supply(&netlist_text, cell, name)?;
             if traced != power {
@@ -247,7 +272,7 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ca
                     fall_transition: make(3),
                     ..Default::default()
                 });
-                let max_load = tables.loads.last().unwrap() * 1e12;
+                let max_load = significant(tables.loads.last().unwrap() * 1e12);
                 pin.attributes.retain(|(k, _)| k != "max_capacitance");
                 pin.attributes.push(("max_capacitance".to_string(), liberty::fmt_num(max_load)));
             }
@@ -377,4 +402,19 @@ pub fn first_arc_stimulus(kit: &Kit, cell: &str, slew: f64, load: f64, output_ri
         tmax: characterise::TMAX,
     };
     Ok((arc, stimulus))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ten_significant_digits() {
+        assert_eq!(significant(0.053132900000000004), 0.0531329);
+        assert_eq!(significant(0.08780344999999999), 0.08780345);
+        assert_eq!(significant(1.0000000000123e-13), 1e-13);
+        assert_eq!(significant(-2.5), -2.5);
+        assert_eq!(significant(0.0), 0.0);
+        assert!((significant(123456.78912345) - 123456.7891).abs() < 1e-9);
+    }
 }

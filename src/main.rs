@@ -74,6 +74,8 @@ enum Command {
     },
     /// Print the pending list and fail on any row that holds an accuracy check
     Pending { file: PathBuf },
+    /// Print a fingerprint of the kit files and the ngspice that results depend on
+    Fingerprint,
 }
 
 fn run(cli: Cli) -> Result<()> {
@@ -107,6 +109,10 @@ fn run(cli: Cli) -> Result<()> {
                 bail!("unseen-points: no cell given");
             }
             flow::write_points(&Kit::from_env()?, &cells, &out)
+        }
+        Command::Fingerprint => {
+            print!("{}", flow::fingerprint(&Kit::from_env()?)?);
+            Ok(())
         }
         Command::Pending { file } => {
             let text = std::fs::read_to_string(&file).context(file.display())?;
