@@ -1,0 +1,65 @@
+# Method
+
+We characterise the kit's transistor netlists with our own transient solver, which plays the transistors back from tables that ngspice sweeps. ngspice 45 with `libs.tech/combined/sky130.lib.spice` at tt, 25 °C and 1.8 V is the reference for every number.
+
+## Aged netlists
+
+`nuvtro netlist` reads the cell from the kit's `sky130_fd_sc_hd.spice` and writes `build/netlist/CORNER/CELL.spice` with the kit's subcircuit name and port order. A shift places one DC source in series with the gate of every transistor of the shifted type:
+
+| Device | Source | Internal gate |
+|---|---|---|
+| NFET | `Vvt_Xk G G_vtXk DC dVtn` | V(G) − dVtn |
+| PFET | `Vvt_Xk G_vtXk G DC dVtp` | V(G) + dVtp |
+
+A positive shift weakens either type. tt is written by the same code with no sources. Corner names follow the shift, for example tt_vtn_p80 or tt_vtp_m20.
+
+## Device tables
+
+Each transistor geometry (model, w, l) is swept once in one ngspice session (`spice/sweep.sp`). The axes are folded so that NFET and PFET share the code:
+
+| Axis | Range | Step |
+|---|---|---|
+| p·Vgs | −2.4 to 2.4 V | 100 mV below −0.5 V, 20 mV above |
+| p·Vds | 0 to 2.6 V | 20 mV |
+| p·Vbs | −2.6 to 0.6 V | 100 mV |
+
+Each point stores the DC drain, source and body currents read from the sweep's own sources, and the four terminal charges. ngspice's BSIM4 charges are intrinsic only, so the overlap charges and the junction charges are added. The hvt PFET has bias-dependent overlap (capmod 2 with cgsl and cgdl set), so every overlap and junction term is integrated from ngspice's own capacitance over its voltage, at the internal biases behind the kit's source and drain resistances. A negative p·Vds is handled by exchanging drain and source.
+
+Every deck, sweeps and benches alike, uses `.temp 25` and `.options gmin=1e-15 reltol=1e-4 chgtol=1e-17 trtol=1`. ngspice's default chgtol is too loose for femtocoulomb nodes.
+
+The tables are interpolated by tensor-product cubic Hermite, with derivatives, and cached as `build/devices/HASH.tbl`. The key hashes the sweep deck, every model file of the tt section, the spinit, the ngspice version and the table code. A truncated table or one with another key is an error.
+
+## Solver
+
+The solver reads the bench deck with our own SPICE parser. It uses modified nodal analysis, trapezoidal integration on charges (backward Euler after each breakpoint) and Newton with a 0.2 V update limit. The step follows the truncation error of the charges and lands on every PWL corner. Every limit is a count (100 Newton iterations a point, 20 halvings in a row, 500,000 steps). Systems up to 128 unknowns use nalgebra's dense LU and larger ones faer's sparse LU.
+
+Note that the truncation-error test allows a charge error of 1e-20 C a step besides its current-based tolerance. Without this floor, a kink in a charge at the drain and source exchange drives the step down to roundoff.
+
+## Characterisation
+
+- The truth table comes from DC runs of the solver and must equal the kit's Verilog model. Each arc takes the one side-input state that sensitises it, and its timing_sense follows from the table.
+- Input edges follow the header's `normalized_driver_waveform`. Delay runs between the 50 % crossings, and transition is the output's 20 to 80 % time times `slew_derate_from_library`, all read from the shipped tt header.
+- The index grids start from the shipped cell_rise index of the same arc. Every interval midpoint along each axis and every centre is simulated. A midpoint that misses bilinear interpolation by more than 2 % or 0.8 ps joins its axis, for at most four added passes. A centre miss refines only an axis that its neighbours do not already refine. An arc that still misses leaves its cell out of the library, with its error in `CELL.miss`.
+- Pin capacitance is the input source's charge over the swing at the middle slew and load of the pin's arc, rising and falling. `capacitance` is their mean.
+- Non-numeric attributes (pg_pin groups, always_on, cell_footprint, power_down_function, function) are read from the shipped Liberty. The pull-up of each output is traced in the netlist against its related_power_pin. No table, capacitance or power value is taken from a shipped file.
+
+make merges the header and the cell fragments into `build/lib/nuvtro_tt_025C_1v80.lib`.
+
+## Verification
+
+- `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (198 points, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates.
+- `signoff run signoff/nuvtro.toml` reads the library with OpenSTA and Yosys, checks the logic, simulates arcs again on and between grid points, and takes the median error against the kit's tt tables.
+- `cargo test` holds the unit and integration tests, among them the hand calculations, the gate and output charges against ngspice, the table range, TMAX, and every bad-input case.
+
+## Results at tt
+
+These figures come from `.ci/run` in a clean clone of commit 600f6cc on two cores.
+
+| Cell | Output edge | Unseen points | Worst delay error | Worst transition error |
+|---|---|---|---|---|
+| lpflow_clkinvkapwr_1 | fall | 33 | −0.090 ps (−0.45 %) | −0.194 ps (−0.13 %) |
+| lpflow_clkinvkapwr_1 | rise | 33 | −0.183 ps (−0.11 %) | −0.205 ps (−0.14 %) |
+| nand2_1 | fall | 66 | −0.119 ps (−0.07 %) | −0.197 ps (−0.13 %) |
+| nand2_1 | rise | 66 | −0.163 ps (−0.62 %) | −0.206 ps (−0.16 %) |
+
+In the same run signoff passed its logic, arcs (27 of 27 items), reference and rebuilt checks, with a median error of 9.05 % against the kit's tt tables. Its verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. The refined grids were 13×15 for clkinvkapwr_1 A→Y, and 14×16 and 13×15 for nand2_1 A→Y and B→Y.
