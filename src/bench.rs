@@ -87,6 +87,13 @@ pub struct Stimulus {
     pub tmax: f64,
 }
 
+impl Stimulus {
+    /// Print step of the .tran line, the same in the deck and in ngspice's alter runs.
+    pub fn step(&self) -> f64 {
+        (self.stop / 1000.0).min(1e-12)
+    }
+}
+
 /// A cell's bench at one corner: its netlist, port order and the kit models.
 #[derive(Clone, Debug)]
 pub struct Bench {
@@ -147,7 +154,7 @@ impl Bench {
             bail!("{} has no pin {}", self.cell, stimulus.output);
         }
 
-        let step = (stimulus.stop / 1000.0).min(1e-12);
+        let step = stimulus.step();
         let ports: Vec<String> = self.ports.iter().map(|p| p.to_lowercase()).collect();
         Ok(TEMPLATE
             .replace("{cell}", &self.cell)

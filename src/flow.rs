@@ -2,14 +2,14 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::bail;
-use crate::bench::{self, Bench, Drive, Stimulus, Thresholds};
+use crate::bench::{self, Bench, Thresholds};
 use crate::characterise::{self, Arc, Driver, Refined, Setup};
 use crate::circuit::{Geometry, Models};
 use crate::device;
 use crate::error::{Context, Result};
 use crate::kit::Kit;
 use crate::liberty::{self, Group, Header};
-use crate::netlist::{self, Shift};
+use crate::netlist::{self, Shift, write_atomic};
 use crate::spice;
 use crate::unseen::{self, Point};
 use crate::verilog;
@@ -48,15 +48,6 @@ pub fn shipped_library(kit: &Kit) -> Result<Group> {
     liberty::read_liberty(&path)
 }
 
-fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).context(dir.display())?;
-    }
-    let temporary = path.with_extension(format!("tmp{}", std::process::id()));
-    std::fs::write(&temporary, text).context(temporary.display())?;
-    std::fs::rename(&temporary, path).context(path.display())?;
-    Ok(())
-}
 
 /// Transistor geometries of a cell, read by flattening one instance of its netlist.
 pub fn cell_geometries(netlist: &Path, cell: &str) -> Result<Vec<Geometry>> {
@@ -379,30 +370,6 @@ pub fn run_unseen(kit: &Kit, points: &[Point], cache: &Path, build: &Path, workd
     Ok(UnseenRun { outcomes, timing })
 }
 
-/// One stimulus of a cell's first arc, for the tests that need a real bench.
-pub fn first_arc_stimulus(kit: &Kit, cell: &str, slew: f64, load: f64, output_rising: bool) -> Result<(Arc, Stimulus)> {
-    let shipped = shipped_library(kit)?;
-    let header = Header::from_library(&shipped)?;
-    let model = kit_model(kit, cell)?;
-    let arcs = characterise::find_arcs(model.inputs(), model.outputs(), &verilog_table(&model)?)?;
-    let arc = arcs.into_iter().next().ok_or_else(|| crate::err!("{cell} has no arc"))?;
-    let driver = HeaderDriver(&header);
-    let rising = arc.input_rising(output_rising);
-    let shape = driver.shape(slew, rising)?;
-    let end = shape.last().map_or(0.0, |p| p.0);
-    let mut drives = vec![(arc.input.clone(), Drive::Edge { rising, start: characterise::EDGE_START, shape })];
-    for (pin, level) in &arc.side {
-        drives.push((pin.clone(), Drive::Level(*level)));
-    }
-    let stimulus = Stimulus {
-        drives,
-        output: arc.output.clone(),
-        load,
-        stop: characterise::stop_time(end, load),
-        tmax: characterise::TMAX,
-    };
-    Ok((arc, stimulus))
-}
 
 #[cfg(test)]
 mod tests {

@@ -272,8 +272,7 @@ fn ngspice_group(context: &Gate, bench: &Bench, group: &[(usize, Stimulus, &Arc,
             }
             writeln!(control, "alter cload = {:.9e}", stimulus.load).unwrap();
         }
-        let step = (stimulus.stop / 1000.0).min(1e-12);
-        writeln!(control, "tran {step:.9e} {:.9e} 0 {:.9e}", stimulus.stop, stimulus.tmax).unwrap();
+        writeln!(control, "tran {:.9e} {:.9e} 0 {:.9e}", stimulus.step(), stimulus.stop, stimulus.tmax).unwrap();
         writeln!(control, "wrdata point{k}.txt v({}) v({})", arc.input.to_lowercase(), arc.output.to_lowercase()).unwrap();
         writeln!(control, "destroy all").unwrap();
     }

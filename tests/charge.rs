@@ -18,18 +18,20 @@ fn input_and_output_charge_match_ngspice() {
     let shipped = flow::shipped_library(&kit).unwrap();
     let header = Header::from_library(&shipped).unwrap();
     let driver = flow::HeaderDriver(&header);
-    let (_, stimulus) = flow::first_arc_stimulus(&kit, cell, 0.01e-9, 5e-15, false).unwrap();
+    let setup = Setup { bench, models: &models, thresholds: flow::thresholds(&header), driver: &driver };
+    let cells = vec![cell.to_string()];
+    let (_, arc, _, _) = flow::arcs_with_grids(&kit, &shipped, &cells).unwrap().remove(0);
+    let stimulus = setup.edge_stimulus(&arc, false, 0.01e-9, 5e-15).unwrap();
 
     let control = ".control\nrun\nwrdata charge.txt i(va) i(vvgnd)\n.endc";
     let deck = dir.join("charge.sp");
-    std::fs::write(&deck, bench.deck(&stimulus, control).unwrap()).unwrap();
+    std::fs::write(&deck, setup.bench.deck(&stimulus, control).unwrap()).unwrap();
     ngspice::run(&deck, &dir, &kit).unwrap();
     let columns = ngspice::read_wrdata(&dir.join("charge.txt")).unwrap();
     let stop = stimulus.stop;
     let gate_ngspice = -measure::integral(&columns[0], &columns[1], 0.0, stop).unwrap();
     let ground_ngspice = measure::integral(&columns[0], &columns[2], 0.0, stop).unwrap();
 
-    let setup = Setup { bench, models: &models, thresholds: flow::thresholds(&header), driver: &driver };
     let wave = setup.simulate(&stimulus).unwrap();
     let gate_solver = -measure::integral(&wave.time, wave.source_current("va").unwrap(), 0.0, stop).unwrap();
     let ground_solver = measure::integral(&wave.time, wave.source_current("vvgnd").unwrap(), 0.0, stop).unwrap();

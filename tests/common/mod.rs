@@ -1,3 +1,6 @@
+// Each test file uses only some of these helpers.
+#![allow(dead_code)]
+
 use std::path::{Path, PathBuf};
 
 use nuvtro::bench::Bench;
