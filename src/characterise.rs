@@ -359,10 +359,11 @@ pub fn refine_with(
 
 // OUTPUT PULL-UP
 
-/// Supply port that the PFETs driving `output` connect it to, from the netlist's transistor lines.
+/// Supply port that the PFETs driving `output` connect it to, from the netlist's transistor
+/// lines. The path may run through a series stack (isobufsrc pulls X up through two PFETs).
 pub fn pull_up_supply(netlist: &str, cell: &str, output: &str) -> Result<String> {
     let mut inside = false;
-    let mut found: Vec<String> = Vec::new();
+    let mut channels: Vec<(String, String)> = Vec::new();
     for line in netlist.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         if words.is_empty() {
@@ -376,13 +377,27 @@ pub fn pull_up_supply(netlist: &str, cell: &str, output: &str) -> Result<String>
             inside = false;
             continue;
         }
-        if !inside || !words[0].to_ascii_uppercase().starts_with('X') || words.len() < 6 || !words[5].contains("pfet") {
-            continue;
+        if inside && words[0].to_ascii_uppercase().starts_with('X') && words.len() >= 6 && words[5].contains("pfet") {
+            channels.push((words[1].to_string(), words[3].to_string()));
         }
-        let (drain, source) = (words[1], words[3]);
-        for (a, b) in [(drain, source), (source, drain)] {
-            if a == output && bench::supply_level(b) == Some(VDD) && !found.iter().any(|f| f == b) {
-                found.push(b.to_string());
+    }
+
+    // walk PFET channels from the output, stopping at supplies
+    let mut found: Vec<String> = Vec::new();
+    let mut seen = vec![output.to_string()];
+    let mut frontier = vec![output.to_string()];
+    while let Some(node) = frontier.pop() {
+        for (drain, source) in &channels {
+            for (a, b) in [(drain, source), (source, drain)] {
+                if *a != node || seen.contains(b) {
+                    continue;
+                }
+                seen.push(b.clone());
+                match bench::supply_level(b) {
+                    Some(level) if level == VDD => found.push(b.clone()),
+                    Some(_) => {}
+                    None => frontier.push(b.clone()),
+                }
             }
         }
     }
@@ -534,5 +549,25 @@ mod tests {
             X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n";
         assert_eq!(pull_up_supply(netlist, "inv", "Y").unwrap(), "KAPWR");
         assert!(pull_up_supply(netlist, "inv", "A").is_err());
+    }
+
+    #[test]
+    fn pull_up_traced_through_a_series_stack() {
+        let netlist = ".subckt iso A SLEEP VGND VNB VPB VPWR X\n\
+            X1 VPWR SLEEP mid VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n\
+            X2 X inv mid VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n\
+            X3 inv A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u\n\
+            X4 X SLEEP VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n";
+        assert_eq!(pull_up_supply(netlist, "iso", "X").unwrap(), "VPWR");
+    }
+
+    #[test]
+    fn pull_up_from_two_supplies_fails() {
+        let netlist = ".subckt two A KAPWR VGND VNB VPB VPWR Y\n\
+            X0 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n\
+            X1 mid A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n\
+            X2 Y A mid VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n.ends\n";
+        let error = pull_up_supply(netlist, "two", "Y").unwrap_err().to_string();
+        assert!(error.contains("KAPWR") && error.contains("VPWR"), "{error}");
     }
 }

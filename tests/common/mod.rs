@@ -35,3 +35,14 @@ pub fn bench(kit: &Kit, cell: &str, corner: &str, dir: &Path) -> (Bench, Models)
     let bench = Bench::new(cell, corner, &path, &kit.models_lib().unwrap(), device::SIM_OPTIONS).unwrap();
     (bench, models)
 }
+
+/// The combinational cells of the library, in the order the point list holds them.
+pub const COMBINATIONAL_CELLS: [&str; 7] = [
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_4",
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
+    "sky130_fd_sc_hd__lpflow_isobufsrc_2",
+    "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+    "sky130_fd_sc_hd__lpflow_inputiso0n_1",
+    "sky130_fd_sc_hd__nand2_1",
+];
