@@ -1,5 +1,6 @@
+use super::axis::{check_ascending, interval};
+use super::format::{fmt_num, list, quote_value, write_grid};
 use super::parse::{Group, Value, number_list};
-use super::write::{fmt_num, quote_value};
 use crate::bail;
 use crate::error::{Error, Result};
 
@@ -198,16 +199,6 @@ fn read_driver_waveform(library: &Group) -> Result<DriverWaveform> {
         voltages,
         times,
     })
-}
-
-pub(crate) fn check_ascending(axis: &[f64]) -> Result<()> {
-    if axis.len() < 2 {
-        bail!("an index needs at least two points, it has {}", axis.len());
-    }
-    if let Some(pair) = axis.windows(2).find(|pair| pair[1] <= pair[0]) {
-        bail!("index is not ascending at {} then {}", pair[0], pair[1]);
-    }
-    Ok(())
 }
 
 impl Header {
@@ -417,20 +408,6 @@ impl Header {
     }
 }
 
-/// Lower index of the interval used for `x` and the position within it, extended linearly
-/// past either end.
-pub(crate) fn interval(axis: &[f64], x: f64) -> (usize, f64) {
-    let last = axis.len() - 1;
-    let low = if x <= axis[0] {
-        0
-    } else if x >= axis[last] {
-        last - 1
-    } else {
-        axis.partition_point(|&point| point <= x) - 1
-    };
-    (low, (x - axis[low]) / (axis[low + 1] - axis[low]))
-}
-
 // WRITER
 
 fn simple_line(out: &mut String, name: &str, value: &Value) {
@@ -458,7 +435,7 @@ fn write_template(out: &mut String, template: &Template) {
             out.push_str(&format!(
                 "        index_{} (\"{}\");\n",
                 axis + 1,
-                super::write::list(index)
+                list(index)
             ));
         }
     }
@@ -584,7 +561,7 @@ pub fn write_header(header: &Header, library_name: &str) -> String {
     if let Some(name) = &waveform.name {
         out.push_str(&format!("        driver_waveform_name : \"{name}\";\n"));
     }
-    super::write::write_grid(&mut out, "    ", &waveform.slews, &waveform.voltages, &waveform.times);
+    write_grid(&mut out, "    ", &waveform.slews, &waveform.voltages, &waveform.times);
     out.push_str("    }\n");
     out
 }

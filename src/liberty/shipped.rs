@@ -1,5 +1,6 @@
-use super::parse::{Group, Value, number_list};
-use super::write::PgPin;
+use super::model::PgPin;
+use super::parse::{Group, Value};
+use super::read::index;
 use crate::bail;
 use crate::error::{Error, Result};
 
@@ -125,17 +126,6 @@ pub fn shipped_pins(cell: &Group) -> Result<Vec<ShippedPin>> {
             })
         })
         .collect()
-}
-
-pub(crate) fn index(group: &Group, name: &str) -> Result<Vec<f64>> {
-    match group.complex_first(name) {
-        None => Ok(Vec::new()),
-        Some(args) => {
-            let joined: Vec<String> = args.iter().map(Value::text).collect();
-            number_list(&joined.join(","))
-                .map_err(|e| e.context(format!("{} {name}", group.label())))
-        }
-    }
 }
 
 /// Index grids of a shipped timing table, picked by pin, related pin and table name

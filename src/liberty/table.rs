@@ -1,5 +1,5 @@
-use super::header::interval;
-use super::write::Table;
+use super::axis::interval;
+use super::model::Table;
 
 /// Bilinear interpolation in slew (index_1) and load (index_2), extended linearly past the
 /// grid from the end intervals as OpenSTA does for NLDM tables. A one-dimensional table is
