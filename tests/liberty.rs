@@ -803,9 +803,58 @@ fn sample_flip_flop(library: &Group) -> Cell {
     }
 }
 
+fn sample_isolation(library: &Group) -> Cell {
+    let shipped = shipped_cell(library, ISOLATION).unwrap();
+    let pins = shipped_pins(shipped).unwrap();
+    let shipped_pin = |name: &str| pins.iter().find(|p| p.name == name).unwrap().clone();
+    let input = |name: &str| Pin {
+        name: name.into(),
+        direction: "input".into(),
+        capacitance: Some(0.0021),
+        rise_capacitance: Some(0.0022),
+        fall_capacitance: Some(0.002),
+        related_power_pin: "VPWR".into(),
+        related_ground_pin: "VGND".into(),
+        attributes: shipped_pin(name).attributes,
+        ..Pin::default()
+    };
+    let grid = shipped_index(shipped, "X", "A", None, "cell_rise").unwrap();
+    let arc = |related: &str, sense: &str, scale: f64| Timing {
+        related_pin: related.into(),
+        timing_sense: sense.into(),
+        timing_type: "combinational".into(),
+        cell_rise: Some(table(&grid.index_1, &grid.index_2, scale)),
+        rise_transition: Some(table(&grid.index_1, &grid.index_2, 1.1 * scale)),
+        cell_fall: Some(table(&grid.index_1, &grid.index_2, 0.9 * scale)),
+        fall_transition: Some(table(&grid.index_1, &grid.index_2, 0.8 * scale)),
+        ..Timing::default()
+    };
+    Cell {
+        name: ISOLATION.into(),
+        area: 8.7584,
+        attributes: shipped_cell_attributes(shipped),
+        groups: Vec::new(),
+        pg_pins: shipped_pg_pins(shipped).unwrap(),
+        pins: vec![
+            input("A"),
+            input("SLEEP"),
+            Pin {
+                name: "X".into(),
+                direction: "output".into(),
+                related_power_pin: "VPWR".into(),
+                related_ground_pin: "VGND".into(),
+                function: shipped_pin("X").function,
+                attributes: shipped_pin("X").attributes,
+                timing: vec![arc("A", "positive_unate", 1.0), arc("SLEEP", "negative_unate", 1.2)],
+                ..Pin::default()
+            },
+        ],
+    }
+}
+
 fn sample_library(library: &Group) -> (String, Vec<Cell>) {
     let header = write_header(&Header::from_library(library).unwrap(), "nuvtro_sample");
-    let cells = vec![sample_inverter(library), sample_flip_flop(library)];
+    let cells = vec![sample_inverter(library), sample_flip_flop(library), sample_isolation(library)];
     let fragments: Vec<String> = cells.iter().map(|cell| write_cell(cell).unwrap()).collect();
     let fragments: Vec<&str> = fragments.iter().map(String::as_str).collect();
     (merge_library(&header, &fragments), cells)
@@ -983,6 +1032,9 @@ fn has_warning(text: &str) -> bool {
 fn opensta_reads_the_merged_library_and_matches_lookup() {
     let library = shipped();
     let (text, cells) = sample_library(&library);
+    for attribute in ["is_isolation_cell : \"true\"", "isolation_cell_data_pin : \"true\"", "isolation_cell_enable_pin : \"true\""] {
+        assert!(text.contains(attribute), "merged library lacks {attribute}");
+    }
     let lib_path = scratch("sample_sta.lib");
     std::fs::write(&lib_path, &text).unwrap();
     let netlist = scratch("sample_sta.v");
@@ -1077,7 +1129,7 @@ fn yosys_reads_the_merged_library_and_maps_a_register() {
     let output = run("yosys", &["-q", "-p", &command]);
     assert!(!has_warning(&output), "yosys:\n{output}");
     let output = run("yosys", &["-p", &command]);
-    assert!(output.contains("Imported 2 cell types"), "yosys:\n{output}");
+    assert!(output.contains("Imported 3 cell types"), "yosys:\n{output}");
 
     // dfflibmap needs the ff group copied from the shipped cell
     let design = scratch("sample_register.v");
