@@ -17,7 +17,7 @@ STAMP := $(BUILD)/stamp/inputs
 NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).spice))
 FRAGMENTS := $(foreach cell,$(CELLS),$(BUILD)/lib/tt/$(cell).done)
 
-.PHONY: all test samples unseen signoff pending clean FORCE
+.PHONY: all test samples unseen signoff pending reference clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/$(LIBRARY).lib
@@ -71,6 +71,26 @@ signoff: all
 pending: $(NUVTRO)
 	$(NUVTRO) pending signoff/pending
 
+# ERROR HISTOGRAMS
+
+REFERENCE_CSV := $(BUILD)/signoff/nuvtro/models/reference.tt.csv
+PYTHON := .venv/bin/python
+
+# Reads the table that the last signoff run left, so signoff must run first. A library
+# newer than that table means the table is stale, which fails rather than reports it.
+reference: $(NUVTRO)
+	@test -f $(REFERENCE_CSV) || { echo "reference: $(REFERENCE_CSV) is missing, run 'signoff run signoff/nuvtro.toml' first" >&2; exit 1; }
+	@test ! $(BUILD)/lib/$(LIBRARY).lib -nt $(REFERENCE_CSV) || { echo "reference: $(REFERENCE_CSV) is older than $(BUILD)/lib/$(LIBRARY).lib, run signoff again" >&2; exit 1; }
+	@test -x $(PYTHON) || { echo "reference: no $(PYTHON), make the venv and install matplotlib as .ci/run does" >&2; exit 1; }
+	@mkdir -p $(BUILD)/plots
+	@commit=$$(git rev-parse --short HEAD) || { echo "reference: not a git checkout, so the run cannot be named" >&2; exit 1; }; \
+	if [ -n "$$(git status --porcelain)" ]; then commit="$$commit (dirty)"; fi; \
+	echo "reference: run of commit $$commit"; \
+	$(NUVTRO) reference --csv $(REFERENCE_CSV) --lib $(BUILD)/lib/$(LIBRARY).lib --out $(BUILD)/reference \
+	  --report doc/reference.md --run "commit $$commit" && \
+	MPLCONFIGDIR=$(CURDIR)/$(BUILD)/matplotlib $(PYTHON) plots/histograms.py --errors $(BUILD)/reference/errors.csv \
+	  --run "commit $$commit" --out $(BUILD)/plots/reference_histograms.png
+
 define timed
 	@echo "=== $(1)"; start=$$(date +%s); $(2) && echo "=== $(1): $$(( $$(date +%s) - start )) s"
 endef
@@ -82,6 +102,7 @@ test:
 	$(call timed,unit and integration tests,cargo test --release --locked)
 	$(call timed,unseen points,$(MAKE) --no-print-directory unseen)
 	$(call timed,signoff,signoff run signoff/nuvtro.toml)
+	$(call timed,reference histograms,$(MAKE) --no-print-directory reference)
 	$(call timed,pending list,$(NUVTRO) pending signoff/pending)
 
 samples: all

@@ -14,6 +14,7 @@ pub mod bench;
 pub mod characterise;
 pub mod unseen;
 pub mod pending;
+pub mod reference;
 pub mod flow;
 
 pub use error::{Context, Error, Result};

@@ -5,7 +5,7 @@ use clap::{Parser, Subcommand};
 
 use nuvtro::error::{Context, Result};
 use nuvtro::kit::Kit;
-use nuvtro::{bail, flow, pending, unseen};
+use nuvtro::{bail, flow, pending, reference, unseen};
 
 #[derive(Parser)]
 #[command(name = "nuvtro", about = "Threshold-shift ageing views of sky130_fd_sc_hd cells")]
@@ -76,6 +76,19 @@ enum Command {
     Pending { file: PathBuf },
     /// Print a fingerprint of the kit files and the ngspice that results depend on
     Fingerprint,
+    /// Error statistics per arc class from signoff's reference table against the kit's tt tables
+    Reference {
+        #[arg(long)]
+        csv: PathBuf,
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+        #[arg(long)]
+        report: PathBuf,
+        #[arg(long)]
+        run: String,
+    },
 }
 
 fn run(cli: Cli) -> Result<()> {
@@ -112,6 +125,12 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Fingerprint => {
             print!("{}", flow::fingerprint(&Kit::from_env()?)?);
+            Ok(())
+        }
+        Command::Reference { csv, lib, out, report, run } => {
+            let summary = reference::run(&csv, &lib, &out, &report, &run)?;
+            let rows = summary.last().map_or(0, |line| line.count);
+            println!("nuvtro: {rows} reference rows, errors and classes in {}, report in {}", out.display(), report.display());
             Ok(())
         }
         Command::Pending { file } => {

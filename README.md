@@ -11,9 +11,11 @@ Two commands do everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make` | builds the tool, sweeps the device tables, writes the aged netlists and characterises the cells into `build/lib/nuvtro_tt_025C_1v80.lib` |
-| `make test` | the above, then the unit and integration tests, the unseen-point gate against ngspice, `signoff run signoff/nuvtro.toml` and the pending list |
+| `make test` | the above, then the unit and integration tests, the unseen-point gate against ngspice, `signoff run signoff/nuvtro.toml`, the error histograms and the pending list |
 
 `make samples` renews the committed sample under `lib/`. `.ci/run` installs what the tests use and calls `make test`.
+
+`make reference` runs after signoff and draws the error histograms per arc class into `build/plots/` with matplotlib. `.ci/run` installs matplotlib by pip into `.venv` in the checkout, without a cache, so it needs no HOME.
 
 ## Tools
 

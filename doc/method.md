@@ -51,6 +51,25 @@ make merges the header and the cell fragments into `build/lib/nuvtro_tt_025C_1v8
 - `signoff run signoff/nuvtro.toml` reads the library with OpenSTA and Yosys, checks the logic, simulates arcs again on and between grid points, and takes the median error against the kit's tt tables.
 - `cargo test` holds the unit and integration tests, among them the hand calculations, the gate and output charges against ngspice, the table range, TMAX, and every bad-input case.
 
+## Error by arc class
+
+`nuvtro reference` reads the table that signoff's reference check leaves in `build/signoff/nuvtro/models/reference.tt.csv`. Each of its rows pairs one value of our tt tables with the kit's value at the same index point, so we compare nothing ourselves. The signed error of a row is (own − kit) / kit in percent.
+
+A row takes the class of its arc in our library `build/lib/nuvtro_tt_025C_1v80.lib`. The marks on the related pin decide first, and timing_sense decides otherwise:
+
+| Class | Rule | Cells |
+|---|---|---|
+| single-stage inverting | negative_unate | clkinvkapwr_1, clkinvkapwr_4, nand2_1 |
+| buffer | positive_unate | clkbufkapwr_8 |
+| isolation data | related pin has `isolation_cell_data_pin : "true"` | A of isobufsrc_2, inputiso1p_1, inputiso0n_1 |
+| isolation enable | related pin has `isolation_cell_enable_pin : "true"` | SLEEP or SLEEP_B of the same cells |
+
+Every negative-unate cell of this set is a single stage, which the rule relies on. Each class is split by quantity (delay from cell_rise and cell_fall, transition from rise_transition and fall_transition) and by output edge, which gives 16 classes. A row is an error, never a skip, when its cell, arc or table is not in our library, when its related pin carries both marks, or when its timing_sense is neither of the two. A missing column, a row with the wrong number of fields, a value that is not a number, a kit value that is not positive and a repeated table point also fail, naming the line.
+
+For each class and for all rows together we give the count, the median signed error, and the median and 90th percentile of |error|. A percentile p of n values sorted as x[0] to x[n−1] is linear between order statistics: with h = (n − 1)·p it is x[⌊h⌋] + (h − ⌊h⌋)·(x[⌊h⌋+1] − x[⌊h⌋]). The median is p = 0.5, which is the mean of the two middle values for even n. A class with no rows is listed with count 0 and no figures.
+
+`make reference` writes `build/reference/errors.csv` (one row per table point with its class and error), `build/reference/classes.csv` and the committed report `doc/reference.md`. `plots/histograms.py` then reads errors.csv alone and draws one histogram per class into `build/plots/reference_histograms.png`.
+
 ## Results at tt
 
 These figures come from `.ci/run` in a clean clone of commit 600f6cc on two cores.
