@@ -19,7 +19,7 @@ STAMP := $(BUILD)/stamp/inputs
 NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).spice))
 FRAGMENTS := $(foreach cell,$(CELLS),$(BUILD)/lib/tt/$(cell).done)
 
-.PHONY: all test samples unseen signoff pending reference clean FORCE
+.PHONY: all test samples unseen signoff pending reference venv clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/$(LIBRARY).lib $(BUILD)/lib/sample/$(LIBRARY).lib
@@ -88,13 +88,20 @@ pending: $(NUVTRO)
 
 REFERENCE_CSV := $(BUILD)/signoff/nuvtro/models/reference.tt.csv
 PYTHON := .venv/bin/python
+MATPLOTLIB := matplotlib==3.11.2
+
+# pip keeps no cache, so nothing is written under HOME, which may be an empty folder in CI
+$(PYTHON):
+	python3 -m venv .venv
+	.venv/bin/pip install --no-cache-dir --disable-pip-version-check --quiet $(MATPLOTLIB)
+
+venv: $(PYTHON)
 
 # Reads the table that the last signoff run left, so signoff must run first. A library
 # newer than that table means the table is stale, which fails rather than reports it.
-reference: $(NUVTRO)
+reference: $(NUVTRO) $(PYTHON)
 	@test -f $(REFERENCE_CSV) || { echo "reference: $(REFERENCE_CSV) is missing, run 'signoff run signoff/nuvtro.toml' first" >&2; exit 1; }
 	@test ! $(BUILD)/lib/$(LIBRARY).lib -nt $(REFERENCE_CSV) || { echo "reference: $(REFERENCE_CSV) is older than $(BUILD)/lib/$(LIBRARY).lib, run signoff again" >&2; exit 1; }
-	@test -x $(PYTHON) || { echo "reference: no $(PYTHON), make the venv and install matplotlib as .ci/run does" >&2; exit 1; }
 	@mkdir -p $(BUILD)/plots
 	@commit=$$(git rev-parse --short HEAD) || { echo "reference: not a git checkout, so the run cannot be named" >&2; exit 1; }; \
 	if [ -n "$$(git status --porcelain)" ]; then commit="$$commit (dirty)"; fi; \

@@ -15,7 +15,7 @@ Two commands do everything on a fresh machine:
 
 `make samples` renews the committed sample under `lib/`. `.ci/run` installs what the tests use and calls `make test`.
 
-`make reference` runs after signoff and draws the error histograms per arc class into `build/plots/` with matplotlib. `.ci/run` installs matplotlib by pip into `.venv` in the checkout, without a cache, so it needs no HOME.
+`make reference` runs after signoff and draws the error histograms per arc class into `build/plots/` with matplotlib. matplotlib is installed by pip into `.venv` in the checkout (`make venv`, which `make test` and `.ci/run` call), without a cache, so it needs no HOME.
 
 ## Tools
 
