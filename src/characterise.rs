@@ -249,6 +249,22 @@ pub struct RefineMiss {
     pub interpolated: f64,
 }
 
+impl RefineMiss {
+    /// The line left in CELL.miss.
+    pub fn line(&self, cell: &str, arc: &Arc, corner: &str) -> String {
+        format!(
+            "{cell} {}->{} {} at {corner}: bilinear {:.3} ps against {:.3} ps simulated at slew {:.4} ns, load {:.5} pF after {REFINE_PASSES} passes",
+            arc.input,
+            arc.output,
+            self.figure,
+            self.interpolated * 1e12,
+            self.simulated * 1e12,
+            self.slew * 1e9,
+            self.load * 1e12,
+        )
+    }
+}
+
 pub enum Refined {
     Done(ArcTables),
     Missed(ArcTables, RefineMiss),
@@ -516,6 +532,53 @@ mod tests {
                 assert!(misses(m.simulated, m.interpolated));
             }
             Refined::Done(t) => panic!("a step held after {} passes", t.passes),
+        }
+    }
+
+    /// Flat tables (cell_rise 100, rise_transition 50, cell_fall 80, fall_transition 30 ps) with one
+    /// figure raised at slew 50 ps on every load and another raised at load 5 fF on every slew.
+    fn ridges(along_slew: (usize, f64), along_load: (usize, f64)) -> impl Fn(f64, f64) -> Result<PointResult> + Sync {
+        move |s, l| {
+            let mut ps = [100.0, 50.0, 80.0, 30.0];
+            if (s - 50e-12).abs() < 1e-15 {
+                ps[along_slew.0] += along_slew.1;
+            }
+            if (l - 5e-15).abs() < 1e-18 {
+                ps[along_load.0] += along_load.1;
+            }
+            let edge = |delay: f64, transition: f64| EdgeResult { delay: delay * 1e-12, transition: transition * 1e-12 };
+            Ok(PointResult { rise: edge(ps[0], ps[1]), fall: edge(ps[2], ps[3]) })
+        }
+    }
+
+    #[test]
+    fn worst_miss_is_the_largest_excess_in_either_order() {
+        // A ridge of height h is never held: each pass halves the interval beside it, and the
+        // midpoint there still interpolates h/2. Slews from 10 and 90 ps gain 50, 30 and 70, 40 and 60,
+        // 45 and 55, so the fifth pass misses at 47.5 and 52.5 ps. Loads from 1 and 9 fF miss at
+        // 4.75 and 5.25 fF the same way.
+        //   cell_rise +12 ps: 106 against 100 ps, bound 2 % of 100 = 2 ps, excess 3.0
+        //   fall_transition +8 ps: 34 against 30 ps, bound max(0.6, 0.8) = 0.8 ps, excess 5.0
+        // fall_transition is the worst although cell_rise misses by more picoseconds. Slew midpoints
+        // are checked before load midpoints, so swapping the two ridges gives both orders.
+        let arc = arc();
+        let slews = [10e-12, 90e-12];
+        let loads = [1e-15, 9e-15];
+        let cases = [
+            (ridges((0, 12.0), (3, 8.0)), "slew 0.0100 ns, load 0.00475 pF"),
+            (ridges((3, 8.0), (0, 12.0)), "slew 0.0475 ns, load 0.00100 pF"),
+        ];
+        for (point, place) in cases {
+            match refine_with("test", &arc, &slews, &loads, point).unwrap() {
+                Refined::Missed(tables, miss) => {
+                    assert_eq!(tables.passes, REFINE_PASSES + 1);
+                    assert_eq!(
+                        miss.line("cell", &arc, "tt"),
+                        format!("cell A->Y fall_transition at tt: bilinear 34.000 ps against 30.000 ps simulated at {place} after 4 passes")
+                    );
+                }
+                Refined::Done(t) => panic!("ridges held after {} passes", t.passes),
+            }
         }
     }
 

@@ -188,17 +188,7 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ca
         match characterise::refine(&setup, arc, &slews, &loads)? {
             Refined::Done(tables) => refined.push(tables),
             Refined::Missed(_, miss) => {
-                let text = format!(
-                    "{cell} {}->{} {} at {corner}: bilinear {:.3} ps against {:.3} ps simulated at slew {:.4} ns, load {:.5} pF after {} passes",
-                    arc.input,
-                    arc.output,
-                    miss.figure,
-                    miss.interpolated * 1e12,
-                    miss.simulated * 1e12,
-                    miss.slew * 1e9,
-                    miss.load * 1e12,
-                    characterise::REFINE_PASSES
-                );
+                let text = miss.line(cell, arc, corner);
                 eprintln!("nuvtro: left out: {text}");
                 write_atomic(&out.join(format!("{cell}.miss")), &format!("{text}\n"))?;
                 let _ = std::fs::remove_file(out.join(format!("{cell}.lib")));

@@ -228,13 +228,14 @@ impl Outcome {
     }
 }
 
-/// Worst absolute error over outcomes, with its relative size; None for an empty set.
+/// Worst absolute error over outcomes, with its size relative to the reference's magnitude
+/// (a delay can be negative); None for an empty set.
 pub fn worst(outcomes: &[&Outcome], figure: impl Fn(&Outcome) -> (f64, f64)) -> Option<(f64, f64)> {
     outcomes
         .iter()
         .map(|o| {
             let (solver, reference) = figure(o);
-            (solver - reference, (solver - reference) / reference)
+            (solver - reference, (solver - reference) / reference.abs())
         })
         .max_by(|a, b| a.0.abs().total_cmp(&b.0.abs()))
 }
@@ -460,20 +461,89 @@ mod tests {
         assert!(!within(18.99e-12, 20e-12).1);
     }
 
+    /// An outcome at one point, figures in picoseconds as (delay, transition).
+    fn outcome(cell: &str, edge: &str, solver: (f64, f64), ngspice: (f64, f64)) -> Outcome {
+        let ps = |(delay, transition): (f64, f64)| EdgeResult { delay: delay * 1e-12, transition: transition * 1e-12 };
+        Outcome {
+            point: parse_points(&list(&format!("{cell},A,Y,{edge},0.01,0.001,0,0\n"))).unwrap().remove(0),
+            solver: ps(solver),
+            ngspice: ps(ngspice),
+        }
+    }
+
+    #[test]
+    fn outcome_fails_when_either_figure_is_outside() {
+        // 2.5 % of 100 ps allows 2.5 ps, 30 ps falls back to the 1 ps floor
+        let transition_outside = outcome("c", "rise", (102.49, 31.01), (100.0, 30.0));
+        let delay_outside = outcome("c", "rise", (102.51, 30.99), (100.0, 30.0));
+        let both_inside = outcome("c", "rise", (97.51, 29.01), (100.0, 30.0));
+        assert!(transition_outside.delay().1 && !transition_outside.transition().1);
+        assert!(!transition_outside.passes());
+        assert!(!delay_outside.delay().1 && delay_outside.transition().1);
+        assert!(!delay_outside.passes());
+        assert!(both_inside.passes());
+    }
+
     #[test]
     fn worst_picks_largest_magnitude_in_either_order() {
-        let make = |s: f64, r: f64| Outcome {
-            point: parse_points(&list("c,A,Y,rise,0.01,0.001,0,0\n")).unwrap().remove(0),
-            solver: EdgeResult { delay: s, transition: s },
-            ngspice: EdgeResult { delay: r, transition: r },
-        };
+        let make = |s: f64, r: f64| outcome("c", "rise", (s, s), (r, r));
         let small = make(10.5, 10.0);
         let large = make(8.0, 10.0);
         for set in [vec![&small, &large], vec![&large, &small]] {
             let w = worst(&set, |o| (o.solver.delay, o.ngspice.delay)).unwrap();
-            assert_eq!(w.0, -2.0);
+            assert!((w.0 + 2e-12).abs() < 1e-24, "{w:?}");
+            assert!((w.1 + 0.2).abs() < 1e-12, "{w:?}");
         }
         assert!(worst(&[], |o| (o.solver.delay, o.ngspice.delay)).is_none());
+    }
+
+    #[test]
+    fn relative_error_keeps_its_sign_on_a_negative_delay() {
+        // c rise: worst delay +1 ps on -10 ps, worst transition -3 ps on 60 ps, from different points
+        // d fall: delay -2 ps on 32 ps, transition +1 ps on 40 ps
+        let outcomes = [
+            outcome("c", "rise", (-9.0, 60.5), (-10.0, 60.0)),
+            outcome("c", "rise", (20.4, 57.0), (20.0, 60.0)),
+            outcome("d", "fall", (30.0, 41.0), (32.0, 40.0)),
+        ];
+        let all: Vec<&Outcome> = outcomes.iter().collect();
+        let w = worst(&all[..1], |o| (o.solver.delay, o.ngspice.delay)).unwrap();
+        assert!((w.1 - 0.1).abs() < 1e-12, "{w:?}");
+
+        let lines: Vec<String> = summary(&outcomes).lines().map(str::to_string).collect();
+        assert_eq!(lines.len(), 4, "{lines:?}");
+        assert_eq!(lines[2], "| c | rise | 2 | +1.000 ps (+10.00 %) | -3.000 ps (-5.00 %) |");
+        assert_eq!(lines[3], "| d | fall | 1 | -2.000 ps (-6.25 %) | +1.000 ps (+2.50 %) |");
+    }
+
+    #[test]
+    fn report_columns_hold_their_own_figures() {
+        let outcomes = [
+            outcome("c", "rise", (-9.5, 61.25), (-10.0, 60.0)),
+            outcome("d", "fall", (20.0, 41.75), (22.0, 40.5)),
+        ];
+        let text = report_csv(&outcomes);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 3, "{text}");
+        let names: Vec<&str> = lines[0].split(',').collect();
+        let row = |k: usize| -> BTreeMap<&str, &str> { names.iter().copied().zip(lines[k].split(',')).collect() };
+        assert!(names.len() == 13 && lines[1..].iter().all(|l| l.split(',').count() == 13), "{text}");
+
+        let first = row(1);
+        assert_eq!((first["cell"], first["output_edge"], first["slew_ns"], first["load_pf"]), ("c", "rise", "0.010000", "0.0010000"));
+        assert_eq!(first["solver_delay_ps"], "-9.5000");
+        assert_eq!(first["ngspice_delay_ps"], "-10.0000");
+        assert_eq!(first["solver_transition_ps"], "61.2500");
+        assert_eq!(first["ngspice_transition_ps"], "60.0000");
+        assert_eq!(first["pass"], "yes");
+
+        let second = row(2);
+        assert_eq!((second["cell"], second["output_edge"]), ("d", "fall"));
+        assert_eq!(second["solver_delay_ps"], "20.0000");
+        assert_eq!(second["ngspice_delay_ps"], "22.0000");
+        assert_eq!(second["solver_transition_ps"], "41.7500");
+        assert_eq!(second["ngspice_transition_ps"], "40.5000");
+        assert_eq!(second["pass"], "no");
     }
 
     #[test]
