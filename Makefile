@@ -17,7 +17,7 @@ STAMP := $(BUILD)/stamp/inputs
 NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).spice))
 FRAGMENTS := $(foreach cell,$(CELLS),$(BUILD)/lib/tt/$(cell).done)
 
-.PHONY: all test samples unseen signoff pending clean FORCE
+.PHONY: all test samples unseen chain signoff pending clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/$(LIBRARY).lib
@@ -65,6 +65,10 @@ $(BUILD)/lib/$(LIBRARY).lib: $(BUILD)/lib/tt/header.lib $(FRAGMENTS)
 unseen: $(BUILD)/devices/tables.done
 	$(NUVTRO) unseen --points tests/cases/unseen_points.csv --cache $(BUILD)/devices --out $(BUILD)/unseen
 
+# The chain is a score. It fails on a tool that crashes or prints what it cannot read, never on its errors.
+chain: $(BUILD)/lib/$(LIBRARY).lib
+	$(NUVTRO) chain --lib $< --netlists $(BUILD)/netlist/tt --case tests/cases/chain --out $(BUILD)/chain
+
 signoff: all
 	signoff run signoff/nuvtro.toml
 
@@ -81,6 +85,7 @@ test:
 	$(call timed,characterisation,$(MAKE) --no-print-directory all)
 	$(call timed,unit and integration tests,cargo test --release --locked)
 	$(call timed,unseen points,$(MAKE) --no-print-directory unseen)
+	$(call timed,chain score,$(MAKE) --no-print-directory chain)
 	$(call timed,signoff,signoff run signoff/nuvtro.toml)
 	$(call timed,pending list,$(NUVTRO) pending signoff/pending)
 

@@ -15,5 +15,6 @@ pub mod characterise;
 pub mod unseen;
 pub mod pending;
 pub mod flow;
+pub mod chain;
 
 pub use error::{Context, Error, Result};

@@ -5,7 +5,7 @@ use clap::{Parser, Subcommand};
 
 use nuvtro::error::{Context, Result};
 use nuvtro::kit::Kit;
-use nuvtro::{bail, flow, pending, unseen};
+use nuvtro::{bail, chain, flow, pending, unseen};
 
 #[derive(Parser)]
 #[command(name = "nuvtro", about = "Threshold-shift ageing views of sky130_fd_sc_hd cells")]
@@ -74,6 +74,17 @@ enum Command {
     },
     /// Print the pending list and fail on any row that holds an accuracy check
     Pending { file: PathBuf },
+    /// Time the five-stage chain in OpenSTA on a library and in ngspice on the plain netlists
+    Chain {
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long)]
+        netlists: PathBuf,
+        #[arg(long, default_value = "tests/cases/chain")]
+        case: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Print a fingerprint of the kit files and the ngspice that results depend on
     Fingerprint,
 }
@@ -109,6 +120,13 @@ fn run(cli: Cli) -> Result<()> {
                 bail!("unseen-points: no cell given");
             }
             flow::write_points(&Kit::from_env()?, &cells, &out)
+        }
+        Command::Chain { lib, netlists, case, out } => {
+            let rows = chain::run(&Kit::from_env()?, &case, &lib, &netlists, &out)?;
+            println!("Five-stage chain, OpenSTA on {} against ngspice (a score, not a gate):", lib.display());
+            print!("{}", chain::summary(&rows)?);
+            println!("table written to {}", out.join("chain.csv").display());
+            Ok(())
         }
         Command::Fingerprint => {
             print!("{}", flow::fingerprint(&Kit::from_env()?)?);
