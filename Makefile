@@ -1,6 +1,7 @@
 CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__nand2_1
 CORNERS := tt
 LIBRARY := nuvtro_tt_025C_1v80
+CAPACITANCE ?= whole
 
 BUILD := build
 NUVTRO := target/release/nuvtro
@@ -45,7 +46,7 @@ $(BUILD)/devices/tables.done: $(NETLISTS) $(STAMP)
 # CHARACTERISATION
 
 $(BUILD)/lib/tt/%.done: $(BUILD)/netlist/tt/%.spice $(BUILD)/devices/tables.done $(STAMP)
-	$(NUVTRO) characterise --cell $* --corner tt --netlist $< --cache $(BUILD)/devices --out $(BUILD)/lib/tt
+	$(NUVTRO) characterise --cell $* --corner tt --netlist $< --cache $(BUILD)/devices --out $(BUILD)/lib/tt --capacitance $(CAPACITANCE)
 	@touch $@
 
 $(BUILD)/lib/tt/header.lib: $(STAMP)

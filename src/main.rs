@@ -52,6 +52,8 @@ enum Command {
         cache: PathBuf,
         #[arg(long)]
         out: PathBuf,
+        #[arg(long, default_value = "whole")]
+        capacitance: String,
     },
     /// Solver against ngspice at the fixed unseen points; --seed adds a random draw that is scored only
     Unseen {
@@ -107,9 +109,10 @@ fn run(cli: Cli) -> Result<()> {
             }
             flow::write_header(&Kit::from_env()?, &library, &out)
         }
-        Command::Characterise { cell, corner, netlist, cache, out } => {
+        Command::Characterise { cell, corner, netlist, cache, out, capacitance } => {
             let kit = Kit::from_env()?;
-            if flow::characterise_cell(&kit, &cell, &corner, &netlist, &cache, &out)? {
+            let definition = nuvtro::bench::Definition::from_name(&capacitance)?;
+            if flow::characterise_cell(&kit, &cell, &corner, &netlist, &cache, &out, definition)? {
                 println!("nuvtro: {cell} at {corner} written to {}", out.join(format!("{cell}.lib")).display());
             }
             Ok(())
