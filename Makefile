@@ -1,7 +1,6 @@
 CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__nand2_1
 CORNERS := tt
 LIBRARY := nuvtro_tt_025C_1v80
-CAPACITANCE ?= whole
 
 BUILD := build
 NUVTRO := target/release/nuvtro
@@ -46,7 +45,7 @@ $(BUILD)/devices/tables.done: $(NETLISTS) $(STAMP)
 # CHARACTERISATION
 
 $(BUILD)/lib/tt/%.done: $(BUILD)/netlist/tt/%.spice $(BUILD)/devices/tables.done $(STAMP)
-	$(NUVTRO) characterise --cell $* --corner tt --netlist $< --cache $(BUILD)/devices --out $(BUILD)/lib/tt --capacitance $(CAPACITANCE)
+	$(NUVTRO) characterise --cell $* --corner tt --netlist $< --cache $(BUILD)/devices --out $(BUILD)/lib/tt
 	@touch $@
 
 $(BUILD)/lib/tt/header.lib: $(STAMP)

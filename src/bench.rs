@@ -218,63 +218,6 @@ pub fn pin_charge(time: &[f64], source_current: &[f64], from: f64, to: f64) -> R
     Ok(-measure::integral(time, source_current, from, to)?)
 }
 
-/// Ways of turning an input edge's charge into a capacitance, tried against the chain case.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Definition {
-    Whole,
-    Window,
-    Threshold,
-    Ramp,
-}
-
-impl Definition {
-    pub fn from_name(name: &str) -> Result<Definition> {
-        match name {
-            "whole" => Ok(Definition::Whole),
-            "window" => Ok(Definition::Window),
-            "threshold" => Ok(Definition::Threshold),
-            "ramp" => Ok(Definition::Ramp),
-            _ => bail!("capacitance definition '{name}' is none of whole, window, threshold, ramp"),
-        }
-    }
-}
-
-/// Capacitance of an input edge from its voltage and its source's current, `edge` being the
-/// start and end of the driver ramp.
-pub fn edge_capacitance(
-    time: &[f64],
-    input: &[f64],
-    current: &[f64],
-    rising: bool,
-    thresholds: &Thresholds,
-    definition: Definition,
-    edge: (f64, f64),
-) -> Result<f64> {
-    let sign = if rising { 1.0 } else { -1.0 };
-    let direction = if rising { Edge::Rise } else { Edge::Fall };
-    let (from, to, swing) = match definition {
-        Definition::Whole => (time[0], time[time.len() - 1], VDD),
-        Definition::Ramp => (edge.0, edge.1, VDD),
-        Definition::Window => {
-            let (lower, upper) = if rising {
-                (thresholds.slew_lower_rise, thresholds.slew_upper_rise)
-            } else {
-                (thresholds.slew_lower_fall, thresholds.slew_upper_fall)
-            };
-            let (first, second) = if rising { (lower, upper) } else { (upper, lower) };
-            let start = measure::crossing(time, input, first * VDD, direction, 0.0).context("input slew")?;
-            let end = measure::crossing(time, input, second * VDD, direction, start).context("input slew")?;
-            (start, end, (upper - lower) * VDD)
-        }
-        Definition::Threshold => {
-            let level = if rising { thresholds.input_rise } else { thresholds.input_fall };
-            let end = measure::crossing(time, input, level * VDD, direction, 0.0).context("input threshold")?;
-            (time[0], end, if rising { level * VDD } else { (1.0 - level) * VDD })
-        }
-    };
-    Ok(sign * pin_charge(time, current, from, to)? / swing)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -4,7 +4,7 @@ use std::path::Path;
 use rayon::prelude::*;
 
 use crate::bail;
-use crate::bench::{self, Bench, Definition, Drive, EdgeResult, Stimulus, Thresholds, VDD};
+use crate::bench::{self, Bench, Drive, EdgeResult, Stimulus, Thresholds, VDD};
 use crate::circuit::Models;
 use crate::error::{Context, Result};
 use crate::solver::{self, Waveforms};
@@ -141,21 +141,16 @@ impl Setup<'_> {
         Ok(out)
     }
 
-    /// Capacitance of `pin` on one edge at this slew and load, by `definition`.
-    pub fn pin_capacitance(&self, arc: &Arc, pin_rising: bool, slew: f64, load: f64, definition: Definition) -> Result<f64> {
+    /// Charge into `pin` over its whole edge at this slew and load, over the swing.
+    pub fn pin_capacitance(&self, arc: &Arc, pin_rising: bool, slew: f64, load: f64) -> Result<f64> {
         let output_rising = pin_rising == arc.positive;
         let stimulus = self.edge_stimulus(arc, output_rising, slew, load)?;
-        let edge = match &stimulus.drives[0].1 {
-            Drive::Edge { start, shape, .. } => (*start, start + shape.last().map_or(0.0, |p| p.0)),
-            Drive::Level(_) => bail!("{} pin {} has no edge", self.bench.cell, arc.input),
-        };
         let wave = self.simulate(&stimulus)?;
-        let pin = arc.input.to_lowercase();
-        let current = wave.source_current(&format!("v{pin}"))?;
-        let input = wave.node(&pin)?;
-        let c = bench::edge_capacitance(&wave.time, input, current, pin_rising, &self.thresholds, definition, edge)?;
+        let current = wave.source_current(&format!("v{}", arc.input.to_lowercase()))?;
+        let charge = bench::pin_charge(&wave.time, current, 0.0, stimulus.stop)?;
+        let c = if pin_rising { charge / VDD } else { -charge / VDD };
         if c <= 0.0 {
-            bail!("{} pin {} gives {:.4e} F on its {} edge, which is no capacitance", self.bench.cell, arc.input, c, if pin_rising { "rising" } else { "falling" });
+            bail!("{} pin {} draws {:.4e} C on its {} edge, which is no capacitance", self.bench.cell, arc.input, charge, if pin_rising { "rising" } else { "falling" });
         }
         Ok(c)
     }

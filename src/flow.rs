@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::bail;
-use crate::bench::{self, Bench, Definition, Thresholds};
+use crate::bench::{self, Bench, Thresholds};
 use crate::characterise::{self, Arc, Driver, Refined, Setup};
 use crate::circuit::{Geometry, Models};
 use crate::device;
@@ -150,7 +150,7 @@ fn ns_table(slews: &[f64], loads: &[f64], values: &[Vec<f64>]) -> liberty::Table
 
 /// Characterises one cell at one corner into `out/CELL.lib`, or leaves `out/CELL.miss`
 /// with the measured error when a table cannot be refined within bounds.
-pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, cache: &Path, out: &Path, definition: Definition) -> Result<bool> {
+pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, cache: &Path, out: &Path) -> Result<bool> {
     let shipped = shipped_library(kit)?;
     let header = Header::from_library(&shipped)?;
     let shipped_cell = liberty::shipped_cell(&shipped, cell)?;
@@ -216,8 +216,8 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ca
         };
         let (slews, loads) = shipped_grid(shipped_cell, arc)?;
         let (slew, load) = (slews[slews.len() / 2], loads[loads.len() / 2]);
-        let rise = setup.pin_capacitance(arc, true, slew, load, definition)?;
-        let fall = setup.pin_capacitance(arc, false, slew, load, definition)?;
+        let rise = setup.pin_capacitance(arc, true, slew, load)?;
+        let fall = setup.pin_capacitance(arc, false, slew, load)?;
         capacitance.insert(pin.clone(), (rise, fall));
     }
 

@@ -52,8 +52,6 @@ enum Command {
         cache: PathBuf,
         #[arg(long)]
         out: PathBuf,
-        #[arg(long, default_value = "whole")]
-        capacitance: String,
     },
     /// Solver against ngspice at the fixed unseen points; --seed adds a random draw that is scored only
     Unseen {
@@ -109,10 +107,9 @@ fn run(cli: Cli) -> Result<()> {
             }
             flow::write_header(&Kit::from_env()?, &library, &out)
         }
-        Command::Characterise { cell, corner, netlist, cache, out, capacitance } => {
+        Command::Characterise { cell, corner, netlist, cache, out } => {
             let kit = Kit::from_env()?;
-            let definition = nuvtro::bench::Definition::from_name(&capacitance)?;
-            if flow::characterise_cell(&kit, &cell, &corner, &netlist, &cache, &out, definition)? {
+            if flow::characterise_cell(&kit, &cell, &corner, &netlist, &cache, &out)? {
                 println!("nuvtro: {cell} at {corner} written to {}", out.join(format!("{cell}.lib")).display());
             }
             Ok(())

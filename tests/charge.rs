@@ -60,7 +60,7 @@ fn pin_capacitance_matches_ngspice() {
     let setup = Setup { bench, models: &models, thresholds: flow::thresholds(&header), driver: &driver };
 
     for pin_rising in [true, false] {
-        let solver = setup.pin_capacitance(&arc, pin_rising, slew, load, nuvtro::bench::Definition::Whole).unwrap();
+        let solver = setup.pin_capacitance(&arc, pin_rising, slew, load).unwrap();
         let stimulus = setup.edge_stimulus(&arc, pin_rising == arc.positive, slew, load).unwrap();
         let name = if pin_rising { "rise" } else { "fall" };
         let control = format!(".control\nrun\nwrdata {name}.txt i(va)\n.endc");
