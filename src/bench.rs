@@ -218,6 +218,14 @@ pub fn pin_charge(time: &[f64], source_current: &[f64], from: f64, to: f64) -> R
     Ok(-measure::integral(time, source_current, from, to)?)
 }
 
+/// Capacitance of one input edge: the charge its source delivers over the whole run, over the
+/// swing. The run must start and end settled, so that no charge is left out.
+pub fn edge_capacitance(time: &[f64], source_current: &[f64], rising: bool) -> Result<f64> {
+    let Some(&end) = time.last() else { bail!("no waveform to take the pin charge from") };
+    let charge = pin_charge(time, source_current, time[0], end)?;
+    Ok(if rising { charge / VDD } else { -charge / VDD })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -322,6 +330,19 @@ mod tests {
             _ => panic!("va is not a source"),
         }
         assert!(bench.deck(&Stimulus { output: "Z".to_string(), ..stimulus.clone() }, "").is_err());
+    }
+
+    #[test]
+    fn edge_capacitance_from_a_known_charge() {
+        // 1 fC into the pin on a rising edge and out of it on a falling one
+        let time = [0.0, 1e-12, 2e-12, 3e-12];
+        let rise = edge_capacitance(&time, &[0.0, -1e-3, 0.0, 0.0], true).unwrap();
+        let fall = edge_capacitance(&time, &[0.0, 1e-3, 0.0, 0.0], false).unwrap();
+        assert!((rise - 1e-15 / VDD).abs() < 1e-27, "{rise}");
+        assert!((fall - 1e-15 / VDD).abs() < 1e-27, "{fall}");
+        assert!(edge_capacitance(&time, &[0.0, -1e-3, 0.0, 0.0], false).unwrap() < 0.0);
+        assert!(edge_capacitance(&[], &[], true).is_err());
+        assert!(edge_capacitance(&time, &[0.0, -1e-3, 0.0], true).is_err());
     }
 
     #[test]

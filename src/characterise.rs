@@ -141,16 +141,15 @@ impl Setup<'_> {
         Ok(out)
     }
 
-    /// Charge into `pin` over its whole edge at this slew and load, over the swing.
+    /// Capacitance of `pin` on one of its own edges at this slew and load.
     pub fn pin_capacitance(&self, arc: &Arc, pin_rising: bool, slew: f64, load: f64) -> Result<f64> {
         let output_rising = pin_rising == arc.positive;
         let stimulus = self.edge_stimulus(arc, output_rising, slew, load)?;
         let wave = self.simulate(&stimulus)?;
         let current = wave.source_current(&format!("v{}", arc.input.to_lowercase()))?;
-        let charge = bench::pin_charge(&wave.time, current, 0.0, stimulus.stop)?;
-        let c = if pin_rising { charge / VDD } else { -charge / VDD };
+        let c = bench::edge_capacitance(&wave.time, current, pin_rising)?;
         if c <= 0.0 {
-            bail!("{} pin {} draws {:.4e} C on its {} edge, which is no capacitance", self.bench.cell, arc.input, charge, if pin_rising { "rising" } else { "falling" });
+            bail!("{} pin {} gives {:.4e} F on its {} edge, which is no capacitance", self.bench.cell, arc.input, c, if pin_rising { "rising" } else { "falling" });
         }
         Ok(c)
     }

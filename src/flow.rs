@@ -132,6 +132,12 @@ pub fn shipped_grid(shipped_cell: &Group, arc: &Arc) -> Result<(Vec<f64>, Vec<f6
     Ok((index.index_1.iter().map(|x| x * 1e-9).collect(), index.index_2.iter().map(|x| x * 1e-12).collect()))
 }
 
+/// Slew and load at which a pin's capacitance is measured: the middle of its arc's grid.
+pub fn capacitance_point(shipped_cell: &Group, arc: &Arc) -> Result<(f64, f64)> {
+    let (slews, loads) = shipped_grid(shipped_cell, arc)?;
+    Ok((slews[slews.len() / 2], loads[loads.len() / 2]))
+}
+
 /// Ten significant digits, so that scaled and bisected grid values print cleanly.
 pub fn significant(x: f64) -> f64 {
     if x == 0.0 || !x.is_finite() {
@@ -214,8 +220,7 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ca
             Some(a) => a,
             None => bail!("{cell}: input {pin} moves no output, so its capacitance has no bench"),
         };
-        let (slews, loads) = shipped_grid(shipped_cell, arc)?;
-        let (slew, load) = (slews[slews.len() / 2], loads[loads.len() / 2]);
+        let (slew, load) = capacitance_point(shipped_cell, arc)?;
         let rise = setup.pin_capacitance(arc, true, slew, load)?;
         let fall = setup.pin_capacitance(arc, false, slew, load)?;
         capacitance.insert(pin.clone(), (rise, fall));

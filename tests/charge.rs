@@ -1,9 +1,10 @@
 mod common;
 
+use nuvtro::bench;
 use nuvtro::characterise::Setup;
 use nuvtro::flow;
 use nuvtro::kit::Kit;
-use nuvtro::liberty::Header;
+use nuvtro::liberty::{self, Header};
 use nuvtro::measure;
 use nuvtro::ngspice;
 
@@ -44,34 +45,50 @@ fn input_and_output_charge_match_ngspice() {
     assert!(((ground_solver - ground_ngspice) / ground_ngspice).abs() < 0.01);
 }
 
-// The pin capacitance written to the Liberty against ngspice's charge over swing on the same deck.
+// Each pin capacitance written to the library, read back from build/lib, against ngspice's
+// charge over swing on the same deck at the same point.
 #[test]
-fn pin_capacitance_matches_ngspice() {
+fn written_pin_capacitance_matches_ngspice() {
     let kit = Kit::from_env().unwrap();
-    let dir = common::scratch("pin_capacitance");
-    let cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
-    let (bench, models) = common::bench(&kit, cell, "tt", &dir);
+    let path = common::root().join("build/lib/nuvtro_tt_025C_1v80.lib");
+    assert!(path.is_file(), "{} is missing, make writes it", path.display());
+    let library = liberty::read_liberty(&path).unwrap();
     let shipped = flow::shipped_library(&kit).unwrap();
     let header = Header::from_library(&shipped).unwrap();
     let driver = flow::HeaderDriver(&header);
-    let cells = vec![cell.to_string()];
-    let (_, arc, slews, loads) = flow::arcs_with_grids(&kit, &shipped, &cells).unwrap().remove(0);
-    let (slew, load) = (slews[slews.len() / 2], loads[loads.len() / 2]);
-    let setup = Setup { bench, models: &models, thresholds: flow::thresholds(&header), driver: &driver };
+    let inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+    let nand = "sky130_fd_sc_hd__nand2_1";
+    let arcs = flow::arcs_with_grids(&kit, &shipped, &[inverter.to_string(), nand.to_string()]).unwrap();
 
-    for pin_rising in [true, false] {
-        let solver = setup.pin_capacitance(&arc, pin_rising, slew, load).unwrap();
-        let stimulus = setup.edge_stimulus(&arc, pin_rising == arc.positive, slew, load).unwrap();
-        let name = if pin_rising { "rise" } else { "fall" };
-        let control = format!(".control\nrun\nwrdata {name}.txt i(va)\n.endc");
-        let deck = dir.join(format!("{name}.sp"));
-        std::fs::write(&deck, setup.bench.deck(&stimulus, &control).unwrap()).unwrap();
-        ngspice::run(&deck, &dir, &kit).unwrap();
-        let columns = ngspice::read_wrdata(&dir.join(format!("{name}.txt"))).unwrap();
-        let charge = -measure::integral(&columns[0], &columns[1], 0.0, stimulus.stop).unwrap();
-        let reference = if pin_rising { charge / 1.8 } else { -charge / 1.8 };
-        println!("{name}: solver {:.4} fF, ngspice {:.4} fF", solver * 1e15, reference * 1e15);
-        assert!(reference > 1e-15, "an inverter input holds more than 1 fF, not {reference}");
-        assert!(((solver - reference) / reference).abs() < 0.01);
+    for (cell, pin) in [(inverter, "A"), (nand, "A"), (nand, "B")] {
+        let written = liberty::read_cell(liberty::shipped_cell(&library, cell).unwrap()).unwrap();
+        let Some(written_pin) = written.pins.iter().find(|p| p.name == pin) else { panic!("{cell} has no pin {pin} in {}", path.display()) };
+        let (Some(rise), Some(fall), Some(mean)) =
+            (written_pin.rise_capacitance, written_pin.fall_capacitance, written_pin.capacitance)
+        else {
+            panic!("{cell} pin {pin} lacks a capacitance in {}", path.display())
+        };
+        assert!((mean - 0.5 * (rise + fall)).abs() < 1e-9 * mean, "{cell} {pin}: capacitance {mean} is not the mean of {rise} and {fall}");
+
+        let dir = common::scratch(&format!("pin_capacitance_{cell}_{pin}"));
+        let (bench, models) = common::bench(&kit, cell, "tt", &dir);
+        let setup = Setup { bench, models: &models, thresholds: flow::thresholds(&header), driver: &driver };
+        let (_, arc, _, _) = arcs.iter().find(|(c, a, _, _)| c == cell && a.input == pin).unwrap();
+        let (slew, load) = flow::capacitance_point(liberty::shipped_cell(&shipped, cell).unwrap(), arc).unwrap();
+
+        for (pin_rising, value) in [(true, rise * 1e-12), (false, fall * 1e-12)] {
+            let stimulus = setup.edge_stimulus(arc, pin_rising == arc.positive, slew, load).unwrap();
+            let name = if pin_rising { "rise" } else { "fall" };
+            let control = format!(".control\nrun\nwrdata {name}.txt i(v{})\n.endc", pin.to_lowercase());
+            let deck = dir.join(format!("{name}.sp"));
+            std::fs::write(&deck, setup.bench.deck(&stimulus, &control).unwrap()).unwrap();
+            ngspice::run(&deck, &dir, &kit).unwrap();
+            let columns = ngspice::read_wrdata(&dir.join(format!("{name}.txt"))).unwrap();
+            let reference = bench::edge_capacitance(&columns[0], &columns[1], pin_rising).unwrap();
+            let error = (value - reference) / reference;
+            println!("{cell} {pin} {name}: written {:.4} fF, ngspice {:.4} fF ({:+.3} %)", value * 1e15, reference * 1e15, error * 100.0);
+            assert!(reference > 1e-15, "an input of these cells holds more than 1 fF, not {reference}");
+            assert!(error.abs() < 0.01, "{cell} {pin} {name}: {:+.3} %", error * 100.0);
+        }
     }
 }
