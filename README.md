@@ -11,7 +11,7 @@ Two commands do everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make` | builds the tool, sweeps the device tables, writes the aged netlists and characterises the cells into `build/lib/nuvtro_tt_025C_1v80.lib` |
-| `make test` | the above, then the unit and integration tests, the unseen-point gate against ngspice, `signoff run signoff/nuvtro.toml` and the pending list |
+| `make test` | the above, then the unit and integration tests, the unseen-point gate against ngspice, the five-stage chain score of OpenSTA against ngspice (`make chain`), `signoff run signoff/nuvtro.toml` and the pending list |
 
 `make samples` renews the committed sample under `lib/`. `.ci/run` installs what the tests use and calls `make test`.
 

@@ -40,16 +40,34 @@ Note that the truncation-error test allows a charge error of 1e-20 C a step besi
 - The truth table comes from DC runs of the solver and must equal the kit's Verilog model. Each arc takes the one side-input state that sensitises it, and its timing_sense follows from the table.
 - Input edges follow the header's `normalized_driver_waveform`. Delay runs between the 50 % crossings, and transition is the output's 20 to 80 % time times `slew_derate_from_library`, all read from the shipped tt header.
 - The index grids start from the shipped cell_rise index of the same arc. Every interval midpoint along each axis and every centre is simulated. A midpoint that misses bilinear interpolation by more than 2 % or 0.8 ps joins its axis, for at most four added passes. A centre miss refines only an axis that its neighbours do not already refine. An arc that still misses leaves its cell out of the library, with its error in `CELL.miss`.
-- Pin capacitance is the input source's charge over the swing at the middle slew and load of the pin's arc, rising and falling. `capacitance` is their mean.
+- Pin capacitance is measured on each edge of the pin, as described below. `capacitance` is the mean of rise_capacitance and fall_capacitance.
 - Non-numeric attributes (pg_pin groups, always_on, cell_footprint, power_down_function, function) are read from the shipped Liberty. The pull-up of each output is traced in the netlist against its related_power_pin. No table, capacitance or power value is taken from a shipped file.
 
 make merges the header and the cell fragments into `build/lib/nuvtro_tt_025C_1v80.lib`.
+
+## Pin capacitance
+
+rise_capacitance is measured on a rising input edge and fall_capacitance on a falling one, each at the middle slew and load of the pin's own arc, with the side inputs that sensitise the arc. The charge that the input source delivers over the whole run is divided by the 1.8 V swing. The run starts and ends settled, so the two edges move nearly the same charge. They agree within 0.02 % on clkinvkapwr_1 A and nand2_1 A, and differ by 1.5 % on nand2_1 B.
+
+One capacitance per edge cannot serve delay and slew at once. The charge taken up to the receiver's 50 % crossing sets the driver's delay. The Miller charge that arrives later, while the receiver's own output is still moving, slows the end of the edge. We tried four definitions against the five-stage chain described under Verification.
+
+| Definition | Charge | Divided by |
+|---|---|---|
+| whole (kept) | over the whole run | 1.8 V |
+| window | while the input passes its 20 % and 80 % thresholds | 1.08 V |
+| threshold | from the start of the run to the input's 50 % crossing | 0.9 V |
+| ramp | over the driver ramp, from its start to its end | 1.8 V |
+
+We kept the whole-run charge because it gives the smallest worst stage delay error on the chain, and also the smallest RMS of the stage delay and slew errors (figures under Results). The charge to the 50 % crossing does better on stage 1, which is the only stage driven by the library's own ramp. There it brings both delays within 1.2 %. It leaves out the late charge, though, so the falling slews of stages 1 to 4 come out 14 to 25 % fast, and each fast slew shortens the next stage's delay.
+
+From stage 2 on, every stage is driven by a real gate output, and OpenSTA comes out short even where the load is exact. Stage 5 drives only the lumped 5 fF, and with the whole-run charge its input slew agrees with ngspice within 0.4 %. Its rising delay is still 14.7 % short. That part comes from the shape of the input edge, which the tables cannot see because they are characterised on a ramp, and no pin capacitance can remove it. The whole-run charge overstates the load on falling edges (stage 1 falls 12.9 % slow), and on this chain that partly offsets the short delays.
 
 ## Verification
 
 - `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (198 points, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates.
 - `signoff run signoff/nuvtro.toml` reads the library with OpenSTA and Yosys, checks the logic, simulates arcs again on and between grid points, and takes the median error against the kit's tt tables.
-- `cargo test` holds the unit and integration tests, among them the hand calculations, the gate and output charges against ngspice, the table range, TMAX, and every bad-input case.
+- `make chain` times the chain of `tests/cases/chain` in OpenSTA on the built library and in ngspice on the plain netlists, and writes `build/chain/chain.csv`. The chain is clkinvkapwr_1, nand2_1 through A, clkinvkapwr_1, nand2_1 through B and clkinvkapwr_1, with the side inputs tied high. Each of the four internal nets also drives one clkinvkapwr_1 whose output is open. The input follows the header's driver waveform at 0.1 ns, and the output carries 5 fF. Each stage's delay runs between the 50 % crossings of its input and output, and its slew is the output's 20 to 80 % time times `slew_derate_from_library`, in both tools. The chain is a score. It fails on a tool that crashes, a line it cannot read or a missing stage, and never on its errors.
+- `cargo test` holds the unit and integration tests, among them the hand calculations, the gate and output charges against ngspice, every written pin capacitance read back from `build/lib` against ngspice (1 %), the table range, TMAX, and every bad-input case.
 
 ## Results at tt
 
@@ -63,3 +81,46 @@ These figures come from `.ci/run` in a clean clone of commit 600f6cc on two core
 | nand2_1 | rise | 66 | −0.163 ps (−0.62 %) | −0.206 ps (−0.16 %) |
 
 In the same run signoff passed its logic, arcs (27 of 27 items), reference and rebuilt checks, with a median error of 9.05 % against the kit's tt tables. Its verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. The refined grids were 13×15 for clkinvkapwr_1 A→Y, and 14×16 and 13×15 for nand2_1 A→Y and B→Y.
+
+### Chain and pin capacitance
+
+The four definitions were run at commit fcf27da, which carried them behind a `--capacitance` option of `nuvtro characterise` that the next commit removed. Each was built and timed with `make BUILD=build/cap/DEF CAPACITANCE=DEF chain`, with `build/cap/DEF/devices` linked to the device-table cache. The timing tables of the four libraries are identical, and only their capacitance lines differ. `make chain` at commit a6ac526, which holds the kept definition only, gives the whole column again to the last digit.
+
+Capacitances written to the library, in fF:
+
+| Pin | Edge | whole | window | threshold | ramp |
+|---|---|---|---|---|---|
+| clkinvkapwr_1 A | rise | 2.4527 | 2.3265 | 2.5580 | 2.2798 |
+| clkinvkapwr_1 A | fall | 2.4524 | 2.1332 | 1.7672 | 2.1206 |
+| nand2_1 A | rise | 2.0567 | 1.7904 | 1.8965 | 1.7728 |
+| nand2_1 A | fall | 2.0567 | 1.7937 | 1.6276 | 1.7655 |
+| nand2_1 B | rise | 2.0294 | 2.0099 | 1.9503 | 1.9233 |
+| nand2_1 B | fall | 1.9989 | 1.7830 | 1.6372 | 1.7572 |
+
+Stage errors of OpenSTA against ngspice, in %, delay and slew for each definition. The edge is the stage's output edge.
+
+| Stage | Cell and pin | Edge | whole delay | whole slew | window delay | window slew | threshold delay | threshold slew | ramp delay | ramp slew |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | clkinvkapwr_1 A | fall | +12.91 | −2.15 | +6.42 | −8.48 | +0.05 | −14.37 | +5.97 | −8.92 |
+| 1 | clkinvkapwr_1 A | rise | +1.57 | +1.42 | −1.63 | −2.58 | +1.12 | +0.86 | −2.15 | −3.23 |
+| 2 | nand2_1 A | fall | +15.40 | −3.16 | +6.25 | −12.96 | −1.70 | −23.75 | +5.73 | −13.37 |
+| 2 | nand2_1 A | rise | −7.12 | −7.38 | −11.39 | −11.41 | −8.21 | −3.99 | −12.46 | −12.90 |
+| 3 | clkinvkapwr_1 A | fall | +2.54 | −11.47 | −4.70 | −20.10 | −7.32 | −24.67 | −5.69 | −21.09 |
+| 3 | clkinvkapwr_1 A | rise | −12.20 | −19.39 | −17.17 | −22.01 | −19.84 | −20.27 | −18.46 | −23.90 |
+| 4 | nand2_1 B | fall | +9.74 | −0.33 | +1.56 | −11.00 | −6.58 | −23.11 | +0.78 | −11.48 |
+| 4 | nand2_1 B | rise | −11.18 | −5.11 | −15.42 | −8.87 | −12.25 | −1.98 | −16.49 | −10.26 |
+| 5 | clkinvkapwr_1 A | fall | −6.38 | −9.84 | −7.86 | −10.77 | −5.14 | −9.06 | −8.40 | −11.11 |
+| 5 | clkinvkapwr_1 A | rise | −14.69 | −15.40 | −18.31 | −15.85 | −22.43 | −16.36 | −18.48 | −15.87 |
+
+The choice goes to the smallest worst stage delay error, then to the smallest RMS of the stage delay errors. The slew figures and the path are shown for comparison.
+
+| Figure | whole | window | threshold | ramp |
+|---|---|---|---|---|
+| worst stage delay error | +15.40 % | −18.31 % | −22.43 % | −18.48 % |
+| RMS stage delay error | 10.43 % | 10.80 % | 11.14 % | 11.34 % |
+| worst stage slew error | −19.39 % | −22.01 % | −24.67 % | −23.90 % |
+| RMS stage slew error | 9.69 % | 13.54 % | 16.42 % | 14.37 % |
+| path, input rising (ngspice 335.33 ps) | 325.74 ps | 310.33 ps | 311.85 ps | 307.48 ps |
+| path, input falling (ngspice 271.13 ps) | 268.88 ps | 254.04 ps | 244.87 ps | 252.30 ps |
+
+`cargo test --release --locked --test charge` at commit a6ac526, with the library that `make` built there, read back every capacitance within 0.04 % of ngspice's charge over swing on the same deck. The largest difference was +0.032 % on nand2_1 B falling (1.9989 fF written, 1.9983 fF in ngspice).
