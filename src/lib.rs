@@ -16,5 +16,6 @@ pub mod unseen;
 pub mod pending;
 pub mod reference;
 pub mod flow;
+pub mod chain;
 
 pub use error::{Context, Error, Result};
