@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. A row whose part is not built yet names the pending row that stands for it.
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. A row whose part is not built yet names the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -126,4 +126,34 @@ The rows below are the failing cases found against the plan, with the fix that t
      - ngspice cost is set by sessions (8.8 CPU-seconds to load the models) more than by transients, so grouping the unseen points by cell, corner and output grows with the cells.
      - low
      - No change yet: the gate takes 160 s on 2 cores for 18 sessions. One session a cell with the shift sources altered reproduced a separate corner exactly in the review, and is the way to grow.
+     - Unseen-point timing line in CI.
+   * - F1
+     - lpflow_isobufsrc_2 pulls X up through two PFETs in series (SLEEP, then the inverted A). The pull-up trace looked only at PFETs that touch the output, so the cell stopped with "no PFET connects X to a supply".
+     - medium
+     - The trace walks PFET channels from the output until it reaches a supply port, and fails when it reaches two.
+     - ``pull_up_traced_through_a_series_stack`` and ``pull_up_from_two_supplies_fails`` in ``src/characterise.rs``. signoff's liberty check on isobufsrc_2 at tt.
+   * - F2
+     - The five-stage chain of ``tests/cases/chain`` misses ngspice per stage by up to +15.4 % in delay and −19.4 % in slew, with the signs alternating, although each arc alone matches ngspice within 0.7 % and the whole path within 2.9 %. rise_capacitance and fall_capacitance are equal to 0.02 % on clkinvkapwr_1 A.
+     - medium
+     - None within a single NLDM capacitance. Three per-edge definitions (charge in the input's 20 to 80 % window, charge up to its 50 % crossing, charge over the driver ramp) were tried against the whole-run charge, and each made the worst and the RMS stage delay error larger, so the whole-run charge stays. Stage 5 drives only its lumped 5 fF and still comes out 14.7 % short on its rising edge, because its input is a gate output and not the ramp the tables were made with. A receiver model with more than one capacitance would be the next step.
+     - ``make chain`` in CI, a score and not a gate. The tables of every definition are in doc/method.md under Results.
+   * - F3
+     - The unseen report divided the error by the signed ngspice value, so a negative delay printed its relative error with the wrong sign.
+     - low
+     - The relative error divides by the magnitude.
+     - ``relative_error_keeps_its_sign_on_a_negative_delay`` and ``report_columns_hold_their_own_figures`` in ``src/unseen.rs``.
+   * - F4
+     - With seven cells the whole tt library is 134 kB, too large for the committed sample to be read as a diff.
+     - low
+     - make merges the two sample cells (clkinvkapwr_1 and nand2_1) from their own fragments into ``build/lib/sample``, and [[rebuilt]] compares the committed sample with that merge.
+     - signoff's rebuilt check in CI.
+   * - F5
+     - The class statistics read signoff's reference table, which a later characterisation leaves stale.
+     - low
+     - ``make reference`` fails when the library is newer than that table, and when the table is missing.
+     - The Makefile guard. It has no automated test of its own.
+   * - F6
+     - The unseen list grows from 198 to 726 points in 63 ngspice sessions (seven cells at nine shifts), so the gate is the largest step after the build.
+     - low
+     - No change. E6's one session a cell remains the way to grow, and the shift-corner work takes it up.
      - Unseen-point timing line in CI.

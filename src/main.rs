@@ -172,7 +172,8 @@ fn unseen_command(points: &PathBuf, cache: &PathBuf, out: &PathBuf, seed: Option
     let text = std::fs::read_to_string(points).context(points.display())?;
     let fixed = unseen::parse_points(&text).context(points.display())?;
     std::fs::create_dir_all(out).context(out.display())?;
-    let build = PathBuf::from("build");
+    // The gate writes its netlists under its own folder, so make's netlists keep their times.
+    let build = out.clone();
 
     let run = flow::run_unseen(&kit, &fixed, cache, &build, &out.join("fixed"))?;
     std::fs::write(out.join("fixed.csv"), unseen::report_csv(&run.outcomes))?;
