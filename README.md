@@ -23,4 +23,4 @@ The machine must provide ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, t
 
 ## Status
 
-This landing covers two cells at tt: sky130_fd_sc_hd__lpflow_clkinvkapwr_1 and sky130_fd_sc_hd__nand2_1. Everything not built yet, the shift corners included, stands in `signoff/pending`. The design is in `doc/`.
+The tt library holds the seven combinational cells: sky130_fd_sc_hd__lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and nand2_1. The committed sample under `lib/` holds clkinvkapwr_1 and nand2_1 only. Everything not built yet, the shift corners and dfxtp_1 included, stands in `signoff/pending`. The design is in `doc/`, and the error against the kit's tables by arc class is in `doc/reference.md`.
