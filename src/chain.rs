@@ -370,19 +370,24 @@ pub fn summary(rows: &[Row]) -> Result<String> {
 
 // RUN
 
-/// Times the chain in OpenSTA on `library` and in ngspice on the plain netlists in
-/// `netlists`, with the case files from `case`, and writes the logs, deck and table to `out`.
-pub fn run(kit: &Kit, case: &Path, library: &Path, netlists: &Path, out: &Path) -> Result<Vec<Row>> {
+/// Fills chain.sp of `case` from `header`, runs it in ngspice on the plain netlists in
+/// `netlists`, and reads its measures. The deck and log are left in `out`.
+pub fn run_ngspice(kit: &Kit, case: &Path, header: &Header, netlists: &Path, out: &Path) -> Result<BTreeMap<Key, Figures>> {
     std::fs::create_dir_all(out).context(out.display())?;
-    let header = Header::from_library(&liberty::read_liberty(library)?).context(library.display())?;
-
     let template_path = case.join("chain.sp");
     let template = std::fs::read_to_string(&template_path).context(template_path.display())?;
     let deck_path = out.join("chain.sp");
-    std::fs::write(&deck_path, deck(&template, &kit.models_lib()?, netlists, &header)?).context(deck_path.display())?;
+    std::fs::write(&deck_path, deck(&template, &kit.models_lib()?, netlists, header)?).context(deck_path.display())?;
     let log = ngspice::run(&deck_path, out, kit)?;
     std::fs::write(out.join("ngspice.log"), &log)?;
-    let reference = parse_ngspice(&log, header.slew_derate_from_library).context(out.join("ngspice.log").display())?;
+    parse_ngspice(&log, header.slew_derate_from_library).context(out.join("ngspice.log").display())
+}
+
+/// Times the chain in OpenSTA on `library` and in ngspice on the plain netlists in
+/// `netlists`, with the case files from `case`, and writes the logs, deck and table to `out`.
+pub fn run(kit: &Kit, case: &Path, library: &Path, netlists: &Path, out: &Path) -> Result<Vec<Row>> {
+    let header = Header::from_library(&liberty::read_liberty(library)?).context(library.display())?;
+    let reference = run_ngspice(kit, case, &header, netlists, out)?;
 
     let text = run_sta(&case.join("chain.tcl"), library)?;
     std::fs::write(out.join("sta.log"), &text)?;
