@@ -8,6 +8,9 @@ use nuvtro::netlist::{Shift, aged_subckt, kit_subckt, netlist_path, write_netlis
 use nuvtro::spice::{Library, parse_deck, parse_file, read_file};
 use nuvtro::verilog::cell_function;
 
+mod common;
+use common::LIBRARY_CELLS as CELLS;
+
 const NAND2: &str = "sky130_fd_sc_hd__nand2_1";
 const CLKINV: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 
@@ -154,16 +157,6 @@ fn missing_deck_is_an_error() {
 
 // KIT NETLISTS
 
-const CELLS: [&str; 8] = [
-    "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
-    "sky130_fd_sc_hd__lpflow_clkinvkapwr_4",
-    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
-    "sky130_fd_sc_hd__lpflow_isobufsrc_2",
-    "sky130_fd_sc_hd__lpflow_inputiso1p_1",
-    "sky130_fd_sc_hd__lpflow_inputiso0n_1",
-    "sky130_fd_sc_hd__nand2_1",
-    "sky130_fd_sc_hd__dfxtp_1",
-];
 
 #[test]
 fn whole_kit_netlist_includes_and_places_every_cell() {

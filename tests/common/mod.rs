@@ -36,8 +36,9 @@ pub fn bench(kit: &Kit, cell: &str, corner: &str, dir: &Path) -> (Bench, Models)
     (bench, models)
 }
 
-/// The combinational cells of the library, in the order the point list holds them.
-pub const COMBINATIONAL_CELLS: [&str; 7] = [
+/// Every cell of the library; the seven combinational ones come first, in the order the
+/// point list holds them.
+pub const LIBRARY_CELLS: [&str; 8] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_4",
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
@@ -45,4 +46,7 @@ pub const COMBINATIONAL_CELLS: [&str; 7] = [
     "sky130_fd_sc_hd__lpflow_inputiso1p_1",
     "sky130_fd_sc_hd__lpflow_inputiso0n_1",
     "sky130_fd_sc_hd__nand2_1",
+    "sky130_fd_sc_hd__dfxtp_1",
 ];
+
+pub const COMBINATIONAL_CELLS: &[&str] = LIBRARY_CELLS.split_at(7).0;
