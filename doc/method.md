@@ -90,16 +90,42 @@ For each class and for all rows together we give the count, the median signed er
 
 ## Results at tt
 
-These figures come from `.ci/run` in a clean clone of commit 600f6cc on two cores.
+These figures come from `.ci/run` in a clean clone of commit 5d6cc60, held to two cores with taskset.
 
 | Cell | Output edge | Unseen points | Worst delay error | Worst transition error |
 |---|---|---|---|---|
 | lpflow_clkinvkapwr_1 | fall | 33 | −0.090 ps (−0.45 %) | −0.194 ps (−0.13 %) |
 | lpflow_clkinvkapwr_1 | rise | 33 | −0.183 ps (−0.11 %) | −0.205 ps (−0.14 %) |
+| lpflow_clkinvkapwr_4 | fall | 33 | −0.089 ps (−0.11 %) | −0.212 ps (−0.20 %) |
+| lpflow_clkinvkapwr_4 | rise | 33 | −0.184 ps (−0.12 %) | −0.307 ps (−0.29 %) |
+| lpflow_clkbufkapwr_8 | fall | 33 | −0.150 ps (−0.07 %) | −0.168 ps (−0.21 %) |
+| lpflow_clkbufkapwr_8 | rise | 33 | −0.181 ps (−0.06 %) | −0.092 ps (−0.10 %) |
+| lpflow_isobufsrc_2 | fall | 66 | −0.191 ps (−0.08 %) | −0.229 ps (−0.25 %) |
+| lpflow_isobufsrc_2 | rise | 66 | −0.230 ps (−0.13 %) | +0.088 ps (+0.26 %) |
+| lpflow_inputiso1p_1 | fall | 66 | −0.233 ps (−0.09 %) | −0.195 ps (−0.17 %) |
+| lpflow_inputiso1p_1 | rise | 66 | −0.174 ps (−0.08 %) | −0.124 ps (−0.34 %) |
+| lpflow_inputiso0n_1 | fall | 66 | −0.194 ps (−0.04 %) | −0.176 ps (−0.17 %) |
+| lpflow_inputiso0n_1 | rise | 66 | −0.174 ps (−0.02 %) | −0.140 ps (−0.38 %) |
 | nand2_1 | fall | 66 | −0.119 ps (−0.07 %) | −0.197 ps (−0.13 %) |
 | nand2_1 | rise | 66 | −0.163 ps (−0.62 %) | −0.206 ps (−0.16 %) |
 
-In the same run signoff passed its logic, arcs (27 of 27 items), reference and rebuilt checks, with a median error of 9.05 % against the kit's tt tables. Its verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. The refined grids were 13×15 for clkinvkapwr_1 A→Y, and 14×16 and 13×15 for nand2_1 A→Y and B→Y.
+All 726 points were within the limit. The refined grids (slews by loads) were:
+
+| Cell | Arc | Grid | Passes |
+|---|---|---|---|
+| lpflow_clkinvkapwr_1 | A→Y | 13×15 | 3 |
+| lpflow_clkinvkapwr_4 | A→Y | 13×18 | 3 |
+| lpflow_clkbufkapwr_8 | A→X | 11×9 | 3 |
+| lpflow_isobufsrc_2 | A→X | 9×7 | 2 |
+| lpflow_isobufsrc_2 | SLEEP→X | 14×13 | 3 |
+| lpflow_inputiso1p_1 | A→X | 11×8 | 3 |
+| lpflow_inputiso1p_1 | SLEEP→X | 10×7 | 2 |
+| lpflow_inputiso0n_1 | A→X | 10×7 | 2 |
+| lpflow_inputiso0n_1 | SLEEP_B→X | 10×7 | 2 |
+| nand2_1 | A→Y | 14×16 | 3 |
+| nand2_1 | B→Y | 13×15 | 3 |
+
+In the same run signoff passed its logic (7 of 7 items), arcs (99 of 99), reference and rebuilt checks, with a median error of 9.88 % against the kit's tt tables. Its verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. The error by arc class from that run is in `doc/reference.md`.
 
 ### Chain and pin capacitance
 
