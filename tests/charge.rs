@@ -7,6 +7,7 @@ use nuvtro::kit::Kit;
 use nuvtro::liberty::{self, Header};
 use nuvtro::measure;
 use nuvtro::ngspice;
+use rayon::prelude::*;
 
 // A fast input step on clkinvkapwr_1 moves the same charge through the input source and
 // through ground (the output node and its load discharging) in the solver as in ngspice.
@@ -56,11 +57,13 @@ fn written_pin_capacitance_matches_ngspice() {
     let shipped = flow::shipped_library(&kit).unwrap();
     let header = Header::from_library(&shipped).unwrap();
     let driver = flow::HeaderDriver(&header);
-    let inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
-    let nand = "sky130_fd_sc_hd__nand2_1";
-    let arcs = flow::arcs_with_grids(&kit, &shipped, &[inverter.to_string(), nand.to_string()]).unwrap();
+    let cells: Vec<String> = common::COMBINATIONAL_CELLS.iter().map(|c| c.to_string()).collect();
+    let arcs = flow::arcs_with_grids(&kit, &shipped, &cells).unwrap();
+    let mut pins: Vec<(&str, &str)> = arcs.iter().map(|(c, a, _, _)| (c.as_str(), a.input.as_str())).collect();
+    pins.dedup();
+    assert_eq!(pins.len(), 11, "every input pin of the seven cells: {pins:?}");
 
-    for (cell, pin) in [(inverter, "A"), (nand, "A"), (nand, "B")] {
+    pins.par_iter().for_each(|&(cell, pin)| {
         let written = liberty::read_cell(liberty::shipped_cell(&library, cell).unwrap()).unwrap();
         let Some(written_pin) = written.pins.iter().find(|p| p.name == pin) else { panic!("{cell} has no pin {pin} in {}", path.display()) };
         let (Some(rise), Some(fall), Some(mean)) =
@@ -90,5 +93,5 @@ fn written_pin_capacitance_matches_ngspice() {
             assert!(reference > 1e-15, "an input of these cells holds more than 1 fF, not {reference}");
             assert!(error.abs() < 0.01, "{cell} {pin} {name}: {:+.3} %", error * 100.0);
         }
-    }
+    });
 }
