@@ -16,7 +16,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - Device tables too narrow for the flip-flop's off transmission gates (p·Vgs down to −1.88 V) and for bootstrapped or undershooting nodes of fast edges, so runs fail.
      - high
      - Axes p·Vgs −2.4 to 2.4 V, p·Vds 0 to 2.6 V, p·Vbs −2.6 to 0.6 V. A converged bias outside a table fails the run with the device and bias named.
-     - ``tests/range.rs`` runs both cells at the fastest slew and least load at tt and ±80 mV inside the tables, and shows the failure outside them. ``table_range_holds_the_stated_axes`` in ``tests/device.rs``. dfxtp_1 stands in ``nuvtro:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present``.
+     - ``tests/range.rs`` runs the seven combinational cells at the fastest slew and least load at tt and ±80 mV inside the tables, and shows the failure outside them. ``table_range_holds_the_stated_axes`` in ``tests/device.rs``. dfxtp_1 stands in ``nuvtro:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present``.
    * - R2
      - A shift-physics rule that a PFET shift always slows the pull-up edge more fails correct multi-stage cells and slow-slew entries.
      - high

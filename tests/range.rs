@@ -8,8 +8,6 @@ use nuvtro::liberty::Header;
 use nuvtro::spice;
 use nuvtro::solver;
 
-const CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "sky130_fd_sc_hd__nand2_1"];
-
 // Every bias of the fastest edges at the least load stays inside the tables, shifted or not.
 #[test]
 fn fastest_edges_stay_inside_the_tables() {
@@ -18,7 +16,7 @@ fn fastest_edges_stay_inside_the_tables() {
     let header = Header::from_library(&shipped).unwrap();
     let driver = flow::HeaderDriver(&header);
     let dir = common::scratch("range");
-    let cells: Vec<String> = CELLS.iter().map(|c| c.to_string()).collect();
+    let cells: Vec<String> = common::COMBINATIONAL_CELLS.iter().map(|c| c.to_string()).collect();
     let arcs = flow::arcs_with_grids(&kit, &shipped, &cells).unwrap();
 
     for corner in ["tt", "tt_vtn_p80", "tt_vtn_m80", "tt_vtp_p80", "tt_vtp_m80"] {
@@ -39,7 +37,7 @@ fn fastest_edges_stay_inside_the_tables() {
 fn bias_outside_a_table_fails_with_the_device_named() {
     let kit = Kit::from_env().unwrap();
     let dir = common::scratch("range_fail");
-    let cell = CELLS[0];
+    let cell = common::COMBINATIONAL_CELLS[0];
     let (bench, models) = common::bench(&kit, cell, "tt", &dir);
     let stimulus = Stimulus {
         drives: vec![("A".to_string(), Drive::Level(true))],

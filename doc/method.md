@@ -67,7 +67,7 @@ From stage 2 on, every stage is driven by a real gate output, and OpenSTA comes 
 - `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (726 points over the eleven arcs of the seven cells, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates.
 - `signoff run signoff/nuvtro.toml` reads the library with OpenSTA and Yosys, checks the logic, simulates arcs again on and between grid points, and takes the median error against the kit's tt tables.
 - `make chain` times the chain of `tests/cases/chain` in OpenSTA on the built library and in ngspice on the plain netlists, and writes `build/chain/chain.csv`. The chain is clkinvkapwr_1, nand2_1 through A, clkinvkapwr_1, nand2_1 through B and clkinvkapwr_1, with the side inputs tied high. Each of the four internal nets also drives one clkinvkapwr_1 whose output is open. The input follows the header's driver waveform at 0.1 ns, and the output carries 5 fF. Each stage's delay runs between the 50 % crossings of its input and output, and its slew is the output's 20 to 80 % time times `slew_derate_from_library`, in both tools. The chain is a score. It fails on a tool that crashes, a line it cannot read or a missing stage, and never on its errors. The cargo test `chain_ngspice_figures_match_the_solver` in `tests/chain.rs` runs the same chain deck, filled from the kit's tt header, in ngspice through the path that `make chain` uses and again in the solver, and requires every stage's ngspice delay and slew on both output edges to agree with the solver's within the unseen-point limit.
-- `cargo test` holds the unit and integration tests, among them the hand calculations, the gate and output charges against ngspice, every written pin capacitance read back from `build/lib` against ngspice (1 %), the table range, TMAX, and every bad-input case.
+- `cargo test` holds the unit and integration tests, among them the hand calculations, the gate and output charges against ngspice, every written pin capacitance of the seven cells read back from `build/lib` against ngspice (1 %), the table range, TMAX, and every bad-input case.
 
 ## Error by arc class
 
@@ -168,4 +168,4 @@ The choice goes to the smallest worst stage delay error, then to the smallest RM
 | path, input rising (ngspice 335.33 ps) | 325.74 ps | 310.33 ps | 311.85 ps | 307.48 ps |
 | path, input falling (ngspice 271.13 ps) | 268.88 ps | 254.04 ps | 244.87 ps | 252.30 ps |
 
-`cargo test --release --locked --test charge` at commit a6ac526, with the library that `make` built there, read back every capacitance within 0.04 % of ngspice's charge over swing on the same deck. The largest difference was +0.032 % on nand2_1 B falling (1.9989 fF written, 1.9983 fF in ngspice).
+`cargo test --release --locked --test charge` at commit bf583e8, with the seven-cell library that `make` built there, read back the rise and fall capacitance of all eleven input pins within 0.05 % of ngspice's charge over swing on the same deck. The largest differences were −0.042 % on inputiso0n_1 SLEEP_B rising (1.0716 fF written, 1.0720 fF in ngspice) and +0.037 % on isobufsrc_2 A falling (1.0905 fF written, 1.0901 fF in ngspice).
