@@ -174,14 +174,7 @@ fn read_driver_waveform(library: &Group) -> Result<DriverWaveform> {
     })?;
     let slews = index_of(group, "index_1")?;
     let voltages = index_of(group, "index_2")?;
-    let rows = group
-        .complex_first("values")
-        .ok_or_else(|| Error(format!("{}: values is missing", group.label())))?;
-    let times = rows
-        .iter()
-        .map(|row| number_list(&row.text()))
-        .collect::<Result<Vec<_>>>()
-        .map_err(|e| e.context(group.label()))?;
+    let times = group.number_rows("values")?;
     if times.len() != slews.len() || times.iter().any(|row| row.len() != voltages.len()) {
         bail!(
             "{}: values are not {} by {}",

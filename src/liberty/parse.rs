@@ -80,6 +80,17 @@ impl Group {
         self.complex_all(name).next()
     }
 
+    /// Rows of a complex attribute such as `values`, each a quoted list of numbers.
+    pub fn number_rows(&self, name: &str) -> Result<Vec<Vec<f64>>> {
+        let rows = self
+            .complex_first(name)
+            .ok_or_else(|| Error(format!("{}: {name} is missing", self.label())))?;
+        rows.iter()
+            .map(|row| number_list(&row.text()))
+            .collect::<Result<Vec<_>>>()
+            .map_err(|e| e.context(format!("{} {name}", self.label())))
+    }
+
     pub fn groups_of<'a, 'b>(
         &'a self,
         kind: &'b str,

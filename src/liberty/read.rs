@@ -44,14 +44,7 @@ pub(crate) fn index(group: &Group, name: &str) -> Result<Vec<f64>> {
 pub fn read_table(group: &Group) -> Result<Table> {
     let index_1 = index(group, "index_1")?;
     let index_2 = index(group, "index_2")?;
-    let rows = group
-        .complex_first("values")
-        .ok_or_else(|| Error(format!("{}: values is missing", group.label())))?;
-    let rows = rows
-        .iter()
-        .map(|row| number_list(&row.text()))
-        .collect::<Result<Vec<_>>>()
-        .map_err(|e| e.context(format!("{} values", group.label())))?;
+    let rows = group.number_rows("values")?;
     let values = if index_2.is_empty() {
         rows.concat().into_iter().map(|x| vec![x]).collect()
     } else {
