@@ -256,8 +256,9 @@ pub struct Row {
     pub ngspice: Figures,
 }
 
+/// Error over the reference's magnitude, so that a negative reference keeps the sign.
 fn percent(value: f64, reference: f64) -> f64 {
-    (value - reference) / reference * 100.0
+    (value - reference) / reference.abs() * 100.0
 }
 
 impl Row {
@@ -401,6 +402,13 @@ pub fn run(kit: &Kit, case: &Path, library: &Path, netlists: &Path, out: &Path) 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn percent_keeps_its_sign_on_a_negative_reference() {
+        assert!((percent(-9.0, -10.0) - 10.0).abs() < 1e-12);
+        assert!((percent(11.0, 10.0) - 10.0).abs() < 1e-12);
+        assert!((percent(9.0, 10.0) + 10.0).abs() < 1e-12);
+    }
 
     const STA: &str = "chain input_slew 0.100000 output_load 0.005000
 stage 1 s1/A sky130_fd_sc_hd__lpflow_clkinvkapwr_1 rise delay 0.071175 slew 0.042753
