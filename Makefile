@@ -1,8 +1,15 @@
 CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 sky130_fd_sc_hd__lpflow_clkbufkapwr_8 \
     sky130_fd_sc_hd__lpflow_isobufsrc_2 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1 \
     sky130_fd_sc_hd__nand2_1
-CORNERS := tt
+# The shift corners are refined together with tt at the four outer ones, and the inner
+# ones are simulated on those axes only.
+REFINED := tt tt_vtn_m80 tt_vtn_p80 tt_vtp_m80 tt_vtp_p80
+CORNERS := tt tt_vtn_m80 tt_vtn_m40 tt_vtn_p40 tt_vtn_p80 tt_vtp_m80 tt_vtp_m40 tt_vtp_p40 tt_vtp_p80
 LIBRARY := nuvtro_tt_025C_1v80
+library = $(LIBRARY)$(patsubst tt%,%,$(1))
+LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/lib/$(call library,$(corner)).lib)
+comma := ,
+space := $(subst ,, )
 
 BUILD := build
 NUVTRO := target/release/nuvtro
@@ -17,12 +24,11 @@ SOURCES := Cargo.toml Cargo.lock $(sort $(wildcard src/*.rs src/*/*.rs spice/*.s
 STAMP := $(BUILD)/stamp/inputs
 
 NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).spice))
-FRAGMENTS := $(foreach cell,$(CELLS),$(BUILD)/lib/tt/$(cell).done)
 
-.PHONY: all test samples unseen chain signoff pending reference venv clean FORCE
+.PHONY: all test samples unseen chain physics signoff pending reference venv clean FORCE
 .DELETE_ON_ERROR:
 
-all: $(BUILD)/lib/$(LIBRARY).lib $(BUILD)/lib/sample/$(LIBRARY).lib
+all: $(LIBRARIES) $(foreach corner,tt tt_vtp_p80,$(BUILD)/lib/sample/$(call library,$(corner)).lib)
 
 $(NUVTRO): $(SOURCES)
 	cargo build --release --locked
@@ -37,22 +43,36 @@ FORCE:
 
 # NETLISTS AND DEVICE TABLES
 
-$(BUILD)/netlist/%.spice: $(STAMP)
+# The binary is only an order-only prerequisite of results, because the stamp says when they
+# change. A fault build holds the stamp old (make -o) and remakes the few files its check reads.
+$(BUILD)/netlist/%.spice: $(STAMP) | $(NUVTRO)
 	$(NUVTRO) netlist --corner $(word 1,$(subst /, ,$*)) --cell $(notdir $*) --out $@
 
-$(BUILD)/devices/tables.done: $(NETLISTS) $(STAMP)
+$(BUILD)/devices/tables.done: $(NETLISTS) $(STAMP) | $(NUVTRO)
 	$(NUVTRO) tables --cache $(BUILD)/devices $(NETLISTS)
 	@touch $@
 
 # CHARACTERISATION
 
-$(BUILD)/lib/tt/%.done: $(BUILD)/netlist/tt/%.spice $(BUILD)/devices/tables.done $(STAMP)
-	$(NUVTRO) characterise --cell $* --corner tt --netlist $< --cache $(BUILD)/devices --out $(BUILD)/lib/tt
-	@touch $@
+# The device tables hold every geometry of the cells at any shift, and are remade with the
+# stamp, so a fragment waits for them without being remade when they are touched.
+define cell_rules
+$(BUILD)/axes/$(1).done: $(foreach corner,$(REFINED),$(BUILD)/netlist/$(corner)/$(1).spice) $(STAMP) | $(BUILD)/devices/tables.done $(NUVTRO)
+	$(NUVTRO) axes --cell $(1) --corners $(subst $(space),$(comma),$(REFINED)) --netlists $(BUILD)/netlist --cache $(BUILD)/devices --out $(BUILD)/axes
+	@touch $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
-$(BUILD)/lib/tt/header.lib: $(STAMP)
+define fragment_rule
+$(BUILD)/lib/$(1)/$(2).done: $(BUILD)/netlist/$(1)/$(2).spice $(BUILD)/axes/$(2).done $(STAMP) | $(BUILD)/devices/tables.done $(NUVTRO)
+	$(NUVTRO) characterise --cell $(2) --corner $(1) --netlist $$< --axes $(BUILD)/axes --cache $(BUILD)/devices --out $(BUILD)/lib/$(1)
+	@touch $$@
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call fragment_rule,$(corner),$(cell)))))
+
+$(BUILD)/lib/%/header.lib: $(STAMP) | $(NUVTRO)
 	@mkdir -p $(dir $@)
-	$(NUVTRO) header --corner tt --library $(LIBRARY) --out $@
+	$(NUVTRO) header --corner $* --library $(call library,$*) --out $@
 
 # A cell that misses leaves a .miss file and no fragment, so the merge leaves it out.
 # merge: header, the fragments' templates once each, then the cells
@@ -63,15 +83,18 @@ define merge
 	  grep -hv '^    lu_table_template (' $(2); echo "}"; } > $@
 endef
 
-CELL_LIBS = $(filter-out %/header.lib,$(wildcard $(BUILD)/lib/tt/*.lib))
-$(BUILD)/lib/$(LIBRARY).lib: $(BUILD)/lib/tt/header.lib $(FRAGMENTS)
-	$(call merge,$<,$(CELL_LIBS))
-	@for miss in $(wildcard $(BUILD)/lib/tt/*.miss); do echo "left out: $$(cat $$miss)"; done
-
-# The committed sample holds two cells, so that a diff of it stays readable.
+# The committed samples hold two cells, so that a diff of them stays readable.
 SAMPLE_CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__nand2_1
-$(BUILD)/lib/sample/$(LIBRARY).lib: $(BUILD)/lib/tt/header.lib $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/lib/tt/$(cell).done)
-	$(call merge,$<,$(wildcard $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/lib/tt/$(cell).lib)))
+
+define corner_rules
+$(BUILD)/lib/$(call library,$(1)).lib: $(BUILD)/lib/$(1)/header.lib $(foreach cell,$(CELLS),$(BUILD)/lib/$(1)/$(cell).done)
+	$$(call merge,$$<,$$(filter-out %/header.lib,$$(wildcard $(BUILD)/lib/$(1)/*.lib)))
+	@for miss in $$(wildcard $(BUILD)/lib/$(1)/*.miss); do echo "left out: $$$$(cat $$$$miss)"; done
+
+$(BUILD)/lib/sample/$(call library,$(1)).lib: $(BUILD)/lib/$(1)/header.lib $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/lib/$(1)/$(cell).done)
+	$$(call merge,$$<,$$(wildcard $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/lib/$(1)/$(cell).lib)))
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 # CHECKS
 
@@ -79,6 +102,10 @@ unseen: $(BUILD)/devices/tables.done
 	$(NUVTRO) unseen --points tests/cases/unseen_points.csv --cache $(BUILD)/devices --out $(BUILD)/unseen
 
 # The chain is a score. It fails on a tool that crashes or prints what it cannot read, never on its errors.
+# Derates of every shift library against tt, by the rules of shift physics
+physics: $(LIBRARIES) | $(NUVTRO)
+	$(NUVTRO) physics --lib-dir $(BUILD)/lib --library $(LIBRARY) --netlists $(BUILD)/netlist/tt --out $(BUILD)/physics
+
 chain: $(BUILD)/lib/$(LIBRARY).lib
 	$(NUVTRO) chain --lib $< --netlists $(BUILD)/netlist/tt --case tests/cases/chain --out $(BUILD)/chain
 
@@ -125,13 +152,18 @@ test:
 	$(call timed,characterisation,$(MAKE) --no-print-directory all)
 	$(call timed,unit and integration tests,cargo test --release --locked)
 	$(call timed,unseen points,$(MAKE) --no-print-directory unseen)
+	$(call timed,shift physics,$(MAKE) --no-print-directory physics)
 	$(call timed,chain score,$(MAKE) --no-print-directory chain)
 	$(call timed,signoff,signoff run signoff/nuvtro.toml)
 	$(call timed,reference histograms,$(MAKE) --no-print-directory reference)
 	$(call timed,pending list,$(NUVTRO) pending signoff/pending)
 
 samples: all
-	{ echo "/* Generated by 'make samples' from nuvtro's characterisation at tt; do not edit. */"; cat $(BUILD)/lib/sample/$(LIBRARY).lib; } > lib/$(LIBRARY).lib
+	for corner in tt tt_vtp_p80; do \
+	  name=$(LIBRARY)$$(echo $$corner | sed 's/^tt//'); \
+	  { echo "/* Generated by 'make samples' from nuvtro's characterisation at $$corner; do not edit. */"; \
+	    cat $(BUILD)/lib/sample/$$name.lib; } > lib/$$name.lib; \
+	done
 
 clean:
 	rm -rf $(BUILD)

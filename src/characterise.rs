@@ -241,6 +241,7 @@ pub struct ArcTables {
 /// Worst midpoint miss left when refinement gives up.
 #[derive(Clone, Debug)]
 pub struct RefineMiss {
+    pub corner: usize, // index into the corners refined together
     pub figure: &'static str,
     pub slew: f64,
     pub load: f64,
@@ -264,31 +265,42 @@ impl RefineMiss {
     }
 }
 
+/// Tables of one arc, one per corner refined together, all on the same axes.
 pub enum Refined {
-    Done(ArcTables),
-    Missed(ArcTables, RefineMiss),
+    Done(Vec<ArcTables>),
+    Missed(Vec<ArcTables>, RefineMiss),
 }
 
-fn key(slew: f64, load: f64) -> (u64, u64) {
+pub fn key(slew: f64, load: f64) -> (u64, u64) {
     (slew.to_bits(), load.to_bits())
 }
 
-pub fn refine(setup: &Setup, arc: &Arc, slews: &[f64], loads: &[f64]) -> Result<Refined> {
-    let label = format!("{} {}->{}", setup.bench.cell, arc.input, arc.output);
-    refine_with(&label, arc, slews, loads, |s, l| setup.point(arc, s, l))
+/// Refines one arc over several corners at once. A midpoint that misses at any corner joins
+/// the axis of every corner, so the corners share their axes and derates divide entry by entry.
+pub fn refine(setups: &[Setup], arc: &Arc, slews: &[f64], loads: &[f64]) -> Result<Refined> {
+    let Some(first) = setups.first() else {
+        bail!("{}->{}: no corner to refine", arc.input, arc.output);
+    };
+    let label = format!("{} {}->{}", first.bench.cell, arc.input, arc.output);
+    refine_with(&label, arc, slews, loads, setups.len(), |corner, s, l| setups[corner].point(arc, s, l))
 }
 
-/// Refinement over any point function, so that its passes can be tested on known tables.
+/// Refinement over any point function of (corner, slew, load), so that its passes can be tested
+/// on known tables.
 pub fn refine_with(
     label: &str,
     arc: &Arc,
     slews: &[f64],
     loads: &[f64],
-    point: impl Fn(f64, f64) -> Result<PointResult> + Sync,
+    corners: usize,
+    point: impl Fn(usize, f64, f64) -> Result<PointResult> + Sync,
 ) -> Result<Refined> {
+    if corners == 0 {
+        bail!("{label}: no corner to refine");
+    }
     let mut slews = slews.to_vec();
     let mut loads = loads.to_vec();
-    let mut done: BTreeMap<(u64, u64), PointResult> = BTreeMap::new();
+    let mut done: Vec<BTreeMap<(u64, u64), PointResult>> = vec![BTreeMap::new(); corners];
 
     let mut pass = 0;
     loop {
@@ -298,70 +310,86 @@ pub fn refine_with(
         let mid = |axis: &[f64]| -> Vec<f64> { axis.windows(2).map(|w| 0.5 * (w[0] + w[1])).collect() };
         let mid_slews = mid(&slews);
         let mid_loads = mid(&loads);
-        let mut wanted: Vec<(f64, f64)> = Vec::new();
-        for &s in slews.iter().chain(&mid_slews) {
-            for &l in loads.iter().chain(&mid_loads) {
-                if !done.contains_key(&key(s, l)) {
-                    wanted.push((s, l));
+        let mut wanted: Vec<(usize, f64, f64)> = Vec::new();
+        for (corner, known) in done.iter().enumerate() {
+            for &s in slews.iter().chain(&mid_slews) {
+                for &l in loads.iter().chain(&mid_loads) {
+                    if !known.contains_key(&key(s, l)) {
+                        wanted.push((corner, s, l));
+                    }
                 }
             }
         }
-        eprintln!("nuvtro: {label} pass {pass}: {}x{} grid, {} new points", slews.len(), loads.len(), wanted.len());
-        let results: Vec<Result<PointResult>> = wanted.par_iter().map(|&(s, l)| point(s, l)).collect();
-        for (&(s, l), r) in wanted.iter().zip(results) {
-            done.insert(key(s, l), r?);
+        eprintln!(
+            "nuvtro: {label} pass {pass}: {}x{} grid, {} new points over {corners} corners",
+            slews.len(),
+            loads.len(),
+            wanted.len()
+        );
+        let results: Vec<Result<PointResult>> = wanted.par_iter().map(|&(c, s, l)| point(c, s, l)).collect();
+        for (&(c, s, l), r) in wanted.iter().zip(results) {
+            done[c].insert(key(s, l), r?);
         }
 
-        let tables: [Vec<Vec<f64>>; 4] = std::array::from_fn(|f| {
-            slews.iter().map(|&s| loads.iter().map(|&l| done[&key(s, l)].figures()[f]).collect()).collect()
-        });
-
-        // midpoint test
+        // midpoint test at every corner
         let mut new_slews: Vec<f64> = Vec::new();
         let mut new_loads: Vec<f64> = Vec::new();
         let mut worst: Option<(f64, RefineMiss)> = None;
-        let mut check = |s: f64, l: f64, slew_mid: bool, load_mid: bool| {
-            let simulated = done[&key(s, l)].figures();
-            for f in 0..4 {
-                let interpolated = bilinear(&slews, &loads, &tables[f], s, l);
-                if misses(simulated[f], interpolated) {
-                    // A centre that misses where an edge midpoint beside it already refines
-                    // an axis is left to that axis.
-                    let centre_covered = slew_mid && load_mid && (new_slews.contains(&s) || new_loads.contains(&l));
-                    if slew_mid && !centre_covered && !new_slews.contains(&s) {
-                        new_slews.push(s);
-                    }
-                    if load_mid && !centre_covered && !new_loads.contains(&l) {
-                        new_loads.push(l);
-                    }
-                    let excess = (interpolated - simulated[f]).abs()
-                        / (REFINE_PERCENT / 100.0 * simulated[f].abs()).max(REFINE_PS * 1e-12);
-                    if worst.as_ref().is_none_or(|(e, _)| excess > *e) {
-                        worst = Some((excess, RefineMiss { figure: FIGURES[f], slew: s, load: l, simulated: simulated[f], interpolated }));
+        let mut tables_of_corners = Vec::with_capacity(corners);
+        for (corner, known) in done.iter().enumerate() {
+            let tables: [Vec<Vec<f64>>; 4] = std::array::from_fn(|f| {
+                slews.iter().map(|&s| loads.iter().map(|&l| known[&key(s, l)].figures()[f]).collect()).collect()
+            });
+            let mut check = |s: f64, l: f64, slew_mid: bool, load_mid: bool| {
+                let simulated = known[&key(s, l)].figures();
+                for f in 0..4 {
+                    let interpolated = bilinear(&slews, &loads, &tables[f], s, l);
+                    if misses(simulated[f], interpolated) {
+                        // A centre that misses where an edge midpoint beside it already refines
+                        // an axis is left to that axis.
+                        let centre_covered = slew_mid && load_mid && (new_slews.contains(&s) || new_loads.contains(&l));
+                        if slew_mid && !centre_covered && !new_slews.contains(&s) {
+                            new_slews.push(s);
+                        }
+                        if load_mid && !centre_covered && !new_loads.contains(&l) {
+                            new_loads.push(l);
+                        }
+                        let excess = (interpolated - simulated[f]).abs()
+                            / (REFINE_PERCENT / 100.0 * simulated[f].abs()).max(REFINE_PS * 1e-12);
+                        if worst.as_ref().is_none_or(|(e, _)| excess > *e) {
+                            let miss = RefineMiss { corner, figure: FIGURES[f], slew: s, load: l, simulated: simulated[f], interpolated };
+                            worst = Some((excess, miss));
+                        }
                     }
                 }
+            };
+            for &s in &mid_slews {
+                for &l in &loads {
+                    check(s, l, true, false);
+                }
             }
-        };
-        for &s in &mid_slews {
-            for &l in &loads {
-                check(s, l, true, false);
+            for &s in &slews {
+                for &l in &mid_loads {
+                    check(s, l, false, true);
+                }
             }
-        }
-        for &s in &slews {
-            for &l in &mid_loads {
-                check(s, l, false, true);
+            for &s in &mid_slews {
+                for &l in &mid_loads {
+                    check(s, l, true, true);
+                }
             }
-        }
-        for &s in &mid_slews {
-            for &l in &mid_loads {
-                check(s, l, true, true);
-            }
+            tables_of_corners.push(ArcTables {
+                arc: arc.clone(),
+                slews: slews.clone(),
+                loads: loads.clone(),
+                values: tables,
+                passes: pass,
+            });
         }
 
-        let result = ArcTables { arc: arc.clone(), slews: slews.clone(), loads: loads.clone(), values: tables, passes: pass };
         match worst {
-            None => return Ok(Refined::Done(result)),
-            Some((_, miss)) if pass > REFINE_PASSES => return Ok(Refined::Missed(result, miss)),
+            None => return Ok(Refined::Done(tables_of_corners)),
+            Some((_, miss)) if pass > REFINE_PASSES => return Ok(Refined::Missed(tables_of_corners, miss)),
             Some(_) => {
                 slews.extend(new_slews);
                 loads.extend(new_loads);
@@ -370,6 +398,31 @@ pub fn refine_with(
             }
         }
     }
+}
+
+/// Tables of one arc on given axes, from points already simulated where they hold the key and
+/// from new runs elsewhere.
+pub fn grid_tables(
+    label: &str,
+    arc: &Arc,
+    slews: &[f64],
+    loads: &[f64],
+    known: &BTreeMap<(u64, u64), PointResult>,
+    point: impl Fn(f64, f64) -> Result<PointResult> + Sync,
+) -> Result<(ArcTables, usize)> {
+    let wanted: Vec<(f64, f64)> =
+        slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).filter(|&(s, l)| !known.contains_key(&key(s, l))).collect();
+    eprintln!("nuvtro: {label}: {}x{} grid, {} points to simulate", slews.len(), loads.len(), wanted.len());
+    let results: Vec<Result<PointResult>> = wanted.par_iter().map(|&(s, l)| point(s, l)).collect();
+    let mut points = known.clone();
+    for (&(s, l), r) in wanted.iter().zip(results) {
+        points.insert(key(s, l), r?);
+    }
+    let values: [Vec<Vec<f64>>; 4] = std::array::from_fn(|f| {
+        slews.iter().map(|&s| loads.iter().map(|&l| points[&key(s, l)].figures()[f]).collect()).collect()
+    });
+    let tables = ArcTables { arc: arc.clone(), slews: slews.to_vec(), loads: loads.to_vec(), values, passes: 0 };
+    Ok((tables, wanted.len()))
 }
 
 // OUTPUT PULL-UP
@@ -498,8 +551,8 @@ mod tests {
         assert!(misses(10e-12, 10.81e-12));
     }
 
-    fn uniform(delay: impl Fn(f64, f64) -> f64 + Sync) -> impl Fn(f64, f64) -> Result<PointResult> + Sync {
-        move |s, l| {
+    fn uniform(delay: impl Fn(f64, f64) -> f64 + Sync) -> impl Fn(usize, f64, f64) -> Result<PointResult> + Sync {
+        move |_, s, l| {
             let d = delay(s, l);
             let edge = EdgeResult { delay: d, transition: d };
             Ok(PointResult { rise: edge, fall: edge })
@@ -513,10 +566,10 @@ mod tests {
     #[test]
     fn bilinear_table_holds_at_the_first_pass() {
         let f = uniform(|s, l| 10e-12 + 0.3 * s + 2e3 * l + 1e14 * s * l);
-        match refine_with("test", &arc(), &[10e-12, 50e-12, 200e-12], &[1e-15, 5e-15, 20e-15], f).unwrap() {
+        match refine_with("test", &arc(), &[10e-12, 50e-12, 200e-12], &[1e-15, 5e-15, 20e-15], 1, f).unwrap() {
             Refined::Done(t) => {
-                assert_eq!(t.passes, 1);
-                assert_eq!(t.slews.len(), 3);
+                assert_eq!(t[0].passes, 1);
+                assert_eq!(t[0].slews.len(), 3);
             }
             Refined::Missed(..) => panic!("a bilinear table needs no refinement"),
         }
@@ -526,11 +579,11 @@ mod tests {
     fn curved_table_gains_points_until_it_holds() {
         // quadratic in slew: the midpoint error is a quarter of the interval squared times the curvature
         let f = uniform(|s, _| 20e-12 + 4e8 * s * s);
-        match refine_with("test", &arc(), &[0.0, 100e-12, 200e-12], &[1e-15, 2e-15], f).unwrap() {
+        match refine_with("test", &arc(), &[0.0, 100e-12, 200e-12], &[1e-15, 2e-15], 1, f).unwrap() {
             Refined::Done(t) => {
-                assert!(t.passes > 1 && t.passes <= REFINE_PASSES + 1, "{}", t.passes);
-                assert!(t.slews.len() > 3);
-                assert_eq!(t.loads.len(), 2);
+                assert!(t[0].passes > 1 && t[0].passes <= REFINE_PASSES + 1, "{}", t[0].passes);
+                assert!(t[0].slews.len() > 3);
+                assert_eq!(t[0].loads.len(), 2);
             }
             Refined::Missed(_, m) => panic!("missed {m:?}"),
         }
@@ -540,19 +593,19 @@ mod tests {
     fn table_still_missing_after_the_last_pass_is_left_out() {
         // a step at 1 ps cannot be held by bilinear interpolation within four passes
         let f = uniform(|s, _| if s < 1e-12 { 10e-12 } else { 60e-12 });
-        match refine_with("test", &arc(), &[0.0, 100e-12], &[1e-15, 2e-15], f).unwrap() {
+        match refine_with("test", &arc(), &[0.0, 100e-12], &[1e-15, 2e-15], 1, f).unwrap() {
             Refined::Missed(t, m) => {
-                assert_eq!(t.passes, REFINE_PASSES + 1);
+                assert_eq!(t[0].passes, REFINE_PASSES + 1);
                 assert!(misses(m.simulated, m.interpolated));
             }
-            Refined::Done(t) => panic!("a step held after {} passes", t.passes),
+            Refined::Done(t) => panic!("a step held after {} passes", t[0].passes),
         }
     }
 
     /// Flat tables (cell_rise 100, rise_transition 50, cell_fall 80, fall_transition 30 ps) with one
     /// figure raised at slew 50 ps on every load and another raised at load 5 fF on every slew.
-    fn ridges(along_slew: (usize, f64), along_load: (usize, f64)) -> impl Fn(f64, f64) -> Result<PointResult> + Sync {
-        move |s, l| {
+    fn ridges(along_slew: (usize, f64), along_load: (usize, f64)) -> impl Fn(usize, f64, f64) -> Result<PointResult> + Sync {
+        move |_, s, l| {
             let mut ps = [100.0, 50.0, 80.0, 30.0];
             if (s - 50e-12).abs() < 1e-15 {
                 ps[along_slew.0] += along_slew.1;
@@ -583,25 +636,83 @@ mod tests {
             (ridges((3, 8.0), (0, 12.0)), "slew 0.0475 ns, load 0.00100 pF"),
         ];
         for (point, place) in cases {
-            match refine_with("test", &arc, &slews, &loads, point).unwrap() {
+            match refine_with("test", &arc, &slews, &loads, 1, point).unwrap() {
                 Refined::Missed(tables, miss) => {
-                    assert_eq!(tables.passes, REFINE_PASSES + 1);
+                    assert_eq!(tables[0].passes, REFINE_PASSES + 1);
                     assert_eq!(
                         miss.line("cell", &arc, "tt"),
                         format!("cell A->Y fall_transition at tt: bilinear 34.000 ps against 30.000 ps simulated at {place} after 4 passes")
                     );
                 }
-                Refined::Done(t) => panic!("ridges held after {} passes", t.passes),
+                Refined::Done(t) => panic!("ridges held after {} passes", t[0].passes),
             }
         }
     }
 
     #[test]
     fn failed_point_fails_the_refinement() {
-        let f = |s: f64, _: f64| -> Result<PointResult> {
-            if s > 50e-12 { bail!("crossing never happens") } else { uniform(|_, _| 1e-11)(s, 0.0) }
+        let f = |c: usize, s: f64, _: f64| -> Result<PointResult> {
+            if s > 50e-12 { bail!("crossing never happens") } else { uniform(|_, _| 1e-11)(c, s, 0.0) }
         };
-        assert!(refine_with("test", &arc(), &[10e-12, 100e-12], &[1e-15, 2e-15], f).is_err());
+        assert!(refine_with("test", &arc(), &[10e-12, 100e-12], &[1e-15, 2e-15], 1, f).is_err());
+    }
+
+    #[test]
+    fn corners_refined_together_share_their_axes() {
+        // Corner 0 is bilinear and holds at once, corner 1 curves in slew and needs more slews.
+        let f = |corner: usize, s: f64, l: f64| {
+            let d = if corner == 0 { 10e-12 + 0.3 * s + 2e3 * l } else { 20e-12 + 4e8 * s * s + 2e3 * l };
+            let edge = EdgeResult { delay: d, transition: d };
+            Ok(PointResult { rise: edge, fall: edge })
+        };
+        match refine_with("test", &arc(), &[0.0, 100e-12, 200e-12], &[1e-15, 2e-15], 2, f).unwrap() {
+            Refined::Done(t) => {
+                assert_eq!(t.len(), 2);
+                assert!(t[0].slews.len() > 3);
+                assert_eq!((&t[0].slews, &t[0].loads), (&t[1].slews, &t[1].loads));
+                let last = t[0].slews.len() - 1;
+                assert!((t[0].values[0][last][1] - (10e-12 + 0.3 * 200e-12 + 2e3 * 2e-15)).abs() < 1e-18);
+                assert!((t[1].values[0][last][1] - (20e-12 + 4e8 * 4e-20 + 2e3 * 2e-15)).abs() < 1e-18);
+            }
+            Refined::Missed(_, m) => panic!("missed {m:?}"),
+        }
+    }
+
+    #[test]
+    fn worst_miss_names_its_corner_in_either_order() {
+        // The same two ridges as above, one at each corner: fall_transition misses worst at
+        // whichever corner carries it.
+        for (worst_corner, ridge_at_0, ridge_at_1) in [(1, (0, 12.0), (3, 8.0)), (0, (3, 8.0), (0, 12.0))] {
+            let at_0 = ridges(ridge_at_0, (1, 0.0));
+            let at_1 = ridges(ridge_at_1, (1, 0.0));
+            let point = |c: usize, s: f64, l: f64| if c == 0 { at_0(c, s, l) } else { at_1(c, s, l) };
+            match refine_with("test", &arc(), &[10e-12, 90e-12], &[1e-15, 9e-15], 2, point).unwrap() {
+                Refined::Missed(tables, miss) => {
+                    assert_eq!(tables.len(), 2);
+                    assert_eq!(miss.corner, worst_corner);
+                    assert_eq!(miss.figure, "fall_transition");
+                }
+                Refined::Done(_) => panic!("ridges held"),
+            }
+        }
+    }
+
+    #[test]
+    fn no_corner_fails() {
+        assert!(refine_with("test", &arc(), &[10e-12, 100e-12], &[1e-15, 2e-15], 0, uniform(|_, _| 1e-11)).is_err());
+    }
+
+    #[test]
+    fn grid_tables_simulate_only_what_is_missing() {
+        let mut known = BTreeMap::new();
+        let edge = EdgeResult { delay: 1e-9, transition: 1e-9 };
+        known.insert(key(10e-12, 1e-15), PointResult { rise: edge, fall: edge });
+        let linear = uniform(|s, l| s + l * 1e3);
+        let (tables, simulated) =
+            grid_tables("test", &arc(), &[10e-12, 20e-12], &[1e-15, 2e-15, 3e-15], &known, |s, l| linear(0, s, l)).unwrap();
+        assert_eq!(simulated, 5);
+        assert_eq!(tables.values[0][0][0], 1e-9);
+        assert!((tables.values[2][1][2] - (20e-12 + 3e-12)).abs() < 1e-24);
     }
 
     #[test]

@@ -3,7 +3,8 @@ use std::path::{Path, PathBuf};
 
 use crate::bail;
 use crate::bench::{self, Bench, Thresholds};
-use crate::characterise::{self, Arc, Driver, Refined, Setup};
+use crate::axes;
+use crate::characterise::{self, Arc, ArcTables, Driver, Refined, Setup};
 use crate::circuit::{Geometry, Models};
 use crate::device;
 use crate::error::{Context, Result};
@@ -80,7 +81,6 @@ pub fn cell_of(netlist: &Path) -> Result<String> {
 
 /// What the results read from the kit and ngspice, one line each, for make's input stamp.
 pub fn fingerprint(kit: &Kit) -> Result<String> {
-    use sha2::{Digest, Sha256};
     let mut out = format!("models {}\n", device::kit_fingerprint(kit)?);
     for (name, path) in [
         ("cell_spice", kit.cell_spice()?),
@@ -89,8 +89,7 @@ pub fn fingerprint(kit: &Kit) -> Result<String> {
         ("verilog", kit.verilog()?),
     ] {
         let bytes = std::fs::read(&path).context(path.display())?;
-        let digest: String = Sha256::digest(&bytes).iter().map(|b| format!("{b:02x}")).collect();
-        out.push_str(&format!("{name} {digest}\n"));
+        out.push_str(&format!("{name} {}\n", digest(&bytes)));
     }
     Ok(out)
 }
@@ -154,20 +153,19 @@ fn ns_table(slews: &[f64], loads: &[f64], values: &[Vec<f64>]) -> liberty::Table
     }
 }
 
-/// Characterises one cell at one corner into `out/CELL.lib`, or leaves `out/CELL.miss`
-/// with the measured error when a table cannot be refined within bounds.
-pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, cache: &Path, out: &Path) -> Result<bool> {
-    let shipped = shipped_library(kit)?;
-    let header = Header::from_library(&shipped)?;
-    let shipped_cell = liberty::shipped_cell(&shipped, cell)?;
-    let driver = HeaderDriver(&header);
+pub fn digest(bytes: &[u8]) -> String {
+    use sha2::{Digest, Sha256};
+    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
+}
 
-    let models = models_for(&[(netlist.to_path_buf(), cell.to_string())], kit, cache)?;
+fn corner_setup<'a>(kit: &Kit, cell: &str, corner: &str, netlist: &Path, models: &'a Models, header: &Header, driver: &'a HeaderDriver) -> Result<Setup<'a>> {
     let bench = Bench::new(cell, corner, netlist, &kit.models_lib()?, device::SIM_OPTIONS)?;
-    let setup = Setup { bench, models: &models, thresholds: thresholds(&header), driver: &driver };
+    Ok(Setup { bench, models, thresholds: thresholds(header), driver })
+}
 
-    // truth table against the kit's Verilog model
-    let model = kit_model(kit, cell)?;
+/// Arcs of a cell from its DC truth table in the solver, which must equal the kit's Verilog model.
+fn checked_arcs(setup: &Setup, model: &verilog::Model) -> Result<Vec<Arc>> {
+    let cell = &setup.bench.cell;
     let inputs = model.inputs().to_vec();
     let outputs = model.outputs().to_vec();
     let logic: Vec<String> = setup.bench.logic_ports();
@@ -177,30 +175,159 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ca
         }
     }
     let mut table = Vec::new();
-    for (vector, expected) in verilog_table(&model)? {
+    for (vector, expected) in verilog_table(model)? {
         let got = setup.dc_outputs(&vector, &outputs)?;
         if got != expected {
-            bail!("{cell}: inputs {vector:?} give {got:?} in the solver, the kit's Verilog model says {expected:?}");
+            bail!(
+                "{cell} at {}: inputs {vector:?} give {got:?} in the solver, the kit's Verilog model says {expected:?}",
+                setup.bench.corner
+            );
         }
         table.push((vector, got));
     }
-    let arcs = characterise::find_arcs(&inputs, &outputs, &table)?;
-    eprintln!("nuvtro: {cell} at {corner}: {} arcs from the truth table", arcs.len());
+    characterise::find_arcs(&inputs, &outputs, &table)
+}
 
-    // timing tables
-    let mut refined = Vec::new();
+fn axes_file(axes: &Path, cell: &str) -> PathBuf {
+    axes.join(format!("{cell}.axes"))
+}
+
+fn points_file(axes: &Path, cell: &str, corner: &str) -> PathBuf {
+    axes.join(cell).join(format!("{corner}.points"))
+}
+
+fn miss_file(folder: &Path, cell: &str) -> PathBuf {
+    folder.join(format!("{cell}.miss"))
+}
+
+/// Refines the axes of every arc of a cell over several corners together into `out/CELL.axes`,
+/// keeping each corner's grid points in `out/CELL/CORNER.points`. A table that still misses
+/// leaves `out/CELL.miss` instead, and the cell is then left out at every corner.
+pub fn refine_axes(kit: &Kit, cell: &str, corners: &[String], netlists: &Path, cache: &Path, out: &Path) -> Result<bool> {
+    if corners.is_empty() {
+        bail!("axes: no corner given for {cell}");
+    }
+    let shipped = shipped_library(kit)?;
+    let header = Header::from_library(&shipped)?;
+    let shipped_cell = liberty::shipped_cell(&shipped, cell)?;
+    let driver = HeaderDriver(&header);
+    let model = kit_model(kit, cell)?;
+
+    let paths: Vec<(PathBuf, String)> = corners
+        .iter()
+        .map(|corner| {
+            Shift::from_corner(corner)?;
+            Ok((netlists.join(corner).join(format!("{cell}.spice")), cell.to_string()))
+        })
+        .collect::<Result<_>>()?;
+    let models = models_for(&paths, kit, cache)?;
+    let setups: Vec<Setup> = corners
+        .iter()
+        .zip(&paths)
+        .map(|(corner, (path, _))| corner_setup(kit, cell, corner, path, &models, &header, &driver))
+        .collect::<Result<_>>()?;
+
+    // one set of arcs at every corner
+    let arcs = checked_arcs(&setups[0], &model)?;
+    for setup in &setups[1..] {
+        if checked_arcs(setup, &model)? != arcs {
+            bail!("{cell}: the arcs at {} differ from those at {}", setup.bench.corner, corners[0]);
+        }
+    }
+    eprintln!("nuvtro: {cell}: {} arcs from the truth table, refined over {}", arcs.len(), corners.join(" "));
+
+    let mut refined: Vec<Vec<ArcTables>> = vec![Vec::new(); corners.len()];
     for arc in &arcs {
         let (slews, loads) = shipped_grid(shipped_cell, arc)?;
-        match characterise::refine(&setup, arc, &slews, &loads)? {
-            Refined::Done(tables) => refined.push(tables),
+        match characterise::refine(&setups, arc, &slews, &loads)? {
+            Refined::Done(tables) => {
+                eprintln!(
+                    "nuvtro: {cell} {}->{}: {}x{} grid after {} passes",
+                    arc.input,
+                    arc.output,
+                    tables[0].slews.len(),
+                    tables[0].loads.len(),
+                    tables[0].passes
+                );
+                for (corner, t) in tables.into_iter().enumerate() {
+                    refined[corner].push(t);
+                }
+            }
             Refined::Missed(_, miss) => {
-                let text = miss.line(cell, arc, corner);
-                eprintln!("nuvtro: left out: {text}");
-                write_atomic(&out.join(format!("{cell}.miss")), &format!("{text}\n"))?;
-                let _ = std::fs::remove_file(out.join(format!("{cell}.lib")));
+                let text = miss.line(cell, arc, &corners[miss.corner]);
+                eprintln!("nuvtro: left out at every corner: {text}");
+                write_atomic(&miss_file(out, cell), &format!("{text}\n"))?;
+                let _ = std::fs::remove_file(axes_file(out, cell));
+                let _ = std::fs::remove_dir_all(out.join(cell));
                 return Ok(false);
             }
         }
+    }
+
+    for ((corner, (path, _)), tables) in corners.iter().zip(&paths).zip(&refined) {
+        let bytes = std::fs::read(path).context(path.display())?;
+        write_atomic(&points_file(out, cell, corner), &axes::write_points(cell, corner, &digest(&bytes), tables))?;
+    }
+    write_atomic(&axes_file(out, cell), &axes::write_axes(cell, corners, &refined[0]))?;
+    let _ = std::fs::remove_file(miss_file(out, cell));
+    Ok(true)
+}
+
+/// Characterises one cell at one corner on the axes that `refine_axes` left in `axes`, into
+/// `out/CELL.lib`. A cell whose axes missed leaves `out/CELL.miss` and no library.
+pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, axes_folder: &Path, cache: &Path, out: &Path) -> Result<bool> {
+    Shift::from_corner(corner)?;
+    if let Ok(text) = std::fs::read_to_string(miss_file(axes_folder, cell)) {
+        let line = format!("{cell} left out at {corner}, its axes missed: {}", text.trim());
+        eprintln!("nuvtro: {line}");
+        write_atomic(&miss_file(out, cell), &format!("{line}\n"))?;
+        let _ = std::fs::remove_file(out.join(format!("{cell}.lib")));
+        return Ok(false);
+    }
+    let axes_path = axes_file(axes_folder, cell);
+    let axes_text = std::fs::read_to_string(&axes_path).context(format!("axes of {cell}, {}", axes_path.display()))?;
+    let axes = axes::read_axes(&axes_text).context(axes_path.display())?;
+
+    let shipped = shipped_library(kit)?;
+    let header = Header::from_library(&shipped)?;
+    let shipped_cell = liberty::shipped_cell(&shipped, cell)?;
+    let driver = HeaderDriver(&header);
+    let models = models_for(&[(netlist.to_path_buf(), cell.to_string())], kit, cache)?;
+    let setup = corner_setup(kit, cell, corner, netlist, &models, &header, &driver)?;
+    let model = kit_model(kit, cell)?;
+    let inputs = model.inputs().to_vec();
+    let outputs = model.outputs().to_vec();
+    let arcs = checked_arcs(&setup, &model)?;
+    eprintln!("nuvtro: {cell} at {corner}: {} arcs from the truth table", arcs.len());
+    let mut named: Vec<(String, String)> = arcs.iter().map(|a| (a.input.clone(), a.output.clone())).collect();
+    named.sort();
+    if axes.keys().cloned().collect::<Vec<_>>() != named {
+        bail!("{cell}: {} holds axes of other arcs than the truth table gives", axes_path.display());
+    }
+
+    // points already simulated at this corner, when they come from this very netlist
+    let points_path = points_file(axes_folder, cell, corner);
+    let mut known = axes::Points::new();
+    if let Ok(text) = std::fs::read_to_string(&points_path) {
+        let (made_from, points) = axes::read_points(&text).context(points_path.display())?;
+        let bytes = std::fs::read(netlist).context(netlist.display())?;
+        if made_from == digest(&bytes) {
+            known = points;
+        } else {
+            eprintln!("nuvtro: {} was made from another netlist, so every point is simulated again", points_path.display());
+        }
+    }
+
+    // timing tables on the shared axes
+    let mut refined = Vec::new();
+    for arc in &arcs {
+        let name = (arc.input.clone(), arc.output.clone());
+        let (slews, loads) = &axes[&name];
+        let label = format!("{cell} at {corner} {}->{}", arc.input, arc.output);
+        let empty = BTreeMap::new();
+        let (tables, _) =
+            characterise::grid_tables(&label, arc, slews, loads, known.get(&name).unwrap_or(&empty), |s, l| setup.point(arc, s, l))?;
+        refined.push(tables);
     }
 
     // pin capacitance at the middle slew and load of the pin's own arc
@@ -274,17 +401,7 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ca
         pins,
     };
     write_atomic(&out.join(format!("{cell}.lib")), &liberty::write_cell(&written)?)?;
-    let _ = std::fs::remove_file(out.join(format!("{cell}.miss")));
-    for tables in &refined {
-        eprintln!(
-            "nuvtro: {cell} {}->{}: {}x{} grid after {} passes",
-            tables.arc.input,
-            tables.arc.output,
-            tables.slews.len(),
-            tables.loads.len(),
-            tables.passes
-        );
-    }
+    let _ = std::fs::remove_file(miss_file(out, cell));
     Ok(true)
 }
 

@@ -12,6 +12,7 @@ pub mod measure;
 pub mod liberty;
 pub mod bench;
 pub mod characterise;
+pub mod axes;
 pub mod unseen;
 pub mod pending;
 pub mod reference;

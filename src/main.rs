@@ -5,6 +5,7 @@ use clap::{Parser, Subcommand};
 
 use nuvtro::error::{Context, Result};
 use nuvtro::kit::Kit;
+use nuvtro::netlist::Shift;
 use nuvtro::{bail, chain, flow, pending, reference, unseen};
 
 #[derive(Parser)]
@@ -40,7 +41,22 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
-    /// Characterise one cell at one corner into OUT/CELL.lib
+    /// Refine the axes of a cell over several corners together into OUT/CELL.axes
+    Axes {
+        #[arg(long)]
+        cell: String,
+        /// Corners refined together, comma-separated (tt,tt_vtn_m80,...)
+        #[arg(long, value_delimiter = ',')]
+        corners: Vec<String>,
+        /// Folder of the netlists, read as NETLISTS/CORNER/CELL.spice
+        #[arg(long)]
+        netlists: PathBuf,
+        #[arg(long)]
+        cache: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Characterise one cell at one corner on its refined axes into OUT/CELL.lib
     Characterise {
         #[arg(long)]
         cell: String,
@@ -48,6 +64,9 @@ enum Command {
         corner: String,
         #[arg(long)]
         netlist: PathBuf,
+        /// Folder that 'nuvtro axes' wrote
+        #[arg(long)]
+        axes: PathBuf,
         #[arg(long)]
         cache: PathBuf,
         #[arg(long)]
@@ -115,14 +134,19 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Header { corner, library, out } => {
-            if corner != "tt" {
-                bail!("header: only the tt corner has a shipped header here, not '{corner}'");
-            }
+            // Every shift corner takes the tt header, under its own library name.
+            Shift::from_corner(&corner)?;
             flow::write_header(&Kit::from_env()?, &library, &out)
         }
-        Command::Characterise { cell, corner, netlist, cache, out } => {
+        Command::Axes { cell, corners, netlists, cache, out } => {
+            if flow::refine_axes(&Kit::from_env()?, &cell, &corners, &netlists, &cache, &out)? {
+                println!("nuvtro: axes of {cell} written to {}", out.join(format!("{cell}.axes")).display());
+            }
+            Ok(())
+        }
+        Command::Characterise { cell, corner, netlist, axes, cache, out } => {
             let kit = Kit::from_env()?;
-            if flow::characterise_cell(&kit, &cell, &corner, &netlist, &cache, &out)? {
+            if flow::characterise_cell(&kit, &cell, &corner, &netlist, &axes, &cache, &out)? {
                 println!("nuvtro: {cell} at {corner} written to {}", out.join(format!("{cell}.lib")).display());
             }
             Ok(())
