@@ -488,6 +488,36 @@ mod tests {
     use super::*;
 
     #[test]
+    fn cell_whose_axes_missed_is_left_out_at_every_corner() {
+        let dir = std::env::temp_dir().join(format!("nuvtro-flow-miss-{}", std::process::id()));
+        let (axes, out) = (dir.join("axes"), dir.join("lib"));
+        std::fs::create_dir_all(&axes).unwrap();
+        std::fs::create_dir_all(&out).unwrap();
+        let line = "cellx A->Y cell_rise at tt_vtn_p80: bilinear 34.000 ps against 30.000 ps simulated";
+        std::fs::write(axes.join("cellx.miss"), format!("{line}\n")).unwrap();
+        let kit = Kit::from_env().unwrap();
+        for corner in ["tt", "tt_vtn_m40", "tt_vtp_p80"] {
+            std::fs::write(out.join("cellx.lib"), "stale").unwrap();
+            let written = characterise_cell(&kit, "cellx", corner, &dir.join("absent.spice"), &axes, &dir, &out).unwrap();
+            assert!(!written);
+            assert!(!out.join("cellx.lib").exists());
+            let miss = std::fs::read_to_string(out.join("cellx.miss")).unwrap();
+            assert_eq!(miss, format!("cellx left out at {corner}, its axes missed: {line}\n"));
+        }
+        assert!(characterise_cell(&kit, "cellx", "nokit", &dir.join("absent.spice"), &axes, &dir, &out).is_err());
+        let no_axes = characterise_cell(&kit, "celly", "tt", &dir.join("absent.spice"), &axes, &dir, &out).unwrap_err();
+        assert!(no_axes.0.contains("axes of celly"), "{no_axes}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn axes_need_a_corner() {
+        let kit = Kit::from_env().unwrap();
+        let e = refine_axes(&kit, "cellx", &[], Path::new("."), Path::new("."), Path::new(".")).unwrap_err();
+        assert!(e.0.contains("no corner"), "{e}");
+    }
+
+    #[test]
     fn ten_significant_digits() {
         assert_eq!(significant(0.053132900000000004), 0.0531329);
         assert_eq!(significant(0.08780344999999999), 0.08780345);

@@ -39,11 +39,18 @@ Note that the truncation-error test allows a charge error of 1e-20 C a step besi
 
 - The truth table comes from DC runs of the solver and must equal the kit's Verilog model. Each arc takes the one side-input state that sensitises it, and its timing_sense follows from the table.
 - Input edges follow the header's `normalized_driver_waveform`. Delay runs between the 50 % crossings, and transition is the output's 20 to 80 % time times `slew_derate_from_library`, all read from the shipped tt header.
-- The index grids start from the shipped cell_rise index of the same arc. Every interval midpoint along each axis and every centre is simulated. A midpoint that misses bilinear interpolation by more than 2 % or 0.8 ps joins its axis, for at most four added passes. A centre miss refines only an axis that its neighbours do not already refine. An arc that still misses leaves its cell out of the library, with its error in `CELL.miss`.
+- The index grids start from the shipped cell_rise index of the same arc. Every interval midpoint along each axis and every centre is simulated. A midpoint that misses bilinear interpolation by more than 2 % or 0.8 ps joins its axis, for at most four added passes. A centre miss refines only an axis that its neighbours do not already refine.
+- The grids are refined once per cell, over tt and the four ±80 mV corners together (`nuvtro axes`). A midpoint that misses at any of the five corners joins the axis of all of them, and the axes go to `build/axes/CELL.axes`. Every corner of the cell is then simulated on exactly those axes, so a derate divides entry by entry. The ±40 mV corners are simulated on the grid alone, and the five refined corners reuse the grid points that refinement left in `build/axes/CELL/CORNER.points` when these come from the same netlist. An arc that still misses after the last pass leaves its cell out at every corner, with its error in `CELL.miss`.
 - Pin capacitance is measured on each edge of the pin, as described below. `capacitance` is the mean of rise_capacitance and fall_capacitance.
 - Non-numeric attributes (pg_pin groups, always_on, cell_footprint, power_down_function, function, is_isolation_cell, isolation_cell_enable_pin and isolation_cell_data_pin) are read from the shipped Liberty. The pull-up of each output is traced through the PFET channels of the netlist, series stacks included, to one supply port, which must be its related_power_pin. No table, capacitance or power value is taken from a shipped file.
 
-make merges the header and the cell fragments into `build/lib/nuvtro_tt_025C_1v80.lib`.
+make merges the header and the cell fragments of each corner into one library, `build/lib/nuvtro_tt_025C_1v80.lib` at tt and `build/lib/nuvtro_tt_025C_1v80_vtn_m80.lib` and so on at the eight shift corners. Each library is the shipped tt header under its own library name. Each (cell, corner) is a make target of its own.
+
+| Corner | Shift | Library |
+|---|---|---|
+| tt | none | nuvtro_tt_025C_1v80 |
+| tt_vtn_m80, tt_vtn_m40, tt_vtn_p40, tt_vtn_p80 | NFET −80, −40, +40, +80 mV | nuvtro_tt_025C_1v80_vtn_m80 and so on |
+| tt_vtp_m80, tt_vtp_m40, tt_vtp_p40, tt_vtp_p80 | PFET \|Vt\| −80, −40, +40, +80 mV | nuvtro_tt_025C_1v80_vtp_m80 and so on |
 
 ## Pin capacitance
 
