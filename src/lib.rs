@@ -17,5 +17,6 @@ pub mod pending;
 pub mod reference;
 pub mod flow;
 pub mod chain;
+pub mod physics;
 
 pub use error::{Context, Error, Result};

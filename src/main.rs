@@ -5,7 +5,7 @@ use clap::{Parser, Subcommand};
 
 use nuvtro::error::{Context, Result};
 use nuvtro::kit::Kit;
-use nuvtro::{bail, chain, flow, pending, reference, unseen};
+use nuvtro::{bail, chain, flow, pending, physics, reference, unseen};
 
 #[derive(Parser)]
 #[command(name = "nuvtro", about = "Threshold-shift ageing views of sky130_fd_sc_hd cells")]
@@ -85,6 +85,17 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// Derates of every arc at the eight shift corners against the shift-physics rules
+    Physics {
+        #[arg(long)]
+        lib_dir: PathBuf,
+        #[arg(long)]
+        library: String,
+        #[arg(long)]
+        netlists: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Print a fingerprint of the kit files and the ngspice that results depend on
     Fingerprint,
     /// Error statistics per arc class from signoff's reference table against the kit's tt tables
@@ -140,6 +151,12 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", chain::summary(&rows)?);
             println!("table written to {}", out.join("chain.csv").display());
             Ok(())
+        }
+        Command::Physics { lib_dir, library, netlists, out } => {
+            let check = physics::run(&lib_dir, &library, &netlists, &out)?;
+            print!("{}", physics::summary(&check));
+            println!("table written to {}", check.csv.display());
+            check.verdict()
         }
         Command::Fingerprint => {
             print!("{}", flow::fingerprint(&Kit::from_env()?)?);
