@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. A row whose part is not built yet names the pending row that stands for it.
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. A row whose part is not built yet names the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - A shift-physics rule that a PFET shift always slows the pull-up edge more fails correct multi-stage cells and slow-slew entries.
      - high
      - Edge rule on single-stage arcs at the fastest slew and middle load only. Multi-stage cells judged by the mean of rise and fall.
-     - Not built yet: ``faults:shift_wrong_device_type``, ``faults:shift_sign_inverted`` and the shift corner rows.
+     - ``nuvtro physics`` (``make physics``) in CI on the nine libraries, its tests in ``src/physics.rs`` and ``tests/physics.rs``, and signoff's faults check with shift_wrong_device_type and shift_sign_inverted.
    * - R3
      - Solver error and Liberty interpolation error each took the whole 5 % or 2 ps, so a table could fail between grid points.
      - high
@@ -40,7 +40,7 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - R6
      - The locked pending list, with no tt library, made signoff error, and a corner without a library left rows under which nothing failed.
      - medium
-     - The first landing writes a tt library with cells. ``*/CORNER/present`` rows are dropped while their corner has no library.
+     - The first landing writes a tt library with cells. ``*/CORNER/present`` rows are dropped while their corner has no library, and are restored, narrowed to the cells still missing (dfxtp_1), once it has one.
      - ``signoff run signoff/nuvtro.toml`` in CI.
    * - R7
      - The CI ring set left out the rings that the derate Tcl, sensitivities and ranking read.
@@ -100,13 +100,13 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - E1
      - Each cell and shift is refined on its own, so the shift libraries get other axes (clkinvkapwr_1 A→Y is 13×15 at tt, 14×16 at tt_vtp_p80 and 13×14 at tt_vtn_p80 in the review's runs), and derates cannot divide entry by entry.
      - high
-     - Not built yet. Shift corners must refine once per cell over tt and the ±80 mV corners and run every shift on those axes, and a cell that misses at one corner is left out at every corner.
-     - ``nuvtro:liberty:CORNER/present`` rows of the shift corners.
+     - ``nuvtro axes`` refines each arc once over tt and the four ±80 mV corners together. A midpoint that misses at any of the five joins the axis of all, which gives the union of what each corner needs and also holds every midpoint at all five on the final grid. Every corner is then simulated on those axes. An axes miss leaves the cell out at every corner.
+     - ``corners_refined_together_share_their_axes`` and ``worst_miss_names_its_corner_in_either_order`` in ``src/characterise.rs``, ``cell_whose_axes_missed_is_left_out_at_every_corner`` in ``src/flow.rs``, the axes test of ``nuvtro physics``, and signoff's arcs check at the nine corners in CI.
    * - E2
      - Characterisation costs more than the plan's 4 core-minutes: clkinvkapwr_1 took 10.8 to 20.7 CPU-seconds an arc and corner, nand2_1 29 s at tt, so eight cells at nine corners would pass the CI budget.
      - medium
-     - Not built yet. Shift corners on the shared axes of E1 simulate only the grid, and the budget is recorded again from the per-step times that ``make test`` prints.
-     - CI step times (characterisation 21 s on 2 cores for the two cells at tt).
+     - The ±40 mV corners are simulated on the shared axes of E1 alone, and the five refined corners reuse the grid points that refinement made. Characterisation still costs far more than the plan's 4 core-minutes: 1135 s on 2 cores for seven cells at nine corners, and the whole CI 39 min, in the run of cb75fd5. The fresh review simulated every midpoint and centre of the written grids at the four ±40 mV corners (20,832 points). None missed 2 % or 0.8 ps, and the worst came to 0.970 of that bound.
+     - CI step times printed by ``make test``, and signoff's arcs check between grid points at all nine corners.
    * - E3
      - Stamps named by the source hash piled up, so going back to earlier sources found an old stamp and kept results made by other sources.
      - medium
@@ -125,7 +125,7 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - E6
      - ngspice cost is set by sessions (8.8 CPU-seconds to load the models) more than by transients, so grouping the unseen points by cell, corner and output grows with the cells.
      - low
-     - No change yet: the gate takes 160 s on 2 cores for 18 sessions. One session a cell with the shift sources altered reproduced a separate corner exactly in the review, and is the way to grow.
+     - Not taken up. The unseen list did not grow with the shift corners, because its 726 points already span nine shifts. The gate took 281 s on 2 cores, 266 s of it in ngspice, in the run of cb75fd5. One session a cell with the shift sources altered remains the way to grow.
      - Unseen-point timing line in CI.
    * - F1
      - lpflow_isobufsrc_2 pulls X up through two PFETs in series (SLEEP, then the inverted A). The pull-up trace looked only at PFETs that touch the output, so the cell stopped with "no PFET connects X to a supply".
@@ -155,5 +155,35 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - F6
      - The unseen list grows from 198 to 726 points in 63 ngspice sessions (seven cells at nine shifts), so the gate is the largest step after the build.
      - low
-     - No change. E6's one session a cell remains the way to grow, and the shift-corner work takes it up.
+     - No change, as for E6.
      - Unseen-point timing line in CI.
+   * - G1
+     - signoff's faults check copies the checkout, and make set ``CARGO_HOME`` inside the copy. cargo then saw every registry crate at a new path and rebuilt them all, 2 min 36 s for one fault on 6 cores.
+     - medium
+     - make and ``.ci/run`` export ``CARGO_HOME`` as the checkout's absolute path, and the copy inherits it, so only our crate is rebuilt (38 s on 2 cores). The README says to run signoff through make.
+     - The faults step of signoff in CI (147 s for the three faults in the run of cb75fd5).
+   * - G2
+     - The single source stamp remakes every result in a fault copy, because the patch changes the sources, so each fault would characterise every cell again.
+     - medium
+     - A fault build holds the stamp old (``make -o build/stamp/inputs``) and deletes the one target it must remake. Results take the binary as an order-only prerequisite, so the patched binary is built before them.
+     - signoff's faults check in CI. Each build log shows one cell at one corner remade.
+   * - G3
+     - The refined corners reused their grid points by the netlist's digest alone. A scratch patch that made every delay 1.5 times too long, built as a fault is, left clkinvkapwr_1 at tt_vtp_p80 byte-identical, so a fault in the solver, bench or measurement at tt or ±80 mV would have been hidden.
+     - medium
+     - The points file also carries the digest of the binary that made it, and points are reused only when both digests match.
+     - ``points_read_back_to_the_same_bits`` and ``garbled_points_fail`` in ``src/axes.rs``. The pfet_arc_rise_fall_swapped build in CI simulates every point again under its patched binary.
+   * - G4
+     - A netlist writer that shifts only the transistors whose gate is a port passed the shift-physics check. clkbufkapwr_8 at tt_vtn_p80 got 2 sources of 10, with derates 1.1406 (rise) and 0.9981 (fall) against the correct 1.0971 and 1.0274. The writer's tests covered nand2_1, an inverter and a fixture only.
+     - medium
+     - A test over every cell of the library at every shift corner requires one source of the corner's value, oriented to weaken the device, on each transistor of the shifted type, and none on the other type.
+     - ``every_transistor_of_the_shifted_type_gets_one_source`` in ``tests/netlist.rs``. It fails under both planted netlist faults and under the port-only writer, each tried once on a scratch edit.
+   * - G5
+     - The shift-physics rules break at slow slews and small loads of a correct build, where the tt delay is a few picoseconds or negative (80 edge-rule and 377 mean-rule entries over the whole grids; clkinvkapwr_4 at tt_vtn_p40, 1.5 ns and 0.5 fF, has a fall derate of −1.03). The middle point is taken on the refined axis, so a change of refinement moves the point that is judged.
+     - low
+     - None. The rules are judged where the plan places them, and hold there with the smallest margins 0.041 on the edge rule (clkinvkapwr_1 at tt_vtn_m40) and 0.0265 on the mean rule (clkbufkapwr_8 at tt_vtp_m40). Entries outside the derate Tcl's values belong to the study.
+     - ``nuvtro physics`` in CI. The scan of every grid point was a scratch run of the review and was not kept.
+   * - G6
+     - The plan's edge rule names the inverters and nand2_1 at positive shifts. The check takes single-stage arcs from the netlist's channel-connected region, which adds lpflow_isobufsrc_2 SLEEP→X, and applies the mirrored rule (below 1 and below the other edge) at negative shifts.
+     - low
+     - Kept, because it judges more arcs and corners by the same physics. Every rule holds on all eleven arcs at the eight shift corners.
+     - ``nuvtro physics`` in CI (128 rows in the run of cb75fd5). ``single_stage_arcs_of_kit_cells`` in ``tests/physics.rs`` and ``second_stage_is_not_single_stage`` in ``src/physics.rs``.

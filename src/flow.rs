@@ -158,6 +158,12 @@ pub fn digest(bytes: &[u8]) -> String {
     Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
 }
 
+/// Digest of the running nuvtro binary.
+pub fn binary_digest() -> Result<String> {
+    let path = std::env::current_exe().context("path of the running binary")?;
+    Ok(digest(&std::fs::read(&path).context(path.display())?))
+}
+
 fn corner_setup<'a>(kit: &Kit, cell: &str, corner: &str, netlist: &Path, models: &'a Models, header: &Header, driver: &'a HeaderDriver) -> Result<Setup<'a>> {
     let bench = Bench::new(cell, corner, netlist, &kit.models_lib()?, device::SIM_OPTIONS)?;
     Ok(Setup { bench, models, thresholds: thresholds(header), driver })
@@ -264,9 +270,11 @@ pub fn refine_axes(kit: &Kit, cell: &str, corners: &[String], netlists: &Path, c
         }
     }
 
+    let binary = binary_digest()?;
     for ((corner, (path, _)), tables) in corners.iter().zip(&paths).zip(&refined) {
         let bytes = std::fs::read(path).context(path.display())?;
-        write_atomic(&points_file(out, cell, corner), &axes::write_points(cell, corner, &digest(&bytes), tables))?;
+        let source = axes::Source { netlist: digest(&bytes), binary: binary.clone() };
+        write_atomic(&points_file(out, cell, corner), &axes::write_points(cell, corner, &source, tables))?;
     }
     write_atomic(&axes_file(out, cell), &axes::write_axes(cell, corners, &refined[0]))?;
     let _ = std::fs::remove_file(miss_file(out, cell));
@@ -305,16 +313,21 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ax
         bail!("{cell}: {} holds axes of other arcs than the truth table gives", axes_path.display());
     }
 
-    // points already simulated at this corner, when they come from this very netlist
+    // Points already simulated at this corner are taken only when this very netlist and
+    // binary made them, so a fault planted in the simulation path is never hidden by them.
     let points_path = points_file(axes_folder, cell, corner);
     let mut known = axes::Points::new();
     if let Ok(text) = std::fs::read_to_string(&points_path) {
         let (made_from, points) = axes::read_points(&text).context(points_path.display())?;
         let bytes = std::fs::read(netlist).context(netlist.display())?;
-        if made_from == digest(&bytes) {
+        let here = axes::Source { netlist: digest(&bytes), binary: binary_digest()? };
+        if made_from == here {
             known = points;
         } else {
-            eprintln!("nuvtro: {} was made from another netlist, so every point is simulated again", points_path.display());
+            eprintln!(
+                "nuvtro: {} was made from another netlist or binary, so every point is simulated again",
+                points_path.display()
+            );
         }
     }
 

@@ -10,10 +10,10 @@ Two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the tool, sweeps the device tables, writes the aged netlists and characterises the cells into `build/lib/nuvtro_tt_025C_1v80.lib` |
-| `make test` | the above, then the unit and integration tests, the unseen-point gate against ngspice, the five-stage chain score of OpenSTA against ngspice (`make chain`), `signoff run signoff/nuvtro.toml`, the error histograms and the pending list |
+| `make` | builds the tool, sweeps the device tables, writes the aged netlists and characterises the cells into one library per corner, `build/lib/nuvtro_tt_025C_1v80.lib` at tt and `build/lib/nuvtro_tt_025C_1v80_vtn_p80.lib` and so on at the eight shift corners |
+| `make test` | the above, then the unit and integration tests, the unseen-point gate against ngspice, the shift-physics check (`make physics`), the five-stage chain score of OpenSTA against ngspice (`make chain`), `signoff run signoff/nuvtro.toml` with its faults, the error histograms and the pending list |
 
-`make samples` renews the committed sample under `lib/`. `.ci/run` installs what the tests use and calls `make test`.
+`make samples` renews the committed samples under `lib/`, which hold two cells at tt and at tt_vtp_p80. `.ci/run` installs what the tests use and calls `make test`.
 
 `make reference` runs after signoff and draws the error histograms per arc class into `build/plots/` with matplotlib. matplotlib is installed by pip into `.venv` in the checkout (`make venv`, which `make test` and `.ci/run` call), without a cache, so it needs no HOME.
 
@@ -21,6 +21,8 @@ Two commands do everything on a fresh machine:
 
 The machine must provide ngspice 45, OpenSTA (`sta`), Yosys, a Rust toolchain, the sky130A kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off and is required: it reads the libraries with OpenSTA and Yosys, compares the tt library with the kit's tables and simulates the arcs again in ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`.
 
+Run signoff through `make signoff` or `make test`. Its faults check copies the checkout, and make exports `CARGO_HOME` as the checkout's own absolute path, so each copy rebuilds only our crate. A copy that takes a `CARGO_HOME` inside itself rebuilds every dependency, which takes minutes per fault.
+
 ## Status
 
-The tt library holds the seven combinational cells: sky130_fd_sc_hd__lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and nand2_1. The committed sample under `lib/` holds clkinvkapwr_1 and nand2_1 only. Everything not built yet, the shift corners and dfxtp_1 included, stands in `signoff/pending`. The design is in `doc/`, and the error against the kit's tables by arc class is in `doc/reference.md`.
+The libraries of all nine corners hold the seven combinational cells: sky130_fd_sc_hd__lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and nand2_1. Every corner of a cell shares its index axes, so a derate is one table entry over the same entry at tt. The committed samples under `lib/` hold clkinvkapwr_1 and nand2_1 only. Everything not built yet, dfxtp_1 at every corner included, stands in `signoff/pending`. The design is in `doc/`, and the error against the kit's tables by arc class is in `doc/reference.md`.

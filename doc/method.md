@@ -73,8 +73,10 @@ From stage 2 on, every stage is driven by a real gate output, and OpenSTA comes 
 
 - `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (726 points over the eleven arcs of the seven cells, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates.
 - `signoff run signoff/nuvtro.toml` reads the library with OpenSTA and Yosys, checks the logic, simulates arcs again on and between grid points, and takes the median error against the kit's tt tables.
+- `nuvtro physics` (`make physics`) reads the nine libraries and forms each derate as a shifted cell_rise or cell_fall entry over the same entry at tt. An arc is single-stage when its input drives a gate in the channel-connected region of its output, which holds for the two inverters, both inputs of nand2_1 and SLEEP of isobufsrc_2. On those arcs, at the fastest slew and the middle load, the edge pulled by the shifted type (fall for the NFET, rise for the PFET) must have a derate above 1 and above the other edge's at a positive shift, and below 1 and below the other edge's at a negative one. On every arc, at the middle slew and load, the mean of the rise and fall derates must be above 1 at a positive shift and below 1 at a negative one, and rise strictly from −80 through −40, tt and +40 to +80 mV for each type. The middle of an axis of n points is index n/2. A missing library or cell, axes that differ between corners, and a tt entry that is not positive fail the check. It writes `build/physics/derates.csv` and fails CI on any broken rule. `reported_derate_matches_ngspice` in `tests/derate.rs` compares the reported rise and fall derates of clkinvkapwr_1 at tt_vtn_p80 with the ratio of two ngspice runs at the same point.
+- signoff's faults check plants three patches from `tests/faults/` in a copy of the checkout. Each build holds make's stamp old (`make -o build/stamp/inputs`) and remakes one cell at one corner. shift_wrong_device_type and shift_sign_inverted remake clkinvkapwr_1 at tt_vtn_p40 and are caught by the shift-physics check. pfet_arc_rise_fall_swapped remakes clkinvkapwr_1 at tt_vtp_p80 and is caught by signoff's arcs item on its rising delay.
 - `make chain` times the chain of `tests/cases/chain` in OpenSTA on the built library and in ngspice on the plain netlists, and writes `build/chain/chain.csv`. The chain is clkinvkapwr_1, nand2_1 through A, clkinvkapwr_1, nand2_1 through B and clkinvkapwr_1, with the side inputs tied high. Each of the four internal nets also drives one clkinvkapwr_1 whose output is open. The input follows the header's driver waveform at 0.1 ns, and the output carries 5 fF. Each stage's delay runs between the 50 % crossings of its input and output, and its slew is the output's 20 to 80 % time times `slew_derate_from_library`, in both tools. The chain is a score. It fails on a tool that crashes, a line it cannot read or a missing stage, and never on its errors. The cargo test `chain_ngspice_figures_match_the_solver` in `tests/chain.rs` runs the same chain deck, filled from the kit's tt header, in ngspice through the path that `make chain` uses and again in the solver, and requires every stage's ngspice delay and slew on both output edges to agree with the solver's within the unseen-point limit.
-- `cargo test` holds the unit and integration tests, among them the hand calculations, the gate and output charges against ngspice, every written pin capacitance of the seven cells read back from `build/lib` against ngspice (1 %), the table range, TMAX, and every bad-input case.
+- `cargo test` holds the unit and integration tests, among them the hand calculations, the gate and output charges against ngspice, every written pin capacitance of the seven cells read back from `build/lib` against ngspice (1 %), the shift sources of every cell's aged netlist at every shift corner, the table range, TMAX, and every bad-input case.
 
 ## Error by arc class
 
@@ -95,9 +97,11 @@ For each class and for all rows together we give the count, the median signed er
 
 `make reference` writes `build/reference/errors.csv` (one row per table point with its class and error), `build/reference/classes.csv` and the committed report `doc/reference.md`. `plots/histograms.py` then reads errors.csv alone and draws one histogram per class into `build/plots/reference_histograms.png`.
 
-## Results at tt
+## Results
 
-These figures come from `.ci/run` in a clean clone of commit 5d6cc60, held to two cores with taskset.
+These figures come from `.ci/run` in a clean clone of commit cb75fd5, held to two cores with taskset, unless a paragraph names another run.
+
+The unseen points span nine shifts and do not read the libraries, so their figures are those of the earlier run of commit 5d6cc60 to the last digit.
 
 | Cell | Output edge | Unseen points | Worst delay error | Worst transition error |
 |---|---|---|---|---|
@@ -116,23 +120,69 @@ These figures come from `.ci/run` in a clean clone of commit 5d6cc60, held to tw
 | nand2_1 | fall | 66 | −0.119 ps (−0.07 %) | −0.197 ps (−0.13 %) |
 | nand2_1 | rise | 66 | −0.163 ps (−0.62 %) | −0.206 ps (−0.16 %) |
 
-All 726 points were within the limit. The refined grids (slews by loads) were:
+All 726 points were within the limit. The axes refined over tt and the four ±80 mV corners (slews by loads), shared by all nine libraries, were:
 
 | Cell | Arc | Grid | Passes |
 |---|---|---|---|
-| lpflow_clkinvkapwr_1 | A→Y | 13×15 | 3 |
-| lpflow_clkinvkapwr_4 | A→Y | 13×18 | 3 |
-| lpflow_clkbufkapwr_8 | A→X | 11×9 | 3 |
-| lpflow_isobufsrc_2 | A→X | 9×7 | 2 |
-| lpflow_isobufsrc_2 | SLEEP→X | 14×13 | 3 |
-| lpflow_inputiso1p_1 | A→X | 11×8 | 3 |
-| lpflow_inputiso1p_1 | SLEEP→X | 10×7 | 2 |
-| lpflow_inputiso0n_1 | A→X | 10×7 | 2 |
-| lpflow_inputiso0n_1 | SLEEP_B→X | 10×7 | 2 |
-| nand2_1 | A→Y | 14×16 | 3 |
-| nand2_1 | B→Y | 13×15 | 3 |
+| lpflow_clkinvkapwr_1 | A→Y | 14×17 | 3 |
+| lpflow_clkinvkapwr_4 | A→Y | 15×20 | 3 |
+| lpflow_clkbufkapwr_8 | A→X | 11×10 | 3 |
+| lpflow_isobufsrc_2 | A→X | 10×7 | 2 |
+| lpflow_isobufsrc_2 | SLEEP→X | 16×16 | 4 |
+| lpflow_inputiso1p_1 | A→X | 14×10 | 3 |
+| lpflow_inputiso1p_1 | SLEEP→X | 13×9 | 3 |
+| lpflow_inputiso0n_1 | A→X | 12×10 | 3 |
+| lpflow_inputiso0n_1 | SLEEP_B→X | 12×8 | 3 |
+| nand2_1 | A→Y | 14×17 | 3 |
+| nand2_1 | B→Y | 14×17 | 3 |
 
-In the same run signoff passed its logic (7 of 7 items), arcs (99 of 99), reference and rebuilt checks, with a median error of 9.88 % against the kit's tt tables. Its verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. The error by arc class from that run is in `doc/reference.md`.
+signoff passed its logic (63 of 63 items), arcs (891 of 891), reference, rebuilt (both samples) and faults (3 of 3) checks. Its verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. The median error of the tt library against the kit's tables was 10.19 % over 7692 entries, and the error by arc class is in `doc/reference.md`. The arcs items at each corner, with the one nearest its bound of 5 % or 2 ps:
+
+| Corner | Items passed | Worst item | Table | ngspice |
+|---|---|---|---|---|
+| tt | 99 of 99 | inputiso1p_1 delay SLEEP→X rise, between points | 121.7 ps | 123.1 ps (−1.15 %) |
+| tt_vtn_m80 | 99 of 99 | clkbufkapwr_8 slew A→X fall, between points | 36.69 ps | 37.31 ps (−1.66 %) |
+| tt_vtn_m40 | 99 of 99 | clkbufkapwr_8 slew A→X rise, between points | 28.13 ps | 28.65 ps (−1.81 %) |
+| tt_vtn_p40 | 99 of 99 | nand2_1 slew B→Y fall, between points | 40.91 ps | 41.42 ps (−1.23 %) |
+| tt_vtn_p80 | 99 of 99 | isobufsrc_2 slew SLEEP→X rise, between points | 89.03 ps | 90.16 ps (−1.25 %) |
+| tt_vtp_m80 | 99 of 99 | clkbufkapwr_8 slew A→X rise, between points | 50.94 ps | 51.73 ps (−1.52 %) |
+| tt_vtp_m40 | 99 of 99 | isobufsrc_2 slew SLEEP→X rise, between points | 48.92 ps | 49.61 ps (−1.38 %) |
+| tt_vtp_p40 | 99 of 99 | isobufsrc_2 delay SLEEP→X fall, between points | 95.51 ps | 96.61 ps (−1.14 %) |
+| tt_vtp_p80 | 99 of 99 | nand2_1 delay B→Y fall | 48.59 ps | 47.79 ps (+1.67 %) |
+
+The shift-physics check held every rule on all 128 rows. Its rise and fall derates at the middle slew and load of each arc at ±80 mV were:
+
+| Cell | Arc | Stage | tt_vtn_m80 rise / fall | tt_vtn_p80 rise / fall | tt_vtp_m80 rise / fall | tt_vtp_p80 rise / fall |
+|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_1 | A→Y | single | 1.0094 / 0.7891 | 0.9957 / 1.2175 | 0.8304 / 1.0143 | 1.1747 / 0.9922 |
+| lpflow_clkinvkapwr_4 | A→Y | single | 1.0051 / 0.8133 | 0.9982 / 1.1906 | 0.8530 / 1.0082 | 1.1502 / 0.9956 |
+| lpflow_clkbufkapwr_8 | A→X | multi | 0.9041 / 0.9758 | 1.0971 / 1.0274 | 0.9674 / 0.9285 | 1.0406 / 1.0727 |
+| lpflow_isobufsrc_2 | A→X | multi | 0.8964 / 0.9766 | 1.1047 / 1.0259 | 0.9445 / 0.9306 | 1.0714 / 1.0738 |
+| lpflow_isobufsrc_2 | SLEEP→X | single | 1.0004 / 0.7169 | 1.0008 / 1.2874 | 0.8621 / 1.0158 | 1.1459 / 0.9868 |
+| lpflow_inputiso1p_1 | A→X | multi | 0.8214 / 0.9790 | 1.1814 / 1.0259 | 0.9605 / 0.9186 | 1.0523 / 1.0861 |
+| lpflow_inputiso1p_1 | SLEEP→X | multi | 0.8406 / 0.9702 | 1.1609 / 1.0313 | 0.9727 / 0.9024 | 1.0357 / 1.1060 |
+| lpflow_inputiso0n_1 | A→X | multi | 0.8538 / 0.9805 | 1.1501 / 1.0231 | 0.9686 / 0.9115 | 1.0407 / 1.0905 |
+| lpflow_inputiso0n_1 | SLEEP_B→X | multi | 0.8296 / 0.9890 | 1.1740 / 1.0148 | 0.9574 / 0.9045 | 1.0555 / 1.0984 |
+| nand2_1 | A→Y | single | 1.0059 / 0.7854 | 0.9973 / 1.2203 | 0.8757 / 1.0079 | 1.1274 / 0.9960 |
+| nand2_1 | B→Y | single | 1.0060 / 0.7675 | 0.9956 / 1.2363 | 0.8823 / 1.0032 | 1.1203 / 0.9990 |
+
+At the middle point of a single-stage arc the edge that the unshifted type pulls moves by 1.6 % at most, and mostly the other way, because its shifted partner fights it for a shorter or a longer time. In the two-stage cells the first stage pulls the opposite output edge, so both edges move in the direction of the shift.
+
+Wall time of each step on two cores:
+
+| Step | Time |
+|---|---|
+| install matplotlib | 27 s |
+| build | 308 s |
+| device tables | 120 s |
+| characterisation | 1135 s |
+| unit and integration tests | 257 s |
+| unseen points | 281 s |
+| shift physics | 1 s |
+| chain score | 8 s |
+| signoff, faults included | 192 s |
+| reference histograms | 6 s |
+| whole run | 2335 s |
 
 ### Chain and pin capacitance
 
