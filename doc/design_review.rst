@@ -101,7 +101,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - Each cell and shift is refined on its own, so the shift libraries get other axes (clkinvkapwr_1 A→Y is 13×15 at tt, 14×16 at tt_vtp_p80 and 13×14 at tt_vtn_p80 in the review's runs), and derates cannot divide entry by entry.
      - high
      - ``nuvtro axes`` refines each arc once over tt and the four ±80 mV corners together. A midpoint that misses at any of the five joins the axis of all, which gives the union of what each corner needs and also holds every midpoint at all five on the final grid. Every corner is then simulated on those axes. An axes miss leaves the cell out at every corner.
-     - ``corners_refined_together_share_their_axes`` and ``worst_miss_names_its_corner_in_either_order`` in ``src/characterise.rs``, ``cell_whose_axes_missed_is_left_out_at_every_corner`` in ``src/flow.rs``, the axes test of ``nuvtro physics``, and signoff's arcs check at the nine corners in CI.
+     - ``corners_refined_together_share_their_axes`` and ``worst_miss_names_its_corner_in_either_order`` in ``src/characterise.rs``, ``cell_whose_axes_missed_is_left_out_at_every_corner`` in ``src/flow.rs``, the axes test of ``nuvtro physics``, and signoff's arcs check at the nine corners in CI (891 of 891 items in the run of cb75fd5). The fresh review simulated every midpoint and centre of the written grids at the five refined corners (26,040 points), and none missed 2 % or 0.8 ps.
    * - E2
      - Characterisation costs more than the plan's 4 core-minutes: clkinvkapwr_1 took 10.8 to 20.7 CPU-seconds an arc and corner, nand2_1 29 s at tt, so eight cells at nine corners would pass the CI budget.
      - medium
