@@ -101,11 +101,11 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 unseen: $(BUILD)/devices/tables.done
 	$(NUVTRO) unseen --points tests/cases/unseen_points.csv --cache $(BUILD)/devices --out $(BUILD)/unseen
 
-# The chain is a score. It fails on a tool that crashes or prints what it cannot read, never on its errors.
 # Derates of every shift library against tt, by the rules of shift physics
 physics: $(LIBRARIES) | $(NUVTRO)
 	$(NUVTRO) physics --lib-dir $(BUILD)/lib --library $(LIBRARY) --netlists $(BUILD)/netlist/tt --out $(BUILD)/physics
 
+# The chain is a score. It fails on a tool that crashes or prints what it cannot read, never on its errors.
 chain: $(BUILD)/lib/$(LIBRARY).lib
 	$(NUVTRO) chain --lib $< --netlists $(BUILD)/netlist/tt --case tests/cases/chain --out $(BUILD)/chain
 

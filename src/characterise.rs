@@ -7,6 +7,7 @@ use crate::bail;
 use crate::bench::{self, Bench, Drive, EdgeResult, Stimulus, Thresholds, VDD};
 use crate::circuit::Models;
 use crate::error::{Context, Result};
+use crate::netlist;
 use crate::solver::{self, Waveforms};
 use crate::spice;
 
@@ -275,6 +276,11 @@ pub fn key(slew: f64, load: f64) -> (u64, u64) {
     (slew.to_bits(), load.to_bits())
 }
 
+/// The four figures of simulated points laid out on a grid, [figure][slew][load].
+fn tables_on(slews: &[f64], loads: &[f64], points: &BTreeMap<(u64, u64), PointResult>) -> [Vec<Vec<f64>>; 4] {
+    std::array::from_fn(|f| slews.iter().map(|&s| loads.iter().map(|&l| points[&key(s, l)].figures()[f]).collect()).collect())
+}
+
 /// Refines one arc over several corners at once. A midpoint that misses at any corner joins
 /// the axis of every corner, so the corners share their axes and derates divide entry by entry.
 pub fn refine(setups: &[Setup], arc: &Arc, slews: &[f64], loads: &[f64]) -> Result<Refined> {
@@ -337,9 +343,7 @@ pub fn refine_with(
         let mut worst: Option<(f64, RefineMiss)> = None;
         let mut tables_of_corners = Vec::with_capacity(corners);
         for (corner, known) in done.iter().enumerate() {
-            let tables: [Vec<Vec<f64>>; 4] = std::array::from_fn(|f| {
-                slews.iter().map(|&s| loads.iter().map(|&l| known[&key(s, l)].figures()[f]).collect()).collect()
-            });
+            let tables = tables_on(&slews, &loads, known);
             let mut check = |s: f64, l: f64, slew_mid: bool, load_mid: bool| {
                 let simulated = known[&key(s, l)].figures();
                 for f in 0..4 {
@@ -418,9 +422,7 @@ pub fn grid_tables(
     for (&(s, l), r) in wanted.iter().zip(results) {
         points.insert(key(s, l), r?);
     }
-    let values: [Vec<Vec<f64>>; 4] = std::array::from_fn(|f| {
-        slews.iter().map(|&s| loads.iter().map(|&l| points[&key(s, l)].figures()[f]).collect()).collect()
-    });
+    let values = tables_on(slews, loads, &points);
     let tables = ArcTables { arc: arc.clone(), slews: slews.to_vec(), loads: loads.to_vec(), values, passes: 0 };
     Ok((tables, wanted.len()))
 }
@@ -430,25 +432,8 @@ pub fn grid_tables(
 /// Supply port that the PFETs driving `output` connect it to, from the netlist's transistor
 /// lines. The path may run through a series stack (isobufsrc pulls X up through two PFETs).
 pub fn pull_up_supply(netlist: &str, cell: &str, output: &str) -> Result<String> {
-    let mut inside = false;
-    let mut channels: Vec<(String, String)> = Vec::new();
-    for line in netlist.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.is_empty() {
-            continue;
-        }
-        if words[0].eq_ignore_ascii_case(".subckt") {
-            inside = words.get(1) == Some(&cell);
-            continue;
-        }
-        if words[0].eq_ignore_ascii_case(".ends") {
-            inside = false;
-            continue;
-        }
-        if inside && words[0].to_ascii_uppercase().starts_with('X') && words.len() >= 6 && words[5].contains("pfet") {
-            channels.push((words[1].to_string(), words[3].to_string()));
-        }
-    }
+    let (_, found) = netlist::transistors(&netlist::kit_subckt(netlist, cell)?)?;
+    let channels: Vec<(String, String)> = found.into_iter().filter(|t| t.pfet).map(|t| (t.drain, t.source)).collect();
 
     // walk PFET channels from the output, stopping at supplies
     let mut found: Vec<String> = Vec::new();

@@ -295,7 +295,7 @@ pub fn kit_fingerprint(kit: &Kit) -> Result<String> {
     Ok(fingerprint)
 }
 
-fn hex(bytes: &[u8]) -> String {
+pub fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
 

@@ -153,9 +153,10 @@ fn ns_table(slews: &[f64], loads: &[f64], values: &[Vec<f64>]) -> liberty::Table
     }
 }
 
+/// SHA-256 of a file's bytes, in hex.
 pub fn digest(bytes: &[u8]) -> String {
     use sha2::{Digest, Sha256};
-    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
+    device::hex(&Sha256::digest(bytes))
 }
 
 /// Digest of the running nuvtro binary.

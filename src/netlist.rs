@@ -127,13 +127,9 @@ fn volts(mv: f64) -> String {
     format!("{}", mv / 1000.0)
 }
 
-/// The cell with a series gate source on every shifted transistor, under the kit's name and ports.
-pub fn aged_subckt(subckt: &str, shift: &Shift) -> Result<String> {
-    if !shift.dvtn_mv.is_finite() || !shift.dvtp_mv.is_finite() {
-        bail!("shift {shift:?} is not finite");
-    }
-
-    // LOGICAL LINES
+/// Header words and numbered body lines of a subcircuit, continuations joined, comments
+/// and `.ends` left out.
+fn logical_lines(subckt: &str) -> Result<(Vec<String>, Vec<(usize, String)>)> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (index, raw) in subckt.lines().enumerate() {
         let body = strip_comment(raw).trim();
@@ -163,10 +159,45 @@ pub fn aged_subckt(subckt: &str, shift: &Shift) -> Result<String> {
     if !ends.split_whitespace().next().is_some_and(|w| w.eq_ignore_ascii_case(".ends")) {
         bail!("subcircuit '{}' does not end with .ends: {ends}", header_words[1]);
     }
+    Ok((header_words, body.to_vec()))
+}
+
+/// One transistor of a cell, with its nodes as the netlist names them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Transistor {
+    pub name: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub pfet: bool,
+}
+
+/// Ports and transistors of a subcircuit. The shift sources that `aged_subckt` adds are passed
+/// over, so the gate of a shifted transistor is its internal node.
+pub fn transistors(subckt: &str) -> Result<(Vec<String>, Vec<Transistor>)> {
+    let (header_words, body) = logical_lines(subckt)?;
+    let mut found = Vec::new();
+    for (number, text) in &body {
+        if text.starts_with("Vvt_") {
+            continue;
+        }
+        let device = read_device(text).map_err(|e| err!("netlist line {number}: {e}: {text}"))?;
+        let node = |at: usize| device.words[at].clone();
+        found.push(Transistor { name: node(0), drain: node(1), gate: node(2), source: node(3), pfet: device.pfet });
+    }
+    Ok((header_words[2..].to_vec(), found))
+}
+
+/// The cell with a series gate source on every shifted transistor, under the kit's name and ports.
+pub fn aged_subckt(subckt: &str, shift: &Shift) -> Result<String> {
+    if !shift.dvtn_mv.is_finite() || !shift.dvtp_mv.is_finite() {
+        bail!("shift {shift:?} is not finite");
+    }
+    let (header_words, body) = logical_lines(subckt)?;
 
     // DEVICES AND SOURCES
     let mut out = format!("{}\n", header_words.join(" "));
-    for (number, text) in body {
+    for (number, text) in &body {
         let device = read_device(text).map_err(|e| err!("netlist line {number}: {e}: {text}"))?;
         let mv = if device.pfet { shift.dvtp_mv } else { shift.dvtn_mv };
         let mut words = device.words;
@@ -358,6 +389,24 @@ X3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
         assert!(aged_subckt("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n", &Shift::FRESH).is_err());
         assert!(aged_subckt(".subckt cell A\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n", &Shift::FRESH).is_err());
         assert!(aged_subckt(NAND, &Shift { dvtn_mv: f64::INFINITY, dvtp_mv: 0.0 }).is_err());
+    }
+
+    #[test]
+    fn transistors_of_plain_and_aged_cells() {
+        let (ports, plain) = transistors(NAND).unwrap();
+        assert_eq!(ports, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+        assert_eq!(plain.len(), 4);
+        assert_eq!(
+            plain[2],
+            Transistor { name: "X2".into(), drain: "VGND".into(), gate: "B".into(), source: "a_113_47#".into(), pfet: false }
+        );
+        assert!(plain[0].pfet && plain[1].pfet && !plain[3].pfet);
+        let aged = aged_subckt(NAND, &Shift { dvtn_mv: 0.0, dvtp_mv: 40.0 }).unwrap();
+        let (_, shifted) = transistors(&aged).unwrap();
+        assert_eq!(shifted.len(), 4);
+        assert_eq!(shifted[0].gate, "A_vtX0");
+        assert_eq!(shifted[2], plain[2]);
+        assert!(transistors(".subckt cell A Y\nR1 A Y 1k\n.ends\n").is_err());
     }
 
     #[test]

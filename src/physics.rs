@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use crate::bench;
 use crate::error::{Context as _, Result};
 use crate::liberty::{Cell, Table, Timing, fmt_num, read_cell, read_liberty};
-use crate::netlist::{Shift, aged_subckt, kit_subckt, write_atomic};
+use crate::netlist::{kit_subckt, transistors, write_atomic};
 use crate::{bail, err};
 
 // CORNERS
@@ -456,28 +456,12 @@ pub struct Channels {
 impl Channels {
     /// Reads `.subckt CELL` from a file of the project's netlists or from the kit netlist.
     pub fn parse(text: &str, cell: &str) -> Result<Channels> {
-        let subckt = kit_subckt(text, cell)?;
-        let clean = aged_subckt(&subckt, &Shift::FRESH)?;
-        let mut lines = clean.lines();
-        let header: Vec<String> = lines
-            .next()
-            .unwrap_or_default()
-            .split_whitespace()
-            .map(str::to_ascii_lowercase)
-            .collect();
-        let mut transistors = Vec::new();
-        for line in lines {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            if words.first().is_some_and(|w| w.eq_ignore_ascii_case(".ends")) {
-                break;
-            }
-            let node = |at: usize| words[at].to_ascii_lowercase();
-            transistors.push([node(1), node(2), node(3)]);
-        }
+        let (ports, found) = transistors(&kit_subckt(text, cell)?)?;
+        let lower = |node: &str| node.to_ascii_lowercase();
         Ok(Channels {
             cell: cell.to_string(),
-            ports: header[2..].to_vec(),
-            transistors,
+            ports: ports.iter().map(|p| lower(p)).collect(),
+            transistors: found.iter().map(|t| [lower(&t.drain), lower(&t.gate), lower(&t.source)]).collect(),
         })
     }
 
@@ -731,6 +715,7 @@ pub fn summary(check: &Check) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::netlist::Shift;
 
     fn at(name: &str) -> &'static Corner {
         CORNERS.iter().find(|c| c.name == name).unwrap()
