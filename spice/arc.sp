@@ -5,6 +5,7 @@
 xdut {ports} {cell}
 {supplies}
 {inputs}
+{initial}
 cload {output} 0 {load}
 .tran {step} {stop} 0 {tmax}
 {control}

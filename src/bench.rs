@@ -43,11 +43,62 @@ pub struct Thresholds {
     pub slew_derate: f64,
 }
 
-/// A logic input: a level, or an edge that follows the driver waveform from `start`.
+/// A logic input: a level, an edge that follows the driver waveform from `start`, or edges
+/// of alternating sense that start at `starts`, the first one rising when `rising`.
 #[derive(Clone, Debug)]
 pub enum Drive {
     Level(bool),
     Edge { rising: bool, start: f64, shape: Vec<(f64, f64)> },
+    Edges { rising: bool, starts: Vec<f64>, shape: Vec<(f64, f64)> },
+}
+
+/// Fraction of the swing that an edge following `shape` from `start` has reached at `time`.
+fn shape_at(shape: &[(f64, f64)], start: f64, time: f64) -> f64 {
+    let t = time - start;
+    match shape.iter().position(|&(x, _)| x >= t) {
+        Some(0) => shape[0].1,
+        Some(i) => {
+            let ((t0, f0), (t1, f1)) = (shape[i - 1], shape[i]);
+            f0 + (f1 - f0) * (t - t0) / (t1 - t0)
+        }
+        None => shape.last().map_or(1.0, |p| p.1),
+    }
+}
+
+/// Corners of a train of alternating edges as (time, fraction of the swing away from the
+/// starting level). An edge that starts before the one ahead of it has ended clips it, so a
+/// pulse shorter than its edges never reaches the far rail.
+fn train_corners(starts: &[f64], shape: &[(f64, f64)]) -> Vec<(f64, f64)> {
+    let level = |t: f64| {
+        let mut fraction = shape_at(shape, starts[0], t);
+        for (k, &start) in starts.iter().enumerate().skip(1) {
+            let edge = shape_at(shape, start, t);
+            fraction = if k % 2 == 1 { fraction.min(1.0 - edge) } else { fraction.max(edge) };
+        }
+        fraction
+    };
+    let edge_level = |k: usize, t: f64| {
+        let edge = shape_at(shape, starts[k], t);
+        if k % 2 == 1 { 1.0 - edge } else { edge }
+    };
+
+    // the level bends only at shape corners and where two neighbouring edges cross
+    let mut times: Vec<f64> = starts.iter().flat_map(|&start| shape.iter().map(move |&(t, _)| start + t)).collect();
+    times.sort_by(f64::total_cmp);
+    let corners = times.clone();
+    for k in 1..starts.len() {
+        for pair in corners.windows(2) {
+            let (t0, t1) = (pair[0], pair[1]);
+            let d0 = edge_level(k - 1, t0) - edge_level(k, t0);
+            let d1 = edge_level(k - 1, t1) - edge_level(k, t1);
+            if d0 * d1 < 0.0 {
+                times.push(t0 + (t1 - t0) * d0 / (d0 - d1));
+            }
+        }
+    }
+    times.sort_by(f64::total_cmp);
+    times.dedup();
+    times.into_iter().map(|t| (t, level(t))).collect()
 }
 
 impl Drive {
@@ -73,18 +124,36 @@ impl Drive {
                 }
                 points
             }
+            Drive::Edges { rising, starts, shape } => {
+                let level = |fraction: f64| if *rising { fraction * VDD } else { (1.0 - fraction) * VDD };
+                let mut points = vec![(0.0, level(0.0))];
+                if !starts.is_empty() {
+                    // Corners closer than a femtosecond would print as one time in the deck.
+                    for (time, fraction) in train_corners(starts, shape) {
+                        if time > points.last().unwrap().0 + 1e-15 {
+                            points.push((time, level(fraction)));
+                        }
+                    }
+                }
+                let last = points.last().unwrap().1;
+                if stop > points.last().unwrap().0 {
+                    points.push((stop, last));
+                }
+                points
+            }
         }
     }
 }
 
 /// One transient: every logic input's drive, the loaded output and the run length.
-#[derive(Clone, Debug)]
+#[derive(Clone, Debug, Default)]
 pub struct Stimulus {
     pub drives: Vec<(String, Drive)>,
     pub output: String,
     pub load: f64,
     pub stop: f64,
     pub tmax: f64,
+    pub initial: Vec<(String, f64)>, // nodes inside the cell held during the DC point, in volts
 }
 
 impl Stimulus {
@@ -154,6 +223,14 @@ impl Bench {
             bail!("{} has no pin {}", self.cell, stimulus.output);
         }
 
+        let mut initial = String::new();
+        for (node, volts) in &stimulus.initial {
+            if node.is_empty() || node.contains(char::is_whitespace) || !volts.is_finite() {
+                bail!("{}: unusable initial condition {volts} V on node '{node}'", self.cell);
+            }
+            writeln!(initial, ".ic v(xdut.{})={}", node.to_lowercase(), spice_number(*volts)).unwrap();
+        }
+
         let step = stimulus.step();
         let ports: Vec<String> = self.ports.iter().map(|p| p.to_lowercase()).collect();
         Ok(TEMPLATE
@@ -170,6 +247,7 @@ impl Bench {
             .replace("{step}", &spice_number(step))
             .replace("{stop}", &spice_number(stimulus.stop))
             .replace("{tmax}", &spice_number(stimulus.tmax))
+            .replace("{initial}", initial.trim_end())
             .replace("{control}", control.trim_end()))
     }
 }
@@ -310,6 +388,7 @@ mod tests {
             load: 2e-15,
             stop: 1e-9,
             tmax: 10e-12,
+            initial: Vec::new(),
         };
         let deck = bench.deck(&stimulus, "").unwrap();
         let circuit = crate::spice::parse_deck(&deck, &dir).unwrap();

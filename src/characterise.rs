@@ -88,7 +88,7 @@ impl Setup<'_> {
         for (pin, level) in &arc.side {
             drives.push((pin.clone(), Drive::Level(*level)));
         }
-        Ok(Stimulus { drives, output: arc.output.clone(), load, stop, tmax: TMAX })
+        Ok(Stimulus { drives, output: arc.output.clone(), load, stop, tmax: TMAX, initial: Vec::new() })
     }
 
     pub fn simulate(&self, stimulus: &Stimulus) -> Result<Waveforms> {
@@ -123,7 +123,7 @@ impl Setup<'_> {
     /// Logic level of every output for one input vector, from the DC point.
     pub fn dc_outputs(&self, inputs: &BTreeMap<String, bool>, outputs: &[String]) -> Result<BTreeMap<String, bool>> {
         let drives = inputs.iter().map(|(pin, level)| (pin.clone(), Drive::Level(*level))).collect();
-        let stimulus = Stimulus { drives, output: outputs[0].clone(), load: 1e-15, stop: 1e-9, tmax: TMAX };
+        let stimulus = Stimulus { drives, output: outputs[0].clone(), load: 1e-15, stop: 1e-9, tmax: TMAX, initial: Vec::new() };
         let deck = self.bench.deck(&stimulus, "")?;
         let circuit = spice::parse_deck(&deck, Path::new("."))?;
         let voltages = solver::operating_point(&circuit, self.models)?;

@@ -1,4 +1,6 @@
 use std::collections::BTreeMap;
+
+use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 
 use crate::bail;
@@ -11,6 +13,7 @@ use crate::error::{Context, Result};
 use crate::kit::Kit;
 use crate::liberty::{self, Group, Header};
 use crate::netlist::{self, Shift, write_atomic};
+use crate::register::{self, Check, Register};
 use crate::spice;
 use crate::unseen::{self, Point};
 use crate::verilog;
@@ -218,7 +221,6 @@ pub fn refine_axes(kit: &Kit, cell: &str, corners: &[String], netlists: &Path, c
     let header = Header::from_library(&shipped)?;
     let shipped_cell = liberty::shipped_cell(&shipped, cell)?;
     let driver = HeaderDriver(&header);
-    let model = kit_model(kit, cell)?;
 
     let paths: Vec<(PathBuf, String)> = corners
         .iter()
@@ -234,19 +236,49 @@ pub fn refine_axes(kit: &Kit, cell: &str, corners: &[String], netlists: &Path, c
         .map(|(corner, (path, _))| corner_setup(kit, cell, corner, path, &models, &header, &driver))
         .collect::<Result<_>>()?;
 
-    // one set of arcs at every corner
-    let arcs = checked_arcs(&setups[0], &model)?;
-    for setup in &setups[1..] {
-        if checked_arcs(setup, &model)? != arcs {
-            bail!("{cell}: the arcs at {} differ from those at {}", setup.bench.corner, corners[0]);
+    // A register has one arc, CLK to Q, and must store and hold both levels at every corner.
+    // Other cells take one set of arcs from the truth table at every corner.
+    let registers = match register::flip_flop(shipped_cell)? {
+        Some(ff) => Some(
+            setups.iter().zip(&paths).map(|(setup, (path, _))| register_at(setup, shipped_cell, ff, path)).collect::<Result<Vec<_>>>()?,
+        ),
+        None => None,
+    };
+    let arcs = match &registers {
+        Some(registers) => {
+            let arc = clock_arc(&registers[0].pins);
+            let (slews, loads) = register_grid(shipped_cell, &arc)?;
+            for register in registers {
+                register.check_capture(slews[0], loads[0])?;
+            }
+            eprintln!("nuvtro: {cell}: a register, stores and holds both levels at {}", corners.join(" "));
+            vec![arc]
         }
-    }
-    eprintln!("nuvtro: {cell}: {} arcs from the truth table, refined over {}", arcs.len(), corners.join(" "));
+        None => {
+            let model = kit_model(kit, cell)?;
+            let arcs = checked_arcs(&setups[0], &model)?;
+            for setup in &setups[1..] {
+                if checked_arcs(setup, &model)? != arcs {
+                    bail!("{cell}: the arcs at {} differ from those at {}", setup.bench.corner, corners[0]);
+                }
+            }
+            eprintln!("nuvtro: {cell}: {} arcs from the truth table, refined over {}", arcs.len(), corners.join(" "));
+            arcs
+        }
+    };
 
     let mut refined: Vec<Vec<ArcTables>> = vec![Vec::new(); corners.len()];
     for arc in &arcs {
-        let (slews, loads) = shipped_grid(shipped_cell, arc)?;
-        match characterise::refine(&setups, arc, &slews, &loads)? {
+        let (slews, loads) = match &registers {
+            Some(_) => register_grid(shipped_cell, arc)?,
+            None => shipped_grid(shipped_cell, arc)?,
+        };
+        let label = format!("{cell} {}->{}", arc.input, arc.output);
+        let outcome = characterise::refine_with(&label, arc, &slews, &loads, setups.len(), |corner, s, l| match &registers {
+            Some(registers) => registers[corner].point(s, l),
+            None => setups[corner].point(arc, s, l),
+        })?;
+        match outcome {
             Refined::Done(tables) => {
                 eprintln!(
                     "nuvtro: {cell} {}->{}: {}x{} grid after {} passes",
@@ -282,6 +314,23 @@ pub fn refine_axes(kit: &Kit, cell: &str, corners: &[String], netlists: &Path, c
     Ok(true)
 }
 
+/// Points already simulated at this corner, taken only when this very netlist and binary made
+/// them, so that a fault planted in the simulation path is never hidden by them.
+fn known_points(axes_folder: &Path, cell: &str, corner: &str, netlist: &Path) -> Result<axes::Points> {
+    let points_path = points_file(axes_folder, cell, corner);
+    let Ok(text) = std::fs::read_to_string(&points_path) else {
+        return Ok(axes::Points::new());
+    };
+    let (made_from, points) = axes::read_points(&text).context(points_path.display())?;
+    let bytes = std::fs::read(netlist).context(netlist.display())?;
+    let here = axes::Source { netlist: digest(&bytes), binary: binary_digest()? };
+    if made_from == here {
+        return Ok(points);
+    }
+    eprintln!("nuvtro: {} was made from another netlist or binary, so every point is simulated again", points_path.display());
+    Ok(axes::Points::new())
+}
+
 /// Characterises one cell at one corner on the axes that `refine_axes` left in `axes`, into
 /// `out/CELL.lib`. A cell whose axes missed leaves `out/CELL.miss` and no library.
 pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, axes_folder: &Path, cache: &Path, out: &Path) -> Result<bool> {
@@ -303,6 +352,14 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ax
     let driver = HeaderDriver(&header);
     let models = models_for(&[(netlist.to_path_buf(), cell.to_string())], kit, cache)?;
     let setup = corner_setup(kit, cell, corner, netlist, &models, &header, &driver)?;
+    let known = known_points(axes_folder, cell, corner, netlist)?;
+    if let Some(ff) = register::flip_flop(shipped_cell)? {
+        let register = register_at(&setup, shipped_cell, ff, netlist)?;
+        let written = characterise_register(kit, &register, shipped_cell, &axes, &known)?;
+        write_atomic(&out.join(format!("{cell}.lib")), &liberty::write_cell(&written)?)?;
+        let _ = std::fs::remove_file(miss_file(out, cell));
+        return Ok(true);
+    }
     let model = kit_model(kit, cell)?;
     let inputs = model.inputs().to_vec();
     let outputs = model.outputs().to_vec();
@@ -312,24 +369,6 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ax
     named.sort();
     if axes.keys().cloned().collect::<Vec<_>>() != named {
         bail!("{cell}: {} holds axes of other arcs than the truth table gives", axes_path.display());
-    }
-
-    // Points already simulated at this corner are taken only when this very netlist and
-    // binary made them, so a fault planted in the simulation path is never hidden by them.
-    let points_path = points_file(axes_folder, cell, corner);
-    let mut known = axes::Points::new();
-    if let Ok(text) = std::fs::read_to_string(&points_path) {
-        let (made_from, points) = axes::read_points(&text).context(points_path.display())?;
-        let bytes = std::fs::read(netlist).context(netlist.display())?;
-        let here = axes::Source { netlist: digest(&bytes), binary: binary_digest()? };
-        if made_from == here {
-            known = points;
-        } else {
-            eprintln!(
-                "nuvtro: {} was made from another netlist or binary, so every point is simulated again",
-                points_path.display()
-            );
-        }
     }
 
     // timing tables on the shared axes
@@ -494,6 +533,199 @@ pub fn run_unseen(kit: &Kit, points: &[Point], cache: &Path, build: &Path, workd
     };
     let (outcomes, timing) = unseen::run(&gate, points)?;
     Ok(UnseenRun { outcomes, timing })
+}
+
+
+// REGISTERS
+
+fn register_at<'a>(setup: &'a Setup<'a>, shipped_cell: &Group, ff: &Group, netlist: &Path) -> Result<Register<'a>> {
+    let text = std::fs::read_to_string(netlist).context(netlist.display())?;
+    let pins = register::pins(shipped_cell, ff, &text, &setup.bench.cell)?;
+    Ok(Register { setup, pins })
+}
+
+/// The rising_edge arc of a register. Its sense is not used: the clock always rises.
+fn clock_arc(pins: &register::Pins) -> Arc {
+    Arc { input: pins.clock.clone(), output: pins.output.clone(), side: Vec::new(), positive: true }
+}
+
+/// CLK slews and Q loads of the shipped rising_edge cell_rise table, in seconds and farads.
+fn register_grid(shipped_cell: &Group, arc: &Arc) -> Result<(Vec<f64>, Vec<f64>)> {
+    let index = liberty::shipped_index(shipped_cell, &arc.output, &arc.input, Some("rising_edge"), "cell_rise")?;
+    if index.index_1.len() < 2 || index.index_2.len() < 2 {
+        bail!("{}->{}: shipped cell_rise is not a two-dimensional table", arc.input, arc.output);
+    }
+    Ok((index.index_1.iter().map(|x| x * 1e-9).collect(), index.index_2.iter().map(|x| x * 1e-12).collect()))
+}
+
+/// Shipped index of a constraint table in seconds: related (CLK) slews, then constrained slews.
+fn constraint_grid(shipped_cell: &Group, pin: &str, related: &str, timing_type: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let index = liberty::shipped_index(shipped_cell, pin, related, Some(timing_type), "rise_constraint")?;
+    Ok((index.index_1.iter().map(|x| x * 1e-9).collect(), index.index_2.iter().map(|x| x * 1e-9).collect()))
+}
+
+fn ns_constraint(related: &[f64], constrained: &[f64], values: &[f64]) -> liberty::Table {
+    let columns = constrained.len().max(1);
+    liberty::Table {
+        index_1: related.iter().map(|x| significant(x * 1e9)).collect(),
+        index_2: constrained.iter().map(|x| significant(x * 1e9)).collect(),
+        values: values.chunks(columns).map(|row| row.iter().map(|x| significant(x * 1e9)).collect()).collect(),
+    }
+}
+
+/// One chain of constraint searches over a grid, each starting from the value before it.
+struct Chain {
+    check: Check,
+    rising: bool,
+    points: Vec<(f64, f64)>, // (CLK slew, constrained slew)
+}
+
+/// The register's Liberty cell at one corner: CLK to Q on the shared axes, setup and hold of
+/// both D edges, CLK pulse widths and pin capacitance.
+fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, axes: &axes::Axes, known: &axes::Points) -> Result<liberty::Cell> {
+    let setup = register.setup;
+    let (cell, corner) = (&setup.bench.cell, &setup.bench.corner);
+    let pins = &register.pins;
+    let arc = clock_arc(pins);
+    let name = (arc.input.clone(), arc.output.clone());
+    if axes.keys().cloned().collect::<Vec<_>>() != vec![name.clone()] {
+        bail!("{cell}: the axes hold other arcs than {}->{}", arc.input, arc.output);
+    }
+    let (slews, loads) = &axes[&name];
+    register.check_capture(slews[0], loads[0])?;
+    eprintln!("nuvtro: {cell} at {corner}: stores and holds both levels");
+
+    // CLK to Q
+    let label = format!("{cell} at {corner} {}->{}", arc.input, arc.output);
+    let empty = BTreeMap::new();
+    let (tables, _) = characterise::grid_tables(&label, &arc, slews, loads, known.get(&name).unwrap_or(&empty), |s, l| register.point(s, l))?;
+
+    // CONSTRAINTS
+    // Every search runs at the least Q load of the axes, against CLK to Q at that load.
+    let load = loads[0];
+    let (setup_clock, setup_data) = constraint_grid(shipped_cell, &pins.data, &pins.clock, "setup_rising")?;
+    let (hold_clock, hold_data) = constraint_grid(shipped_cell, &pins.data, &pins.clock, "hold_rising")?;
+    let (pulse_clock, _) = constraint_grid(shipped_cell, &pins.clock, &pins.clock, "min_pulse_width")?;
+    let grid = |clock: &[f64], data: &[f64]| -> Vec<(f64, f64)> { clock.iter().flat_map(|&c| data.iter().map(move |&d| (c, d))).collect() };
+    let along = |clock: &[f64]| -> Vec<(f64, f64)> { clock.iter().map(|&c| (c, c)).collect() };
+    let chains = vec![
+        Chain { check: Check::Setup, rising: true, points: grid(&setup_clock, &setup_data) },
+        Chain { check: Check::Setup, rising: false, points: grid(&setup_clock, &setup_data) },
+        Chain { check: Check::Hold, rising: true, points: grid(&hold_clock, &hold_data) },
+        Chain { check: Check::Hold, rising: false, points: grid(&hold_clock, &hold_data) },
+        Chain { check: Check::PulseHigh, rising: true, points: along(&pulse_clock) },
+        Chain { check: Check::PulseHigh, rising: false, points: along(&pulse_clock) },
+        Chain { check: Check::PulseLow, rising: true, points: along(&pulse_clock) },
+        Chain { check: Check::PulseLow, rising: false, points: along(&pulse_clock) },
+    ];
+    let mut clock_slews: Vec<f64> = chains.iter().flat_map(|c| c.points.iter().map(|p| p.0)).collect();
+    clock_slews.sort_by(f64::total_cmp);
+    clock_slews.dedup();
+    let references: Vec<Result<characterise::PointResult>> = clock_slews.par_iter().map(|&s| register.point(s, load)).collect();
+    let mut reference = BTreeMap::new();
+    for (&s, r) in clock_slews.iter().zip(references) {
+        reference.insert(s.to_bits(), r?);
+    }
+    eprintln!("nuvtro: {cell} at {corner}: {} constraint searches", chains.iter().map(|c| c.points.len()).sum::<usize>());
+    let found: Vec<Result<Vec<f64>>> = chains
+        .par_iter()
+        .map(|chain| {
+            let mut guess = 0.0;
+            let mut values = Vec::new();
+            for &(clock_slew, data_slew) in &chain.points {
+                let value = register.constraint(chain.check, chain.rising, clock_slew, data_slew, load, &reference[&clock_slew.to_bits()], guess)?;
+                values.push(value);
+                guess = value;
+            }
+            Ok(values)
+        })
+        .collect();
+    let found: Vec<Vec<f64>> = found.into_iter().collect::<Result<_>>()?;
+    let worst = |a: &[f64], b: &[f64]| -> Vec<f64> { a.iter().zip(b).map(|(x, y)| x.max(*y)).collect() };
+    let pulse_high = worst(&found[4], &found[5]);
+    let pulse_low = worst(&found[6], &found[7]);
+
+    // pin capacitance at the middle slew of each pin's shipped grid, Q at its middle load
+    let (shipped_slews, shipped_loads) = register_grid(shipped_cell, &arc)?;
+    let middle_load = shipped_loads[shipped_loads.len() / 2];
+    let clock_capacitance = register.pin_capacitance(&pins.clock, shipped_slews[shipped_slews.len() / 2], middle_load)?;
+    let data_capacitance = register.pin_capacitance(&pins.data, setup_data[setup_data.len() / 2], middle_load)?;
+
+    // Liberty cell
+    let netlist_text = std::fs::read_to_string(&setup.bench.netlist).context(setup.bench.netlist.display())?;
+    let lef = std::fs::read_to_string(kit.lef()?).context("kit LEF")?;
+    let mut written_pins = Vec::new();
+    for shipped_pin in liberty::shipped_pins(shipped_cell)? {
+        let power = shipped_pin.related_power_pin.clone().unwrap_or_default();
+        let mut pin = liberty::Pin {
+            name: shipped_pin.name.clone(),
+            direction: shipped_pin.direction.clone(),
+            related_power_pin: power.clone(),
+            related_ground_pin: shipped_pin.related_ground_pin.clone().unwrap_or_default(),
+            attributes: shipped_pin.attributes.clone(),
+            ..Default::default()
+        };
+        let capacitance = |(rise, fall): (f64, f64), pin: &mut liberty::Pin| {
+            pin.rise_capacitance = Some(significant(rise * 1e12));
+            pin.fall_capacitance = Some(significant(fall * 1e12));
+            pin.capacitance = Some(significant(0.5 * (rise + fall) * 1e12));
+        };
+        if shipped_pin.name == pins.clock {
+            capacitance(clock_capacitance, &mut pin);
+            pin.timing.push(liberty::Timing {
+                related_pin: pins.clock.clone(),
+                timing_type: "min_pulse_width".to_string(),
+                rise_constraint: Some(ns_constraint(&pulse_clock, &[], &pulse_high)),
+                fall_constraint: Some(ns_constraint(&pulse_clock, &[], &pulse_low)),
+                attributes: vec![("related_output_pin".to_string(), pins.output.clone())],
+                ..Default::default()
+            });
+        } else if shipped_pin.name == pins.data {
+            capacitance(data_capacitance, &mut pin);
+            for (timing_type, clock, data, rise, fall) in [
+                ("setup_rising", &setup_clock, &setup_data, &found[0], &found[1]),
+                ("hold_rising", &hold_clock, &hold_data, &found[2], &found[3]),
+            ] {
+                pin.timing.push(liberty::Timing {
+                    related_pin: pins.clock.clone(),
+                    timing_type: timing_type.to_string(),
+                    rise_constraint: Some(ns_constraint(clock, data, rise)),
+                    fall_constraint: Some(ns_constraint(clock, data, fall)),
+                    ..Default::default()
+                });
+            }
+        } else if shipped_pin.name == pins.output {
+            let traced = characterise::pull_up_supply(&netlist_text, cell, &pins.output)?;
+            if traced != power {
+                bail!("{cell}: output {} is pulled up from {traced} in the netlist, the shipped related_power_pin is {power}", pins.output);
+            }
+            pin.function = shipped_pin.function.clone();
+            let make = |f: usize| Some(ns_table(&tables.slews, &tables.loads, &tables.values[f]));
+            pin.timing.push(liberty::Timing {
+                related_pin: pins.clock.clone(),
+                timing_sense: "non_unate".to_string(),
+                timing_type: "rising_edge".to_string(),
+                cell_rise: make(0),
+                rise_transition: make(1),
+                cell_fall: make(2),
+                fall_transition: make(3),
+                ..Default::default()
+            });
+            pin.attributes.retain(|(k, _)| k != "max_capacitance");
+            pin.attributes.push(("max_capacitance".to_string(), liberty::fmt_num(significant(tables.loads.last().unwrap() * 1e12))));
+        } else {
+            bail!("{cell}: pin {} is neither the clock, the data nor the output of its ff group", shipped_pin.name);
+        }
+        written_pins.push(pin);
+    }
+    Ok(liberty::Cell {
+        name: cell.to_string(),
+        area: liberty::lef_area(&lef, cell)?,
+        attributes: liberty::shipped_cell_attributes(shipped_cell),
+        groups: liberty::shipped_cell_groups(shipped_cell)?,
+        pg_pins: liberty::shipped_pg_pins(shipped_cell)?,
+        pins: written_pins,
+    })
 }
 
 

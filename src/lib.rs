@@ -16,6 +16,7 @@ pub mod axes;
 pub mod unseen;
 pub mod pending;
 pub mod reference;
+pub mod register;
 pub mod flow;
 pub mod chain;
 pub mod physics;

@@ -45,6 +45,7 @@ fn bias_outside_a_table_fails_with_the_device_named() {
         load: 1e-15,
         stop: 1e-9,
         tmax: characterise::TMAX,
+        initial: Vec::new(),
     };
     let deck = bench.deck(&stimulus, "").unwrap().replace("vkapwr kapwr 0 1.8", "vkapwr kapwr 0 3.2");
     let circuit = spice::parse_deck(&deck, &dir).unwrap();
