@@ -1,6 +1,6 @@
 CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 sky130_fd_sc_hd__lpflow_clkbufkapwr_8 \
     sky130_fd_sc_hd__lpflow_isobufsrc_2 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1 \
-    sky130_fd_sc_hd__nand2_1
+    sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1
 # The shift corners are refined together with tt at the four outer ones, and the inner
 # ones are simulated on those axes only.
 REFINED := tt tt_vtn_m80 tt_vtn_p80 tt_vtp_m80 tt_vtp_p80

@@ -573,11 +573,37 @@ fn ns_constraint(related: &[f64], constrained: &[f64], values: &[f64]) -> libert
     }
 }
 
-/// One chain of constraint searches over a grid, each starting from the value before it.
+/// One chain of constraint searches over a grid of CLK slews by constrained slews, in that
+/// order. Each search starts from its neighbour at the CLK slew before, or at the first CLK
+/// slew from the constrained slew before, because a constraint moves least along CLK slew.
 struct Chain {
     check: Check,
     rising: bool,
-    points: Vec<(f64, f64)>, // (CLK slew, constrained slew)
+    clock: Vec<f64>,
+    constrained: Vec<f64>, // empty for a pulse, whose only slew is the CLK slew
+}
+
+impl Chain {
+    fn run(&self, register: &Register, load: f64, reference: &BTreeMap<u64, characterise::PointResult>) -> Result<Vec<f64>> {
+        let columns = self.constrained.len().max(1);
+        let mut values = vec![0.0; self.clock.len() * columns];
+        for j in 0..columns {
+            for (i, &clock) in self.clock.iter().enumerate() {
+                let guess = match (i, j) {
+                    (0, 0) => 0.0,
+                    (0, _) => values[j - 1],
+                    _ => values[(i - 1) * columns + j],
+                };
+                let data_slew = self.constrained.get(j).copied().unwrap_or(clock);
+                values[i * columns + j] = register.constraint(self.check, self.rising, clock, data_slew, load, &reference[&clock.to_bits()], guess)?;
+            }
+        }
+        Ok(values)
+    }
+
+    fn count(&self) -> usize {
+        self.clock.len() * self.constrained.len().max(1)
+    }
 }
 
 /// The register's Liberty cell at one corner: CLK to Q on the shared axes, setup and hold of
@@ -606,19 +632,18 @@ fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, a
     let (setup_clock, setup_data) = constraint_grid(shipped_cell, &pins.data, &pins.clock, "setup_rising")?;
     let (hold_clock, hold_data) = constraint_grid(shipped_cell, &pins.data, &pins.clock, "hold_rising")?;
     let (pulse_clock, _) = constraint_grid(shipped_cell, &pins.clock, &pins.clock, "min_pulse_width")?;
-    let grid = |clock: &[f64], data: &[f64]| -> Vec<(f64, f64)> { clock.iter().flat_map(|&c| data.iter().map(move |&d| (c, d))).collect() };
-    let along = |clock: &[f64]| -> Vec<(f64, f64)> { clock.iter().map(|&c| (c, c)).collect() };
+    let chain = |check: Check, rising: bool, clock: &[f64], constrained: &[f64]| Chain { check, rising, clock: clock.to_vec(), constrained: constrained.to_vec() };
     let chains = vec![
-        Chain { check: Check::Setup, rising: true, points: grid(&setup_clock, &setup_data) },
-        Chain { check: Check::Setup, rising: false, points: grid(&setup_clock, &setup_data) },
-        Chain { check: Check::Hold, rising: true, points: grid(&hold_clock, &hold_data) },
-        Chain { check: Check::Hold, rising: false, points: grid(&hold_clock, &hold_data) },
-        Chain { check: Check::PulseHigh, rising: true, points: along(&pulse_clock) },
-        Chain { check: Check::PulseHigh, rising: false, points: along(&pulse_clock) },
-        Chain { check: Check::PulseLow, rising: true, points: along(&pulse_clock) },
-        Chain { check: Check::PulseLow, rising: false, points: along(&pulse_clock) },
+        chain(Check::Setup, true, &setup_clock, &setup_data),
+        chain(Check::Setup, false, &setup_clock, &setup_data),
+        chain(Check::Hold, true, &hold_clock, &hold_data),
+        chain(Check::Hold, false, &hold_clock, &hold_data),
+        chain(Check::PulseHigh, true, &pulse_clock, &[]),
+        chain(Check::PulseHigh, false, &pulse_clock, &[]),
+        chain(Check::PulseLow, true, &pulse_clock, &[]),
+        chain(Check::PulseLow, false, &pulse_clock, &[]),
     ];
-    let mut clock_slews: Vec<f64> = chains.iter().flat_map(|c| c.points.iter().map(|p| p.0)).collect();
+    let mut clock_slews: Vec<f64> = chains.iter().flat_map(|c| c.clock.iter().copied()).collect();
     clock_slews.sort_by(f64::total_cmp);
     clock_slews.dedup();
     let references: Vec<Result<characterise::PointResult>> = clock_slews.par_iter().map(|&s| register.point(s, load)).collect();
@@ -626,20 +651,8 @@ fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, a
     for (&s, r) in clock_slews.iter().zip(references) {
         reference.insert(s.to_bits(), r?);
     }
-    eprintln!("nuvtro: {cell} at {corner}: {} constraint searches", chains.iter().map(|c| c.points.len()).sum::<usize>());
-    let found: Vec<Result<Vec<f64>>> = chains
-        .par_iter()
-        .map(|chain| {
-            let mut guess = 0.0;
-            let mut values = Vec::new();
-            for &(clock_slew, data_slew) in &chain.points {
-                let value = register.constraint(chain.check, chain.rising, clock_slew, data_slew, load, &reference[&clock_slew.to_bits()], guess)?;
-                values.push(value);
-                guess = value;
-            }
-            Ok(values)
-        })
-        .collect();
+    eprintln!("nuvtro: {cell} at {corner}: {} constraint searches", chains.iter().map(Chain::count).sum::<usize>());
+    let found: Vec<Result<Vec<f64>>> = chains.par_iter().map(|chain| chain.run(register, load, &reference)).collect();
     let found: Vec<Vec<f64>> = found.into_iter().collect::<Result<_>>()?;
     let worst = |a: &[f64], b: &[f64]| -> Vec<f64> { a.iter().zip(b).map(|(x, y)| x.max(*y)).collect() };
     let pulse_high = worst(&found[4], &found[5]);

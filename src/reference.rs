@@ -20,6 +20,7 @@ pub enum Kind {
     Buffer,
     IsolationData,
     IsolationEnable,
+    Register,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -42,7 +43,7 @@ pub struct Class {
 }
 
 impl Kind {
-    pub const ALL: [Kind; 4] = [Kind::Inverting, Kind::Buffer, Kind::IsolationData, Kind::IsolationEnable];
+    pub const ALL: [Kind; 5] = [Kind::Inverting, Kind::Buffer, Kind::IsolationData, Kind::IsolationEnable, Kind::Register];
 
     pub fn key(self) -> &'static str {
         match self {
@@ -50,6 +51,7 @@ impl Kind {
             Kind::Buffer => "buffer",
             Kind::IsolationData => "isolation_data",
             Kind::IsolationEnable => "isolation_enable",
+            Kind::Register => "register",
         }
     }
 
@@ -59,6 +61,7 @@ impl Kind {
             Kind::Buffer => "buffer",
             Kind::IsolationData => "isolation data",
             Kind::IsolationEnable => "isolation enable",
+            Kind::Register => "register clock to output",
         }
     }
 }
@@ -173,6 +176,9 @@ impl Classifier {
         }
 
         let marked = |name: &str| related_pin.attributes.iter().any(|(key, value)| key == name && value == "true");
+        if timing.timing_type == "rising_edge" {
+            return Ok(Class { kind: Kind::Register, quantity, edge });
+        }
         let kind = match (marked(DATA_PIN), marked(ENABLE_PIN)) {
             (true, true) => bail!("pin {related} of {cell} is marked both as isolation data and as isolation enable"),
             (true, false) => Kind::IsolationData,

@@ -30,7 +30,7 @@ fn transistors(subckt: &str) -> Vec<Transistor> {
 fn every_transistor_of_the_shifted_type_gets_one_source() {
     let kit = Kit::from_env().unwrap();
     let text = std::fs::read_to_string(kit.cell_spice().unwrap()).unwrap();
-    for cell in common::COMBINATIONAL_CELLS {
+    for cell in common::LIBRARY_CELLS {
         let plain = kit_subckt(&text, cell).unwrap();
         let devices = transistors(&plain);
         assert!(devices.iter().any(|d| d.pfet) && devices.iter().any(|d| !d.pfet), "{cell}");

@@ -69,7 +69,7 @@ fn assert_fixture_figures(summary: &[Summary]) {
         assert_eq!(empty.count, 0, "{empty:?}");
         assert_eq!(empty.stats, None);
     }
-    assert_eq!(summary.len(), 17);
+    assert_eq!(summary.len(), 21);
 }
 
 fn reordered(text: &str, order: impl Fn(&mut Vec<&str>)) -> String {
@@ -212,6 +212,17 @@ fn isolation_pins_are_told_by_attribute() {
     assert_eq!(told("fixture_buf", "A-X", "cell_fall"), class(Kind::Buffer, Quantity::Delay, Edge::Fall));
 }
 
+// A register's CLK to Q arc is non_unate and takes its class from its timing_type.
+#[test]
+fn clock_to_output_is_a_register_arc() {
+    let classifier = classifier();
+    let told = |table: &str| classifier.classify("fixture_ff", "CLK-Q", "rising_edge", table);
+    assert_eq!(told("cell_rise").unwrap(), class(Kind::Register, Quantity::Delay, Edge::Rise));
+    assert_eq!(told("cell_fall").unwrap(), class(Kind::Register, Quantity::Delay, Edge::Fall));
+    assert!(told("rise_transition").unwrap_err().0.contains("no rise_transition table"));
+    assert!(classifier.classify("fixture_ff", "CLK-Q", "combinational", "cell_rise").unwrap_err().0.contains("no combinational arc"));
+}
+
 #[test]
 fn arcs_without_a_class_fail() {
     let classifier = classifier();
@@ -249,12 +260,12 @@ fn run_writes_errors_classes_and_report() {
 
     let classes = std::fs::read_to_string(out.join("classes.csv")).unwrap();
     let lines: Vec<&str> = classes.lines().collect();
-    assert_eq!(lines.len(), 18);
+    assert_eq!(lines.len(), 22);
     assert!(lines.contains(&"isolation_enable,transition,rise,1,-10.0000,10.0000,10.0000"), "{classes}");
     assert!(lines.contains(&"buffer,transition,fall,0,,,"), "{classes}");
     // Errors +20 -20 +10 -10 +4 +25: median (4 + 10) / 2 = 7, magnitudes 4 10 10 20 20 25
     // give a median of 15 and, at h = 4.5, a 90th percentile of 22.5 (computed on paper).
-    assert_eq!(lines[17], "all,all,all,6,7.0000,15.0000,22.5000");
+    assert_eq!(lines[21], "all,all,all,6,7.0000,15.0000,22.5000");
 
     let report = std::fs::read_to_string(&report_path).unwrap();
     let first = report.lines().next().unwrap();

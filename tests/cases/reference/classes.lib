@@ -5,6 +5,57 @@ library ("reference_classes") {
         index_1 ("1, 2");
         index_2 ("1, 2");
     }
+    cell ("fixture_ff") {
+        area : 20.0;
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0013;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.0011;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Q") {
+            direction : "output";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_rise ("nuvtro_delay_2x2") {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.05");
+                    values ("0.17, 0.5", \
+                        "0.25, 0.6");
+                }
+                cell_fall ("nuvtro_delay_2x2") {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.05");
+                    values ("0.15, 0.3", \
+                        "0.23, 0.4");
+                }
+            }
+        }
+    }
     cell ("fixture_inv") {
         area : 3.75;
         pg_pin ("VGND") {

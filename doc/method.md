@@ -69,6 +69,29 @@ We kept the whole-run charge because it gives the smallest worst stage delay err
 
 From stage 2 on, every stage is driven by a real gate output, and OpenSTA comes out short even where the load is exact. Stage 5 drives only the lumped 5 fF, and with the whole-run charge its input slew agrees with ngspice within 0.4 %. Its rising delay is still 14.7 % short. That part comes from the shape of the input edge, which the tables cannot see because they are characterised on a ramp, and no pin capacitance can remove it. In a scratch ngspice run of stage 5 alone (its deck was not kept), a ramp input with the chain's own 20 to 80 % slew gave a rising delay of 48.60 ps against OpenSTA's 48.44 ps, where the real waveform of stage 4 gives 56.77 ps. The whole-run charge overstates the load on falling edges (stage 1 falls 12.9 % slow), and on this chain that partly offsets the short delays.
 
+## Register
+
+sky130_fd_sc_hd__dfxtp_1 has no DC truth table, so its function is read from the shipped Liberty: the `ff ("IQ","IQ_N")` group with clocked_on and next_state, `clock` on each input and `function : "IQ"` on Q. The clock, data and output pins follow from that group. The node that stores the inverse of Q is the one gate node of the transistors that drive Q (`a_1059_315#`, the slave latch). Every register run starts with CLK low, so the master latch follows D at the DC point, and an `.ic` on that node sets the level that the slave holds. The same deck runs in the solver and in ngspice.
+
+Before any table is made, a capture transient at every corner must show that the cell stores a 0 and a 1 on the rising CLK edge and holds each through the falling edge while D moves away. Q must be within 10 % of its rail before D moves and at the end of the run. The flow stops with the level and the corner named where it does not.
+
+CLK→Q delay and transition are tabled over CLK transition and Q load, starting from the shipped rising_edge grid and refined over the five outer corners as the other arcs are. Q starts at the other level and D is already at the new one.
+
+Setup, hold and min_pulse_width use one criterion. The cell works at a value when Q makes one clean edge to the right level, crossing its 50 % threshold no later than 10 % after CLK→Q with ample margin (taken at the same CLK transition and Q load), and ends within 10 % of that rail. A capture that fails therefore counts as pushed out. The written value is the least value at which the cell works.
+
+| Check | Value | Run | Q edge |
+|---|---|---|---|
+| setup_rising | D 50 % to CLK 50 % | D moves to the new level before CLK rises | to the new level |
+| hold_rising | CLK 50 % to D 50 % | D moves away from the captured level after CLK rises | to the captured level |
+| min_pulse_width, rise_constraint | CLK high, 50 % to 50 % | CLK pulses high with D steady | to D, for both levels |
+| min_pulse_width, fall_constraint | CLK low, 50 % to 50 % | CLK rises, D moves while CLK is high, then CLK pulses low | to the new level, for both levels |
+
+rise_constraint of setup and hold is a rising D and fall_constraint a falling one. A pulse width is the larger of the two levels' values. A pulse shorter than its edges is clipped to the lower of the two edges, so it does not reach the far rail. Every search runs at the least Q load of the CLK→Q axes.
+
+The search starts from a guess, steps away from it by 20 ps and doubles the step until the cell works on one side and fails on the other, for at most eight steps, and then bisects the bracket to 0.5 ps, for at most 14 halvings. The value returned always worked. A search that never brackets, or that is still too wide after its halvings, fails the flow. The first search of a table starts from 0, and every other one from its neighbour at the CLK transition before (or at the first CLK transition, from the D transition before), because a constraint moves least along CLK transition. The grids are the shipped ones: 3×3 over CLK and D transition for setup and hold, and 3 CLK transitions for the pulses.
+
+rise_capacitance and fall_capacitance of CLK and D are the charge of one pulse on the pin over the swing, each edge from its start to the start of the next edge or the end of the run. CLK is taken at the middle slew of the shipped CLK→Q grid and D at the middle D transition of the setup grid, both with Q at the middle shipped load. D is pulsed with CLK low.
+
 ## Verification
 
 - `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (726 points over the eleven arcs of the seven cells, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates.
@@ -82,7 +105,7 @@ From stage 2 on, every stage is driven by a real gate output, and OpenSTA comes 
 
 `nuvtro reference` reads the table that signoff's reference check leaves in `build/signoff/nuvtro/models/reference.tt.csv`. Each of its rows pairs one value of our tt tables with the kit's value at the same index point, so we compare nothing ourselves. The signed error of a row is (own − kit) / kit in percent.
 
-A row takes the class of its arc in our library `build/lib/nuvtro_tt_025C_1v80.lib`. The marks on the related pin decide first, and timing_sense decides otherwise:
+A row takes the class of its arc in our library `build/lib/nuvtro_tt_025C_1v80.lib`. A rising_edge arc is a register arc. Otherwise the marks on the related pin decide first, and timing_sense decides where there are none:
 
 | Class | Rule | Cells |
 |---|---|---|
@@ -90,8 +113,9 @@ A row takes the class of its arc in our library `build/lib/nuvtro_tt_025C_1v80.l
 | buffer | positive_unate | clkbufkapwr_8 |
 | isolation data | related pin has `isolation_cell_data_pin : "true"` | A of isobufsrc_2, inputiso1p_1, inputiso0n_1 |
 | isolation enable | related pin has `isolation_cell_enable_pin : "true"` | SLEEP or SLEEP_B of the same cells |
+| register clock to output | timing_type rising_edge | CLK→Q of dfxtp_1 |
 
-Every negative-unate cell of this set is a single stage, which the rule relies on. Each class is split by quantity (delay from cell_rise and cell_fall, transition from rise_transition and fall_transition) and by output edge, which gives 16 classes. A row is an error, never a skip, when its cell, arc or table is not in our library, when its related pin carries both marks, or when its timing_sense is neither of the two. A missing column, a row with the wrong number of fields, a value that is not a number, a kit value that is not positive and a repeated table point also fail, naming the line.
+Every negative-unate cell of this set is a single stage, which the rule relies on. Each class is split by quantity (delay from cell_rise and cell_fall, transition from rise_transition and fall_transition) and by output edge, which gives 20 classes. A row is an error, never a skip, when its cell, arc or table is not in our library, when its related pin carries both marks, or when its timing_sense is neither of the two. A missing column, a row with the wrong number of fields, a value that is not a number, a kit value that is not positive and a repeated table point also fail, naming the line.
 
 For each class and for all rows together we give the count, the median signed error, and the median and 90th percentile of |error|. A percentile p of n values sorted as x[0] to x[n−1] is linear between order statistics: with h = (n − 1)·p it is x[⌊h⌋] + (h − ⌊h⌋)·(x[⌊h⌋+1] − x[⌊h⌋]). The median is p = 0.5, which is the mean of the two middle values for even n. A class with no rows is listed with count 0 and no figures.
 
