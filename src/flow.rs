@@ -458,13 +458,21 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ax
     Ok(true)
 }
 
-/// Arcs of the kit's Verilog model with the shipped grid of each, for the point lists.
+/// Arcs of the kit's Verilog model with the shipped grid of each, for the point lists. A
+/// register has no DC truth table, so it gives its CLK to Q arc on the rising_edge grid.
 pub fn arcs_with_grids(kit: &Kit, shipped: &Group, cells: &[String]) -> Result<Vec<(String, Arc, Vec<f64>, Vec<f64>)>> {
     let mut out = Vec::new();
     for cell in cells {
+        let shipped_cell = liberty::shipped_cell(shipped, cell)?;
+        if let Some(ff) = register::flip_flop(shipped_cell)? {
+            let pins = kit_register_pins(kit, shipped_cell, ff, cell)?;
+            let arc = clock_arc(&pins);
+            let (slews, loads) = register_grid(shipped_cell, &arc)?;
+            out.push((cell.clone(), arc, slews, loads));
+            continue;
+        }
         let model = kit_model(kit, cell)?;
         let arcs = characterise::find_arcs(model.inputs(), model.outputs(), &verilog_table(&model)?)?;
-        let shipped_cell = liberty::shipped_cell(shipped, cell)?;
         for arc in arcs {
             let (slews, loads) = shipped_grid(shipped_cell, &arc)?;
             out.push((cell.clone(), arc, slews, loads));
@@ -501,9 +509,18 @@ pub fn run_unseen(kit: &Kit, points: &[Point], cache: &Path, build: &Path, workd
     let mut cells: Vec<String> = points.iter().map(|p| p.cell.clone()).collect();
     cells.sort();
     cells.dedup();
+    let mut flip_flops = BTreeMap::new();
+    for cell in &cells {
+        let shipped_cell = liberty::shipped_cell(&shipped, cell)?;
+        if let Some(ff) = register::flip_flop(shipped_cell)? {
+            flip_flops.insert(cell.clone(), (shipped_cell, ff));
+        }
+    }
     let mut arcs = BTreeMap::new();
     for (cell, arc, _, _) in arcs_with_grids(kit, &shipped, &cells)? {
-        arcs.insert((cell, arc.input.clone(), arc.output.clone()), arc);
+        let key = (cell.clone(), arc.input.clone(), arc.output.clone());
+        let launch = if flip_flops.contains_key(&cell) { unseen::Launch::Clock(arc) } else { unseen::Launch::Input(arc) };
+        arcs.insert(key, launch);
     }
 
     // netlists of every corner the points name
@@ -518,6 +535,21 @@ pub fn run_unseen(kit: &Kit, points: &[Point], cache: &Path, build: &Path, workd
     }
     let models = models_for(&netlists, kit, cache)?;
 
+    // register pins, the same in the netlist of every corner
+    let mut registers: BTreeMap<String, register::Pins> = BTreeMap::new();
+    for (path, cell) in &netlists {
+        let Some((shipped_cell, ff)) = flip_flops.get(cell) else { continue };
+        let text = std::fs::read_to_string(path).context(path.display())?;
+        let pins = register::pins(shipped_cell, ff, &text, cell).context(path.display())?;
+        match registers.get(cell) {
+            Some(first) if *first != pins => bail!("{cell}: register pins {pins:?} in {} differ from {first:?}", path.display()),
+            Some(_) => {}
+            None => {
+                registers.insert(cell.clone(), pins);
+            }
+        }
+    }
+
     let netlist_of = |cell: &str, corner: &str| -> Result<PathBuf> {
         netlist::netlist_path(build, cell, &Shift::from_corner(corner)?)
     };
@@ -529,6 +561,7 @@ pub fn run_unseen(kit: &Kit, points: &[Point], cache: &Path, build: &Path, workd
         options: device::SIM_OPTIONS.to_string(),
         netlist: &netlist_of,
         arcs: &arcs,
+        registers: &registers,
         workdir: workdir.to_path_buf(),
     };
     let (outcomes, timing) = unseen::run(&gate, points)?;
@@ -537,6 +570,13 @@ pub fn run_unseen(kit: &Kit, points: &[Point], cache: &Path, build: &Path, workd
 
 
 // REGISTERS
+
+/// Pins of a register read from the kit's own netlist of the cell.
+fn kit_register_pins(kit: &Kit, shipped_cell: &Group, ff: &Group, cell: &str) -> Result<register::Pins> {
+    let path = kit.cell_spice()?;
+    let text = std::fs::read_to_string(&path).context(path.display())?;
+    register::pins(shipped_cell, ff, &text, cell).context(path.display())
+}
 
 fn register_at<'a>(setup: &'a Setup<'a>, shipped_cell: &Group, ff: &Group, netlist: &Path) -> Result<Register<'a>> {
     let text = std::fs::read_to_string(netlist).context(netlist.display())?;

@@ -12,6 +12,7 @@ use crate::circuit::Models;
 use crate::error::{Context as _, Result};
 use crate::kit::Kit;
 use crate::ngspice;
+use crate::register::{Pins, Register};
 
 /// Solver bound at unseen points: half of the specification's 5 % or 2 ps.
 pub const LIMIT_PERCENT: f64 = 2.5;
@@ -242,6 +243,14 @@ pub fn worst(outcomes: &[&Outcome], figure: impl Fn(&Outcome) -> (f64, f64)) -> 
 
 // RUNS
 
+/// What starts the edge at a point: an input edge through a combinational arc, or the rising
+/// clock of a register.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Launch {
+    Input(Arc),
+    Clock(Arc),
+}
+
 pub struct Gate<'a> {
     pub kit: &'a Kit,
     pub models: &'a Models,
@@ -249,8 +258,67 @@ pub struct Gate<'a> {
     pub driver: &'a dyn Driver,
     pub options: String,
     pub netlist: &'a (dyn Fn(&str, &str) -> Result<PathBuf> + Sync),
-    pub arcs: &'a BTreeMap<(String, String, String), Arc>,
+    pub arcs: &'a BTreeMap<(String, String, String), Launch>,
+    pub registers: &'a BTreeMap<String, Pins>, // register cells by name
     pub workdir: PathBuf,
+}
+
+/// The bench a point runs on.
+#[derive(Clone, Copy, Debug)]
+enum Job<'a> {
+    Input(&'a Arc),
+    Clock(&'a Pins),
+}
+
+impl Job<'_> {
+    /// Measured input and output, and the input edge, for an output edge.
+    fn probe(&self, output_rising: bool) -> Probe<'_> {
+        match self {
+            Job::Input(arc) => Probe { input: &arc.input, output: &arc.output, input_rising: arc.input_rising(output_rising) },
+            Job::Clock(pins) => Probe { input: &pins.clock, output: &pins.output, input_rising: true },
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug)]
+struct Probe<'a> {
+    input: &'a str,
+    output: &'a str,
+    input_rising: bool,
+}
+
+fn job<'a>(arcs: &'a BTreeMap<(String, String, String), Launch>, registers: &'a BTreeMap<String, Pins>, point: &Point) -> Result<Job<'a>> {
+    let (cell, input, output) = (&point.cell, &point.input, &point.output);
+    match arcs.get(&(cell.clone(), input.clone(), output.clone())) {
+        None => bail!("{cell} has no arc {input}->{output}"),
+        Some(Launch::Input(arc)) => Ok(Job::Input(arc)),
+        Some(Launch::Clock(_)) => {
+            let Some(pins) = registers.get(cell) else {
+                bail!("{cell} {input}->{output} is a clock arc, and {cell} has no register bench")
+            };
+            if pins.clock != *input || pins.output != *output {
+                bail!("{cell} {input}->{output} is a clock arc, and the register's clock and output are {} and {}", pins.clock, pins.output);
+            }
+            Ok(Job::Clock(pins))
+        }
+    }
+}
+
+/// The ngspice session of a point: cell, corner and output, and for a register the Q edge,
+/// because the store node's .ic sets the Q level it starts from and cannot be altered.
+fn session(point: &Point, corner: &str, job: &Job) -> (String, String, String, Option<&'static str>) {
+    let edge = match job {
+        Job::Input(_) => None,
+        Job::Clock(_) => Some(point.edge_name()),
+    };
+    (point.cell.clone(), corner.to_string(), point.output.clone(), edge)
+}
+
+fn session_folder((cell, corner, output, edge): &(String, String, String, Option<&'static str>)) -> String {
+    match edge {
+        None => format!("{cell}.{corner}.{output}"),
+        Some(edge) => format!("{cell}.{corner}.{output}.{edge}"),
+    }
 }
 
 fn corner(point: &Point) -> Result<String> {
@@ -262,11 +330,15 @@ fn alter_vector(points: &[(f64, f64)]) -> String {
     format!("[ {} ]", body.join(" "))
 }
 
-/// Runs every point of one group in a single ngspice session and measures each.
-fn ngspice_group(context: &Gate, bench: &Bench, group: &[(usize, Stimulus, &Arc, &Point)], folder: &Path) -> Result<Vec<EdgeResult>> {
-    std::fs::create_dir_all(folder)?;
+/// Control block of one session: each point's sources altered in turn, run and written out.
+/// Every point must start from the deck's own initial conditions.
+fn session_control(group: &[(Stimulus, Probe)]) -> Result<String> {
+    let Some((first, _)) = group.first() else { bail!("an ngspice session with no points") };
     let mut control = String::from(".control\n");
-    for (k, (_, stimulus, arc, _)) in group.iter().enumerate() {
+    for (k, (stimulus, probe)) in group.iter().enumerate() {
+        if stimulus.initial != first.initial {
+            bail!("point {k} of a session starts from {:?}, the deck holds {:?}, and ngspice cannot alter a .ic", stimulus.initial, first.initial);
+        }
         if k > 0 {
             for (pin, drive) in &stimulus.drives {
                 writeln!(control, "alter @v{}[pwl] = {}", pin.to_lowercase(), alter_vector(&drive.pwl(stimulus.stop))).unwrap();
@@ -274,18 +346,26 @@ fn ngspice_group(context: &Gate, bench: &Bench, group: &[(usize, Stimulus, &Arc,
             writeln!(control, "alter cload = {:.9e}", stimulus.load).unwrap();
         }
         writeln!(control, "tran {:.9e} {:.9e} 0 {:.9e}", stimulus.step(), stimulus.stop, stimulus.tmax).unwrap();
-        writeln!(control, "wrdata point{k}.txt v({}) v({})", arc.input.to_lowercase(), arc.output.to_lowercase()).unwrap();
+        writeln!(control, "wrdata point{k}.txt v({}) v({})", probe.input.to_lowercase(), probe.output.to_lowercase()).unwrap();
         writeln!(control, "destroy all").unwrap();
     }
     control.push_str(".endc");
+    Ok(control)
+}
 
-    let deck = bench.deck(&group[0].1, &control)?;
+/// Runs every point of one group in a single ngspice session and measures each.
+fn ngspice_group(context: &Gate, bench: &Bench, group: &[(Stimulus, Probe, &Point)], folder: &Path) -> Result<Vec<EdgeResult>> {
+    std::fs::create_dir_all(folder)?;
+    let runs: Vec<(Stimulus, Probe)> = group.iter().map(|(stimulus, probe, _)| (stimulus.clone(), *probe)).collect();
+    let control = session_control(&runs)?;
+
+    let deck = bench.deck(&group[0].0, &control)?;
     let path = folder.join("unseen.sp");
     std::fs::write(&path, deck)?;
     ngspice::run(&path, folder, context.kit)?;
 
     let mut results = Vec::new();
-    for (k, (_, _, arc, point)) in group.iter().enumerate() {
+    for (k, (_, probe, point)) in group.iter().enumerate() {
         let columns = ngspice::read_wrdata(&folder.join(format!("point{k}.txt")))?;
         if columns.len() != 3 {
             bail!("{}: point{k}.txt holds {} columns, expected time and two voltages", folder.display(), columns.len());
@@ -294,7 +374,7 @@ fn ngspice_group(context: &Gate, bench: &Bench, group: &[(usize, Stimulus, &Arc,
             &columns[0],
             &columns[1],
             &columns[2],
-            arc.input_rising(point.output_rising),
+            probe.input_rising,
             point.output_rising,
             &context.thresholds,
         )
@@ -314,46 +394,61 @@ pub fn run(context: &Gate, points: &[Point]) -> Result<(Vec<Outcome>, Timing)> {
     // benches and stimuli
     let mut prepared = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let arc = match context.arcs.get(&(point.cell.clone(), point.input.clone(), point.output.clone())) {
-            Some(a) => a,
-            None => bail!("{} has no arc {}->{}", point.cell, point.input, point.output),
-        };
+        let job = job(context.arcs, context.registers, point)?;
         let corner = corner(point)?;
         let netlist = (context.netlist)(&point.cell, &corner)?;
         let bench = Bench::new(&point.cell, &corner, &netlist, &context.kit.models_lib()?, &context.options)?;
-        prepared.push((index, bench, arc, point));
+        prepared.push((index, bench, job, point));
     }
+    let setup = |bench: &Bench| Setup { bench: bench.clone(), models: context.models, thresholds: context.thresholds, driver: context.driver };
 
     // solver
     let started = Instant::now();
     let solver: Vec<Result<EdgeResult>> = prepared
         .par_iter()
-        .map(|(_, bench, arc, point)| {
-            let setup = Setup { bench: bench.clone(), models: context.models, thresholds: context.thresholds, driver: context.driver };
-            setup.edge(arc, point.output_rising, point.slew, point.load)
+        .map(|(_, bench, job, point)| {
+            let setup = setup(bench);
+            match job {
+                Job::Input(arc) => setup.edge(arc, point.output_rising, point.slew, point.load),
+                Job::Clock(pins) => {
+                    let register = Register { setup: &setup, pins: (*pins).clone() };
+                    register.clock_edge(point.output_rising, point.slew, point.load)
+                }
+            }
         })
         .collect();
     let solver_seconds = started.elapsed().as_secs_f64();
 
     // ngspice, one session a group
-    let mut groups: BTreeMap<(String, String, String), Vec<usize>> = BTreeMap::new();
-    for (k, (_, bench, _, point)) in prepared.iter().enumerate() {
-        groups.entry((point.cell.clone(), bench.corner.clone(), point.output.clone())).or_default().push(k);
+    let mut groups: BTreeMap<_, Vec<usize>> = BTreeMap::new();
+    for (k, (_, bench, job, point)) in prepared.iter().enumerate() {
+        groups.entry(session(point, &bench.corner, job)).or_default().push(k);
     }
     let started = Instant::now();
     let group_list: Vec<_> = groups.into_iter().collect();
     let reference: Vec<Result<Vec<(usize, EdgeResult)>>> = group_list
         .par_iter()
-        .map(|((cell, corner, output), members)| {
+        .map(|(key, members)| {
             let mut items = Vec::new();
             for &k in members {
-                let (_, bench, arc, point) = &prepared[k];
-                let setup = Setup { bench: bench.clone(), models: context.models, thresholds: context.thresholds, driver: context.driver };
-                items.push((k, setup.edge_stimulus(arc, point.output_rising, point.slew, point.load)?, *arc, *point));
+                let (_, bench, job, point) = &prepared[k];
+                let setup = setup(bench);
+                let stimulus = match job {
+                    Job::Input(arc) => setup.edge_stimulus(arc, point.output_rising, point.slew, point.load)?,
+                    Job::Clock(pins) => {
+                        let register = Register { setup: &setup, pins: (*pins).clone() };
+                        register.clock_stimulus(point.output_rising, point.slew, point.load)?
+                    }
+                };
+                items.push((stimulus, job.probe(point.output_rising), *point));
             }
-            let folder = context.workdir.join(format!("{cell}.{corner}.{output}"));
+            let (cell, corner) = (&key.0, &key.1);
+            let folder = context.workdir.join(session_folder(key));
             let bench = &prepared[members[0]].1;
-            eprintln!("nuvtro: unseen {cell} at {corner}: {} points in ngspice", items.len());
+            match key.3 {
+                None => eprintln!("nuvtro: unseen {cell} at {corner}: {} points in ngspice", items.len()),
+                Some(edge) => eprintln!("nuvtro: unseen {cell} at {corner}, {} {edge}: {} points in ngspice", key.2, items.len()),
+            }
             let results = ngspice_group(context, bench, &items, &folder)?;
             Ok(members.iter().copied().zip(results).collect())
         })
@@ -563,6 +658,79 @@ mod tests {
         }
         assert!(points.iter().any(|p| p.slew < slews[1] && p.load > loads[1]));
         assert!(points.iter().any(|p| p.slew > slews[2] && p.load < loads[1]));
+    }
+
+    fn register_gate() -> (BTreeMap<(String, String, String), Launch>, BTreeMap<String, Pins>) {
+        let key = |cell: &str, input: &str, output: &str| (cell.to_string(), input.to_string(), output.to_string());
+        let arc = |input: &str, output: &str, positive: bool| Arc { input: input.into(), output: output.into(), side: vec![], positive };
+        let arcs = BTreeMap::from([
+            (key("ff", "CLK", "Q"), Launch::Clock(arc("CLK", "Q", true))),
+            (key("inv", "A", "Y"), Launch::Input(arc("A", "Y", false))),
+        ]);
+        let pins = Pins { clock: "CLK".into(), data: "D".into(), output: "Q".into(), store: "store".into() };
+        (arcs, BTreeMap::from([("ff".to_string(), pins)]))
+    }
+
+    fn point(cell: &str, input: &str, output: &str, edge: &str, dvtn_mv: f64) -> Point {
+        parse_points(&list(&format!("{cell},{input},{output},{edge},0.01,0.001,{dvtn_mv},0\n"))).unwrap().remove(0)
+    }
+
+    #[test]
+    fn register_sessions_hold_one_q_edge() {
+        let (arcs, registers) = register_gate();
+        let key = |p: &Point, corner: &str| session(p, corner, &job(&arcs, &registers, p).unwrap());
+        let rise = point("ff", "CLK", "Q", "rise", 0.0);
+        let fall = point("ff", "CLK", "Q", "fall", 0.0);
+        assert_ne!(key(&rise, "tt"), key(&fall, "tt"));
+        assert_eq!(key(&rise, "tt"), key(&point("ff", "CLK", "Q", "rise", 0.0), "tt"));
+        assert_eq!(session_folder(&key(&rise, "tt")), "ff.tt.Q.rise");
+        assert_eq!(session_folder(&key(&fall, "tt_vtn_p20")), "ff.tt_vtn_p20.Q.fall");
+        // both edges of a combinational arc share a session, as before
+        let inv_rise = point("inv", "A", "Y", "rise", 0.0);
+        assert_eq!(key(&inv_rise, "tt"), key(&point("inv", "A", "Y", "fall", 0.0), "tt"));
+        assert_eq!(session_folder(&key(&inv_rise, "tt")), "inv.tt.Y");
+
+        // CLK always rises, the inverter's input turns over with its output
+        for edge in [true, false] {
+            assert!(job(&arcs, &registers, &rise).unwrap().probe(edge).input_rising);
+            assert_eq!(job(&arcs, &registers, &inv_rise).unwrap().probe(edge).input_rising, !edge);
+        }
+    }
+
+    #[test]
+    fn session_with_two_initial_conditions_fails() {
+        let stimulus = |store: f64, load: f64| Stimulus {
+            drives: vec![("CLK".to_string(), bench::Drive::Level(false)), ("D".to_string(), bench::Drive::Level(store == 0.0))],
+            output: "Q".to_string(),
+            load,
+            stop: 1e-9,
+            tmax: 10e-12,
+            initial: vec![("store".to_string(), store)],
+        };
+        let probe = Probe { input: "CLK", output: "Q", input_rising: true };
+        let control = session_control(&[(stimulus(1.8, 1e-15), probe), (stimulus(1.8, 2e-15), probe)]).unwrap();
+        assert!(control.contains("alter @vclk[pwl]") && control.contains("alter @vd[pwl]"), "{control}");
+        assert!(control.contains("alter cload = 2.000000000e-15"), "{control}");
+        assert!(control.contains("wrdata point1.txt v(clk) v(q)"), "{control}");
+        for pair in [[1.8, 0.0], [0.0, 1.8]] {
+            let e = session_control(&[(stimulus(pair[0], 1e-15), probe), (stimulus(pair[1], 1e-15), probe)]).unwrap_err();
+            assert!(e.0.contains("cannot alter a .ic"), "{e}");
+        }
+        assert!(session_control(&[]).is_err());
+    }
+
+    #[test]
+    fn clock_point_without_a_register_bench_fails() {
+        let (arcs, registers) = register_gate();
+        let clocked = point("ff", "CLK", "Q", "rise", 0.0);
+        let e = job(&arcs, &BTreeMap::new(), &clocked).unwrap_err();
+        assert!(e.0.contains("ff CLK->Q is a clock arc, and ff has no register bench"), "{e}");
+
+        let mut other = registers.clone();
+        other.get_mut("ff").unwrap().clock = "GATE".into();
+        assert!(job(&arcs, &other, &clocked).unwrap_err().0.contains("clock and output are GATE and Q"));
+        assert!(job(&arcs, &registers, &point("ff", "D", "Q", "rise", 0.0)).unwrap_err().0.contains("ff has no arc D->Q"));
+        assert!(matches!(job(&arcs, &registers, &clocked), Ok(Job::Clock(_))));
     }
 
     #[test]
