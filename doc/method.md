@@ -71,7 +71,7 @@ From stage 2 on, every stage is driven by a real gate output, and OpenSTA comes 
 
 ## Verification
 
-- `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (726 points over the eleven arcs of the seven cells, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates.
+- `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (792 points over the eleven arcs of the seven combinational cells and CLK to Q of dfxtp_1, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates. A CLK to Q point starts with Q at the other level, set by a `.ic` on the node that drives Q, holds D at the new level and is timed from the rising CLK. ngspice alters the sources between the points of a session but cannot alter a `.ic`, so the register's points get one session per corner and Q edge.
 - `signoff run signoff/nuvtro.toml` reads the library with OpenSTA and Yosys, checks the logic, simulates arcs again on and between grid points, and takes the median error against the kit's tt tables.
 - `nuvtro physics` (`make physics`) reads the nine libraries and forms each derate as a shifted cell_rise or cell_fall entry over the same entry at tt. An arc is single-stage when its input drives a gate in the channel-connected region of its output, which holds for the two inverters, both inputs of nand2_1 and SLEEP of isobufsrc_2. On those arcs, at the fastest slew and the middle load, the edge pulled by the shifted type (fall for the NFET, rise for the PFET) must have a derate above 1 and above the other edge's at a positive shift, and below 1 and below the other edge's at a negative one. On every arc, at the middle slew and load, the mean of the rise and fall derates must be above 1 at a positive shift and below 1 at a negative one, and rise strictly from −80 through −40, tt and +40 to +80 mV for each type. The middle of an axis of n points is index n/2. A missing library or cell, axes that differ between corners, and a tt entry that is not positive fail the check. It writes `build/physics/derates.csv` and fails CI on any broken rule. `reported_derate_matches_ngspice` in `tests/derate.rs` compares the reported rise and fall derates of clkinvkapwr_1 at tt_vtn_p80 with the ratio of two ngspice runs at the same point.
 - signoff's faults check plants three patches from `tests/faults/` in a copy of the checkout. Each build holds make's stamp old (`make -o build/stamp/inputs`) and remakes one cell at one corner. shift_wrong_device_type and shift_sign_inverted remake clkinvkapwr_1 at tt_vtn_p40 and are caught by the shift-physics check. pfet_arc_rise_fall_swapped remakes clkinvkapwr_1 at tt_vtp_p80 and is caught by signoff's arcs item on its rising delay.
@@ -135,6 +135,15 @@ All 726 points were within the limit. The axes refined over tt and the four ±80
 | lpflow_inputiso0n_1 | SLEEP_B→X | 12×8 | 3 |
 | nand2_1 | A→Y | 14×17 | 3 |
 | nand2_1 | B→Y | 14×17 | 3 |
+
+The 66 CLK to Q points of dfxtp_1 came later. They were run alone with `nuvtro unseen` at commit b97df7d, from a scratch list holding the header, the first line and the dfxtp_1 rows of the committed list, on two cores. ngspice took 85.1 s and the solver 5.4 s.
+
+| Cell | Output edge | Unseen points | Worst delay error | Worst transition error |
+|---|---|---|---|---|
+| dfxtp_1 | fall | 33 | −0.240 ps (−0.04 %) | −0.105 ps (−0.12 %) |
+| dfxtp_1 | rise | 33 | −0.807 ps (−0.29 %) | +0.068 ps (+0.34 %) |
+
+All 66 points were within the limit.
 
 signoff passed its logic (63 of 63 items), arcs (891 of 891), reference, rebuilt (both samples) and faults (3 of 3) checks. Its verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. The median error of the tt library against the kit's tables was 10.19 % over 7692 entries, and the error by arc class is in `doc/reference.md`. The arcs items at each corner, with the one nearest its bound of 5 % or 2 ps:
 
