@@ -8,7 +8,7 @@ use crate::bench::{self, Bench, Drive, EdgeResult, Stimulus, Thresholds, VDD};
 use crate::circuit::Models;
 use crate::error::{Context, Result};
 use crate::netlist;
-use crate::solver::{self, Waveforms};
+use crate::solver::{self, Crossing, Waveforms};
 use crate::spice;
 
 /// Input edge starts here, after the DC point has settled.
@@ -97,6 +97,29 @@ impl Setup<'_> {
         solver::transient(&circuit, self.models)
     }
 
+    /// A run of `stimulus` that ends once every one of `crossings` has happened. Its points are
+    /// exactly the first points of the full run.
+    pub fn simulate_until(&self, stimulus: &Stimulus, crossings: &[Crossing]) -> Result<Waveforms> {
+        let deck = self.bench.deck(stimulus, "")?;
+        let circuit = spice::parse_deck(&deck, Path::new("."))?;
+        let options = solver::Options { stop_after: crossings.to_vec(), ..solver::Options::default() };
+        solver::transient_with(&circuit, self.models, &options)
+    }
+
+    /// Crossings after which an edge's run holds all that measure_edge reads: the input at its
+    /// threshold and the output at the slew threshold it passes last.
+    pub fn edge_crossings(&self, arc: &Arc, output_rising: bool) -> [Crossing; 2] {
+        let t = &self.thresholds;
+        let input_rising = arc.input_rising(output_rising);
+        // A slow input can pass its threshold after the output has settled, so it is watched too.
+        let input_level = if input_rising { t.input_rise * VDD } else { t.input_fall * VDD };
+        let output_level = if output_rising { t.slew_upper_rise * VDD } else { t.slew_lower_fall * VDD };
+        [
+            Crossing { node: arc.input.to_lowercase(), level: input_level, rising: input_rising, after: EDGE_START },
+            Crossing { node: arc.output.to_lowercase(), level: output_level, rising: output_rising, after: EDGE_START },
+        ]
+    }
+
     pub fn edge(&self, arc: &Arc, output_rising: bool, slew: f64, load: f64) -> Result<EdgeResult> {
         let place = format!(
             "{} at {} {}->{} {} at slew {:.4} ns, load {:.5} pF",
@@ -109,7 +132,7 @@ impl Setup<'_> {
             load * 1e12
         );
         let stimulus = self.edge_stimulus(arc, output_rising, slew, load)?;
-        let wave = self.simulate(&stimulus).context(&place)?;
+        let wave = self.simulate_until(&stimulus, &self.edge_crossings(arc, output_rising)).context(&place)?;
         let input = wave.node(&arc.input.to_lowercase())?;
         let output = wave.node(&arc.output.to_lowercase())?;
         bench::measure_edge(&wave.time, input, output, arc.input_rising(output_rising), output_rising, &self.thresholds)

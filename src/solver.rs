@@ -54,6 +54,30 @@ pub struct Options {
     pub source_steps: usize,
     pub linear: LinearSolver,
     pub limits: Limits,
+    /// Crossings that end a transient early. The run returns at the first accepted point by
+    /// which every one has happened, and runs to the .tran stop if one never does.
+    pub stop_after: Vec<Crossing>,
+}
+
+/// A node passing `level` in one direction, at an interpolated time at or after `after`, found
+/// as measure::crossing finds it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Crossing {
+    pub node: String,
+    pub level: f64, // V
+    pub rising: bool,
+    pub after: f64, // s
+}
+
+impl Crossing {
+    fn between(&self, time: [f64; 2], v: [f64; 2]) -> bool {
+        let passes = if self.rising {
+            v[0] < self.level && v[1] >= self.level
+        } else {
+            v[0] > self.level && v[1] <= self.level
+        };
+        passes && time[0] + (self.level - v[0]) / (v[1] - v[0]) * (time[1] - time[0]) >= self.after
+    }
 }
 
 impl Default for Options {
@@ -71,6 +95,7 @@ impl Default for Options {
             source_steps: 20,
             linear: LinearSolver::Auto,
             limits: Limits::default(),
+            stop_after: Vec::new(),
         }
     }
 }
@@ -142,8 +167,9 @@ pub fn transient_with(circuit: &Circuit, models: &Models, options: &Options) -> 
     };
     check_tran(circuit, &tran)?;
     check_options(options)?;
+    let watch = watched_nodes(circuit, &options.stop_after)?;
     let mut system = System::build(circuit, models, options)?;
-    system.run_transient(&tran).map_err(|e| e.context(format!("transient of '{}'", circuit.title)))
+    system.run_transient(&tran, &watch).map_err(|e| e.context(format!("transient of '{}'", circuit.title)))
 }
 
 pub fn operating_point(circuit: &Circuit, models: &Models) -> Result<Vec<f64>> {
@@ -178,6 +204,18 @@ fn check_options(options: &Options) -> Result<()> {
         bail!("solver option source_steps must be at least 1");
     }
     Ok(())
+}
+
+/// Node index of every crossing that ends the run.
+fn watched_nodes(circuit: &Circuit, crossings: &[Crossing]) -> Result<Vec<usize>> {
+    let mut nodes = Vec::with_capacity(crossings.len());
+    for crossing in crossings {
+        if !crossing.level.is_finite() || !crossing.after.is_finite() {
+            bail!("stop crossing of node '{}' at {} V after {} s is unusable", crossing.node, crossing.level, crossing.after);
+        }
+        nodes.push(circuit.find_node(&crossing.node).map_err(|e| e.context("stop crossing"))?);
+    }
+    Ok(nodes)
 }
 
 fn check_tran(circuit: &Circuit, tran: &Tran) -> Result<()> {
@@ -892,7 +930,7 @@ impl System {
 
     // TRANSIENT
 
-    fn run_transient(&mut self, tran: &Tran) -> Result<Waveforms> {
+    fn run_transient(&mut self, tran: &Tran, watch: &[usize]) -> Result<Waveforms> {
         let x0 = self.operating_point().map_err(|e| e.context("initial operating point"))?;
         self.assemble(&x0, Mode::Dc { gmin: 0.0, source_scale: 1.0 });
         self.prev_charge.copy_from_slice(&self.charge);
@@ -925,6 +963,8 @@ impl System {
         let mut step = 0.1 * largest_step.min(breakpoints[0]);
         let mut halvings = 0;
         let mut last_reason = String::new();
+        let mut seen = vec![false; watch.len()];
+        let mut scanned = 0; // segments before this point have been searched for crossings
 
         while t < stop {
             while breakpoints[next_break] <= t {
@@ -1051,6 +1091,22 @@ impl System {
             } else {
                 history.push(t, &self.prev_charge);
                 step = wanted;
+            }
+
+            // The first point after a breakpoint can still be taken again from the breakpoint,
+            // so crossings are searched only up to a point that stays. The points kept are then
+            // the first points of the full run.
+            if !watch.is_empty() && history.len() != 2 {
+                let last = out.time.len() - 1;
+                for (k, crossing) in self.options.stop_after.iter().enumerate() {
+                    let v = &out.voltage[watch[k]];
+                    let found = (scanned..last).any(|i| crossing.between([out.time[i], out.time[i + 1]], [v[i], v[i + 1]]));
+                    seen[k] = seen[k] || found;
+                }
+                scanned = last;
+                if seen.iter().all(|s| *s) {
+                    break;
+                }
             }
         }
 
@@ -2101,6 +2157,107 @@ mod tests {
             assert!((p[i] - pulse.value(t)).abs() < 1e-6);
         }
         assert!(w.time.windows(2).all(|s| s[1] - s[0] <= 200e-12 / 50.0 * (1.0 + 1e-12)));
+    }
+
+    // EARLY STOP
+
+    fn two_pulses() -> Circuit {
+        let points = vec![(0.0, 0.0), (10e-12, 0.0), (30e-12, 1.0), (80e-12, 1.0), (90e-12, 0.0), (150e-12, 0.0), (160e-12, 1.0)];
+        rc_circuit(points, 300e-12, Some(10e-12))
+    }
+
+    const PULSE_CORNERS: [f64; 7] = [0.0, 10e-12, 30e-12, 80e-12, 90e-12, 150e-12, 160e-12];
+
+    fn crossing_at(node: &str, level: f64, rising: bool, after: f64) -> Crossing {
+        Crossing { node: node.into(), level, rising, after }
+    }
+
+    fn stopped(c: &Circuit, crossings: Vec<Crossing>) -> Result<Waveforms> {
+        transient_with(c, &Models::default(), &Options { stop_after: crossings, ..Options::default() })
+    }
+
+    /// Length a stopped run must have: the crossing's point, and one more when that point is
+    /// the first after a corner and could still be taken again.
+    fn stop_length(full: &Waveforms, c: &Crossing) -> usize {
+        let edge = if c.rising { Edge::Rise } else { Edge::Fall };
+        let t = crossing(&full.time, full.node(&c.node).unwrap(), c.level, edge, c.after).unwrap();
+        let k = full.time.partition_point(|x| *x < t);
+        if PULSE_CORNERS.contains(&full.time[k - 1]) { k + 2 } else { k + 1 }
+    }
+
+    fn assert_prefix(stopped: &Waveforms, full: &Waveforms) {
+        let n = stopped.time.len();
+        let bits = |v: &[f64]| v.iter().map(|x| x.to_bits()).collect::<Vec<_>>();
+        assert!(n <= full.time.len());
+        assert_eq!(bits(&stopped.time), bits(&full.time[..n]));
+        for (s, f) in stopped.voltage.iter().chain(&stopped.current).zip(full.voltage.iter().chain(&full.current)) {
+            assert_eq!(bits(s), bits(&f[..n]));
+        }
+    }
+
+    #[test]
+    fn run_stops_at_the_first_point_past_the_crossing() {
+        let c = two_pulses();
+        let full = transient(&c, &Models::default()).unwrap();
+        let cases = [
+            crossing_at("out", 0.5, true, 0.0),
+            crossing_at("OUT", 0.5, false, 0.0),
+            // the first rising crossing near 30 ps is before `after`
+            crossing_at("out", 0.5, true, 100e-12),
+            // the first point after the 10 ps corner crosses and waits for the next point
+            crossing_at("in", 1e-6, true, 0.0),
+        ];
+        for c_stop in cases {
+            let w = stopped(&c, vec![c_stop.clone()]).unwrap();
+            assert_prefix(&w, &full);
+            assert_eq!(w.time.len(), stop_length(&full, &c_stop), "{c_stop:?}");
+        }
+        let late = stopped(&c, vec![crossing_at("out", 0.5, true, 100e-12)]).unwrap();
+        assert!(*late.time.last().unwrap() > 150e-12);
+        let waiting = stopped(&c, vec![crossing_at("in", 1e-6, true, 0.0)]).unwrap();
+        assert_eq!(waiting.time[waiting.time.len() - 3], 10e-12);
+    }
+
+    #[test]
+    fn run_stops_after_the_last_of_several_crossings() {
+        let c = two_pulses();
+        let full = transient(&c, &Models::default()).unwrap();
+        let first = crossing_at("out", 0.5, true, 0.0);
+        let last = crossing_at("out", 0.5, false, 0.0);
+        let wanted = stop_length(&full, &last);
+        assert!(stop_length(&full, &first) < wanted);
+        for order in [vec![first.clone(), last.clone()], vec![last.clone(), first.clone()]] {
+            let w = stopped(&c, order).unwrap();
+            assert_prefix(&w, &full);
+            assert_eq!(w.time.len(), wanted);
+        }
+    }
+
+    #[test]
+    fn crossing_that_never_happens_runs_to_the_stop() {
+        let c = two_pulses();
+        let full = transient(&c, &Models::default()).unwrap();
+        let cases = [
+            vec![crossing_at("out", 1.5, true, 0.0)],
+            vec![crossing_at("out", 0.5, true, 200e-12)],
+            vec![crossing_at("out", 0.5, true, 0.0), crossing_at("out", -0.5, false, 0.0)],
+        ];
+        for crossings in cases {
+            let w = stopped(&c, crossings).unwrap();
+            assert_prefix(&w, &full);
+            assert_eq!(w.time.len(), full.time.len());
+        }
+    }
+
+    #[test]
+    fn unusable_stop_crossing_fails() {
+        let c = two_pulses();
+        let e = failure(stopped(&c, vec![crossing_at("out", 0.5, true, 0.0), crossing_at("nowhere", 0.5, true, 0.0)]));
+        assert!(e.contains("stop crossing") && e.contains("no node 'nowhere'"), "{e}");
+        for (level, after) in [(f64::NAN, 0.0), (0.5, f64::NAN), (f64::INFINITY, 0.0)] {
+            let e = failure(stopped(&c, vec![crossing_at("out", level, true, after)]));
+            assert!(e.contains("unusable"), "{e}");
+        }
     }
 
     #[test]

@@ -39,6 +39,7 @@ Note that the truncation-error test allows a charge error of 1e-20 C a step besi
 
 - The truth table comes from DC runs of the solver and must equal the kit's Verilog model. Each arc takes the one side-input state that sensitises it, and its timing_sense follows from the table.
 - Input edges follow the header's `normalized_driver_waveform`. Delay runs between the 50 % crossings, and transition is the output's 20 to 80 % time times `slew_derate_from_library`, all read from the shipped tt header.
+- An arc's run ends at the first point by which the input has crossed its 50 % threshold and the output its last slew threshold (80 % rising, 20 % falling), both after the edge start. The step control looks only back and at the next PWL corner, so the points kept are the first points of the full run and the figures do not change. A point just after a corner can still be taken again, so the run waits for the point after it. Pin capacitance takes the charge of the whole run and runs to the stop time.
 - The index grids start from the shipped cell_rise index of the same arc. Every interval midpoint along each axis and every centre is simulated. A midpoint that misses bilinear interpolation by more than 2 % or 0.8 ps joins its axis, for at most four added passes. A centre miss refines only an axis that its neighbours do not already refine.
 - The grids are refined once per cell, over tt and the four ±80 mV corners together (`nuvtro axes`). A midpoint that misses at any of the five corners joins the axis of all of them, and the axes go to `build/axes/CELL.axes`. Every corner of the cell is then simulated on exactly those axes, so a derate divides entry by entry. The ±40 mV corners are simulated on the grid alone, and the five refined corners reuse the grid points that refinement left in `build/axes/CELL/CORNER.points` when these come from the same netlist. An arc that still misses after the last pass leaves its cell out at every corner, with its error in `CELL.miss`.
 - Pin capacitance is measured on each edge of the pin, as described below. `capacitance` is the mean of rise_capacitance and fall_capacitance.
