@@ -5,7 +5,7 @@ use crate::error::{Context, Result};
 use crate::liberty::Group;
 use crate::measure::{self, Edge};
 use crate::netlist;
-use crate::solver::Waveforms;
+use crate::solver::{Crossing, Waveforms};
 
 /// A constraint is the least margin at which CLK→Q is pushed out by no more than this share of
 /// its value with ample margin. A capture that fails counts as pushed out.
@@ -266,7 +266,17 @@ impl Register<'_> {
             load * 1e12
         );
         let stimulus = self.clock_stimulus(q_rising, slew, load)?;
-        let wave = self.setup.simulate(&stimulus).context(&place)?;
+        let t = &self.setup.thresholds;
+        let watch = [
+            Crossing { node: self.pins.clock.to_lowercase(), level: t.input_rise * VDD, rising: true, after: EDGE_START },
+            Crossing {
+                node: self.pins.output.to_lowercase(),
+                level: if q_rising { t.slew_upper_rise } else { t.slew_lower_fall } * VDD,
+                rising: q_rising,
+                after: EDGE_START,
+            },
+        ];
+        let wave = self.setup.simulate_until(&stimulus, &watch).context(&place)?;
         let (clock, q) = self.waves(&wave)?;
         bench::measure_edge(&wave.time, clock, q, true, q_rising, &self.setup.thresholds).context(place)
     }
