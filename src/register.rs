@@ -452,8 +452,10 @@ impl Register<'_> {
         }
         let wave = self.run(drives, load, stop, false)?;
         let current = wave.source_current(&format!("v{}", pin.to_lowercase()))?;
+        // The run ends at the stop time as the deck prints it, which can fall short of `stop`.
+        let Some(&end) = wave.time.last() else { bail!("{}: no waveform to take the pin charge from", self.setup.bench.cell) };
         let rise = bench::pin_charge(&wave.time, current, 0.0, fall_start)? / VDD;
-        let fall = -bench::pin_charge(&wave.time, current, fall_start, stop)? / VDD;
+        let fall = -bench::pin_charge(&wave.time, current, fall_start, end)? / VDD;
         for (c, edge) in [(rise, "rising"), (fall, "falling")] {
             if !(c > 0.0) {
                 bail!("{} pin {pin} gives {c:.4e} F on its {edge} edge, which is no capacitance", self.setup.bench.cell);
