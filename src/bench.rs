@@ -424,6 +424,150 @@ mod tests {
         assert!(edge_capacitance(&time, &[0.0, -1e-3, 0.0], true).is_err());
     }
 
+    // PULSE TRAINS
+
+    const RAMP: f64 = 100e-12;
+
+    fn ramp_shape() -> Vec<(f64, f64)> {
+        vec![(0.0, 0.0), (RAMP, 1.0)]
+    }
+
+    fn columns(points: &[(f64, f64)]) -> (Vec<f64>, Vec<f64>) {
+        points.iter().copied().unzip()
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() < 1e-6 * b.abs().max(1e-12)
+    }
+
+    fn peak(points: &[(f64, f64)]) -> (f64, f64) {
+        points.iter().copied().fold((0.0, f64::MIN), |best, p| if p.1 > best.1 { p } else { best })
+    }
+
+    #[test]
+    fn long_pulse_reaches_the_far_rail_at_its_starts() {
+        let stop = 1e-9;
+        let pulse = Drive::Edges { rising: true, starts: vec![50e-12, 400e-12], shape: ramp_shape() };
+        let points = pulse.pwl(stop);
+        assert_eq!(points.first().unwrap(), &(0.0, 0.0));
+        assert_eq!(points.last().unwrap(), &(stop, 0.0));
+        assert!(points.windows(2).all(|w| w[1].0 > w[0].0), "{points:?}");
+        let (time, volts) = columns(&points);
+        let (_, top) = peak(&points);
+        assert!(close(top, VDD), "{points:?}");
+        assert!(close(measure::value_at(&time, &volts, 300e-12).unwrap(), VDD));
+
+        // half swing at start plus half the ramp
+        let rise = measure::crossings(&time, &volts, 0.5 * VDD, Edge::Rise).unwrap();
+        let fall = measure::crossings(&time, &volts, 0.5 * VDD, Edge::Fall).unwrap();
+        assert_eq!(rise.len(), 1, "{points:?}");
+        assert_eq!(fall.len(), 1, "{points:?}");
+        assert!(close(rise[0], 100e-12), "{rise:?}");
+        assert!(close(fall[0], 450e-12), "{fall:?}");
+
+        // the same pulse starting high dips to ground
+        let low = Drive::Edges { rising: false, starts: vec![50e-12, 400e-12], shape: ramp_shape() }.pwl(stop);
+        assert_eq!(low.first().unwrap(), &(0.0, VDD));
+        assert_eq!(low.last().unwrap(), &(stop, VDD));
+        assert!(low.iter().any(|p| p.1.abs() < 1e-12), "{low:?}");
+    }
+
+    #[test]
+    fn short_pulse_is_clipped_where_its_edges_cross() {
+        // Rise (t - 50 ps) / 100 ps against fall 1 - (t - 100 ps) / 100 ps: they meet at
+        // t = 125 ps, 0.75 of the swing (1.35 V), and the fall ends at 200 ps.
+        let stop = 1e-9;
+        let points = Drive::Edges { rising: true, starts: vec![50e-12, 100e-12], shape: ramp_shape() }.pwl(stop);
+        let (at, top) = peak(&points);
+        assert!(close(at, 125e-12), "{points:?}");
+        assert!(close(top, 0.75 * VDD), "{points:?}");
+        let (time, volts) = columns(&points);
+        assert!(close(measure::value_at(&time, &volts, 100e-12).unwrap(), 0.5 * VDD));
+        assert!(close(measure::value_at(&time, &volts, 150e-12).unwrap(), 0.5 * VDD));
+        assert!(measure::value_at(&time, &volts, 200e-12).unwrap().abs() < 1e-12);
+        assert_eq!(points.last().unwrap(), &(stop, 0.0));
+        assert!(points.windows(2).all(|w| w[1].0 > w[0].0), "{points:?}");
+
+        // Starts 2 ps apart: the ramps meet at 101 ps, 0.51 of the swing, so the pulse is
+        // 2 ps wide at half swing.
+        let sliver = Drive::Edges { rising: true, starts: vec![50e-12, 52e-12], shape: ramp_shape() }.pwl(stop);
+        let (at, top) = peak(&sliver);
+        assert!(close(at, 101e-12), "{sliver:?}");
+        assert!(close(top, 0.51 * VDD), "{sliver:?}");
+        let (time, volts) = columns(&sliver);
+        let rise = measure::crossing(&time, &volts, 0.5 * VDD, Edge::Rise, 0.0).unwrap();
+        let fall = measure::crossing(&time, &volts, 0.5 * VDD, Edge::Fall, 0.0).unwrap();
+        assert!(close(rise, 100e-12) && close(fall, 102e-12), "{rise:e} {fall:e}");
+    }
+
+    #[test]
+    fn three_edge_train_starting_low() {
+        let stop = 1e-9;
+        let points = Drive::Edges { rising: true, starts: vec![50e-12, 300e-12, 600e-12], shape: ramp_shape() }.pwl(stop);
+        assert_eq!(points.first().unwrap(), &(0.0, 0.0));
+        let (end, last) = *points.last().unwrap();
+        assert!(end == stop && close(last, VDD), "{points:?}");
+        let (time, volts) = columns(&points);
+        let rise = measure::crossings(&time, &volts, 0.5 * VDD, Edge::Rise).unwrap();
+        let fall = measure::crossings(&time, &volts, 0.5 * VDD, Edge::Fall).unwrap();
+        assert_eq!(rise.len(), 2, "{points:?}");
+        assert_eq!(fall.len(), 1, "{points:?}");
+        assert!(close(rise[0], 100e-12) && close(fall[0], 350e-12) && close(rise[1], 650e-12), "{rise:?} {fall:?}");
+        for (t, level) in [(200e-12, VDD), (500e-12, 0.0), (800e-12, VDD)] {
+            assert!((measure::value_at(&time, &volts, t).unwrap() - level).abs() < 1e-12, "{t:e}: {points:?}");
+        }
+    }
+
+    #[test]
+    fn empty_train_holds_its_starting_level() {
+        let shape = ramp_shape();
+        assert_eq!(Drive::Edges { rising: true, starts: Vec::new(), shape: shape.clone() }.pwl(1e-9), vec![(0.0, 0.0), (1e-9, 0.0)]);
+        assert_eq!(Drive::Edges { rising: false, starts: Vec::new(), shape }.pwl(1e-9), vec![(0.0, VDD), (1e-9, VDD)]);
+    }
+
+    // INITIAL CONDITIONS
+
+    #[test]
+    fn initial_conditions_are_written_on_cell_nodes() {
+        let dir = std::env::temp_dir().join(format!("nuvtro-bench-initial-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let netlist = dir.join("chain.spice");
+        std::fs::write(
+            &netlist,
+            ".subckt chain A KAPWR VGND VNB VPB VPWR Y\n\
+             X0 a_1059_315# A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n\
+             X1 a_1059_315# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n\
+             X4 Mid a_1059_315# KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n\
+             X5 Mid a_1059_315# VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n\
+             X2 Y Mid KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u\n\
+             X3 Y Mid VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n",
+        )
+        .unwrap();
+        let bench = Bench::new("chain", "tt", &netlist, Path::new("/nokit/models.lib"), ".temp 25").unwrap();
+        let stimulus = Stimulus {
+            drives: vec![("A".to_string(), Drive::Level(false))],
+            output: "Y".to_string(),
+            load: 1e-15,
+            stop: 1e-9,
+            tmax: 10e-12,
+            initial: vec![("Mid".to_string(), VDD), ("a_1059_315#".to_string(), 0.0)],
+        };
+        let deck = bench.deck(&stimulus, "").unwrap();
+        let lines: Vec<&str> = deck.lines().filter(|l| l.starts_with(".ic")).collect();
+        assert_eq!(lines, vec![".ic v(xdut.mid)=1.800000000e0", ".ic v(xdut.a_1059_315#)=0.000000000e0"], "{deck}");
+        let circuit = crate::spice::parse_deck(&deck, &dir).unwrap();
+        assert_eq!(circuit.ic, vec![(circuit.find_node("xdut.mid").unwrap(), VDD), (circuit.find_node("xdut.a_1059_315#").unwrap(), 0.0)]);
+        assert!(!bench.deck(&Stimulus { initial: Vec::new(), ..stimulus.clone() }, "").unwrap().contains(".ic"));
+
+        for (node, volts) in [("mid node", 0.0), ("mid\tnode", 0.0), ("", 0.0), ("Mid", f64::NAN), ("Mid", f64::INFINITY), ("Mid", f64::NEG_INFINITY)] {
+            let bad = Stimulus { initial: vec![(node.to_string(), volts)], ..stimulus.clone() };
+            let message = bench.deck(&bad, "").unwrap_err().0;
+            assert!(message.contains("unusable initial condition"), "{node:?} {volts}: {message}");
+            assert!(message.contains(&format!("'{node}'")), "{message}");
+        }
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
     #[test]
     fn level_and_edge_drives() {
         assert_eq!(Drive::Level(true).pwl(1e-9), vec![(0.0, VDD), (1e-9, VDD)]);
