@@ -545,12 +545,12 @@ fn register_at<'a>(setup: &'a Setup<'a>, shipped_cell: &Group, ff: &Group, netli
 }
 
 /// The rising_edge arc of a register. Its sense is not used: the clock always rises.
-fn clock_arc(pins: &register::Pins) -> Arc {
+pub fn clock_arc(pins: &register::Pins) -> Arc {
     Arc { input: pins.clock.clone(), output: pins.output.clone(), side: Vec::new(), positive: true }
 }
 
 /// CLK slews and Q loads of the shipped rising_edge cell_rise table, in seconds and farads.
-fn register_grid(shipped_cell: &Group, arc: &Arc) -> Result<(Vec<f64>, Vec<f64>)> {
+pub fn register_grid(shipped_cell: &Group, arc: &Arc) -> Result<(Vec<f64>, Vec<f64>)> {
     let index = liberty::shipped_index(shipped_cell, &arc.output, &arc.input, Some("rising_edge"), "cell_rise")?;
     if index.index_1.len() < 2 || index.index_2.len() < 2 {
         bail!("{}->{}: shipped cell_rise is not a two-dimensional table", arc.input, arc.output);
