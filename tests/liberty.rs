@@ -1150,3 +1150,25 @@ fn yosys_reads_the_merged_library_and_maps_a_register() {
         "yosys:\n{output}"
     );
 }
+
+// The tt library that make writes, read by Yosys, maps a D flip-flop to dfxtp_1.
+#[test]
+fn yosys_maps_a_register_to_dfxtp_1_from_the_written_library() {
+    let lib_path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/lib/nuvtro_tt_025C_1v80.lib");
+    assert!(lib_path.is_file(), "{} is missing, run make first", lib_path.display());
+    let command = format!("read_liberty -lib {}", lib_path.display());
+    let output = run("yosys", &["-q", "-p", &command]);
+    assert!(!has_warning(&output), "yosys:\n{output}");
+
+    let design = scratch("written_register.v");
+    std::fs::write(&design, "module reg1 (input clk, input d, output reg q);\n  always @(posedge clk) q <= d;\nendmodule\n")
+        .unwrap();
+    let script = format!(
+        "read_verilog {}; synth -top reg1; dfflibmap -liberty {}; stat",
+        design.display(),
+        lib_path.display()
+    );
+    let output = run("yosys", &["-p", &script]);
+    assert!(!output.to_lowercase().contains("warning"), "yosys:\n{output}");
+    assert!(output.contains(&format!("mapped 1 $_DFF_P_ cells to \\{FLIP_FLOP} cells")), "yosys:\n{output}");
+}
