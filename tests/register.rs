@@ -13,7 +13,7 @@ use nuvtro::register::{self, Pins, Register};
 
 const FLIP_FLOP: &str = "sky130_fd_sc_hd__dfxtp_1";
 const STORE: &str = "a_1059_315#"; // gate of the Q inverter
-const SLAVE: &str = "a_891_413#"; // slave latch node, the input of the Q inverter's driver
+const SLAVE: &str = "a_891_413#"; // slave latch node, inverted onto the store node
 const CLOCK_LOW: &str = "a_27_47#"; // inverted CLK
 const CLOCK_HIGH: &str = "a_193_47#"; // buffered CLK
 
