@@ -29,8 +29,9 @@ pub struct Search {
 
 pub const SEARCH: Search = Search { step: 20e-12, probes: 8, resolution: 0.5e-12, halvings: 14, floor: None };
 
-/// The least value at which `works` holds, to within the search's resolution. The value
-/// returned always worked. A search that never brackets or never narrows enough fails.
+/// The least value at which `works` holds, to within the search's resolution, or the floor
+/// where it works there. The value returned always worked. A search that never brackets or
+/// never narrows enough fails.
 pub fn least_working(label: &str, guess: f64, search: &Search, mut works: impl FnMut(f64) -> Result<bool>) -> Result<f64> {
     if !guess.is_finite() || !(search.step > 0.0) || !(search.resolution > 0.0) {
         bail!("{label}: unusable search from {guess:e} with step {:e} and resolution {:e}", search.step, search.resolution);
@@ -47,7 +48,7 @@ pub fn least_working(label: &str, guess: f64, search: &Search, mut works: impl F
         for _ in 0..search.probes {
             let x = clamp(hi - step);
             if x >= hi {
-                bail!("{label}: works at the least value that can be tried, {:.4} ps", hi * 1e12);
+                return Ok(hi);
             }
             if works(x)? {
                 hi = x;
@@ -527,7 +528,12 @@ mod tests {
         let floored = Search { floor: Some(0.0), ..SEARCH };
         let found = count(3e-12, &floored, -50e-12).0.unwrap();
         assert!((3e-12..=3.5e-12).contains(&found), "{found:e}");
-        assert!(count(-3e-12, &floored, 10e-12).0.unwrap_err().0.contains("least value that can be tried"));
+        let (found, runs) = count(-3e-12, &floored, 10e-12);
+        assert_eq!(found.unwrap(), 0.0);
+        assert_eq!(runs, 2);
+        let (found, runs) = count(-3e-12, &floored, -10e-12);
+        assert_eq!(found.unwrap(), 0.0);
+        assert_eq!(runs, 1);
     }
 
     #[test]

@@ -87,7 +87,7 @@ Setup, hold and min_pulse_width use one criterion. The cell works at a value whe
 | min_pulse_width, rise_constraint | CLK high, 50 % to 50 % | CLK pulses high with D steady | to D, for both levels |
 | min_pulse_width, fall_constraint | CLK low, 50 % to 50 % | CLK rises, D moves while CLK is high, then CLK pulses low | to the new level, for both levels |
 
-rise_constraint of setup and hold is a rising D and fall_constraint a falling one. A pulse width is the larger of the two levels' values. A pulse shorter than its edges is clipped to the lower of the two edges, so it does not reach the far rail. Every search runs at the least Q load of the CLK→Q axes.
+rise_constraint of setup and hold is a rising D and fall_constraint a falling one. A pulse width is the larger of the two levels' values. A pulse shorter than its edges is clipped to the lower of the two edges, so it does not reach the far rail. A width is never below 0, where the two edges cross at half the swing. A level that is still stored at that width takes 0, which can happen at slow CLK transitions, where the clipped pulse stays near half the swing for a long time. Every search runs at the least Q load of the CLK→Q axes.
 
 The search starts from a guess, steps away from it by 20 ps and doubles the step until the cell works on one side and fails on the other, for at most eight steps, and then bisects the bracket to 0.5 ps, for at most 14 halvings. The value returned always worked. A search that never brackets, or that is still too wide after its halvings, fails the flow. The first search of a table starts from 0, and every other one from its neighbour at the CLK transition before (or at the first CLK transition, from the D transition before), because a constraint moves least along CLK transition. The grids are the shipped ones: 3×3 over CLK and D transition for setup and hold, and 3 CLK transitions for the pulses.
 
