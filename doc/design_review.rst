@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. A row whose part is not built yet names the pending row that stands for it.
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. H1 to H4 were found while dfxtp_1 was built at the nine corners. A row whose part is not built yet names the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - Device tables too narrow for the flip-flop's off transmission gates (p·Vgs down to −1.88 V) and for bootstrapped or undershooting nodes of fast edges, so runs fail.
      - high
      - Axes p·Vgs −2.4 to 2.4 V, p·Vds 0 to 2.6 V, p·Vbs −2.6 to 0.6 V. A converged bias outside a table fails the run with the device and bias named.
-     - ``tests/range.rs`` runs the seven combinational cells at the fastest slew and least load at tt and ±80 mV inside the tables, and shows the failure outside them. ``table_range_holds_the_stated_axes`` in ``tests/device.rs``. dfxtp_1 stands in ``nuvtro:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present``.
+     - ``tests/range.rs`` runs the seven combinational cells at the fastest slew and least load, and dfxtp_1's capture transient (both stored levels) and both CLK→Q edges at its fastest CLK slew and least load, at tt and ±80 mV inside the tables, and shows the failure outside them. ``register_special_nfets_get_their_own_tables`` in the same file. ``table_range_holds_the_stated_axes`` in ``tests/device.rs``.
    * - R2
      - A shift-physics rule that a PFET shift always slows the pull-up edge more fails correct multi-stage cells and slow-slew entries.
      - high
@@ -40,7 +40,7 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - R6
      - The locked pending list, with no tt library, made signoff error, and a corner without a library left rows under which nothing failed.
      - medium
-     - The first landing writes a tt library with cells. ``*/CORNER/present`` rows are dropped while their corner has no library, and are restored, narrowed to the cells still missing (dfxtp_1), once it has one.
+     - The first landing writes a tt library with cells. ``*/CORNER/present`` rows are dropped while their corner has no library, and are restored, narrowed to the cells still missing, once it has one. With dfxtp_1 built, no such row is left.
      - ``signoff run signoff/nuvtro.toml`` in CI.
    * - R7
      - The CI ring set left out the rings that the derate Tcl, sensitivities and ranking read.
@@ -50,8 +50,8 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - R8
      - dfxtp_1 has no DC truth table, so its Liberty would lack the ff group and Yosys could not map the counter.
      - medium
-     - The ff group and clock attributes are read from the shipped Liberty and checked with a capture transient.
-     - Not built yet: ``nuvtro:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present``, ``counter:mapped_and_timed``.
+     - The ff group and clock attributes are read from the shipped Liberty and checked with a capture transient at every corner.
+     - ``yosys_maps_a_register_to_dfxtp_1_from_the_written_library`` in ``tests/liberty.rs``. The capture check in ``nuvtro axes`` and ``nuvtro characterise``, and its failures on edited netlists in ``tests/register.rs``. Not built yet: ``counter:mapped_and_timed``.
    * - R9
      - ngspice aborts aged benches at the stop time ("timestep too small") when TMAX is free.
      - medium
@@ -71,7 +71,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - Aged setup, hold, pulse width, leakage and internal power have no independent check, so a swapped rise and fall constraint ships.
      - high
      - One ngspice comparison for each kind at one aged corner: setup and hold for both D edges, min_pulse_width, leakage and internal power.
-     - Not built yet: ``nuvtro:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present``, ``liberty:leakage_and_power``.
+     - ``nuvtro constraints`` (``make constraints``) in CI for setup, hold and min_pulse_width at tt_vtp_p80. Not built yet: ``liberty:leakage_and_power``.
    * - C3
      - Device tables and libraries were reused after a kit or code change, because the cache key hashed the sweep deck alone and make targets ignored the code.
      - medium
@@ -187,3 +187,23 @@ The rows below are the failing cases found against the plan, with the fix that t
      - low
      - Kept, because it judges more arcs and corners by the same physics. Every rule holds on all eleven arcs at the eight shift corners.
      - ``nuvtro physics`` in CI (128 rows in the run of cb75fd5). ``single_stage_arcs_of_kit_cells`` in ``tests/physics.rs`` and ``second_stage_is_not_single_stage`` in ``src/physics.rs``.
+   * - H1
+     - The flip-flop's DC point is bistable. With no initial condition the solver settled the same CLK→Q deck with Q low at tt and with Q high at tt_vtn_p80, so the level stored before the clock edge was chance.
+     - medium
+     - Every register run starts with CLK low and an ``.ic`` on the node that drives Q, read from the netlist, which ngspice reads from the same deck.
+     - The capture check at every corner. The unseen CLK→Q points, whose ngspice waveforms all start at the other rail.
+   * - H2
+     - Arc runs ran to a stop sized for the largest load (12.1 ns for clkinvkapwr_1 at 10 ps and 0.191 pF, whose edge is measured by 1.6 ns), so characterisation took 19 to 22 of CI's 60 minutes on two cores before dfxtp_1 was added.
+     - medium
+     - The solver ends an arc run at the first kept point by which the input and the output's last slew threshold have been crossed. Its steps depend only on the past, so the kept points are those of the full run. Pin capacitance and constraint runs go to their stop.
+     - ``tests/early_stop.rs`` (delay and transition of clkinvkapwr_1 bit for bit at the four corners of its grid) and the solver's own tests. The nine libraries of the seven combinational cells built with it were byte-identical to those built without it.
+   * - H3
+     - At slow CLK transitions the least working high pulse is shorter than the clock edge (186 ps at 0.5 ns and 216 ps at 1.5 ns at tt, against edges of 833 ps and 2.5 ns), and at tt_vtn_m80 the cell stored a 0 with a pulse of width 0, which peaks at half the swing. The search took that as a failure and stopped the flow.
+     - medium
+     - A pulse shorter than its edges is clipped to the lower edge. A width never goes below 0, and a level that is still stored at 0 takes 0.
+     - Pulse tests in ``src/bench.rs``, ``floor_limits_the_search`` in ``src/register.rs``, and signoff's pulse items, which work at the table value and are disturbed 30 % short of it at the first CLK transition.
+   * - H4
+     - The capture check passes a netlist with one feedback transistor of the slave latch removed, because the floating slave node keeps its charge through the 1 ns that the check runs after the falling edge.
+     - low
+     - None. The check shows that the cell stores and holds over the length of its run. A dynamic hold would show only in runs of microseconds, and the kit's netlist has its feedback.
+     - The probe was a scratch test and was not kept.
