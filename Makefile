@@ -25,7 +25,7 @@ STAMP := $(BUILD)/stamp/inputs
 
 NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).spice))
 
-.PHONY: all test samples unseen chain physics signoff pending reference venv clean FORCE
+.PHONY: all test samples unseen constraints chain physics signoff pending reference venv clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(LIBRARIES) $(foreach corner,tt tt_vtp_p80,$(BUILD)/lib/sample/$(call library,$(corner)).lib)
@@ -101,6 +101,15 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 unseen: $(BUILD)/devices/tables.done
 	$(NUVTRO) unseen --points tests/cases/unseen_points.csv --cache $(BUILD)/devices --out $(BUILD)/unseen
 
+# Setup, hold and pulse widths of the register at one aged corner, each at the middle of its
+# table, against the same search in ngspice
+REGISTER := sky130_fd_sc_hd__dfxtp_1
+CONSTRAINT_CORNER := tt_vtp_p80
+
+constraints: $(BUILD)/lib/$(call library,$(CONSTRAINT_CORNER)).lib | $(NUVTRO)
+	$(NUVTRO) constraints --lib $< --cell $(REGISTER) --corner $(CONSTRAINT_CORNER) --netlists $(BUILD)/netlist \
+	  --axes $(BUILD)/axes --cache $(BUILD)/devices --pending signoff/pending --out $(BUILD)/constraints
+
 # Derates of every shift library against tt, by the rules of shift physics
 physics: $(LIBRARIES) | $(NUVTRO)
 	$(NUVTRO) physics --lib-dir $(BUILD)/lib --library $(LIBRARY) --netlists $(BUILD)/netlist/tt --out $(BUILD)/physics
@@ -152,6 +161,7 @@ test:
 	$(call timed,characterisation,$(MAKE) --no-print-directory all)
 	$(call timed,unit and integration tests,cargo test --release --locked)
 	$(call timed,unseen points,$(MAKE) --no-print-directory unseen)
+	$(call timed,constraint comparisons,$(MAKE) --no-print-directory constraints)
 	$(call timed,shift physics,$(MAKE) --no-print-directory physics)
 	$(call timed,chain score,$(MAKE) --no-print-directory chain)
 	$(call timed,signoff,signoff run signoff/nuvtro.toml)

@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use crate::bail;
 use crate::bench::{self, Bench, Thresholds};
 use crate::axes;
+use crate::constraints;
 use crate::characterise::{self, Arc, ArcTables, Driver, Refined, Setup};
 use crate::circuit::{Geometry, Models};
 use crate::device;
@@ -781,6 +782,57 @@ fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, a
     })
 }
 
+pub struct ConstraintRun {
+    pub comparisons: Vec<constraints::Comparison>,
+    pub load: f64,
+    pub ngspice_runs: usize,
+}
+
+/// The constraint tables of a register in a written library against the same searches in
+/// ngspice, on the netlist and axes that the library was characterised from.
+#[allow(clippy::too_many_arguments)]
+pub fn compare_constraints(
+    kit: &Kit,
+    lib: &Path,
+    cell: &str,
+    corner: &str,
+    netlists: &Path,
+    axes_folder: &Path,
+    cache: &Path,
+    pending: &Path,
+    out: &Path,
+) -> Result<ConstraintRun> {
+    Shift::from_corner(corner)?;
+    let pending_text = std::fs::read_to_string(pending).context(format!("pending list {}", pending.display()))?;
+    let listed = constraints::listed_misses(&pending_text).context(pending.display())?;
+    let library = liberty::read_liberty(lib)?;
+    let axes_path = axes_file(axes_folder, cell);
+    let axes_text = std::fs::read_to_string(&axes_path).context(format!("axes of {cell}, {}", axes_path.display()))?;
+    let axes = axes::read_axes(&axes_text).context(axes_path.display())?;
+
+    let shipped = shipped_library(kit)?;
+    let header = Header::from_library(&shipped)?;
+    let shipped_cell = liberty::shipped_cell(&shipped, cell)?;
+    let Some(ff) = register::flip_flop(shipped_cell)? else {
+        bail!("{cell} has no ff group, so it has no constraint tables");
+    };
+    let driver = HeaderDriver(&header);
+    let netlist = netlists.join(corner).join(format!("{cell}.spice"));
+    let models = models_for(&[(netlist.clone(), cell.to_string())], kit, cache)?;
+    let setup = corner_setup(kit, cell, corner, &netlist, &models, &header, &driver)?;
+    let register = register_at(&setup, shipped_cell, ff, &netlist)?;
+    let arc = (register.pins.clock.clone(), register.pins.output.clone());
+    let Some((_, loads)) = axes.get(&arc) else {
+        bail!("{}: no {}->{} axes", axes_path.display(), arc.0, arc.1);
+    };
+
+    let workdir = out.join("runs");
+    let _ = std::fs::remove_dir_all(&workdir);
+    let ngspice = constraints::Ngspice { kit, register: &register, workdir, runs: Default::default() };
+    let comparisons = constraints::run(&ngspice, &library, corner, loads[0], &listed)?;
+    write_atomic(&out.join("report.csv"), &constraints::report_csv(&comparisons, loads[0]))?;
+    Ok(ConstraintRun { comparisons, load: loads[0], ngspice_runs: ngspice.runs.into_inner() })
+}
 
 #[cfg(test)]
 mod tests {

@@ -17,6 +17,7 @@ pub mod unseen;
 pub mod pending;
 pub mod reference;
 pub mod register;
+pub mod constraints;
 pub mod flow;
 pub mod chain;
 pub mod physics;

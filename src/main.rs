@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 use nuvtro::error::{Context, Result};
 use nuvtro::kit::Kit;
 use nuvtro::netlist::Shift;
-use nuvtro::{bail, chain, flow, pending, physics, reference, unseen};
+use nuvtro::{bail, chain, constraints, flow, pending, physics, reference, unseen};
 
 #[derive(Parser)]
 #[command(name = "nuvtro", about = "Threshold-shift ageing views of sky130_fd_sc_hd cells")]
@@ -84,6 +84,28 @@ enum Command {
         seed: Option<u64>,
         #[arg(long, default_value_t = 20)]
         extra: usize,
+    },
+    /// A register's written setup, hold and pulse widths at the middle of each table against the same search in ngspice
+    Constraints {
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        corner: String,
+        /// Folder of the netlists, read as NETLISTS/CORNER/CELL.spice
+        #[arg(long)]
+        netlists: PathBuf,
+        /// Folder that 'nuvtro axes' wrote
+        #[arg(long)]
+        axes: PathBuf,
+        #[arg(long)]
+        cache: PathBuf,
+        /// Pending list whose misses:NAME rows hold a comparison open
+        #[arg(long)]
+        pending: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
     },
     /// Write the fixed unseen-point list from the shipped index grids
     UnseenPoints {
@@ -163,6 +185,27 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Unseen { points, cache, out, seed, extra } => unseen_command(&points, &cache, &out, seed, extra),
+        Command::Constraints { lib, cell, corner, netlists, axes, cache, pending, out } => {
+            let started = std::time::Instant::now();
+            let run = flow::compare_constraints(&Kit::from_env()?, &lib, &cell, &corner, &netlists, &axes, &cache, &pending, &out)?;
+            println!(
+                "Constraints of {cell} in {} against ngspice at {:.5} pF (bound {} % or {} ps):",
+                lib.display(),
+                run.load * 1e12,
+                constraints::BOUND_PERCENT,
+                constraints::BOUND_PS
+            );
+            for comparison in &run.comparisons {
+                println!("  {}", comparison.line());
+            }
+            println!(
+                "{} ngspice runs in {:.1} s, table written to {}",
+                run.ngspice_runs,
+                started.elapsed().as_secs_f64(),
+                out.join("report.csv").display()
+            );
+            constraints::verdict(&run.comparisons)
+        }
         Command::UnseenPoints { out, cells } => {
             if cells.is_empty() {
                 bail!("unseen-points: no cell given");

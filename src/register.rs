@@ -29,6 +29,14 @@ pub struct Search {
 
 pub const SEARCH: Search = Search { step: 20e-12, probes: 8, resolution: 0.5e-12, halvings: 14, floor: None };
 
+/// The search of a check. A pulse width cannot go below zero.
+pub fn search_for(check: Check) -> Search {
+    match check {
+        Check::PulseHigh | Check::PulseLow => Search { floor: Some(0.0), ..SEARCH },
+        Check::Setup | Check::Hold => SEARCH,
+    }
+}
+
 /// The least value at which `works` holds, to within the search's resolution. The value
 /// returned always worked. A search that never brackets or never narrows enough fails.
 pub fn least_working(label: &str, guess: f64, search: &Search, mut works: impl FnMut(f64) -> Result<bool>) -> Result<f64> {
@@ -428,11 +436,7 @@ impl Register<'_> {
             clock_slew * 1e9,
             data_slew * 1e9
         );
-        let search = match check {
-            Check::PulseHigh | Check::PulseLow => Search { floor: Some(0.0), ..SEARCH },
-            Check::Setup | Check::Hold => SEARCH,
-        };
-        least_working(&label, guess, &search, |value| self.works(check, rising, clock_slew, data_slew, load, reference, value))
+        least_working(&label, guess, &search_for(check), |value| self.works(check, rising, clock_slew, data_slew, load, reference, value))
     }
 
     /// Charge over the swing of a pin's rising and falling edge, at `slew` with Q at `load`.
