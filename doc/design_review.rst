@@ -71,7 +71,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - Aged setup, hold, pulse width, leakage and internal power have no independent check, so a swapped rise and fall constraint ships.
      - high
      - One ngspice comparison for each kind at one aged corner: setup and hold for both D edges, min_pulse_width, leakage and internal power.
-     - Not built yet: ``nuvtro:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present``, ``liberty:leakage_and_power``.
+     - ``nuvtro constraints`` (``make constraints``) runs setup and hold for both D edges and min_pulse_width high and low of dfxtp_1 at tt_vtp_p80 in ngspice, each at the middle of its table, within 5 % or 2 ps. Its unit tests are in ``src/constraints.rs``, and the six figures of the run of commit d5a61dd are in Method, Results. Not built yet: ``liberty:leakage_and_power``.
    * - C3
      - Device tables and libraries were reused after a kit or code change, because the cache key hashed the sweep deck alone and make targets ignored the code.
      - medium

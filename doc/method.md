@@ -218,6 +218,21 @@ Wall time of each step on two cores:
 | reference histograms | 6 s |
 | whole run | 2335 s |
 
+### Constraints of dfxtp_1
+
+`nuvtro constraints` was run at commit d5a61dd on two cores, against a library of dfxtp_1 alone at tt_vtp_p80. That library was made with the same binary from `nuvtro netlist` at the five refined corners, `nuvtro axes` over them (an 8×7 CLK→Q grid), `nuvtro characterise` at tt_vtp_p80 and the header, merged as make merges a corner. Every table point is at 0.5 ns CLK (and D) transition and 0.5 fF on Q. ngspice's CLK→Q there was 265.98 ps rising and 241.06 ps falling.
+
+| Comparison | Table | ngspice | Error | Bound |
+|---|---|---|---|---|
+| setup, D rise | 79.688 ps | 79.688 ps | 0.000 ps | 3.984 ps |
+| setup, D fall | 252.188 ps | 252.500 ps | −0.312 ps (−0.12 %) | 12.625 ps |
+| hold, D rise | −66.875 ps | −66.875 ps | 0.000 ps | 3.344 ps |
+| hold, D fall | −198.750 ps | −204.063 ps | +5.313 ps (+2.60 %) | 10.203 ps |
+| min_pulse_width high | 184.062 ps | 185.000 ps (levels 1 and 0: 185.000, 156.562) | −0.937 ps (−0.51 %) | 9.250 ps |
+| min_pulse_width low | 407.813 ps | 407.813 ps (levels 1 and 0: 407.813, 401.563) | 0.000 ps | 20.391 ps |
+
+All six were within the bound. The 68 ngspice runs took 285.5 s, and the command 4 min 45 s. Each search starts from the written value, so its bisection lands on that value plus or minus a multiple of 0.3125 ps (20 ps halved six times). An error of zero means that ngspice's threshold lies within 0.3125 ps below the written value, not that the two agree exactly.
+
 ### Chain and pin capacitance
 
 The four definitions were run at commit fcf27da, which carried them behind a `--capacitance` option of `nuvtro characterise` that the next commit removed. Each was built and timed with `make BUILD=build/cap/DEF CAPACITANCE=DEF chain`, with `build/cap/DEF/devices` linked to the device-table cache. The timing tables of the four libraries are identical, and only their capacitance lines differ. `make chain` at commit a6ac526, which holds the kept definition only, gives the whole column again to the last digit.
