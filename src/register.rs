@@ -450,10 +450,9 @@ impl Register<'_> {
         least_working(&label, guess, &search_for(check), |value| self.works(check, rising, clock_slew, data_slew, load, reference, value))
     }
 
-    /// Charge over the swing of a pin's rising and falling edge, at `slew` with Q at `load`.
-    /// The pin pulses high once, and each edge's charge is taken from its start until the
-    /// next edge starts or the run ends.
-    pub fn pin_capacitance(&self, pin: &str, slew: f64, load: f64) -> Result<(f64, f64)> {
+    /// The run that measures a pin's capacitance at `slew` with Q at `load`, and the time at
+    /// which its falling edge starts. The pin pulses high once, with CLK low while D moves.
+    pub fn capacitance_stimulus(&self, pin: &str, slew: f64, load: f64) -> Result<(Stimulus, f64)> {
         let shape = self.shape(slew)?;
         let end = shape.last().map_or(0.0, |p| p.0);
         let fall_start = EDGE_START + stop_time(end, load);
@@ -465,19 +464,32 @@ impl Register<'_> {
         if *pin != self.pins.data {
             drives.push((self.pins.data.clone(), Drive::Level(true)));
         }
-        let wave = self.run(drives, load, stop, false)?;
-        let current = wave.source_current(&format!("v{}", pin.to_lowercase()))?;
-        // The run ends at the stop time as the deck prints it, which can fall short of `stop`.
-        let Some(&end) = wave.time.last() else { bail!("{}: no waveform to take the pin charge from", self.setup.bench.cell) };
-        let rise = bench::pin_charge(&wave.time, current, 0.0, fall_start)? / VDD;
-        let fall = -bench::pin_charge(&wave.time, current, fall_start, end)? / VDD;
-        for (c, edge) in [(rise, "rising"), (fall, "falling")] {
-            if !(c > 0.0) {
-                bail!("{} pin {pin} gives {c:.4e} F on its {edge} edge, which is no capacitance", self.setup.bench.cell);
-            }
-        }
-        Ok((rise, fall))
+        let stimulus = Stimulus { drives, output: self.pins.output.clone(), load, stop, tmax: TMAX, initial: self.initial(false) };
+        Ok((stimulus, fall_start))
     }
+
+    /// Charge over the swing of a pin's rising and falling edge, at `slew` with Q at `load`.
+    pub fn pin_capacitance(&self, pin: &str, slew: f64, load: f64) -> Result<(f64, f64)> {
+        let (stimulus, fall_start) = self.capacitance_stimulus(pin, slew, load)?;
+        let wave = self.setup.simulate(&stimulus)?;
+        let current = wave.source_current(&format!("v{}", pin.to_lowercase()))?;
+        pulse_capacitance(&wave.time, current, fall_start).context(format!("{} pin {pin}", self.setup.bench.cell))
+    }
+}
+
+/// Capacitance of a pulse's rising and falling edge: the charge that the pin's source delivers
+/// from the start of the run to `fall_start`, and from there to the end, over the swing.
+pub fn pulse_capacitance(time: &[f64], current: &[f64], fall_start: f64) -> Result<(f64, f64)> {
+    // The run ends at the stop time as the deck prints it, which can fall short of the stop asked for.
+    let (Some(&first), Some(&end)) = (time.first(), time.last()) else { bail!("no waveform to take the pin charge from") };
+    let rise = bench::pin_charge(time, current, first, fall_start)? / VDD;
+    let fall = -bench::pin_charge(time, current, fall_start, end)? / VDD;
+    for (c, edge) in [(rise, "rising"), (fall, "falling")] {
+        if !(c > 0.0) {
+            bail!("{c:.4e} F on the {edge} edge is no capacitance");
+        }
+    }
+    Ok((rise, fall))
 }
 
 #[cfg(test)]
@@ -544,6 +556,24 @@ mod tests {
     fn errors_of_a_run_pass_through() {
         let result = least_working("test", 0.0, &SEARCH, |_| bail!("solver gave up"));
         assert!(result.unwrap_err().0.contains("solver gave up"));
+    }
+
+    #[test]
+    fn pulse_capacitance_from_known_charges() {
+        // 1.8 fC in on the rising edge and 0.9 fC out on the falling one, which starts at 3 ps
+        let time = [0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12];
+        let current = [0.0, -1.8e-3, 0.0, 0.0, 0.9e-3, 0.0];
+        let (rise, fall) = pulse_capacitance(&time, &current, 3e-12).unwrap();
+        assert!((rise - 1e-15).abs() < 1e-27, "{rise:e}");
+        assert!((fall - 0.5e-15).abs() < 1e-27, "{fall:e}");
+        // the two edges in the other order of size
+        let (rise, fall) = pulse_capacitance(&time, &[0.0, -0.9e-3, 0.0, 0.0, 1.8e-3, 0.0], 3e-12).unwrap();
+        assert!(rise < fall, "{rise:e} {fall:e}");
+        assert!(pulse_capacitance(&time, &[0.0, 1.8e-3, 0.0, 0.0, 0.9e-3, 0.0], 3e-12).unwrap_err().0.contains("rising edge is no capacitance"));
+        assert!(pulse_capacitance(&time, &[0.0, -1.8e-3, 0.0, 0.0, -0.9e-3, 0.0], 3e-12).unwrap_err().0.contains("falling edge"));
+        assert!(pulse_capacitance(&time, &current, 9e-12).is_err());
+        assert!(pulse_capacitance(&[], &[], 3e-12).is_err());
+        assert!(pulse_capacitance(&time, &current[..4], 3e-12).is_err());
     }
 
     fn ramp(t0: f64, t1: f64, from: f64, to: f64, time: &[f64]) -> Vec<f64> {

@@ -7,6 +7,7 @@ use nuvtro::kit::Kit;
 use nuvtro::liberty::{self, Header};
 use nuvtro::measure;
 use nuvtro::ngspice;
+use nuvtro::register::{self, Register};
 use rayon::prelude::*;
 
 // A fast input step on clkinvkapwr_1 moves the same charge through the input source and
@@ -94,4 +95,48 @@ fn written_pin_capacitance_matches_ngspice() {
             assert!(error.abs() < 0.01, "{cell} {pin} {name}: {:+.3} %", error * 100.0);
         }
     });
+}
+
+// The written capacitance of the register's CLK and D against ngspice's charge over swing on
+// the same pulse deck, at the point the characterisation takes.
+#[test]
+fn written_register_capacitance_matches_ngspice() {
+    let kit = Kit::from_env().unwrap();
+    let path = common::root().join("build/lib/nuvtro_tt_025C_1v80.lib");
+    assert!(path.is_file(), "{} is missing, make writes it", path.display());
+    let library = liberty::read_liberty(&path).unwrap();
+    let shipped = flow::shipped_library(&kit).unwrap();
+    let header = Header::from_library(&shipped).unwrap();
+    let driver = flow::HeaderDriver(&header);
+    let cell = "sky130_fd_sc_hd__dfxtp_1";
+    let shipped_cell = liberty::shipped_cell(&shipped, cell).unwrap();
+    let written = liberty::read_cell(liberty::shipped_cell(&library, cell).unwrap()).unwrap();
+    let dir = common::scratch("register_capacitance");
+    let (bench, models) = common::bench(&kit, cell, "tt", &dir);
+    let setup = Setup { bench, models: &models, thresholds: flow::thresholds(&header), driver: &driver };
+    let netlist = std::fs::read_to_string(&setup.bench.netlist).unwrap();
+    let ff = register::flip_flop(shipped_cell).unwrap().unwrap();
+    let register = Register { setup: &setup, pins: register::pins(shipped_cell, ff, &netlist, cell).unwrap() };
+
+    // CLK at the middle of the CLK to Q grid, D at the middle D transition of the setup grid
+    let grid = liberty::shipped_index(shipped_cell, "Q", "CLK", Some("rising_edge"), "cell_rise").unwrap();
+    let setup_grid = liberty::shipped_index(shipped_cell, "D", "CLK", Some("setup_rising"), "rise_constraint").unwrap();
+    let load = grid.index_2[grid.index_2.len() / 2] * 1e-12;
+    for (pin, slew) in [("CLK", grid.index_1[grid.index_1.len() / 2]), ("D", setup_grid.index_2[setup_grid.index_2.len() / 2])] {
+        let written_pin = written.pins.iter().find(|p| p.name == pin).unwrap();
+        let (rise, fall) = (written_pin.rise_capacitance.unwrap() * 1e-12, written_pin.fall_capacitance.unwrap() * 1e-12);
+        let (stimulus, fall_start) = register.capacitance_stimulus(pin, slew * 1e-9, load).unwrap();
+        let control = format!(".control\nrun\nwrdata {pin}.txt i(v{})\n.endc", pin.to_lowercase());
+        let deck = dir.join(format!("{pin}.sp"));
+        std::fs::write(&deck, setup.bench.deck(&stimulus, &control).unwrap()).unwrap();
+        ngspice::run(&deck, &dir, &kit).unwrap();
+        let columns = ngspice::read_wrdata(&dir.join(format!("{pin}.txt"))).unwrap();
+        let (ngspice_rise, ngspice_fall) = register::pulse_capacitance(&columns[0], &columns[1], fall_start).unwrap();
+        for (edge, value, reference) in [("rise", rise, ngspice_rise), ("fall", fall, ngspice_fall)] {
+            let error = (value - reference) / reference;
+            println!("{cell} {pin} {edge}: written {:.4} fF, ngspice {:.4} fF ({:+.3} %)", value * 1e15, reference * 1e15, error * 100.0);
+            assert!(reference > 0.5e-15, "{pin} {edge}: {reference:e} F is too small for an input of this cell");
+            assert!(error.abs() < 0.01, "{cell} {pin} {edge}: {:+.3} %", error * 100.0);
+        }
+    }
 }
