@@ -695,9 +695,8 @@ fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, a
     eprintln!("nuvtro: {cell} at {corner}: {} constraint searches", chains.iter().map(Chain::count).sum::<usize>());
     let found: Vec<Result<Vec<f64>>> = chains.par_iter().map(|chain| chain.run(register, load, &reference)).collect();
     let found: Vec<Vec<f64>> = found.into_iter().collect::<Result<_>>()?;
-    let worst = |a: &[f64], b: &[f64]| -> Vec<f64> { a.iter().zip(b).map(|(x, y)| x.max(*y)).collect() };
-    let pulse_high = worst(&found[4], &found[5]);
-    let pulse_low = worst(&found[6], &found[7]);
+    let pulse_high = register::wider(&found[4], &found[5])?;
+    let pulse_low = register::wider(&found[6], &found[7])?;
 
     // pin capacitance at the middle slew of each pin's shipped grid, Q at its middle load
     let (shipped_slews, shipped_loads) = register_grid(shipped_cell, &arc)?;

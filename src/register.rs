@@ -477,6 +477,14 @@ impl Register<'_> {
     }
 }
 
+/// A pulse width per CLK slew from the searches of the two stored levels: the larger of each pair.
+pub fn wider(one: &[f64], other: &[f64]) -> Result<Vec<f64>> {
+    if one.len() != other.len() {
+        bail!("pulse widths of the two levels number {} and {}", one.len(), other.len());
+    }
+    Ok(one.iter().zip(other).map(|(a, b)| a.max(*b)).collect())
+}
+
 /// Capacitance of a pulse's rising and falling edge: the charge that the pin's source delivers
 /// from the start of the run to `fall_start`, and from there to the end, over the swing.
 pub fn pulse_capacitance(time: &[f64], current: &[f64], fall_start: f64) -> Result<(f64, f64)> {
@@ -556,6 +564,13 @@ mod tests {
     fn errors_of_a_run_pass_through() {
         let result = least_working("test", 0.0, &SEARCH, |_| bail!("solver gave up"));
         assert!(result.unwrap_err().0.contains("solver gave up"));
+    }
+
+    #[test]
+    fn pulse_width_takes_the_wider_level_in_either_order() {
+        assert_eq!(wider(&[96e-12, 150e-12, 0.0], &[53e-12, 190e-12, 0.0]).unwrap(), vec![96e-12, 190e-12, 0.0]);
+        assert_eq!(wider(&[53e-12, 190e-12], &[96e-12, 150e-12]).unwrap(), vec![96e-12, 190e-12]);
+        assert!(wider(&[1e-12], &[1e-12, 2e-12]).is_err());
     }
 
     #[test]
