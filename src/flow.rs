@@ -203,6 +203,13 @@ fn axes_file(axes: &Path, cell: &str) -> PathBuf {
     axes.join(format!("{cell}.axes"))
 }
 
+/// The axes that `refine_axes` left for a cell.
+fn cell_axes(folder: &Path, cell: &str) -> Result<axes::Axes> {
+    let path = axes_file(folder, cell);
+    let text = std::fs::read_to_string(&path).context(format!("axes of {cell}, {}", path.display()))?;
+    axes::read_axes(&text).context(path.display())
+}
+
 fn points_file(axes: &Path, cell: &str, corner: &str) -> PathBuf {
     axes.join(cell).join(format!("{corner}.points"))
 }
@@ -343,9 +350,7 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ax
         let _ = std::fs::remove_file(out.join(format!("{cell}.lib")));
         return Ok(false);
     }
-    let axes_path = axes_file(axes_folder, cell);
-    let axes_text = std::fs::read_to_string(&axes_path).context(format!("axes of {cell}, {}", axes_path.display()))?;
-    let axes = axes::read_axes(&axes_text).context(axes_path.display())?;
+    let axes = cell_axes(axes_folder, cell)?;
 
     let shipped = shipped_library(kit)?;
     let header = Header::from_library(&shipped)?;
@@ -369,7 +374,7 @@ pub fn characterise_cell(kit: &Kit, cell: &str, corner: &str, netlist: &Path, ax
     let mut named: Vec<(String, String)> = arcs.iter().map(|a| (a.input.clone(), a.output.clone())).collect();
     named.sort();
     if axes.keys().cloned().collect::<Vec<_>>() != named {
-        bail!("{cell}: {} holds axes of other arcs than the truth table gives", axes_path.display());
+        bail!("{cell}: {} holds axes of other arcs than the truth table gives", axes_file(axes_folder, cell).display());
     }
 
     // timing tables on the shared axes
@@ -805,9 +810,7 @@ pub fn compare_constraints(
     let pending_text = std::fs::read_to_string(pending).context(format!("pending list {}", pending.display()))?;
     let listed = constraints::listed_misses(&pending_text).context(pending.display())?;
     let library = liberty::read_liberty(lib)?;
-    let axes_path = axes_file(axes_folder, cell);
-    let axes_text = std::fs::read_to_string(&axes_path).context(format!("axes of {cell}, {}", axes_path.display()))?;
-    let axes = axes::read_axes(&axes_text).context(axes_path.display())?;
+    let axes = cell_axes(axes_folder, cell)?;
 
     let shipped = shipped_library(kit)?;
     let header = Header::from_library(&shipped)?;
@@ -822,7 +825,7 @@ pub fn compare_constraints(
     let register = register_at(&setup, shipped_cell, ff, &netlist)?;
     let arc = (register.pins.clock.clone(), register.pins.output.clone());
     let Some((_, loads)) = axes.get(&arc) else {
-        bail!("{}: no {}->{} axes", axes_path.display(), arc.0, arc.1);
+        bail!("{}: no {}->{} axes", axes_file(axes_folder, cell).display(), arc.0, arc.1);
     };
 
     let workdir = out.join("runs");
