@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. H1 to H4 were found while dfxtp_1 was built at the nine corners. A row whose part is not built yet names the pending row that stands for it.
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. H1 to H4 were found while dfxtp_1 was built at the nine corners, and H5 and H6 come from one fresh review of that work, with its own solver, ngspice and OpenSTA runs. A row whose part is not built yet names the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,13 @@ The rows below are the failing cases found against the plan, with the fix that t
      - low
      - None. The check shows that the cell stores and holds over the length of its run. A dynamic hold would show only in runs of microseconds, and the kit's netlist has its feedback.
      - The probe was a scratch test and was not kept.
+   * - H5
+     - OpenSTA interpolates the constraint tables on the kit's three-point axes, and between points they grant less margin than the cell needs. At tt, setup_rising rise at CLK 1.0 ns and D 0.25 ns reads 57.62 ps against 67.00 ps searched there, and in ngspice the capture fails outright at 57.62 ps. min_pulse_width high at CLK 1.0 ns reads 201.09 ps against 215.47 ps.
+     - high
+     - Not fixed yet. The fix is to refine the constraint axes as the arc axes are, which the CI budget of this landing does not hold (about 60 more searches a corner). The two cases stay in and are listed as misses.
+     - ``tests/constraint_between_grid.rs``, listed as ``misses:constraint_between_grid_setup_rise_tt`` and ``misses:constraint_between_grid_pulse_high_tt``.
+   * - H6
+     - A search result could be some zeptoseconds off zero, and the library printed it in full (hold_rising rise at tt_vtn_m80, −3.8e-21 s).
+     - low
+     - Constraint values are written to the attosecond.
+     - ``constraint_values_to_the_attosecond`` in ``src/flow.rs``.

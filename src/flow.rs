@@ -610,7 +610,11 @@ fn constraint_grid(shipped_cell: &Group, pin: &str, related: &str, timing_type: 
     Ok((index.index_1.iter().map(|x| x * 1e-9).collect(), index.index_2.iter().map(|x| x * 1e-9).collect()))
 }
 
+/// A constraint table in ns. A search's arithmetic can leave a value some zeptoseconds off
+/// zero, so values are written to the attosecond, far below the search's resolution.
 fn ns_constraint(related: &[f64], constrained: &[f64], values: &[f64]) -> liberty::Table {
+    let attoseconds = |x: f64| (x * 1e18).round() * 1e-18 + 0.0;
+    let values: Vec<f64> = values.iter().map(|&x| attoseconds(x)).collect();
     let columns = constrained.len().max(1);
     liberty::Table {
         index_1: related.iter().map(|x| significant(x * 1e9)).collect(),
@@ -868,6 +872,17 @@ mod tests {
         let kit = Kit::from_env().unwrap();
         let e = refine_axes(&kit, "cellx", &[], Path::new("."), Path::new("."), Path::new(".")).unwrap_err();
         assert!(e.0.contains("no corner"), "{e}");
+    }
+
+    #[test]
+    fn constraint_values_to_the_attosecond() {
+        let table = ns_constraint(&[0.01e-9, 0.5e-9], &[], &[-3.786532345e-21, 57.62e-12]);
+        assert_eq!(table.index_1, vec![0.01, 0.5]);
+        assert!(table.index_2.is_empty());
+        assert_eq!(table.values, vec![vec![0.0], vec![0.05762]]);
+        assert!(table.values[0][0].is_sign_positive());
+        let grid = ns_constraint(&[0.01e-9, 0.5e-9], &[0.01e-9, 1.5e-9], &[1e-12, 2e-12, 3e-12, -4e-12]);
+        assert_eq!(grid.values, vec![vec![0.001, 0.002], vec![0.003, -0.004]]);
     }
 
     #[test]

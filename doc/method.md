@@ -91,12 +91,14 @@ rise_constraint of setup and hold is a rising D and fall_constraint a falling on
 
 The search starts from a guess, steps away from it by 20 ps and doubles the step until the cell works on one side and fails on the other, for at most eight steps, and then bisects the bracket to 0.5 ps, for at most 14 halvings. The value returned always worked. A search that never brackets, or that is still too wide after its halvings, fails the flow. The first search of a table starts from 0, and every other one from its neighbour at the CLK transition before (or at the first CLK transition, from the D transition before), because a constraint moves least along CLK transition. The grids are the shipped ones: 3×3 over CLK and D transition for setup and hold, and 3 CLK transitions for the pulses.
 
+OpenSTA reads the constraint tables between their points too, and the axes are the kit's three points, which are not refined as the arc axes are. `tests/constraint_between_grid.rs` searches two points inside the last CLK interval at tt, and both miss the specification's bound: setup_rising rise at CLK 1.0 ns and D 0.25 ns is written as 57.624 ps by interpolation against 66.999 ps searched, and min_pulse_width high at CLK 1.0 ns as 201.094 ps against 215.469 ps. Both stand in `signoff/pending` as misses. The push-out rule starts setup and hold from opposite stored levels, so setup plus hold can fall just below zero: for a rising D at CLK 1.5 ns and D 0.01 ns it is −0.63 ps at six corners.
+
 rise_capacitance and fall_capacitance of CLK and D are the charge of one pulse on the pin over the swing, each edge from its start to the start of the next edge or the end of the run. CLK is taken at the middle slew of the shipped CLK→Q grid and D at the middle D transition of the setup grid, both with Q at the middle shipped load. D is pulsed with CLK low.
 
 ## Verification
 
 - `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (792 points over the eleven arcs of the seven combinational cells and CLK to Q of dfxtp_1, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates. A CLK to Q point starts with Q at the other level, set by a `.ic` on the node that drives Q, holds D at the new level and is timed from the rising CLK. ngspice alters the sources between the points of a session but cannot alter a `.ic`, so the register's points get one session per corner and Q edge.
-- `nuvtro constraints` (`make constraints`) compares the written setup, hold and pulse widths of dfxtp_1 at tt_vtp_p80 with the same searches run in ngspice. Each table is taken at its middle grid point (index n/2 of each index, 0.5 ns here): setup_rising and hold_rising for a rising and a falling D, and min_pulse_width high and low. Each ngspice search starts from the written value and uses the characterisation's deck, pass rule, steps and counts. Its CLK→Q with ample margin comes from ngspice's own runs at the same CLK transition and at the least Q load of the axes, which must equal the least load of the written CLK→Q tables. Every probe is one batch ngspice process on the deck that the solver reads, with a control block that runs `tran` and writes time, CLK and Q. A pulse width is the larger of its two levels, as in the library. The written value must be within 5 % or 2 ps of ngspice's, the specification's bound, because a constraint is written at its grid point and no interpolation takes a share. A comparison outside the bound fails the check unless `signoff/pending` lists it as `misses:NAME`, with NAME such as `constraint_setup_rise_tt_vtp_p80` (the `misses:*` row names no comparison). A missing library, cell, table or index, a library written on other axes, a garbled pending list, a failed ngspice run or one that stops short, and a search that never brackets all fail. The table goes to `build/constraints/report.csv`.
+- `nuvtro constraints` (`make constraints`) compares the written setup, hold and pulse widths of dfxtp_1 at tt_vtp_p80 with the same searches run in ngspice. Each table is taken at its middle grid point (index n/2 of each index, 0.5 ns here): setup_rising and hold_rising for a rising and a falling D, and min_pulse_width high and low. Each ngspice search starts from the written value and uses the characterisation's deck, pass rule, steps and counts. Its CLK→Q with ample margin comes from ngspice's own runs at the same CLK transition and at the least Q load of the axes, which must equal the least load of the written CLK→Q tables. Every probe is one batch ngspice process on the deck that the solver reads, with a control block that runs `tran` and writes time, CLK and Q. A pulse width is the larger of its two levels, as in the library. The written value must be within 5 % or 2 ps of ngspice's, the specification's bound. The comparison is made on a grid point, where no interpolation enters. A comparison outside the bound fails the check unless `signoff/pending` lists it as `misses:NAME`, with NAME such as `constraint_setup_rise_tt_vtp_p80` (the `misses:*` row names no comparison). A missing library, cell, table or index, a library written on other axes, a garbled pending list, a failed ngspice run or one that stops short, and a search that never brackets all fail. The table goes to `build/constraints/report.csv`.
 - `signoff run signoff/nuvtro.toml` reads the library with OpenSTA and Yosys, checks the logic, simulates arcs again on and between grid points, and takes the median error against the kit's tt tables.
 - `nuvtro physics` (`make physics`) reads the nine libraries and forms each derate as a shifted cell_rise or cell_fall entry over the same entry at tt. An arc is single-stage when its input drives a gate in the channel-connected region of its output, which holds for the two inverters, both inputs of nand2_1 and SLEEP of isobufsrc_2. On those arcs, at the fastest slew and the middle load, the edge pulled by the shifted type (fall for the NFET, rise for the PFET) must have a derate above 1 and above the other edge's at a positive shift, and below 1 and below the other edge's at a negative one. On every arc, at the middle slew and load, the mean of the rise and fall derates must be above 1 at a positive shift and below 1 at a negative one, and rise strictly from −80 through −40, tt and +40 to +80 mV for each type. The middle of an axis of n points is index n/2. A missing library or cell, axes that differ between corners, and a tt entry that is not positive fail the check. It writes `build/physics/derates.csv` and fails CI on any broken rule. `reported_derate_matches_ngspice` in `tests/derate.rs` compares the reported rise and fall derates of clkinvkapwr_1 at tt_vtn_p80 with the ratio of two ngspice runs at the same point.
 - signoff's faults check plants three patches from `tests/faults/` in a copy of the checkout. Each build holds make's stamp old (`make -o build/stamp/inputs`) and remakes one cell at one corner. shift_wrong_device_type and shift_sign_inverted remake clkinvkapwr_1 at tt_vtn_p40 and are caught by the shift-physics check. pfet_arc_rise_fall_swapped remakes clkinvkapwr_1 at tt_vtp_p80 and is caught by signoff's arcs item on its rising delay.
