@@ -208,7 +208,7 @@ The rows below are the failing cases found against the plan, with the fix that t
      - None. The check shows that the cell stores and holds over the length of its run. A dynamic hold would show only in runs of microseconds, and the kit's netlist has its feedback.
      - The probe was a scratch test and was not kept.
    * - H5
-     - OpenSTA interpolates the constraint tables on the kit's three-point axes, and between points they grant less margin than the cell needs. At tt, setup_rising rise at CLK 1.0 ns and D 0.25 ns reads 57.62 ps against 67.00 ps searched there, and in ngspice the capture fails outright at 57.62 ps. min_pulse_width high at CLK 1.0 ns reads 201.09 ps against 215.47 ps.
+     - OpenSTA interpolates the constraint tables on the kit's three-point axes, and between points they grant less margin than the cell needs. At tt, setup_rising rise at CLK 1.0 ns and D 0.25 ns reads 57.62 ps against 67.00 ps searched there, and in the review's ngspice probes (scratch runs, not kept) the capture fails outright at 57.62 ps. min_pulse_width high at CLK 1.0 ns reads 201.09 ps against 215.47 ps.
      - high
      - Not fixed yet. The fix is to refine the constraint axes as the arc axes are, which the CI budget of this landing does not hold (about 60 more searches a corner). The two cases stay in and are listed as misses.
      - ``tests/constraint_between_grid.rs``, listed as ``misses:constraint_between_grid_setup_rise_tt`` and ``misses:constraint_between_grid_pulse_high_tt``.

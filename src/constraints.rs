@@ -292,7 +292,8 @@ pub fn search_level(label: &str, check: Check, guess: f64, works: impl FnMut(f64
     register::least_working(label, guess, &register::search_for(check), works)
 }
 
-/// Runs a register's constraint decks in ngspice, one batch process a deck.
+/// Runs a register's constraint decks in ngspice: a batch process for each CLK→Q reference,
+/// and one session for each search.
 pub struct Ngspice<'a> {
     pub kit: &'a Kit,
     pub register: &'a Register<'a>,
@@ -319,16 +320,7 @@ impl Ngspice<'_> {
         self.runs.fetch_add(1, Ordering::Relaxed);
         ngspice::run(&path, folder, self.kit)?;
 
-        let columns = ngspice::read_wrdata(&folder.join("wave.txt"))?;
-        let Ok([time, clock, q]) = <[Vec<f64>; 3]>::try_from(columns) else {
-            bail!("{}: wave.txt does not hold time, CLK and Q", folder.display());
-        };
-        // ngspice may stop short without an error line, and Q must be judged at the end.
-        match time.last() {
-            Some(&end) if end >= stimulus.stop - stimulus.step() => Ok([time, clock, q]),
-            Some(&end) => bail!("{}: run ends at {:.4} ns, the deck asks for {:.4} ns", folder.display(), end * 1e9, stimulus.stop * 1e9),
-            None => bail!("{}: wave.txt holds no points", folder.display()),
-        }
+        read_wave(&folder.join("wave.txt"), stimulus)
     }
 
     /// CLK→Q in ngspice at one CLK slew and Q load, both Q edges.
@@ -336,6 +328,35 @@ impl Ngspice<'_> {
         let stimulus = self.register.clock_stimulus(q_rising, clock_slew, load)?;
         let [time, clock, q] = self.run(&stimulus, folder)?;
         bench::measure_edge(&time, &clock, &q, true, q_rising, &self.register.setup.thresholds).context(folder.display())
+    }
+
+    /// One probe of a search in an ngspice session that keeps the register's circuit loaded.
+    /// The session starts on the first probe's deck, and every probe alters its sources.
+    /// ngspice cannot alter a `.ic`, so every probe of a session must start from the same one.
+    fn probe(&self, session: &mut Option<(ngspice::Session, Vec<(String, f64)>)>, stimulus: &Stimulus, folder: &Path, probe: usize) -> Result<[Vec<f64>; 3]> {
+        if session.is_none() {
+            std::fs::create_dir_all(folder).context(folder.display())?;
+            let path = folder.join("deck.sp");
+            std::fs::write(&path, self.register.setup.bench.deck(stimulus, "")?).context(path.display())?;
+            *session = Some((ngspice::Session::start(&path, folder, self.kit)?, stimulus.initial.clone()));
+        }
+        let Some((session, initial)) = session.as_mut() else { bail!("{}: no ngspice session", folder.display()) };
+        if stimulus.initial != *initial {
+            bail!("{}: a probe starts from {:?}, the session's deck from {:?}", folder.display(), stimulus.initial, initial);
+        }
+        let pins = &self.register.pins;
+        let wave = format!("probe{probe:02}.txt");
+        let mut lines = String::new();
+        for (pin, drive) in &stimulus.drives {
+            writeln!(lines, "alter @v{}[pwl] = {}", pin.to_lowercase(), crate::unseen::alter_vector(&drive.pwl(stimulus.stop))).unwrap();
+        }
+        writeln!(lines, "alter cload = {:.9e}", stimulus.load).unwrap();
+        writeln!(lines, "tran {:.9e} {:.9e} 0 {:.9e}", stimulus.step(), stimulus.stop, stimulus.tmax).unwrap();
+        writeln!(lines, "wrdata {wave} v({}) v({})", pins.clock.to_lowercase(), pins.output.to_lowercase()).unwrap();
+        lines.push_str("destroy all");
+        self.runs.fetch_add(1, Ordering::Relaxed);
+        session.command(&lines)?;
+        read_wave(&folder.join(&wave), stimulus)
     }
 
     /// One search of a table point in ngspice, from the written value.
@@ -348,17 +369,31 @@ impl Ngspice<'_> {
         );
         let thresholds = &self.register.setup.thresholds;
         let mut probe = 0;
+        let mut session = None;
         let value = search_level(&label, check, point.value, |value| {
             probe += 1;
             let (stimulus, to_high, deadline) =
                 self.register.constraint_stimulus(check, rising, point.clock_slew, point.data_slew, load, reference, value)?;
-            let run_folder = folder.join(format!("probe{probe:02}"));
-            let [time, _, q] = self.run(&stimulus, &run_folder).context(format!("{label} at {:.4} ps", value * 1e12))?;
+            let [time, _, q] = self.probe(&mut session, &stimulus, folder, probe).context(format!("{label} at {:.4} ps", value * 1e12))?;
             let threshold = if to_high { thresholds.output_rise } else { thresholds.output_fall };
             register::judge(&time, &q, to_high, deadline, threshold)
         })?;
         eprintln!("nuvtro: {label}: {:.3} ps after {probe} ngspice runs", value * 1e12);
         Ok(value)
+    }
+}
+
+/// Time, CLK and Q that one run wrote, which must reach the stop of its stimulus.
+fn read_wave(path: &Path, stimulus: &Stimulus) -> Result<[Vec<f64>; 3]> {
+    let columns = ngspice::read_wrdata(path)?;
+    let Ok([time, clock, q]) = <[Vec<f64>; 3]>::try_from(columns) else {
+        bail!("{} does not hold time, CLK and Q", path.display());
+    };
+    // ngspice may stop short without an error line, and Q must be judged at the end.
+    match time.last() {
+        Some(&end) if end >= stimulus.stop - stimulus.step() => Ok([time, clock, q]),
+        Some(&end) => bail!("{}: run ends at {:.4} ns, the deck asks for {:.4} ns", path.display(), end * 1e9, stimulus.stop * 1e9),
+        None => bail!("{} holds no points", path.display()),
     }
 }
 

@@ -1,5 +1,6 @@
-use std::path::Path;
-use std::process::Command;
+use std::io::{BufRead, BufReader, Write};
+use std::path::{Path, PathBuf};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 
 use crate::bail;
 use crate::error::{Context, Result};
@@ -18,8 +19,9 @@ const FAILURE_MARKS: [&str; 5] = [
     "simulation interrupted",
 ];
 
-/// Run one deck in batch mode and return its log (stdout, then stderr).
-pub fn run(deck: &Path, workdir: &Path, kit: &Kit) -> Result<String> {
+/// Writes the kit's spinit settings as .spiceinit beside the deck and in the working folder,
+/// and gives the deck's absolute path.
+fn prepare(deck: &Path, workdir: &Path, kit: &Kit) -> Result<PathBuf> {
     let deck = std::path::absolute(deck).context("resolving the deck path")?;
     if !deck.is_file() {
         bail!("ngspice deck {} does not exist", deck.display());
@@ -44,6 +46,12 @@ pub fn run(deck: &Path, workdir: &Path, kit: &Kit) -> Result<String> {
                 .context(format!("writing .spiceinit in {}", deck_dir.display()))?;
         }
     }
+    Ok(deck)
+}
+
+/// Run one deck in batch mode and return its log (stdout, then stderr).
+pub fn run(deck: &Path, workdir: &Path, kit: &Kit) -> Result<String> {
+    let deck = prepare(deck, workdir, kit)?;
 
     // HOME points at the working folder so that no user .spiceinit is read.
     let output = match Command::new(PROGRAM)
@@ -80,6 +88,104 @@ fn first_error_line(log: &str) -> Option<&str> {
         ERROR_MARKS.iter().any(|mark| line.contains(mark))
             || FAILURE_MARKS.iter().any(|mark| lower.contains(mark))
     })
+}
+
+// SESSIONS
+
+/// An ngspice in pipe mode that keeps one deck's circuit loaded, so that runs that follow one
+/// another read the kit's models once. Loading them takes about 11 s, and a run of a cell
+/// a fraction of a second.
+pub struct Session {
+    child: Child,
+    stdin: Option<ChildStdin>,
+    stdout: BufReader<ChildStdout>,
+    errors: PathBuf,
+    errors_read: usize,
+    marks: usize,
+    deck: PathBuf,
+}
+
+impl Session {
+    /// Starts ngspice in `workdir` and loads the deck's circuit without running it.
+    pub fn start(deck: &Path, workdir: &Path, kit: &Kit) -> Result<Session> {
+        let deck = prepare(deck, workdir, kit)?;
+        let errors = std::path::absolute(workdir.join("ngspice.err"))?;
+        let stderr = std::fs::File::create(&errors).context(errors.display())?;
+        // HOME points at the working folder so that no user .spiceinit is read.
+        let mut child = match Command::new(PROGRAM)
+            .arg("-p")
+            .current_dir(workdir)
+            .env("OMP_NUM_THREADS", "1")
+            .env("HOME", std::path::absolute(workdir)?)
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(stderr)
+            .spawn()
+        {
+            Ok(child) => child,
+            Err(e) if e.kind() == std::io::ErrorKind::NotFound => {
+                bail!("{PROGRAM} was not found on PATH, so deck {} cannot run", deck.display())
+            }
+            Err(e) => bail!("starting {PROGRAM} on deck {}: {e}", deck.display()),
+        };
+        let (Some(stdin), Some(stdout)) = (child.stdin.take(), child.stdout.take()) else {
+            bail!("{PROGRAM} on deck {}: no pipes", deck.display());
+        };
+        let mut session = Session { child, stdin: Some(stdin), stdout: BufReader::new(stdout), errors, errors_read: 0, marks: 0, deck: deck.clone() };
+        session.command(&format!("source {}", deck.display()))?;
+        Ok(session)
+    }
+
+    /// Sends control lines and waits until ngspice has done them. Their output is returned, and
+    /// an error or failure line in it or on stderr fails the call.
+    pub fn command(&mut self, lines: &str) -> Result<String> {
+        self.marks += 1;
+        let mark = format!("nuvtro-done-{}", self.marks);
+        let deck = self.deck.display().to_string();
+        let Some(stdin) = self.stdin.as_mut() else { bail!("ngspice session on deck {deck} is closed") };
+        let sent = writeln!(stdin, "{}\necho {mark}", lines.trim_end()).and_then(|_| stdin.flush());
+        if let Err(e) = sent {
+            bail!("ngspice session on deck {deck} does not take commands: {e}{}", self.error_tail());
+        }
+        let mut output = String::new();
+        loop {
+            let mut line = String::new();
+            match self.stdout.read_line(&mut line) {
+                Ok(0) => bail!("ngspice session on deck {deck} ended before '{}' was done{}", lines.trim(), self.error_tail()),
+                Ok(_) if line.trim() == mark => break,
+                Ok(_) => output.push_str(&line),
+                Err(e) => bail!("reading the ngspice session on deck {deck}: {e}"),
+            }
+        }
+        let errors = std::fs::read_to_string(&self.errors).unwrap_or_default();
+        let fresh = errors.get(self.errors_read..).unwrap_or_default().to_string();
+        self.errors_read = errors.len();
+        for text in [&output, &fresh] {
+            if let Some(line) = first_error_line(text) {
+                bail!("ngspice session on deck {deck} failed on '{}': {}", lines.trim(), line.trim());
+            }
+        }
+        Ok(output)
+    }
+
+    fn error_tail(&self) -> String {
+        let errors = std::fs::read_to_string(&self.errors).unwrap_or_default();
+        let tail: Vec<&str> = errors.lines().rev().take(3).collect();
+        if tail.is_empty() { String::new() } else { format!(" ({})", tail.into_iter().rev().collect::<Vec<_>>().join(" | ")) }
+    }
+}
+
+impl Drop for Session {
+    fn drop(&mut self) {
+        // Closing stdin after quit ends ngspice even where it would ask to confirm.
+        if let Some(mut stdin) = self.stdin.take() {
+            let _ = writeln!(stdin, "quit");
+            let _ = stdin.flush();
+        }
+        if self.child.wait().is_err() {
+            let _ = self.child.kill();
+        }
+    }
 }
 
 /// The version line of the installed ngspice, for example "ngspice-45".

@@ -215,6 +215,12 @@ impl Row {
     }
 }
 
+/// Whether a row holds a setup, hold or pulse-width value, which is no delay or transition and
+/// whose kit value can be zero or negative.
+pub fn is_constraint(table: &str) -> bool {
+    matches!(table, "rise_constraint" | "fall_constraint")
+}
+
 /// Reads signoff's reference table. Columns are found by name and may stand in any order.
 pub fn parse_rows(text: &str) -> Result<Vec<Row>> {
     let mut lines = text.lines().enumerate();
@@ -263,7 +269,7 @@ pub fn parse_rows(text: &str) -> Result<Vec<Row>> {
             own_ps: number(5)?,
             kit_ps: number(6)?,
         };
-        if row.kit_ps <= 0.0 {
+        if row.kit_ps <= 0.0 && !is_constraint(&row.table) {
             bail!("line {line_number}: kit_ps {} is not positive, so the error cannot be taken relative to it", row.kit_ps);
         }
         let key = (row.cell.clone(), row.arc.clone(), row.timing_type.clone(), row.table.clone(), row.index.clone());
@@ -428,13 +434,25 @@ pub fn run(csv: &Path, library: &Path, out: &Path, report_path: &Path, run: &str
         bail!("reference: --run must name the run on one line");
     }
     let text = std::fs::read_to_string(csv).context(csv.display())?;
-    let rows = parse_rows(&text).context(csv.display())?;
+    let (constraints, rows): (Vec<Row>, Vec<Row>) = parse_rows(&text).context(csv.display())?.into_iter().partition(|r| is_constraint(&r.table));
+    if rows.is_empty() {
+        bail!("{}: no delay or transition row", csv.display());
+    }
     let classifier = Classifier::read(library)?;
     let classified = classify(rows, &classifier)
         .map_err(|e: Error| e.context(format!("{} against {}", csv.display(), library.display())))?;
     let summary = summarise(&classified);
     write_atomic(&out.join("errors.csv"), &errors_csv(&classified))?;
     write_atomic(&out.join("classes.csv"), &classes_csv(&summary))?;
-    write_atomic(report_path, &report(&summary, &classified, run))?;
+    let mut text = report(&summary, &classified, run);
+    if !constraints.is_empty() {
+        let line = format!(
+            "\nThe table's {} constraint rows (setup, hold and pulse width) are not classed. They hold no delay or transition, the kit's values can be zero or negative, and their definitions differ from ours.\n",
+            constraints.len()
+        );
+        eprintln!("reference: {}", line.trim());
+        text.push_str(&line);
+    }
+    write_atomic(report_path, &text)?;
     Ok(summary)
 }

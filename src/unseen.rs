@@ -325,7 +325,7 @@ fn corner(point: &Point) -> Result<String> {
     crate::netlist::Shift { dvtn_mv: point.dvtn_mv, dvtp_mv: point.dvtp_mv }.corner()
 }
 
-fn alter_vector(points: &[(f64, f64)]) -> String {
+pub(crate) fn alter_vector(points: &[(f64, f64)]) -> String {
     let body: Vec<String> = points.iter().map(|(t, v)| format!("{t:.9e} {v:.9e}")).collect();
     format!("[ {} ]", body.join(" "))
 }

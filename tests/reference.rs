@@ -245,6 +245,29 @@ fn arcs_without_a_class_fail() {
 
 // OUTPUT FILES
 
+// Constraint rows can hold a kit value of zero or below, and are counted apart from the classes.
+#[test]
+fn constraint_rows_are_counted_apart() {
+    let out = scratch("constraints");
+    let csv = out.join("with_constraints.csv");
+    let extra = "fixture_ff,CLK-D,hold_rising,rise_constraint,0 0,-20.9,-28.5\nfixture_ff,CLK-CLK,min_pulse_width,fall_constraint,0,128.75,208.2\n";
+    std::fs::write(&csv, format!("{}{extra}", read("isolation.csv"))).unwrap();
+    assert!(parse_rows(&std::fs::read_to_string(&csv).unwrap()).is_ok());
+    let report_path = out.join("reference.md");
+    let summary = run(&csv, &case("classes.lib"), &out, &report_path, "commit 0123abc").unwrap();
+    assert_eq!(line(&summary, None).count, 6);
+    let report = std::fs::read_to_string(&report_path).unwrap();
+    assert!(report.contains("The table's 2 constraint rows"), "{report}");
+    let errors = std::fs::read_to_string(out.join("errors.csv")).unwrap();
+    assert!(!errors.contains("fixture_ff"), "{errors}");
+
+    // a table of constraints alone holds nothing to class
+    let only = out.join("only_constraints.csv");
+    let header = read("isolation.csv").lines().next().unwrap().to_string();
+    std::fs::write(&only, format!("{header}\n{extra}")).unwrap();
+    assert!(run(&only, &case("classes.lib"), &out, &report_path, "commit 0123abc").unwrap_err().0.contains("no delay or transition row"));
+}
+
 #[test]
 fn run_writes_errors_classes_and_report() {
     let out = scratch("isolation");
