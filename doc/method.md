@@ -127,9 +127,9 @@ Signoff's table also holds the constraint rows of dfxtp_1 (setup, hold and pulse
 
 ## Results
 
-These figures come from `.ci/run` in a clean clone of commit cb75fd5, held to two cores with taskset, unless a paragraph names another run.
+These figures come from `.ci/run` in a clean clone of commit 6dff60b, held to two cores with taskset, unless a paragraph names another run. That run passed every step up to signoff and then failed in the reference histograms, on the constraint rows of signoff's table, which are now counted apart.
 
-The unseen points span nine shifts and do not read the libraries, so their figures are those of the earlier run of commit 5d6cc60 to the last digit.
+The figures of the seven combinational cells are those of the earlier run of commit 5d6cc60 to the last digit.
 
 | Cell | Output edge | Unseen points | Worst delay error | Worst transition error |
 |---|---|---|---|---|
@@ -147,8 +147,10 @@ The unseen points span nine shifts and do not read the libraries, so their figur
 | lpflow_inputiso0n_1 | rise | 66 | −0.174 ps (−0.02 %) | −0.140 ps (−0.38 %) |
 | nand2_1 | fall | 66 | −0.119 ps (−0.07 %) | −0.197 ps (−0.13 %) |
 | nand2_1 | rise | 66 | −0.163 ps (−0.62 %) | −0.206 ps (−0.16 %) |
+| dfxtp_1, CLK→Q | fall | 33 | −0.240 ps (−0.04 %) | −0.105 ps (−0.12 %) |
+| dfxtp_1, CLK→Q | rise | 33 | −0.807 ps (−0.29 %) | +0.068 ps (+0.34 %) |
 
-All 726 points were within the limit. The axes refined over tt and the four ±80 mV corners (slews by loads), shared by all nine libraries, were:
+All 792 points were within the limit. The axes refined over tt and the four ±80 mV corners (slews by loads), shared by all nine libraries, were:
 
 | Cell | Arc | Grid | Passes |
 |---|---|---|---|
@@ -163,6 +165,7 @@ All 726 points were within the limit. The axes refined over tt and the four ±80
 | lpflow_inputiso0n_1 | SLEEP_B→X | 12×8 | 3 |
 | nand2_1 | A→Y | 14×17 | 3 |
 | nand2_1 | B→Y | 14×17 | 3 |
+| dfxtp_1 | CLK→Q | 8×7 | 2 |
 
 The 66 CLK to Q points of dfxtp_1 came later. They were run alone with `nuvtro unseen` at commit b97df7d, from a scratch list holding the header, the first line and the dfxtp_1 rows of the committed list, on two cores. ngspice took 85.1 s and the solver 5.4 s.
 
@@ -173,26 +176,27 @@ The 66 CLK to Q points of dfxtp_1 came later. They were run alone with `nuvtro u
 
 All 66 points were within the limit.
 
-signoff passed its logic (63 of 63 items), arcs (891 of 891), reference, rebuilt (both samples) and faults (3 of 3) checks. Its verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. The median error of the tt library against the kit's tables was 10.19 % over 7692 entries, and the error by arc class is in `doc/reference.md`. The arcs items at each corner, with the one nearest its bound of 5 % or 2 ps:
+signoff passed its liberty (252 of 252 items), logic (72 of 72), arcs (1035 of 1035), reference, rebuilt (both samples) and faults (3 of 3) checks, and its verdict was SIGNOFF PASS. The median error of the tt library against the kit's tables was 10.38 % over 7916 entries. dfxtp_1 is furthest from the kit, at 24.6 % for the cell, because the kit's tables come from extracted netlists (CLK→Q is 30 to 38 % faster here at the median). The error by arc class is in `doc/reference.md`. The arcs items at each corner, with the one nearest its bound of 5 % or 2 ps:
 
 | Corner | Items passed | Worst item | Table | ngspice |
 |---|---|---|---|---|
-| tt | 99 of 99 | inputiso1p_1 delay SLEEP→X rise, between points | 121.7 ps | 123.1 ps (−1.15 %) |
-| tt_vtn_m80 | 99 of 99 | clkbufkapwr_8 slew A→X fall, between points | 36.69 ps | 37.31 ps (−1.66 %) |
-| tt_vtn_m40 | 99 of 99 | clkbufkapwr_8 slew A→X rise, between points | 28.13 ps | 28.65 ps (−1.81 %) |
-| tt_vtn_p40 | 99 of 99 | nand2_1 slew B→Y fall, between points | 40.91 ps | 41.42 ps (−1.23 %) |
-| tt_vtn_p80 | 99 of 99 | isobufsrc_2 slew SLEEP→X rise, between points | 89.03 ps | 90.16 ps (−1.25 %) |
-| tt_vtp_m80 | 99 of 99 | clkbufkapwr_8 slew A→X rise, between points | 50.94 ps | 51.73 ps (−1.52 %) |
-| tt_vtp_m40 | 99 of 99 | isobufsrc_2 slew SLEEP→X rise, between points | 48.92 ps | 49.61 ps (−1.38 %) |
-| tt_vtp_p40 | 99 of 99 | isobufsrc_2 delay SLEEP→X fall, between points | 95.51 ps | 96.61 ps (−1.14 %) |
-| tt_vtp_p80 | 99 of 99 | nand2_1 delay B→Y fall | 48.59 ps | 47.79 ps (+1.67 %) |
+| tt | 115 of 115 | inputiso1p_1 delay SLEEP→X rise, between points | 121.7 ps | 123.1 ps (−1.15 %) |
+| tt_vtn_m80 | 115 of 115 | clkbufkapwr_8 slew A→X fall, between points | 36.69 ps | 37.31 ps (−1.66 %) |
+| tt_vtn_m40 | 115 of 115 | clkbufkapwr_8 slew A→X rise, between points | 28.13 ps | 28.65 ps (−1.81 %) |
+| tt_vtn_p40 | 115 of 115 | nand2_1 slew B→Y fall, between points | 40.91 ps | 41.42 ps (−1.23 %) |
+| tt_vtn_p80 | 115 of 115 | isobufsrc_2 slew SLEEP→X rise, between points | 89.03 ps | 90.16 ps (−1.25 %) |
+| tt_vtp_m80 | 115 of 115 | clkbufkapwr_8 slew A→X rise, between points | 50.94 ps | 51.73 ps (−1.52 %) |
+| tt_vtp_m40 | 115 of 115 | isobufsrc_2 slew SLEEP→X rise, between points | 48.92 ps | 49.61 ps (−1.38 %) |
+| tt_vtp_p40 | 115 of 115 | isobufsrc_2 delay SLEEP→X fall, between points | 95.51 ps | 96.61 ps (−1.14 %) |
+| tt_vtp_p80 | 115 of 115 | nand2_1 delay B→Y fall | 48.59 ps | 47.79 ps (+1.67 %) |
 
-The shift-physics check held every rule on all 128 rows. Its rise and fall derates at the middle slew and load of each arc at ±80 mV were:
+The shift-physics check held every rule on all 136 rows. Its rise and fall derates at the middle slew and load of each arc at ±80 mV were:
 
 | Cell | Arc | Stage | tt_vtn_m80 rise / fall | tt_vtn_p80 rise / fall | tt_vtp_m80 rise / fall | tt_vtp_p80 rise / fall |
 |---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr_1 | A→Y | single | 1.0094 / 0.7891 | 0.9957 / 1.2175 | 0.8304 / 1.0143 | 1.1747 / 0.9922 |
 | lpflow_clkinvkapwr_4 | A→Y | single | 1.0051 / 0.8133 | 0.9982 / 1.1906 | 0.8530 / 1.0082 | 1.1502 / 0.9956 |
+| dfxtp_1 | CLK→Q | multi | 0.9016 / 0.8900 | 1.0966 / 1.1154 | 0.9474 / 0.9669 | 1.0680 / 1.0422 |
 | lpflow_clkbufkapwr_8 | A→X | multi | 0.9041 / 0.9758 | 1.0971 / 1.0274 | 0.9674 / 0.9285 | 1.0406 / 1.0727 |
 | lpflow_isobufsrc_2 | A→X | multi | 0.8964 / 0.9766 | 1.1047 / 1.0259 | 0.9445 / 0.9306 | 1.0714 / 1.0738 |
 | lpflow_isobufsrc_2 | SLEEP→X | single | 1.0004 / 0.7169 | 1.0008 / 1.2874 | 0.8621 / 1.0158 | 1.1459 / 0.9868 |
@@ -205,25 +209,37 @@ The shift-physics check held every rule on all 128 rows. Its rise and fall derat
 
 At the middle point of a single-stage arc the edge that the unshifted type pulls moves by 1.6 % at most, and mostly the other way, because its shifted partner fights it for a shorter or a longer time. In the two-stage cells the first stage pulls the opposite output edge, so both edges move in the direction of the shift.
 
-Wall time of each step on two cores:
+Wall time of each step on two cores, in the run of 6dff60b and in the earlier run of cb75fd5, before dfxtp_1:
 
-| Step | Time |
-|---|---|
-| install matplotlib | 27 s |
-| build | 308 s |
-| device tables | 120 s |
-| characterisation | 1135 s |
-| unit and integration tests | 257 s |
-| unseen points | 281 s |
-| shift physics | 1 s |
-| chain score | 8 s |
-| signoff, faults included | 192 s |
-| reference histograms | 6 s |
-| whole run | 2335 s |
+| Step | 6dff60b | cb75fd5 |
+|---|---|---|
+| install matplotlib | 28 s | 27 s |
+| build | 333 s | 308 s |
+| device tables | 182 s | 120 s |
+| characterisation | 1264 s | 1135 s |
+| unit and integration tests | 266 s | 257 s |
+| unseen points | 420 s | 281 s |
+| constraint comparisons | 402 s | |
+| shift physics | 1 s | 1 s |
+| chain score | 10 s | 8 s |
+| signoff, faults included | 309 s | 192 s |
+| whole run | 3215 s, failed in the reference histograms | 2335 s |
+
+### Register
+
+The arcs items of dfxtp_1 passed at every corner, 16 of 16, among them one setup, hold and pulse width item of each sense, which work at the table value and are disturbed 30 % short of it. The item nearest its bound was CLK→Q rising between points at tt_vtp_p80, 277.5 ps in the table against 281.5 ps in ngspice (−1.41 %, 0.28 of the bound). Setup and hold at the middle grid point (CLK and D at 0.5 ns), and the pulse widths at CLK 0.01, 0.5 and 1.5 ns:
+
+| Corner | Setup, D rise | Setup, D fall | Hold, D rise | Hold, D fall | Pulse high | Pulse low |
+|---|---|---|---|---|---|---|
+| tt | 75.94 ps | 214.38 ps | −64.69 ps | −169.69 ps | 96.25, 186.56, 215.62 ps | 128.75, 348.44, 657.19 ps |
+| tt_vtp_p80 | 79.69 ps | 252.19 ps | −66.88 ps | −198.75 ps | 104.06, 184.06, 199.06 ps | 140.62, 407.81, 808.75 ps |
+| tt_vtn_p80 | 84.38 ps | 183.12 ps | −70.94 ps | −135.94 ps | 105.00, 253.44, 397.81 ps | 140.62, 344.69, 609.69 ps |
+
+Pin capacitance at tt is 1.3305 fF on CLK (1.3301 rising, 1.3309 falling) and 1.0902 fF on D (1.0901 and 1.0903). `written_register_capacitance_matches_ngspice` in `tests/charge.rs` reads them back within 0.08 % of ngspice on the same pulse deck.
 
 ### Constraints of dfxtp_1
 
-`nuvtro constraints` was run at commit d5a61dd on two cores, against a library of dfxtp_1 alone at tt_vtp_p80. That library was made with the same binary from `nuvtro netlist` at the five refined corners, `nuvtro axes` over them (an 8×7 CLK→Q grid), `nuvtro characterise` at tt_vtp_p80 and the header, merged as make merges a corner. Every table point is at 0.5 ns CLK (and D) transition and 0.5 fF on Q. ngspice's CLK→Q there was 265.98 ps rising and 241.06 ps falling.
+`nuvtro constraints` gave the figures below in the CI run of 6dff60b, and the same figures at commit d5a61dd, against a library of dfxtp_1 alone at tt_vtp_p80. Every table point is at 0.5 ns CLK (and D) transition and 0.5 fF on Q. ngspice's CLK→Q there was 265.98 ps rising and 241.06 ps falling.
 
 | Comparison | Table | ngspice | Error | Bound |
 |---|---|---|---|---|
@@ -234,7 +250,7 @@ Wall time of each step on two cores:
 | min_pulse_width high | 184.062 ps | 185.000 ps (levels 1 and 0: 185.000, 156.562) | −0.937 ps (−0.51 %) | 9.250 ps |
 | min_pulse_width low | 407.813 ps | 407.813 ps (levels 1 and 0: 407.813, 401.563) | 0.000 ps | 20.391 ps |
 
-All six were within the bound. The 68 ngspice runs took 285.5 s, and the command 4 min 45 s. Each search starts from the written value, so its bisection lands on that value plus or minus a multiple of 0.3125 ps (20 ps halved six times). An error of zero means that ngspice's threshold lies within 0.3125 ps below the written value, not that the two agree exactly.
+All six were within the bound. In the CI run the 68 probes ran as batch processes and took 401 s. With one session a search they gave the same six figures in about a minute on two cores, outside CI. Each search starts from the written value, so its bisection lands on that value plus or minus a multiple of 0.3125 ps (20 ps halved six times). An error of zero means that ngspice's threshold lies within 0.3125 ps below the written value, not that the two agree exactly.
 
 ### Chain and pin capacitance
 
