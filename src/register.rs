@@ -330,7 +330,17 @@ impl Register<'_> {
     /// and hold, and the level stored for a pulse. `reference` is CLK→Q at `clock_slew` with
     /// ample margin, at `load`.
     pub fn works(&self, check: Check, rising: bool, clock_slew: f64, data_slew: f64, load: f64, reference: &PointResult, value: f64) -> Result<bool> {
-        let (wave, to_high, deadline) = self.constraint_run(check, rising, clock_slew, data_slew, load, reference, value)?;
+        let (stimulus, to_high, deadline) = self.constraint_stimulus(check, rising, clock_slew, data_slew, load, reference, value)?;
+        let place = format!(
+            "{} at {} {check:?} {} at {:.4} ps, clock slew {:.4} ns, data slew {:.4} ns",
+            self.setup.bench.cell,
+            self.setup.bench.corner,
+            if rising { "rise" } else { "fall" },
+            value * 1e12,
+            clock_slew * 1e9,
+            data_slew * 1e9
+        );
+        let wave = self.setup.simulate(&stimulus).context(place)?;
         let (_, q) = self.waves(&wave)?;
         let threshold = if to_high { self.setup.thresholds.output_rise } else { self.setup.thresholds.output_fall };
         judge(&wave.time, q, to_high, deadline, threshold)
@@ -411,30 +421,6 @@ impl Register<'_> {
             initial: self.initial(q_start),
         };
         Ok((stimulus, to_high, deadline))
-    }
-
-    fn constraint_run(
-        &self,
-        check: Check,
-        rising: bool,
-        clock_slew: f64,
-        data_slew: f64,
-        load: f64,
-        reference: &PointResult,
-        value: f64,
-    ) -> Result<(Waveforms, bool, f64)> {
-        let (stimulus, to_high, deadline) = self.constraint_stimulus(check, rising, clock_slew, data_slew, load, reference, value)?;
-        let place = format!(
-            "{} at {} {check:?} {} at {:.4} ps, clock slew {:.4} ns, data slew {:.4} ns",
-            self.setup.bench.cell,
-            self.setup.bench.corner,
-            if rising { "rise" } else { "fall" },
-            value * 1e12,
-            clock_slew * 1e9,
-            data_slew * 1e9
-        );
-        let wave = self.setup.simulate(&stimulus).context(place)?;
-        Ok((wave, to_high, deadline))
     }
 
     /// The least working value of a check by bracket search and bisection from `guess`.
