@@ -13,6 +13,7 @@ KINDS = [
     ("buffer", "buffer"),
     ("isolation_data", "isolation data"),
     ("isolation_enable", "isolation enable"),
+    ("register", "register clock to output"),
 ]
 COLUMNS = [("delay", "rise"), ("delay", "fall"), ("transition", "rise"), ("transition", "fall")]
 FIELDS = ["kind", "quantity", "edge", "error_percent"]
@@ -55,7 +56,7 @@ def main():
     errors = read_errors(args.errors)
 
     # PANELS
-    figure, axes = plt.subplots(len(KINDS), len(COLUMNS), figsize=(16, 13), squeeze=False)
+    figure, axes = plt.subplots(len(KINDS), len(COLUMNS), figsize=(16, 16), squeeze=False)
     for row, (kind, title) in enumerate(KINDS):
         for column, (quantity, edge) in enumerate(COLUMNS):
             axis = axes[row][column]

@@ -209,21 +209,21 @@ The shift-physics check held every rule on all 136 rows. Its rise and fall derat
 
 At the middle point of a single-stage arc the edge that the unshifted type pulls moves by 1.6 % at most, and mostly the other way, because its shifted partner fights it for a shorter or a longer time. In the two-stage cells the first stage pulls the opposite output edge, so both edges move in the direction of the shift.
 
-Wall time of each step on two cores, in the run of 6dff60b and in the earlier run of cb75fd5, before dfxtp_1:
+Wall time of each step on two cores, in the run of 6dff60b, in the run of 173badd (constraint searches in ngspice sessions) and in the earlier run of cb75fd5, before dfxtp_1. The run of 173badd failed in the reference histograms too, because the plot had no panel for the register class. Its `doc/reference.md` is the one committed.
 
-| Step | 6dff60b | cb75fd5 |
-|---|---|---|
-| install matplotlib | 28 s | 27 s |
-| build | 333 s | 308 s |
-| device tables | 182 s | 120 s |
-| characterisation | 1264 s | 1135 s |
-| unit and integration tests | 266 s | 257 s |
-| unseen points | 420 s | 281 s |
-| constraint comparisons | 402 s | |
-| shift physics | 1 s | 1 s |
-| chain score | 10 s | 8 s |
-| signoff, faults included | 309 s | 192 s |
-| whole run | 3215 s, failed in the reference histograms | 2335 s |
+| Step | 6dff60b | 173badd | cb75fd5 |
+|---|---|---|---|
+| install matplotlib | 28 s | 24 s | 27 s |
+| build | 333 s | 313 s | 308 s |
+| device tables | 182 s | 214 s | 120 s |
+| characterisation | 1264 s | 1099 s | 1135 s |
+| unit and integration tests | 266 s | 261 s | 257 s |
+| unseen points | 420 s | 290 s | 281 s |
+| constraint comparisons | 402 s | 37 s | |
+| shift physics | 1 s | 0 s | 1 s |
+| chain score | 10 s | 7 s | 8 s |
+| signoff, faults included | 309 s | 206 s | 192 s |
+| whole run | 3215 s | 2453 s | 2335 s |
 
 ### Register
 
