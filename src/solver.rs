@@ -57,6 +57,15 @@ pub struct Options {
     /// Crossings that end a transient early. The run returns at the first accepted point by
     /// which every one has happened, and runs to the .tran stop if one never does.
     pub stop_after: Vec<Crossing>,
+    /// A crossing that must happen by a time. The run ends at the first kept point that shows it
+    /// late or missing, because what follows cannot change that.
+    pub deadline: Option<Deadline>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Deadline {
+    pub crossing: Crossing,
+    pub time: f64, // s
 }
 
 /// A node passing `level` in one direction, at an interpolated time at or after `after`, found
@@ -70,13 +79,19 @@ pub struct Crossing {
 }
 
 impl Crossing {
-    fn between(&self, time: [f64; 2], v: [f64; 2]) -> bool {
+    /// Interpolated time of the crossing within one segment, if it happens there.
+    fn within(&self, time: [f64; 2], v: [f64; 2]) -> Option<f64> {
         let passes = if self.rising {
             v[0] < self.level && v[1] >= self.level
         } else {
             v[0] > self.level && v[1] <= self.level
         };
-        passes && time[0] + (self.level - v[0]) / (v[1] - v[0]) * (time[1] - time[0]) >= self.after
+        let at = time[0] + (self.level - v[0]) / (v[1] - v[0]) * (time[1] - time[0]);
+        (passes && at >= self.after).then_some(at)
+    }
+
+    fn between(&self, time: [f64; 2], v: [f64; 2]) -> bool {
+        self.within(time, v).is_some()
     }
 }
 
@@ -96,6 +111,7 @@ impl Default for Options {
             linear: LinearSolver::Auto,
             limits: Limits::default(),
             stop_after: Vec::new(),
+            deadline: None,
         }
     }
 }
@@ -168,8 +184,13 @@ pub fn transient_with(circuit: &Circuit, models: &Models, options: &Options) -> 
     check_tran(circuit, &tran)?;
     check_options(options)?;
     let watch = watched_nodes(circuit, &options.stop_after)?;
+    let deadline = match &options.deadline {
+        Some(d) if !d.time.is_finite() => bail!("deadline of node '{}' at {} s is unusable", d.crossing.node, d.time),
+        Some(d) => Some(watched_nodes(circuit, std::slice::from_ref(&d.crossing))?[0]),
+        None => None,
+    };
     let mut system = System::build(circuit, models, options)?;
-    system.run_transient(&tran, &watch).map_err(|e| e.context(format!("transient of '{}'", circuit.title)))
+    system.run_transient(&tran, &watch, deadline).map_err(|e| e.context(format!("transient of '{}'", circuit.title)))
 }
 
 pub fn operating_point(circuit: &Circuit, models: &Models) -> Result<Vec<f64>> {
@@ -804,17 +825,7 @@ impl System {
                 return Err(Failure::Singular);
             }
 
-            let mut largest: f64 = 0.0;
-            for k in 0..self.node_unknowns {
-                largest = largest.max(self.update[k].abs());
-            }
-            let limited = largest > self.options.max_update;
-            if limited {
-                let factor = self.options.max_update / largest;
-                for u in self.update.iter_mut() {
-                    *u *= factor;
-                }
-            }
+            let limited = self.limit_update(mode);
 
             let mut settled = !limited;
             for k in 0..self.unknowns {
@@ -833,6 +844,38 @@ impl System {
             }
         }
         Err(Failure::Iterations(limit))
+    }
+
+    /// Holds the Newton update of the node voltages to max_update. In DC each node is limited on
+    /// its own, because scaling the whole update by its largest node step stalls on rings with
+    /// their enable low. A transient step scales the whole update.
+    fn limit_update(&mut self, mode: Mode) -> bool {
+        let most = self.options.max_update;
+        let nodes = &mut self.update[..self.node_unknowns];
+        match mode {
+            Mode::Dc { .. } => {
+                let mut limited = false;
+                for u in nodes.iter_mut() {
+                    if u.abs() > most {
+                        *u = most.copysign(*u);
+                        limited = true;
+                    }
+                }
+                limited
+            }
+            Mode::Tran { .. } => {
+                let largest = nodes.iter().fold(0.0f64, |m, u| m.max(u.abs()));
+                if largest > most {
+                    let factor = most / largest;
+                    for u in self.update.iter_mut() {
+                        *u *= factor;
+                    }
+                    true
+                } else {
+                    false
+                }
+            }
+        }
     }
 
     // DC OPERATING POINT
@@ -930,7 +973,7 @@ impl System {
 
     // TRANSIENT
 
-    fn run_transient(&mut self, tran: &Tran, watch: &[usize]) -> Result<Waveforms> {
+    fn run_transient(&mut self, tran: &Tran, watch: &[usize], deadline: Option<usize>) -> Result<Waveforms> {
         let x0 = self.operating_point().map_err(|e| e.context("initial operating point"))?;
         self.assemble(&x0, Mode::Dc { gmin: 0.0, source_scale: 1.0 });
         self.prev_charge.copy_from_slice(&self.charge);
@@ -965,6 +1008,8 @@ impl System {
         let mut last_reason = String::new();
         let mut seen = vec![false; watch.len()];
         let mut scanned = 0; // segments before this point have been searched for crossings
+        let mut deadline_met = false;
+        let mut deadline_scanned = 0;
 
         while t < stop {
             while breakpoints[next_break] <= t {
@@ -1106,6 +1151,22 @@ impl System {
                 scanned = last;
                 if seen.iter().all(|s| *s) {
                     break;
+                }
+            }
+            // A deadline is missed by a first crossing after it, or by none at a point past it.
+            if let (Some(node), Some(d)) = (deadline, &self.options.deadline) {
+                if history.len() != 2 && !deadline_met {
+                    let last = out.time.len() - 1;
+                    let v = &out.voltage[node];
+                    let first = (deadline_scanned..last)
+                        .find_map(|i| d.crossing.within([out.time[i], out.time[i + 1]], [v[i], v[i + 1]]));
+                    deadline_scanned = last;
+                    match first {
+                        Some(at) if at <= d.time => deadline_met = true,
+                        Some(_) => break,
+                        None if t >= d.time => break,
+                        None => {}
+                    }
                 }
             }
         }
@@ -2258,6 +2319,45 @@ mod tests {
             let e = failure(stopped(&c, vec![crossing_at("out", level, true, after)]));
             assert!(e.contains("unusable"), "{e}");
         }
+    }
+
+    fn with_deadline(c: &Circuit, crossing: Crossing, time: f64) -> Result<Waveforms> {
+        let deadline = Some(Deadline { crossing, time });
+        transient_with(c, &Models::default(), &Options { deadline, ..Options::default() })
+    }
+
+    #[test]
+    fn run_ends_at_a_missed_deadline() {
+        let c = two_pulses();
+        let full = transient(&c, &Models::default()).unwrap();
+        let out = full.node("out").unwrap();
+        let rise = crossing(&full.time, out, 0.5, Edge::Rise, 0.0).unwrap();
+
+        // just before the crossing the deadline is missed, and the run ends at the first
+        // point at or after it
+        let early = rise - 1e-15;
+        let w = with_deadline(&c, crossing_at("out", 0.5, true, 0.0), early).unwrap();
+        assert_prefix(&w, &full);
+        let last = *w.time.last().unwrap();
+        assert!(last >= early && last < full.time[full.time.len() - 1], "{last:e}");
+        assert!(crossing(&w.time, w.node("out").unwrap(), 0.5, Edge::Rise, 0.0).unwrap() > early);
+
+        // just after it the deadline is met and the run goes on to the stop
+        let w = with_deadline(&c, crossing_at("out", 0.5, true, 0.0), rise + 1e-15).unwrap();
+        assert_prefix(&w, &full);
+        assert_eq!(w.time.len(), full.time.len());
+
+        // a crossing that never happens ends the run at its deadline
+        let w = with_deadline(&c, crossing_at("out", 1.5, true, 0.0), 120e-12).unwrap();
+        assert_prefix(&w, &full);
+        assert!(*w.time.last().unwrap() >= 120e-12 && *w.time.last().unwrap() < 140e-12);
+    }
+
+    #[test]
+    fn unusable_deadline_fails() {
+        let c = two_pulses();
+        assert!(failure(with_deadline(&c, crossing_at("out", 0.5, true, 0.0), f64::NAN)).contains("unusable"));
+        assert!(failure(with_deadline(&c, crossing_at("nowhere", 0.5, true, 0.0), 1e-10)).contains("no node 'nowhere'"));
     }
 
     #[test]
