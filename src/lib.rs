@@ -7,6 +7,7 @@ pub mod netlist;
 pub mod verilog;
 pub mod interp;
 pub mod device;
+pub mod lu;
 pub mod solver;
 pub mod measure;
 pub mod liberty;

@@ -7,6 +7,7 @@ use faer::{Conj, MatMut, Par};
 use nalgebra::{DMatrix, DVectorViewMut};
 
 use crate::bail;
+use crate::lu::{self, PlannedLu};
 use crate::circuit::{Circuit, Device, Element, GROUND, IB, ID, IS, Models, QB, QD, QG, QS, Source, Tran};
 use crate::error::{Error, Result};
 
@@ -32,6 +33,7 @@ pub enum LinearSolver {
     Auto,
     Dense,
     Sparse,
+    Planned,
 }
 
 #[derive(Clone, Debug)]
@@ -53,6 +55,9 @@ pub struct Options {
     pub gmin_steps: usize,
     pub source_steps: usize,
     pub linear: LinearSolver,
+    /// Leaves a transistor unevaluated while every terminal stays within this of where it was
+    /// last evaluated, and carries its currents and charges along their slopes from there.
+    pub bypass: Option<f64>, // V
     pub limits: Limits,
     /// Crossings that end a transient early. The run returns at the first accepted point by
     /// which every one has happened, and runs to the .tran stop if one never does.
@@ -109,6 +114,7 @@ impl Default for Options {
             gmin_steps: 10,
             source_steps: 20,
             linear: LinearSolver::Auto,
+            bypass: Some(10e-6),
             limits: Limits::default(),
             stop_after: Vec::new(),
             deadline: None,
@@ -128,6 +134,10 @@ pub struct Stats {
     pub newton_iterations: usize,
     pub most_halvings: usize, // longest run of rejections
     pub sparse: bool,
+    pub evaluations: usize, // transistor evaluations
+    pub bypassed: usize,    // transistor stamps carried from an earlier evaluation
+    pub factorisations: usize,
+    pub plans: usize, // pivot orders found for the planned LU
 }
 
 /// Node voltages and source currents at every accepted time point.
@@ -331,6 +341,24 @@ pub(crate) fn mos_stamp(
     stamp
 }
 
+/// Whether every terminal lies within `limit` of where it was.
+fn quiet(at: &[f64; 4], v: &[f64; 4], limit: f64) -> bool {
+    (0..4).all(|t| (v[t] - at[t]).abs() <= limit)
+}
+
+/// A stamp carried from the voltages `at` to `v` along its own slopes.
+fn carried(stamp: &MosStamp, at: &[f64; 4], v: &[f64; 4]) -> MosStamp {
+    let dv = [v[0] - at[0], v[1] - at[1], v[2] - at[2], v[3] - at[3]];
+    let mut out = *stamp;
+    for t in 0..4 {
+        for u in 0..4 {
+            out.current[t] += stamp.dcurrent[t][u] * dv[u];
+            out.charge[t] += stamp.dcharge[t][u] * dv[u];
+        }
+    }
+    out
+}
+
 // SYSTEM
 
 struct Mosfet {
@@ -417,6 +445,10 @@ struct System {
     prev_charge: Vec<f64>,
     prev_flow: Vec<f64>,
     newton_total: usize,
+    evaluated: Vec<Option<([f64; 4], MosStamp)>>, // last evaluation of each transistor
+    evaluations: usize,
+    bypassed: usize,
+    factorisations: usize,
 }
 
 fn unknown(node: usize) -> Option<usize> {
@@ -613,15 +645,14 @@ impl System {
             row_slots[r].push(s);
         }
 
-        let sparse = match options.linear {
-            LinearSolver::Auto => unknowns > DENSE_LIMIT,
-            LinearSolver::Dense => false,
-            LinearSolver::Sparse => true,
-        };
         let nnz = pattern.len();
-        let linear =
-            if sparse { Linear::sparse(unknowns, &pattern)? } else { Linear::Dense { n: unknowns, pattern } };
+        let linear = match options.linear {
+            LinearSolver::Auto | LinearSolver::Planned => Linear::Planned(PlannedLu::new(unknowns, &pattern)),
+            LinearSolver::Dense => Linear::Dense { n: unknowns, pattern },
+            LinearSolver::Sparse => Linear::sparse(unknowns, &pattern)?,
+        };
 
+        let mosfets_count = mosfets.len();
         Ok(System {
             nodes: circuit.nodes.clone(),
             unknowns,
@@ -650,6 +681,10 @@ impl System {
             prev_charge: vec![0.0; charges],
             prev_flow: vec![0.0; charges],
             newton_total: 0,
+            evaluated: vec![None; mosfets_count],
+            evaluations: 0,
+            bypassed: 0,
+            factorisations: 0,
         })
     }
 
@@ -715,9 +750,21 @@ impl System {
             }
         }
 
-        for m in &self.mosfets {
+        let bypass = self.options.bypass.filter(|_| dynamic);
+        for (index, m) in self.mosfets.iter().enumerate() {
             let v = [volt(m.nodes[0]), volt(m.nodes[1]), volt(m.nodes[2]), volt(m.nodes[3])];
-            let st = mos_stamp(m.device.as_ref(), &m.bounds, m.polarity, v);
+            let st = match &self.evaluated[index] {
+                Some((at, stamp)) if bypass.is_some_and(|limit| quiet(at, &v, limit)) => {
+                    self.bypassed += 1;
+                    carried(stamp, at, &v)
+                }
+                _ => {
+                    self.evaluations += 1;
+                    let stamp = mos_stamp(m.device.as_ref(), &m.bounds, m.polarity, v);
+                    self.evaluated[index] = Some((v, stamp));
+                    stamp
+                }
+            };
             for t in 0..4 {
                 let slot = m.charge + t;
                 self.charge[slot] = st.charge[t];
@@ -821,6 +868,7 @@ impl System {
                 }
                 self.update[k] = -self.residual[k];
             }
+            self.factorisations += 1;
             if !self.linear.solve(&self.values, &mut self.update) {
                 return Err(Failure::Singular);
             }
@@ -1009,6 +1057,7 @@ impl System {
         let mut seen = vec![false; watch.len()];
         let mut scanned = 0; // segments before this point have been searched for crossings
         let mut deadline_met = false;
+        let mut rejected_last = false;
         let mut deadline_scanned = 0;
 
         while t < stop {
@@ -1063,10 +1112,12 @@ impl System {
                             first * (0.9 / first_ratio).min(0.5),
                         ))
                     } else if ratio > 1.0 {
+                        // The step that the estimate asks for, at least a tenth shorter. Halving
+                        // instead leaves a step that grows straight back into the same rejection.
                         let shrink = 0.9 * ratio.powf(-1.0 / order);
                         Some((
                             format!("local truncation error {ratio:.3} times its tolerance"),
-                            h * shrink.min(0.5),
+                            h * shrink.clamp(0.1, 0.9),
                         ))
                     } else {
                         None
@@ -1074,6 +1125,7 @@ impl System {
                 }
             };
             if let Some((reason, smaller)) = rejection {
+                rejected_last = true;
                 out.stats.rejected += 1;
                 halvings += 1;
                 out.stats.most_halvings = out.stats.most_halvings.max(halvings);
@@ -1126,7 +1178,10 @@ impl System {
                 );
             }
 
-            let growth = if ratio > 0.0 { (0.9 * ratio.powf(-1.0 / order)).min(2.0) } else { 2.0 };
+            // no growth on the step after a rejection
+            let most = if rejected_last { 1.0 } else { 2.0 };
+            rejected_last = false;
+            let growth = if ratio > 0.0 { (0.9 * ratio.powf(-1.0 / order)).min(most) } else { most };
             let wanted = if history.len() >= 2 { h * growth } else { h };
             if t == target {
                 history.restart(t, &self.prev_charge);
@@ -1172,6 +1227,12 @@ impl System {
         }
 
         out.stats.newton_iterations = self.newton_total;
+        out.stats.evaluations = self.evaluations;
+        out.stats.bypassed = self.bypassed;
+        out.stats.factorisations = self.factorisations;
+        if let Linear::Planned(lu) = &self.linear {
+            out.stats.plans = lu.plans;
+        }
         Ok(out)
     }
 
@@ -1350,6 +1411,7 @@ enum Linear {
         numeric: NumericLu<usize, f64>,
         buffer: MemBuffer,
     },
+    Planned(PlannedLu),
 }
 
 impl Linear {
@@ -1381,6 +1443,11 @@ impl Linear {
     /// Solves J x = rhs in place, returning false for a singular J.
     fn solve(&mut self, values: &[f64], rhs: &mut [f64]) -> bool {
         match self {
+            Linear::Planned(lu) => {
+                if let lu::Outcome::Singular = lu.solve(values, rhs) {
+                    return false;
+                }
+            }
             Linear::Dense { n, pattern } => {
                 let n = *n;
                 let mut matrix = DMatrix::<f64>::zeros(n, n);
@@ -1691,7 +1758,8 @@ mod tests {
         mos(&mut c, "mb", "x", "out", "0", "0", nfet_geometry());
         resistor(&mut c, "r1", "in", "0", 5e3);
         capacitor(&mut c, "c1", "out", "x", 1e-15);
-        let options = Options { linear: LinearSolver::Dense, ..Options::default() };
+        // bypass off, or the differences would read the carried slopes back
+        let options = Options { linear: LinearSolver::Dense, bypass: None, ..Options::default() };
         let mut system = System::build(&c, &models(), &options).unwrap();
         // the "mn" exchange and both polarities are crossed by these voltages
         for x in
@@ -1949,56 +2017,54 @@ mod tests {
         c
     }
 
-    #[test]
-    fn sparse_path_matches_dense_path() {
-        let c = long_chain(64);
-        let m = models();
-        let started = Instant::now();
-        let sparse = transient(&c, &m).unwrap();
-        let sparse_time = started.elapsed();
-        let dense_options = Options { linear: LinearSolver::Dense, ..Options::default() };
-        let started = Instant::now();
-        let dense = transient_with(&c, &m, &dense_options).unwrap();
-        let dense_time = started.elapsed();
-        assert!(sparse.stats.sparse && !dense.stats.sparse);
-        assert!(c.nodes.len() - 1 + 2 > DENSE_LIMIT);
-
-        // the edge reaches the fourth stage with the same timing
-        let a = crossing(&sparse.time, sparse.node("n4").unwrap(), 0.9, Edge::Rise, 0.0).unwrap();
-        let b = crossing(&dense.time, dense.node("n4").unwrap(), 0.9, Edge::Rise, 0.0).unwrap();
-        assert!(a > 100e-12, "the edge must travel down the chain, arrived at {a:e}");
-        assert!((a - b).abs() < 1e-15, "sparse {a:e} s, dense {b:e} s");
-
-        // and the same waveforms, read at the sparse time points
+    /// Largest voltage difference of two runs, read at the time points of the first.
+    fn apart(a: &Waveforms, b: &Waveforms, nodes: usize) -> f64 {
         let mut worst: f64 = 0.0;
-        let mut worst_time: f64 = 0.0;
-        for (k, &t) in sparse.time.iter().enumerate() {
-            let j = dense.time.partition_point(|&x| x < t).clamp(1, dense.time.len() - 1);
-            let (t0, t1) = (dense.time[j - 1], dense.time[j]);
+        for (k, &t) in a.time.iter().enumerate() {
+            let j = b.time.partition_point(|&x| x < t).clamp(1, b.time.len() - 1);
+            let (t0, t1) = (b.time[j - 1], b.time[j]);
             let share = ((t - t0) / (t1 - t0)).clamp(0.0, 1.0);
-            for node in 1..c.nodes.len() {
-                let v = &dense.voltage[node];
+            for node in 1..nodes {
+                let v = &b.voltage[node];
                 let other = v[j - 1] + (v[j] - v[j - 1]) * share;
-                worst = worst.max((sparse.voltage[node][k] - other).abs());
+                worst = worst.max((a.voltage[node][k] - other).abs());
             }
         }
-        for (s, d) in sparse.time.iter().zip(&dense.time) {
-            worst_time = worst_time.max((s - d).abs());
+        worst
+    }
+
+    #[test]
+    fn sparse_and_planned_paths_match_the_dense_path() {
+        let c = long_chain(64);
+        let m = models();
+        assert!(c.nodes.len() - 1 + 2 > DENSE_LIMIT);
+        let run = |linear: LinearSolver| {
+            let started = Instant::now();
+            let w = transient_with(&c, &m, &Options { linear, ..Options::default() }).unwrap();
+            (w, started.elapsed())
+        };
+        let (dense, dense_time) = run(LinearSolver::Dense);
+        let b = crossing(&dense.time, dense.node("n4").unwrap(), 0.9, Edge::Rise, 0.0).unwrap();
+        assert!(b > 100e-12, "the edge must travel down the chain, arrived at {b:e}");
+        for linear in [LinearSolver::Sparse, LinearSolver::Planned] {
+            let (other, time) = run(linear);
+            assert_eq!(other.stats.sparse, linear == LinearSolver::Sparse);
+
+            // the edge reaches the fourth stage with the same timing
+            let a = crossing(&other.time, other.node("n4").unwrap(), 0.9, Edge::Rise, 0.0).unwrap();
+            assert!((a - b).abs() < 1e-15, "{linear:?} {a:e} s, dense {b:e} s");
+
+            // The factorisations round differently, so Newton stops at points up to vntol apart.
+            assert_eq!(other.time.len(), dense.time.len());
+            let worst = apart(&other, &dense, c.nodes.len());
+            assert!(worst < 10e-6, "{linear:?} and dense differ by {worst:e} V");
+            eprintln!(
+                "chain of 64: {} unknowns, {linear:?} {} steps in {time:?}, dense {} steps in {dense_time:?}, voltages {worst:e} V apart",
+                c.nodes.len() + 1,
+                other.time.len(),
+                dense.time.len(),
+            );
         }
-        assert_eq!(sparse.time.len(), dense.time.len());
-        // the two factorisations round differently, so Newton stops at points up to vntol apart
-        assert!(worst < 10e-6, "sparse and dense differ by {worst:e} V");
-        eprintln!(
-            "chain of 64: {} unknowns, sparse {} steps in {:?}, dense {} steps in {:?}, time points {:e} s and voltages {:e} V apart, arrival {:.3} ps",
-            c.nodes.len() + 1,
-            sparse.time.len(),
-            sparse_time,
-            dense.time.len(),
-            dense_time,
-            worst_time,
-            worst,
-            a * 1e12,
-        );
     }
 
     #[test]
