@@ -22,19 +22,25 @@ pub struct PlannedLu {
 struct Plan {
     scatter: Vec<usize>, // slot of each pattern entry
     slots: usize,
-    row_of: Vec<usize>,     // original row of pivot k
-    column_of: Vec<usize>,  // original column of pivot k
-    pivot: Vec<usize>,      // slot of pivot k
-    lower: Vec<Vec<usize>>, // slots below pivot k in its column, in row order
-    lower_rows: Vec<Vec<usize>>,
-    upper: Vec<Vec<usize>>, // slots right of pivot k in its row
-    upper_columns: Vec<Vec<usize>>,
-    targets: Vec<Vec<usize>>, // slot of (lower i, upper j), row by row
+    row_of: Vec<usize>,    // original row of pivot k
+    column_of: Vec<usize>, // original column of pivot k
+    pivot: Vec<usize>,     // slot of pivot k
+    // Pivot k's entries below it in its column are lower[lower_start[k]..lower_start[k + 1]],
+    // with their positions in lower_rows, and those right of it in its row are laid out the
+    // same way. The targets of its elimination follow row by row.
+    lower_start: Vec<usize>,
+    lower: Vec<usize>,
+    lower_rows: Vec<usize>,
+    upper_start: Vec<usize>,
+    upper: Vec<usize>,
+    upper_columns: Vec<usize>,
+    target_start: Vec<usize>,
+    targets: Vec<usize>,
 }
 
 impl Plan {
     fn operations(&self) -> usize {
-        self.targets.iter().map(Vec::len).sum()
+        self.targets.len()
     }
 }
 
@@ -89,17 +95,22 @@ impl PlannedLu {
         }
         for k in 0..self.n {
             let pivot = lu[plan.pivot[k]];
-            let lower = &plan.lower[k];
+            let lower = &plan.lower[plan.lower_start[k]..plan.lower_start[k + 1]];
             let largest = lower.iter().fold(0.0f64, |m, &s| m.max(lu[s].abs()));
             if !(pivot.abs() > 0.0 && pivot.is_finite() && pivot.abs() >= REUSE_THRESHOLD * largest) {
                 return false;
             }
-            let upper = &plan.upper[k];
-            let targets = &plan.targets[k];
-            for (row, &s) in lower.iter().enumerate() {
+            let upper = &plan.upper[plan.upper_start[k]..plan.upper_start[k + 1]];
+            let targets = &plan.targets[plan.target_start[k]..plan.target_start[k + 1]];
+            if upper.is_empty() {
+                for &s in lower {
+                    lu[s] /= pivot;
+                }
+                continue;
+            }
+            for (&s, row_targets) in lower.iter().zip(targets.chunks_exact(upper.len())) {
                 let l = lu[s] / pivot;
                 lu[s] = l;
-                let row_targets = &targets[row * upper.len()..(row + 1) * upper.len()];
                 for (&u, &t) in upper.iter().zip(row_targets) {
                     lu[t] -= l * lu[u];
                 }
@@ -120,7 +131,8 @@ impl PlannedLu {
         for k in 0..self.n {
             let yk = y[k];
             if yk != 0.0 {
-                for (&s, &i) in plan.lower[k].iter().zip(&plan.lower_rows[k]) {
+                let range = plan.lower_start[k]..plan.lower_start[k + 1];
+                for (&s, &i) in plan.lower[range.clone()].iter().zip(&plan.lower_rows[range]) {
                     y[i] -= lu[s] * yk;
                 }
             }
@@ -129,7 +141,8 @@ impl PlannedLu {
         // backward
         for k in (0..self.n).rev() {
             let mut sum = y[k];
-            for (&s, &j) in plan.upper[k].iter().zip(&plan.upper_columns[k]) {
+            let range = plan.upper_start[k]..plan.upper_start[k + 1];
+            for (&s, &j) in plan.upper[range.clone()].iter().zip(&plan.upper_columns[range]) {
                 sum -= lu[s] * y[j];
             }
             y[k] = sum / lu[plan.pivot[k]];
@@ -260,40 +273,39 @@ fn build(n: usize, pattern: &[(usize, usize)], order: &[(usize, usize)]) -> Opti
         }
     }
     let scatter = pattern.iter().map(|&(c, r)| slot_of[&(row_position[r], column_position[c])]).collect();
-    let mut pivot = Vec::with_capacity(n);
-    let mut lower = Vec::with_capacity(n);
-    let mut lower_rows = Vec::with_capacity(n);
-    let mut upper = Vec::with_capacity(n);
-    let mut upper_columns = Vec::with_capacity(n);
-    let mut targets = Vec::with_capacity(n);
-    for k in 0..n {
-        pivot.push(*slot_of.get(&(k, k))?);
-        let below: Vec<usize> = columns_below[k].iter().copied().collect();
-        let right: Vec<usize> = structure[k].range(k + 1..).copied().collect();
-        lower.push(below.iter().map(|&i| slot_of[&(i, k)]).collect());
-        upper.push(right.iter().map(|&j| slot_of[&(k, j)]).collect());
-        let mut t = Vec::with_capacity(below.len() * right.len());
-        for &i in &below {
-            for &j in &right {
-                t.push(slot_of[&(i, j)]);
-            }
-        }
-        targets.push(t);
-        lower_rows.push(below);
-        upper_columns.push(right);
-    }
-    Some(Plan {
+    let mut plan = Plan {
         scatter,
         slots,
         row_of: order.iter().map(|&(r, _)| r).collect(),
         column_of: order.iter().map(|&(_, c)| c).collect(),
-        pivot,
-        lower,
-        lower_rows,
-        upper,
-        upper_columns,
-        targets,
-    })
+        pivot: Vec::with_capacity(n),
+        lower_start: vec![0],
+        lower: Vec::new(),
+        lower_rows: Vec::new(),
+        upper_start: vec![0],
+        upper: Vec::new(),
+        upper_columns: Vec::new(),
+        target_start: vec![0],
+        targets: Vec::new(),
+    };
+    for k in 0..n {
+        plan.pivot.push(*slot_of.get(&(k, k))?);
+        let below: Vec<usize> = columns_below[k].iter().copied().collect();
+        let right: Vec<usize> = structure[k].range(k + 1..).copied().collect();
+        plan.lower.extend(below.iter().map(|&i| slot_of[&(i, k)]));
+        plan.upper.extend(right.iter().map(|&j| slot_of[&(k, j)]));
+        for &i in &below {
+            for &j in &right {
+                plan.targets.push(slot_of[&(i, j)]);
+            }
+        }
+        plan.lower_rows.extend(below);
+        plan.upper_columns.extend(right);
+        plan.lower_start.push(plan.lower.len());
+        plan.upper_start.push(plan.upper.len());
+        plan.target_start.push(plan.targets.len());
+    }
+    Some(plan)
 }
 
 #[cfg(test)]

@@ -134,7 +134,8 @@ pub struct Stats {
     pub newton_iterations: usize,
     pub most_halvings: usize, // longest run of rejections
     pub sparse: bool,
-    pub evaluations: usize, // transistor evaluations
+    pub rejected_newton: usize, // rejections for a Newton solve that did not converge
+    pub evaluations: usize,     // transistor evaluations
     pub bypassed: usize,    // transistor stamps carried from an earlier evaluation
     pub factorisations: usize,
     pub plans: usize, // pivot orders found for the planned LU
@@ -346,19 +347,6 @@ fn quiet(at: &[f64; 4], v: &[f64; 4], limit: f64) -> bool {
     (0..4).all(|t| (v[t] - at[t]).abs() <= limit)
 }
 
-/// A stamp carried from the voltages `at` to `v` along its own slopes.
-fn carried(stamp: &MosStamp, at: &[f64; 4], v: &[f64; 4]) -> MosStamp {
-    let dv = [v[0] - at[0], v[1] - at[1], v[2] - at[2], v[3] - at[3]];
-    let mut out = *stamp;
-    for t in 0..4 {
-        for u in 0..4 {
-            out.current[t] += stamp.dcurrent[t][u] * dv[u];
-            out.charge[t] += stamp.dcharge[t][u] * dv[u];
-        }
-    }
-    out
-}
-
 // SYSTEM
 
 struct Mosfet {
@@ -368,7 +356,8 @@ struct Mosfet {
     polarity: f64,
     device: Arc<dyn Device>,
     bounds: [(f64, f64); 3],
-    slots: [[Option<usize>; 4]; 4],
+    rows: [usize; 4],       // residual row of each terminal, the spare row for ground
+    slots: [[usize; 4]; 4], // Jacobian slot, the spare slot where a terminal is ground
     charge: usize,
 }
 
@@ -433,7 +422,8 @@ struct System {
 
     // Newton workspace
     values: Vec<f64>,
-    residual: Vec<f64>,
+    residual: Vec<f64>, // one spare row past the unknowns takes what ground would get
+    voltage: Vec<f64>,  // by circuit node, ground included
     scale: Vec<f64>,
     floor: Vec<f64>,
     update: Vec<f64>,
@@ -445,7 +435,9 @@ struct System {
     prev_charge: Vec<f64>,
     prev_flow: Vec<f64>,
     newton_total: usize,
-    evaluated: Vec<Option<([f64; 4], MosStamp)>>, // last evaluation of each transistor
+    evaluated: Vec<bool>,
+    evaluated_at: Vec<[f64; 4]>, // terminal voltages of each transistor's last evaluation
+    evaluated_stamp: Vec<MosStamp>,
     evaluations: usize,
     bypassed: usize,
     factorisations: usize,
@@ -482,6 +474,7 @@ impl System {
     fn build(circuit: &Circuit, models: &Models, options: &Options) -> Result<System> {
         let node_count = circuit.nodes.len();
         let node_unknowns = node_count.saturating_sub(1);
+        let unknowns = node_unknowns + circuit.elements.iter().filter(|e| matches!(e, Element::Vsource { .. })).count();
         let check = |node: usize, element: &str| -> Result<()> {
             if node >= node_count {
                 bail!("element {} of '{}' names node {} of {}", element, circuit.title, node, node_count);
@@ -528,7 +521,7 @@ impl System {
                 }
             }
         }
-        let unknowns = branch;
+        debug_assert_eq!(unknowns, branch);
         for k in node_unknowns..unknowns {
             // keeps every branch row and column in the pattern even for a shorted source
             builder.want(Some(k), Some(k));
@@ -588,12 +581,14 @@ impl System {
                     let device = Arc::clone(models.get(&m.geometry)?);
                     let bounds = device.bounds();
                     let nodes = [m.drain, m.gate, m.source, m.body];
-                    let mut slots = [[None; 4]; 4];
+                    let spare_slot = pattern.len();
+                    let mut slots = [[spare_slot; 4]; 4];
                     for t in 0..4 {
                         for u in 0..4 {
-                            slots[t][u] = slot_of(&pattern, unknown(nodes[t]), unknown(nodes[u]));
+                            slots[t][u] = slot_of(&pattern, unknown(nodes[t]), unknown(nodes[u])).unwrap_or(spare_slot);
                         }
                     }
+                    let rows = nodes.map(|node| unknown(node).unwrap_or(unknowns));
                     mosfets.push(Mosfet {
                         name: m.name.clone(),
                         label: m.geometry.label(),
@@ -601,6 +596,7 @@ impl System {
                         polarity: m.geometry.polarity(),
                         device,
                         bounds,
+                        rows,
                         slots,
                         charge: charges,
                     });
@@ -668,9 +664,10 @@ impl System {
             row_slots,
             linear,
             options: options.clone(),
-            values: vec![0.0; nnz],
-            residual: vec![0.0; unknowns],
-            scale: vec![0.0; unknowns],
+            values: vec![0.0; nnz + 1],
+            residual: vec![0.0; unknowns + 1],
+            scale: vec![0.0; unknowns + 1],
+            voltage: vec![0.0; node_count],
             floor: vec![0.0; unknowns],
             update: vec![0.0; unknowns],
             charge: vec![0.0; charges],
@@ -681,7 +678,9 @@ impl System {
             prev_charge: vec![0.0; charges],
             prev_flow: vec![0.0; charges],
             newton_total: 0,
-            evaluated: vec![None; mosfets_count],
+            evaluated: vec![false; mosfets_count],
+            evaluated_at: vec![[0.0; 4]; mosfets_count],
+            evaluated_stamp: vec![MosStamp::default(); mosfets_count],
             evaluations: 0,
             bypassed: 0,
             factorisations: 0,
@@ -751,38 +750,39 @@ impl System {
         }
 
         let bypass = self.options.bypass.filter(|_| dynamic);
+        self.voltage[1..].copy_from_slice(&x[..self.node_unknowns]);
         for (index, m) in self.mosfets.iter().enumerate() {
-            let v = [volt(m.nodes[0]), volt(m.nodes[1]), volt(m.nodes[2]), volt(m.nodes[3])];
-            let st = match &self.evaluated[index] {
-                Some((at, stamp)) if bypass.is_some_and(|limit| quiet(at, &v, limit)) => {
-                    self.bypassed += 1;
-                    carried(stamp, at, &v)
-                }
-                _ => {
-                    self.evaluations += 1;
-                    let stamp = mos_stamp(m.device.as_ref(), &m.bounds, m.polarity, v);
-                    self.evaluated[index] = Some((v, stamp));
-                    stamp
-                }
-            };
+            let v = m.nodes.map(|node| self.voltage[node]);
+            let at = &mut self.evaluated_at[index];
+            let stamp = &mut self.evaluated_stamp[index];
+            let carry = self.evaluated[index] && bypass.is_some_and(|limit| quiet(at, &v, limit));
+            if carry {
+                self.bypassed += 1;
+            } else {
+                self.evaluations += 1;
+                *stamp = mos_stamp(m.device.as_ref(), &m.bounds, m.polarity, v);
+                *at = v;
+                self.evaluated[index] = true;
+            }
+            let dv = [v[0] - at[0], v[1] - at[1], v[2] - at[2], v[3] - at[3]];
             for t in 0..4 {
-                let slot = m.charge + t;
-                self.charge[slot] = st.charge[t];
-                self.charge_grad[slot] = st.dcharge[t];
-                let i = if dynamic {
-                    a * (st.charge[t] - self.prev_charge[slot]) - b * self.prev_flow[slot]
-                } else {
-                    0.0
-                };
-                self.flow[slot] = i;
-                if let Some(k) = unknown(m.nodes[t]) {
-                    self.residual[k] += st.current[t] + i;
-                    self.scale[k] = self.scale[k].max(st.current[t].abs()).max(i.abs());
-                }
-                for u in 0..4 {
-                    if let Some(s) = m.slots[t][u] {
-                        self.values[s] += st.dcurrent[t][u] + a * st.dcharge[t][u];
+                let (mut current, mut charge) = (stamp.current[t], stamp.charge[t]);
+                if carry {
+                    for u in 0..4 {
+                        current += stamp.dcurrent[t][u] * dv[u];
+                        charge += stamp.dcharge[t][u] * dv[u];
                     }
+                }
+                let slot = m.charge + t;
+                self.charge[slot] = charge;
+                self.charge_grad[slot] = stamp.dcharge[t];
+                let i = if dynamic { a * (charge - self.prev_charge[slot]) - b * self.prev_flow[slot] } else { 0.0 };
+                self.flow[slot] = i;
+                let row = m.rows[t];
+                self.residual[row] += current + i;
+                self.scale[row] = self.scale[row].max(current.abs()).max(i.abs());
+                for u in 0..4 {
+                    self.values[m.slots[t][u]] += stamp.dcurrent[t][u] + a * stamp.dcharge[t][u];
                 }
             }
         }
@@ -869,7 +869,8 @@ impl System {
                 self.update[k] = -self.residual[k];
             }
             self.factorisations += 1;
-            if !self.linear.solve(&self.values, &mut self.update) {
+            let entries = self.values.len() - 1;
+            if !self.linear.solve(&self.values[..entries], &mut self.update) {
                 return Err(Failure::Singular);
             }
 
@@ -1094,7 +1095,10 @@ impl System {
             let mut order = 1.0;
             let mut rollback = false;
             let rejection = match outcome {
-                Err(f) => Some((f.describe("newton_iterations"), 0.5 * h)),
+                Err(f) => {
+                    out.stats.rejected_newton += 1;
+                    Some((f.describe("newton_iterations"), 0.5 * h))
+                }
                 Ok(_) => {
                     (ratio, order) = self.truncation_ratio(&history, t_new, h);
                     // The first step after a breakpoint had no error estimate of its own.
@@ -1178,10 +1182,11 @@ impl System {
                 );
             }
 
-            // no growth on the step after a rejection
+            // A step grows to 0.8 of what its estimate allows, and not at all after a rejection.
+            // With 0.9 a ring, always switching somewhere, rejects one step in five.
             let most = if rejected_last { 1.0 } else { 2.0 };
             rejected_last = false;
-            let growth = if ratio > 0.0 { (0.9 * ratio.powf(-1.0 / order)).min(most) } else { most };
+            let growth = if ratio > 0.0 { (0.8 * ratio.powf(-1.0 / order)).min(most) } else { most };
             let wanted = if history.len() >= 2 { h * growth } else { h };
             if t == target {
                 history.restart(t, &self.prev_charge);
