@@ -1,15 +1,11 @@
 use std::sync::Arc;
 
-use faer::dyn_stack::{MemBuffer, MemStack, StackReq};
-use faer::sparse::linalg::lu::{NumericLu, SymbolicLu, factorize_symbolic_lu};
-use faer::sparse::{SparseColMatRef, SymbolicSparseColMatRef};
-use faer::{Conj, MatMut, Par};
 use nalgebra::{DMatrix, DVectorViewMut};
 
 use crate::bail;
 use crate::lu::{self, PlannedLu};
 use crate::circuit::{Circuit, Device, Element, GROUND, IB, ID, IS, Models, QB, QD, QG, QS, Source, Tran};
-use crate::error::{Error, Result};
+use crate::error::Result;
 
 // OPTIONS
 
@@ -30,10 +26,8 @@ impl Default for Limits {
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum LinearSolver {
-    Auto,
-    Dense,
-    Sparse,
     Planned,
+    Dense, // nalgebra's partial pivoting, kept to check the planned LU against
 }
 
 #[derive(Clone, Debug)]
@@ -113,7 +107,7 @@ impl Default for Options {
             gmin_start: 1e-3,
             gmin_steps: 10,
             source_steps: 20,
-            linear: LinearSolver::Auto,
+            linear: LinearSolver::Planned,
             bypass: Some(10e-6),
             limits: Limits::default(),
             stop_after: Vec::new(),
@@ -121,9 +115,6 @@ impl Default for Options {
         }
     }
 }
-
-/// Systems up to this many unknowns are factored densely under LinearSolver::Auto.
-pub const DENSE_LIMIT: usize = 128;
 
 // RESULTS
 
@@ -133,7 +124,6 @@ pub struct Stats {
     pub rejected: usize,
     pub newton_iterations: usize,
     pub most_halvings: usize, // longest run of rejections
-    pub sparse: bool,
     pub rejected_newton: usize, // rejections for a Newton solve that did not converge
     pub evaluations: usize,     // transistor evaluations
     pub bypassed: usize,    // transistor stamps carried from an earlier evaluation
@@ -643,9 +633,8 @@ impl System {
 
         let nnz = pattern.len();
         let linear = match options.linear {
-            LinearSolver::Auto | LinearSolver::Planned => Linear::Planned(PlannedLu::new(unknowns, &pattern)),
+            LinearSolver::Planned => Linear::Planned(PlannedLu::new(unknowns, &pattern)),
             LinearSolver::Dense => Linear::Dense { n: unknowns, pattern },
-            LinearSolver::Sparse => Linear::sparse(unknowns, &pattern)?,
         };
 
         let mosfets_count = mosfets.len();
@@ -1038,7 +1027,7 @@ impl System {
             voltage: vec![Vec::new(); self.nodes.len()],
             sources: self.source_names.clone(),
             current: vec![Vec::new(); self.vsources.len()],
-            stats: Stats { sparse: self.linear.is_sparse(), ..Stats::default() },
+            stats: Stats::default(),
             ..Waveforms::default()
         };
         self.record(&mut out, 0.0, &x0);
@@ -1404,47 +1393,11 @@ impl History {
 // LINEAR SOLVERS
 
 enum Linear {
-    Dense {
-        n: usize,
-        pattern: Vec<(usize, usize)>,
-    },
-    Sparse {
-        n: usize,
-        col_ptr: Vec<usize>,
-        row_idx: Vec<usize>,
-        symbolic: SymbolicLu<usize>,
-        numeric: NumericLu<usize, f64>,
-        buffer: MemBuffer,
-    },
+    Dense { n: usize, pattern: Vec<(usize, usize)> },
     Planned(PlannedLu),
 }
 
 impl Linear {
-    fn sparse(n: usize, pattern: &[(usize, usize)]) -> Result<Linear> {
-        let mut col_ptr = vec![0usize; n + 1];
-        for &(c, _) in pattern {
-            col_ptr[c + 1] += 1;
-        }
-        for c in 0..n {
-            col_ptr[c + 1] += col_ptr[c];
-        }
-        let row_idx: Vec<usize> = pattern.iter().map(|&(_, r)| r).collect();
-        let structure = SymbolicSparseColMatRef::new_checked(n, n, &col_ptr, None, &row_idx);
-        let symbolic = factorize_symbolic_lu(structure, Default::default())
-            .map_err(|e| Error(format!("sparse LU analysis failed: {e:?}")))?;
-        let scratch = StackReq::any_of(&[
-            symbolic.factorize_numeric_lu_scratch::<f64>(Par::Seq, Default::default()),
-            symbolic.solve_in_place_scratch::<f64>(1, Par::Seq),
-        ]);
-        let buffer = MemBuffer::try_new(scratch)
-            .map_err(|_| Error("sparse LU workspace could not be allocated".into()))?;
-        Ok(Linear::Sparse { n, col_ptr, row_idx, symbolic, numeric: NumericLu::new(), buffer })
-    }
-
-    fn is_sparse(&self) -> bool {
-        matches!(self, Linear::Sparse { .. })
-    }
-
     /// Solves J x = rhs in place, returning false for a singular J.
     fn solve(&mut self, values: &[f64], rhs: &mut [f64]) -> bool {
         match self {
@@ -1464,19 +1417,6 @@ impl Linear {
                 if !lu.solve_mut(&mut view) {
                     return false;
                 }
-            }
-            Linear::Sparse { n, col_ptr, row_idx, symbolic, numeric, buffer } => {
-                let n = *n;
-                let structure = SymbolicSparseColMatRef::new_checked(n, n, col_ptr, None, row_idx);
-                let matrix = SparseColMatRef::new(structure, values);
-                let stack = MemStack::new(buffer);
-                let Ok(lu) =
-                    symbolic.factorize_numeric_lu(numeric, matrix, Par::Seq, stack, Default::default())
-                else {
-                    return false;
-                };
-                let rhs_view = MatMut::from_column_major_slice_mut(rhs, n, 1);
-                lu.solve_in_place_with_conj(Conj::No, rhs_view, Par::Seq, stack);
             }
         }
         rhs.iter().all(|v| v.is_finite())
@@ -2039,47 +1979,44 @@ mod tests {
     }
 
     #[test]
-    fn sparse_and_planned_paths_match_the_dense_path() {
+    fn planned_path_matches_the_dense_path() {
         let c = long_chain(64);
         let m = models();
-        assert!(c.nodes.len() - 1 + 2 > DENSE_LIMIT);
         let run = |linear: LinearSolver| {
             let started = Instant::now();
             let w = transient_with(&c, &m, &Options { linear, ..Options::default() }).unwrap();
             (w, started.elapsed())
         };
         let (dense, dense_time) = run(LinearSolver::Dense);
+        let (planned, planned_time) = run(LinearSolver::Planned);
+        assert_eq!(dense.stats.plans, 0);
+        assert!(planned.stats.plans >= 1 && planned.stats.plans < planned.stats.factorisations / 100, "{:?}", planned.stats);
+
+        // the edge reaches the fourth stage with the same timing
+        let a = crossing(&planned.time, planned.node("n4").unwrap(), 0.9, Edge::Rise, 0.0).unwrap();
         let b = crossing(&dense.time, dense.node("n4").unwrap(), 0.9, Edge::Rise, 0.0).unwrap();
         assert!(b > 100e-12, "the edge must travel down the chain, arrived at {b:e}");
-        for linear in [LinearSolver::Sparse, LinearSolver::Planned] {
-            let (other, time) = run(linear);
-            assert_eq!(other.stats.sparse, linear == LinearSolver::Sparse);
+        assert!((a - b).abs() < 1e-15, "planned {a:e} s, dense {b:e} s");
 
-            // the edge reaches the fourth stage with the same timing
-            let a = crossing(&other.time, other.node("n4").unwrap(), 0.9, Edge::Rise, 0.0).unwrap();
-            assert!((a - b).abs() < 1e-15, "{linear:?} {a:e} s, dense {b:e} s");
-
-            // The factorisations round differently, so Newton stops at points up to vntol apart.
-            assert_eq!(other.time.len(), dense.time.len());
-            let worst = apart(&other, &dense, c.nodes.len());
-            assert!(worst < 10e-6, "{linear:?} and dense differ by {worst:e} V");
-            eprintln!(
-                "chain of 64: {} unknowns, {linear:?} {} steps in {time:?}, dense {} steps in {dense_time:?}, voltages {worst:e} V apart",
-                c.nodes.len() + 1,
-                other.time.len(),
-                dense.time.len(),
-            );
-        }
+        // The factorisations round differently, so Newton stops at points up to vntol apart.
+        assert_eq!(planned.time.len(), dense.time.len());
+        let worst = apart(&planned, &dense, c.nodes.len());
+        assert!(worst < 10e-6, "planned and dense differ by {worst:e} V");
+        eprintln!(
+            "chain of 64: {} unknowns, planned {} steps in {planned_time:?}, dense {} steps in {dense_time:?}, voltages {worst:e} V apart",
+            c.nodes.len() + 1,
+            planned.time.len(),
+            dense.time.len(),
+        );
     }
 
     #[test]
-    fn sparse_path_on_a_small_circuit() {
+    fn planned_path_on_a_small_circuit() {
         let points = rc_points();
         let mut c = rc_circuit(points.clone(), 150e-12, None);
         c.tran = tran(150e-12, None);
-        let options = Options { linear: LinearSolver::Sparse, ..Options::default() };
-        let w = transient_with(&c, &Models::default(), &options).unwrap();
-        assert!(w.stats.sparse);
+        let w = transient(&c, &Models::default()).unwrap();
+        assert_eq!(w.stats.plans, 1);
         let out = w.node("out").unwrap();
         for (i, &t) in w.time.iter().enumerate() {
             assert!((out[i] - rc_response(&points, 10e-12, t)).abs() < 2e-4);
