@@ -21,5 +21,6 @@ pub mod constraints;
 pub mod flow;
 pub mod chain;
 pub mod physics;
+pub mod ring;
 
 pub use error::{Context, Error, Result};
