@@ -25,7 +25,7 @@ STAMP := $(BUILD)/stamp/inputs
 
 NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).spice))
 
-.PHONY: all test samples unseen constraints chain physics signoff pending reference venv clean FORCE
+.PHONY: all test samples unseen constraints chain physics signoff pending reference bench venv clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(LIBRARIES) $(foreach corner,tt tt_vtp_p80,$(BUILD)/lib/sample/$(call library,$(corner)).lib)
@@ -150,6 +150,18 @@ reference: $(NUVTRO) $(PYTHON)
 	  --report doc/reference.md --run "commit $$commit" && \
 	MPLCONFIGDIR=$(CURDIR)/$(BUILD)/matplotlib $(PYTHON) plots/histograms.py --errors $(BUILD)/reference/errors.csv \
 	  --run "commit $$commit" --out $(BUILD)/plots/reference_histograms.png
+
+# SOLVER BENCHMARK
+
+# Fixed decks in the solver and in ngspice, one transient at a time on one thread. A benchmark,
+# not a test, so make test and CI do not run it.
+BENCH_CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_8 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1
+
+bench: $(foreach cell,$(BENCH_CELLS),$(BUILD)/netlist/tt/$(cell).spice) | $(NUVTRO)
+	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown); \
+	if [ -n "$$(git status --porcelain 2>/dev/null)" ]; then commit="$$commit (dirty)"; fi; \
+	echo "bench: run of commit $$commit"
+	$(NUVTRO) bench --netlists $(BUILD)/netlist --cache $(BUILD)/devices --out $(BUILD)/bench
 
 define timed
 	@echo "=== $(1)"; start=$$(date +%s); $(2) && echo "=== $(1): $$(( $$(date +%s) - start )) s"

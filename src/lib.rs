@@ -22,5 +22,6 @@ pub mod flow;
 pub mod chain;
 pub mod physics;
 pub mod ring;
+pub mod benchmark;
 
 pub use error::{Context, Error, Result};

@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 use nuvtro::error::{Context, Result};
 use nuvtro::kit::Kit;
 use nuvtro::netlist::Shift;
-use nuvtro::{bail, chain, constraints, flow, pending, physics, reference, unseen};
+use nuvtro::{bail, benchmark, chain, constraints, flow, pending, physics, reference, unseen};
 
 #[derive(Parser)]
 #[command(name = "nuvtro", about = "Threshold-shift ageing views of sky130_fd_sc_hd cells")]
@@ -137,6 +137,16 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// Run the fixed arc, register and ring decks in the solver and in ngspice, one thread a transient
+    Bench {
+        /// Folder of the netlists, read as NETLISTS/tt/CELL.spice
+        #[arg(long)]
+        netlists: PathBuf,
+        #[arg(long)]
+        cache: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Print a fingerprint of the kit files and the ngspice that results depend on
     Fingerprint,
     /// Error statistics per arc class from signoff's reference table against the kit's tt tables
@@ -224,6 +234,15 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", physics::summary(&check));
             println!("table written to {}", check.csv.display());
             check.verdict()
+        }
+        Command::Bench { netlists, cache, out } => {
+            let rows = benchmark::run(&Kit::from_env()?, &netlists, &cache, &out)?;
+            println!("Solver (wall time of the transient) against ngspice (its own analysis time, models loaded before), one transient at a time on one thread:");
+            print!("{}", benchmark::table(&rows));
+            let csv = out.join("bench.csv");
+            std::fs::write(&csv, benchmark::csv(&rows)).context(csv.display())?;
+            println!("table written to {}", csv.display());
+            Ok(())
         }
         Command::Fingerprint => {
             print!("{}", flow::fingerprint(&Kit::from_env()?)?);

@@ -15,6 +15,8 @@ Two commands do everything on a fresh machine:
 
 `make samples` renews the committed samples under `lib/`, which hold two cells at tt and at tt_vtp_p80. `.ci/run` installs what the tests use and calls `make test`.
 
+`make bench` runs fixed arc, register and ring decks at tt in the solver and in ngspice, one transient at a time, and writes the accepted and rejected steps, Newton iterations and seconds of each to `build/bench/bench.csv`. It is a benchmark, so neither `make test` nor CI runs it.
+
 `make reference` runs after signoff and draws the error histograms per arc class into `build/plots/` with matplotlib. matplotlib is installed by pip into `.venv` in the checkout (`make venv`, which `make test` and `.ci/run` call), without a cache, so it needs no HOME.
 
 ## Tools
