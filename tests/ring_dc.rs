@@ -62,57 +62,18 @@ fn ngspice_op(kit: &Kit, ring: &Ring, netlists: &Path, folder: &Path) -> ngspice
 }
 
 fn ngspice_voltage(plot: &ngspice::RawPlot, node: &str) -> f64 {
-    match plot.column(&format!("v({node})")).or_else(|_| plot.column(node)) {
+    match plot.column(&format!("v({node})")) {
         Ok(column) => column[0],
         Err(e) => panic!("{e}"),
     }
 }
 
-/// The solver's DC point against ngspice's on every node of the deck, the cells' own included.
-fn matches_ngspice(name: &str, cell: &str, n: usize, load: Load) {
-    let kit = Kit::from_env().unwrap();
-    let dir = common::scratch(&format!("ring_dc/{name}"));
-    let (ring, netlists) = ring_at_tt(&kit, cell, n, load, &dir);
-    let circuit = solver_circuit(&kit, &ring, &netlists);
-    let solved = solver::operating_point(&circuit, &models(&kit, &ring, &netlists)).unwrap();
-    let reference = ngspice_op(&kit, &ring, &netlists, &dir.join("ngspice"));
-
-    let mut worst = (0.0f64, String::new());
-    for (index, node) in circuit.nodes.iter().enumerate().skip(1) {
-        let (ours, theirs) = (solved[index], ngspice_voltage(&reference, node));
-        let error = (ours - theirs).abs();
-        assert!(error <= BOUND, "{name}: {node} is {ours:.6} V in the solver and {theirs:.6} V in ngspice");
-        if error >= worst.0 {
-            worst = (error, node.clone());
-        }
-    }
-    for k in 0..=ring.stages() {
-        circuit.find_node(&ring::stage_node(k)).unwrap();
-    }
-    println!("{name}: {} nodes within {:.1} µV of ngspice, worst at {}", circuit.nodes.len() - 1, worst.0 * 1e6, worst.1);
-}
-
-#[test]
-fn clkinvkapwr_4_n12_fo1_against_ngspice() {
-    matches_ngspice("clkinvkapwr_4_n12_fo1", CLKINV_4, 12, Load::Fo1);
-}
-
-#[test]
-fn clkbufkapwr_8_16_stages_fo1_against_ngspice() {
-    matches_ngspice("clkbufkapwr_8_n8_fo1", CLKBUF_8, 8, Load::Fo1);
-}
-
-#[test]
-fn clkbufkapwr_8_n12_fo3_against_ngspice() {
-    matches_ngspice("clkbufkapwr_8_n12_fo3", CLKBUF_8, 12, Load::Fo3);
-}
-
-// EVERY RING
+// DC POINT
 
 /// The ring's DC point from a 1 fs transient, and the Newton iterations that found it.
-/// operating_point reports no count, and a transient's count holds its DC point. Every step of
-/// the still ring converges in one iteration, so the DC point took the rest; a rejected step
-/// would break that, and fails.
+/// operating_point reports no count, and a transient's count holds its DC point. Each step of
+/// the still ring converges in one iteration, so the DC point took the rest. The test below
+/// holds this against a plain Newton count, and a run with a rejected step fails.
 fn dc_point(circuit: &Circuit, models: &Models) -> Result<(Vec<f64>, usize), String> {
     let mut short = circuit.clone();
     short.tran = Some(Tran { step: 1e-15, stop: 1e-15, start: 0.0, tmax: Some(1e-15) });
@@ -167,6 +128,55 @@ fn dc_count_of_the_short_run_is_the_plain_newton_count() {
     let direct = solver::operating_point(&circuit, &models).unwrap();
     assert_eq!(volts, direct);
 }
+
+// AGAINST NGSPICE
+
+/// The solver's DC point against ngspice's on every node of the deck, the cells' own included.
+fn matches_ngspice(name: &str, cell: &str, n: usize, load: Load) {
+    let kit = Kit::from_env().unwrap();
+    let dir = common::scratch(&format!("ring_dc/{name}"));
+    let (ring, netlists) = ring_at_tt(&kit, cell, n, load, &dir);
+    let circuit = solver_circuit(&kit, &ring, &netlists);
+    let (solved, iterations) = dc_point(&circuit, &models(&kit, &ring, &netlists)).unwrap();
+    let reference = ngspice_op(&kit, &ring, &netlists, &dir.join("ngspice"));
+
+    let mut worst = (0.0f64, String::new());
+    for (index, node) in circuit.nodes.iter().enumerate().skip(1) {
+        let (ours, theirs) = (solved[index], ngspice_voltage(&reference, node));
+        let error = (ours - theirs).abs();
+        assert!(error <= BOUND, "{name}: {node} is {ours:.6} V in the solver and {theirs:.6} V in ngspice");
+        if error >= worst.0 {
+            worst = (error, node.clone());
+        }
+    }
+    // every stage output is among them
+    for k in 0..=ring.stages() {
+        circuit.find_node(&ring::stage_node(k)).unwrap();
+    }
+    println!(
+        "{name}: DC point in {iterations} Newton iterations, {} nodes within {:.1} µV of ngspice, worst at {}",
+        circuit.nodes.len() - 1,
+        worst.0 * 1e6,
+        worst.1
+    );
+}
+
+#[test]
+fn clkinvkapwr_4_n12_fo1_against_ngspice() {
+    matches_ngspice("clkinvkapwr_4_n12_fo1", CLKINV_4, 12, Load::Fo1);
+}
+
+#[test]
+fn clkbufkapwr_8_16_stages_fo1_against_ngspice() {
+    matches_ngspice("clkbufkapwr_8_n8_fo1", CLKBUF_8, 8, Load::Fo1);
+}
+
+#[test]
+fn clkbufkapwr_8_n12_fo3_against_ngspice() {
+    matches_ngspice("clkbufkapwr_8_n12_fo3", CLKBUF_8, 12, Load::Fo3);
+}
+
+// EVERY RING
 
 #[test]
 fn every_ring_finds_its_dc_point() {
