@@ -47,8 +47,8 @@ const CLOCK_LOAD: f64 = 9.001619e-15;
 // The setup probe: D rising at the middle of the kit's setup grid, at the least Q load of the
 // axes, where every constraint search runs. Its deadline and stop come from a CLK->Q reference
 // that is fixed here, so that the deck does not move with the solver. The reference (to 0.1 ps)
-// and the threshold (75.94 ps, searched to 0.5 ps) are the solver's at tt at commit 469568f. The
-// probe sits 0.56 ps above the threshold, where Q is pushed out by close to the 10 % that decides.
+// and the threshold (75.94 ps, searched to 0.5 ps) are the solver's at tt at commit 469568f, so
+// the probe at 76.5 ps lies within about 1 ps above the threshold.
 const SETUP_CLOCK_SLEW: f64 = 0.5e-9;
 const SETUP_DATA_SLEW: f64 = 0.5e-9;
 const SETUP_LOAD: f64 = 0.5e-15;
@@ -58,7 +58,7 @@ const SETUP_REFERENCE: PointResult = PointResult {
 };
 const SETUP_VALUE: f64 = 76.5e-12;
 
-// Rings: the reference cell and the slowest one, n = 12 FO1
+// n = 12 FO1 rings of the reference cell and of clkbufkapwr_8
 const RING_CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"];
 const RING_N: usize = 12;
 const RING_STOP: f64 = 14e-9;
