@@ -20,7 +20,9 @@ pub struct Limits {
 
 impl Default for Limits {
     fn default() -> Self {
-        Limits { newton_iterations: 100, halvings: 20, steps: 500_000, dc_iterations: 200 }
+        // A ring of 50 two-stage cells is 100 gates deep, and a DC Newton that moves each node at
+        // most 0.2 V an iteration settles it gate by gate, in up to about 300 iterations.
+        Limits { newton_iterations: 100, halvings: 20, steps: 500_000, dc_iterations: 1000 }
     }
 }
 
@@ -199,11 +201,16 @@ pub fn operating_point(circuit: &Circuit, models: &Models) -> Result<Vec<f64>> {
 }
 
 pub fn operating_point_with(circuit: &Circuit, models: &Models, options: &Options) -> Result<Vec<f64>> {
+    Ok(operating_point_counted(circuit, models, options)?.0)
+}
+
+/// The DC point and the Newton iterations that it took, every strategy tried included.
+pub fn operating_point_counted(circuit: &Circuit, models: &Models, options: &Options) -> Result<(Vec<f64>, usize)> {
     check_options(options)?;
     let mut system = System::build(circuit, models, options)?;
     let x =
         system.operating_point().map_err(|e| e.context(format!("operating point of '{}'", circuit.title)))?;
-    Ok(system.node_voltages(&x))
+    Ok((system.node_voltages(&x), system.newton_total))
 }
 
 fn check_options(options: &Options) -> Result<()> {

@@ -7,7 +7,7 @@ use rayon::prelude::*;
 
 use nuvtro::bench::VDD;
 use nuvtro::characterise::TMAX;
-use nuvtro::circuit::{Circuit, Models, Tran};
+use nuvtro::circuit::{Circuit, Models};
 use nuvtro::device;
 use nuvtro::flow;
 use nuvtro::kit::Kit;
@@ -70,20 +70,9 @@ fn ngspice_voltage(plot: &ngspice::RawPlot, node: &str) -> f64 {
 
 // DC POINT
 
-/// The ring's DC point from a 1 fs transient, and the Newton iterations that found it.
-/// operating_point reports no count, and a transient's count holds its DC point. Each step of
-/// the still ring converges in one iteration, so the DC point took the rest. The test below
-/// holds this against a plain Newton count, and a run with a rejected step fails.
+/// The ring's DC point and the Newton iterations that found it.
 fn dc_point(circuit: &Circuit, models: &Models) -> Result<(Vec<f64>, usize), String> {
-    let mut short = circuit.clone();
-    short.tran = Some(Tran { step: 1e-15, stop: 1e-15, start: 0.0, tmax: Some(1e-15) });
-    let wave = solver::transient(&short, models).map_err(|e| e.to_string())?;
-    let stats = &wave.stats;
-    if stats.rejected > 0 || stats.newton_iterations < stats.accepted {
-        return Err(format!("the 1 fs run took {stats:?}, so its DC iterations cannot be told apart"));
-    }
-    let volts = wave.voltage.iter().map(|v| v[0]).collect();
-    Ok((volts, stats.newton_iterations - stats.accepted))
+    solver::operating_point_counted(circuit, models, &Options::default()).map_err(|e| e.to_string())
 }
 
 /// Iterations of a plain Newton solve from zero, or None where it does not converge within
@@ -115,7 +104,7 @@ fn plain_newton_iterations(circuit: &Circuit, models: &Models, most: usize) -> O
 }
 
 #[test]
-fn dc_count_of_the_short_run_is_the_plain_newton_count() {
+fn dc_count_is_the_plain_newton_count() {
     // a ring whose plain Newton solve converges, so the DC point takes exactly that
     let kit = Kit::from_env().unwrap();
     let dir = common::scratch("ring_dc/count");
