@@ -20,8 +20,8 @@ pub struct Limits {
 
 impl Default for Limits {
     fn default() -> Self {
-        // A ring of 50 two-stage cells is 100 gates deep, and a DC Newton that moves each node at
-        // most 0.2 V an iteration settles it gate by gate, in up to about 300 iterations.
+        // A ring of 50 two-stage cells is 100 gates deep. Moving each node at most 0.2 V an
+        // iteration, one gmin stage of isobufsrc_2 at n = 25 needed more than 200 iterations.
         Limits { newton_iterations: 100, halvings: 20, steps: 500_000, dc_iterations: 1000 }
     }
 }
