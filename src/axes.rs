@@ -152,8 +152,8 @@ mod tests {
         let values: [Vec<Vec<f64>>; 4] =
             std::array::from_fn(|f| (0..3).map(|i| (0..2).map(|j| (1 + f * 100 + i * 10 + j) as f64 * 1.7e-13).collect()).collect());
         vec![
-            ArcTables { arc: arc("A"), slews: slews.clone(), loads: loads.clone(), values: values.clone(), passes: 2 },
-            ArcTables { arc: arc("B"), slews: slews[..2].to_vec(), loads, values, passes: 1 },
+            ArcTables { arc: arc("A"), slews: slews.clone(), loads: loads.clone(), values: values.clone(), passes: 2, checked: 0 },
+            ArcTables { arc: arc("B"), slews: slews[..2].to_vec(), loads, values, passes: 1, checked: 0 },
         ]
     }
 

@@ -260,6 +260,8 @@ pub struct ArcTables {
     /// [figure][slew][load] in seconds, figures as in FIGURES.
     pub values: [Vec<Vec<f64>>; 4],
     pub passes: usize,
+    /// Midpoints and centres of these axes simulated and held against bilinear interpolation.
+    pub checked: usize,
 }
 
 /// Worst midpoint miss left when refinement gives up.
@@ -367,7 +369,9 @@ pub fn refine_with(
         let mut tables_of_corners = Vec::with_capacity(corners);
         for (corner, known) in done.iter().enumerate() {
             let tables = tables_on(&slews, &loads, known);
+            let mut checked = 0;
             let mut check = |s: f64, l: f64, slew_mid: bool, load_mid: bool| {
+                checked += 1;
                 let simulated = known[&key(s, l)].figures();
                 for f in 0..4 {
                     let interpolated = bilinear(&slews, &loads, &tables[f], s, l);
@@ -411,6 +415,7 @@ pub fn refine_with(
                 loads: loads.clone(),
                 values: tables,
                 passes: pass,
+                checked,
             });
         }
 
@@ -446,7 +451,7 @@ pub fn grid_tables(
         points.insert(key(s, l), r?);
     }
     let values = tables_on(slews, loads, &points);
-    let tables = ArcTables { arc: arc.clone(), slews: slews.to_vec(), loads: loads.to_vec(), values, passes: 0 };
+    let tables = ArcTables { arc: arc.clone(), slews: slews.to_vec(), loads: loads.to_vec(), values, passes: 0, checked: 0 };
     Ok((tables, wanted.len()))
 }
 
@@ -595,6 +600,40 @@ mod tests {
             }
             Refined::Missed(_, m) => panic!("missed {m:?}"),
         }
+    }
+
+    /// Midpoints along each axis and centres of a grid of s by l points.
+    fn midpoints_and_centres(s: usize, l: usize) -> usize {
+        (s - 1) * l + s * (l - 1) + (s - 1) * (l - 1)
+    }
+
+    #[test]
+    fn every_midpoint_and_centre_of_the_final_grid_is_simulated_and_counted() {
+        // five corners curving unequally in slew and in load, so the axes grow unevenly
+        let asked = std::sync::Mutex::new(std::collections::BTreeSet::new());
+        let point = |corner: usize, s: f64, l: f64| {
+            asked.lock().unwrap().insert((corner, key(s, l)));
+            let k = 1.0 + 0.1 * corner as f64;
+            let d = 20e-12 + k * 4e8 * s * s + 3e17 * l * l;
+            let edge = EdgeResult { delay: d, transition: 0.5 * d };
+            Ok(PointResult { rise: edge, fall: edge })
+        };
+        let outcome = refine_with("test", &arc(), &[0.0, 100e-12, 200e-12], &[1e-15, 5e-15, 9e-15], 5, point).unwrap();
+        let Refined::Done(tables) = outcome else { panic!("missed") };
+        assert_eq!(tables.len(), 5);
+        let (slews, loads) = (&tables[0].slews, &tables[0].loads);
+        assert!(slews.len() > 3 && loads.len() > 3, "{} by {}", slews.len(), loads.len());
+        let mid = |axis: &[f64]| -> Vec<f64> { axis.windows(2).map(|w| 0.5 * (w[0] + w[1])).collect() };
+        let asked = asked.into_inner().unwrap();
+        for (corner, t) in tables.iter().enumerate() {
+            assert_eq!(t.checked, midpoints_and_centres(slews.len(), loads.len()), "corner {corner}");
+            for s in slews.iter().chain(&mid(slews)) {
+                for l in loads.iter().chain(&mid(loads)) {
+                    assert!(asked.contains(&(corner, key(*s, *l))), "corner {corner} never ran {s:e} {l:e}");
+                }
+            }
+        }
+        assert_eq!(midpoints_and_centres(3, 3), 16);
     }
 
     #[test]

@@ -288,13 +288,17 @@ pub fn refine_axes(kit: &Kit, cell: &str, corners: &[String], netlists: &Path, c
         })?;
         match outcome {
             Refined::Done(tables) => {
+                let checked: usize = tables.iter().map(|t| t.checked).sum();
                 eprintln!(
-                    "nuvtro: {cell} {}->{}: {}x{} grid after {} passes",
+                    "nuvtro: {cell} {}->{}: {}x{} grid after {} passes, {checked} midpoints and centres within {}% or {} ps over {} corners",
                     arc.input,
                     arc.output,
                     tables[0].slews.len(),
                     tables[0].loads.len(),
-                    tables[0].passes
+                    tables[0].passes,
+                    characterise::REFINE_PERCENT,
+                    characterise::REFINE_PS,
+                    tables.len(),
                 );
                 for (corner, t) in tables.into_iter().enumerate() {
                     refined[corner].push(t);
