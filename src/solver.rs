@@ -1754,6 +1754,69 @@ mod tests {
         }
     }
 
+    // BYPASS
+
+    /// One NFET with each terminal on a node of its own, so that each can be moved alone.
+    fn lone_transistor() -> Circuit {
+        let mut c = Circuit::new("lone transistor");
+        for (name, volts) in [("d", 1.2), ("g", 0.9), ("s", 0.1), ("b", 0.0)] {
+            vsource(&mut c, &format!("v{name}"), name, "0", Source::Dc(volts));
+        }
+        mos(&mut c, "m1", "d", "g", "s", "b", nfet_geometry());
+        c
+    }
+
+    #[test]
+    fn quiet_transistor_is_carried_until_a_terminal_moves_past_the_limit() {
+        let limit = 10e-6;
+        let options = Options { bypass: Some(limit), ..Options::default() };
+        let mode = Mode::Tran { time: 0.0, a: 2.0 / 1e-12, b: 1.0 };
+        let base = vec![1.2, 0.9, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0];
+        for terminal in 0..4 {
+            for (delta, evaluated) in [(0.99 * limit, false), (-0.99 * limit, false), (1.01 * limit, true), (-1.01 * limit, true)] {
+                let mut system = System::build(&lone_transistor(), &models(), &options).unwrap();
+                system.assemble(&base, mode);
+                assert_eq!((system.evaluations, system.bypassed), (1, 0));
+                let mut moved = base.clone();
+                moved[terminal] += delta;
+                system.assemble(&moved, mode);
+                let expected = if evaluated { (2, 0) } else { (1, 1) };
+                assert_eq!((system.evaluations, system.bypassed), expected, "terminal {terminal} moved {delta:e} V");
+
+                // a carried stamp follows its slopes, and stays within a hair of a fresh one
+                let carried = system.residual.clone();
+                let mut fresh = System::build(&lone_transistor(), &models(), &Options { bypass: None, ..Options::default() }).unwrap();
+                fresh.assemble(&moved, mode);
+                for row in 0..4 {
+                    let gap = (carried[row] - fresh.residual[row]).abs();
+                    assert!(gap <= 1e-12 + 1e-6 * fresh.residual[row].abs(), "row {row}: {gap:e} A");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn bypass_is_off_at_the_dc_point() {
+        let options = Options { bypass: Some(10e-6), ..Options::default() };
+        let mut system = System::build(&lone_transistor(), &models(), &options).unwrap();
+        let x = vec![1.2, 0.9, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0];
+        system.assemble(&x, Mode::Dc { gmin: 0.0, source_scale: 1.0 });
+        system.assemble(&x, Mode::Dc { gmin: 0.0, source_scale: 1.0 });
+        assert_eq!((system.evaluations, system.bypassed), (2, 0));
+    }
+
+    #[test]
+    fn bypass_leaves_inverter_timing_within_a_femtosecond() {
+        let c = fast_pair(2e-15, 10e-12);
+        let m = models();
+        let on = transient(&c, &m).unwrap();
+        let off = transient_with(&c, &m, &Options { bypass: None, ..Options::default() }).unwrap();
+        assert!(on.stats.bypassed > 0 && off.stats.bypassed == 0);
+        for (a, b) in timing(&on).iter().zip(timing(&off)) {
+            assert!((a - b).abs() < 1e-15, "{a:e} s with the bypass, {b:e} s without");
+        }
+    }
+
     // HAND CALCULATIONS
 
     /// Response of an RC low-pass to a piecewise-linear input, by superposing
