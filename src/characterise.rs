@@ -602,11 +602,6 @@ mod tests {
         }
     }
 
-    /// Midpoints along each axis and centres of a grid of s by l points.
-    fn midpoints_and_centres(s: usize, l: usize) -> usize {
-        (s - 1) * l + s * (l - 1) + (s - 1) * (l - 1)
-    }
-
     #[test]
     fn every_midpoint_and_centre_of_the_final_grid_is_simulated_and_counted() {
         // five corners curving unequally in slew and in load, so the axes grow unevenly
@@ -626,14 +621,13 @@ mod tests {
         let mid = |axis: &[f64]| -> Vec<f64> { axis.windows(2).map(|w| 0.5 * (w[0] + w[1])).collect() };
         let asked = asked.into_inner().unwrap();
         for (corner, t) in tables.iter().enumerate() {
-            assert_eq!(t.checked, midpoints_and_centres(slews.len(), loads.len()), "corner {corner}");
+            assert_eq!(t.checked, crate::axes::midpoints_and_centres(slews.len(), loads.len()), "corner {corner}");
             for s in slews.iter().chain(&mid(slews)) {
                 for l in loads.iter().chain(&mid(loads)) {
                     assert!(asked.contains(&(corner, key(*s, *l))), "corner {corner} never ran {s:e} {l:e}");
                 }
             }
         }
-        assert_eq!(midpoints_and_centres(3, 3), 16);
     }
 
     #[test]

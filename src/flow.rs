@@ -276,6 +276,7 @@ pub fn refine_axes(kit: &Kit, cell: &str, corners: &[String], netlists: &Path, c
     };
 
     let mut refined: Vec<Vec<ArcTables>> = vec![Vec::new(); corners.len()];
+    let mut checked = Vec::new();
     for arc in &arcs {
         let (slews, loads) = match &registers {
             Some(_) => register_grid(shipped_cell, arc)?,
@@ -288,9 +289,10 @@ pub fn refine_axes(kit: &Kit, cell: &str, corners: &[String], netlists: &Path, c
         })?;
         match outcome {
             Refined::Done(tables) => {
-                let checked: usize = tables.iter().map(|t| t.checked).sum();
+                let held: usize = tables.iter().map(|t| t.checked).sum();
+                checked.push(held);
                 eprintln!(
-                    "nuvtro: {cell} {}->{}: {}x{} grid after {} passes, {checked} midpoints and centres within {}% or {} ps over {} corners",
+                    "nuvtro: {cell} {}->{}: {}x{} grid after {} passes, {held} midpoints and centres within {}% or {} ps over {} corners",
                     arc.input,
                     arc.output,
                     tables[0].slews.len(),
@@ -321,7 +323,7 @@ pub fn refine_axes(kit: &Kit, cell: &str, corners: &[String], netlists: &Path, c
         let source = axes::Source { netlist: digest(&bytes), binary: binary.clone() };
         write_atomic(&points_file(out, cell, corner), &axes::write_points(cell, corner, &source, tables))?;
     }
-    write_atomic(&axes_file(out, cell), &axes::write_axes(cell, corners, &refined[0]))?;
+    write_atomic(&axes_file(out, cell), &axes::write_axes(cell, corners, &refined[0], &checked))?;
     let _ = std::fs::remove_file(miss_file(out, cell));
     Ok(true)
 }
