@@ -8,7 +8,7 @@ use crate::bench::{self, Bench, Drive, EdgeResult, Stimulus, Thresholds, VDD};
 use crate::circuit::Models;
 use crate::error::{Context, Result};
 use crate::netlist;
-use crate::solver::{self, Crossing, Waveforms};
+use crate::solver::{self, Crossing, Deadline, Waveforms};
 use crate::spice;
 
 /// Input edge starts here, after the DC point has settled.
@@ -103,6 +103,15 @@ impl Setup<'_> {
         let deck = self.bench.deck(stimulus, "")?;
         let circuit = spice::parse_deck(&deck, Path::new("."))?;
         let options = solver::Options { stop_after: crossings.to_vec(), ..solver::Options::default() };
+        solver::transient_with(&circuit, self.models, &options)
+    }
+
+    /// A run of `stimulus` that ends at the first point showing that `deadline` is missed. Its
+    /// points are exactly the first points of the full run.
+    pub fn simulate_by(&self, stimulus: &Stimulus, deadline: Deadline) -> Result<Waveforms> {
+        let deck = self.bench.deck(stimulus, "")?;
+        let circuit = spice::parse_deck(&deck, Path::new("."))?;
+        let options = solver::Options { deadline: Some(deadline), ..solver::Options::default() };
         solver::transient_with(&circuit, self.models, &options)
     }
 

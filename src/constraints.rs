@@ -13,7 +13,7 @@ use crate::kit::Kit;
 use crate::liberty::{self, Cell, Group, Table};
 use crate::ngspice;
 use crate::pending;
-use crate::register::{self, Check, Pins, Register};
+use crate::register::{self, Check, Guess, Pins, Probe, Register};
 
 /// Bound of a written constraint against the same search in ngspice: the specification's 5 % or 2 ps.
 pub const BOUND_PERCENT: f64 = 5.0;
@@ -287,9 +287,10 @@ pub fn report_csv(comparisons: &[Comparison], load: f64) -> String {
 
 // NGSPICE
 
-/// The least working value of one check from `guess`, by the characterisation's search.
-pub fn search_level(label: &str, check: Check, guess: f64, works: impl FnMut(f64) -> Result<bool>) -> Result<f64> {
-    register::least_working(label, guess, &register::search_for(check), works)
+/// The least working value of one check from the written value, by the characterisation's
+/// search. The written value is a near guess.
+pub fn search_level(label: &str, check: Check, written: f64, works: impl FnMut(f64) -> Result<Probe>) -> Result<f64> {
+    register::least_working(label, Guess::Near(written), &register::search_for(check), works)
 }
 
 /// Runs a register's constraint decks in ngspice: a batch process for each CLK→Q reference,
@@ -367,16 +368,14 @@ impl Ngspice<'_> {
             point.clock_slew * 1e9,
             point.data_slew * 1e9
         );
-        let thresholds = &self.register.setup.thresholds;
         let mut probe = 0;
         let mut session = None;
         let value = search_level(&label, check, point.value, |value| {
             probe += 1;
-            let (stimulus, to_high, deadline) =
+            let (stimulus, expected) =
                 self.register.constraint_stimulus(check, rising, point.clock_slew, point.data_slew, load, reference, value)?;
             let [time, _, q] = self.probe(&mut session, &stimulus, folder, probe).context(format!("{label} at {:.4} ps", value * 1e12))?;
-            let threshold = if to_high { thresholds.output_rise } else { thresholds.output_fall };
-            register::judge(&time, &q, to_high, deadline, threshold)
+            register::judge(&time, &q, &expected, self.register.output_threshold(&expected))
         })?;
         eprintln!("nuvtro: {label}: {:.3} ps after {probe} ngspice runs", value * 1e12);
         Ok(value)
@@ -492,6 +491,11 @@ mod tests {
         (a - b).abs() < 1e-18
     }
 
+    /// A check that works from `threshold` up, with no push-out to read.
+    fn from(threshold: f64) -> impl FnMut(f64) -> Result<Probe> {
+        move |v| Ok(Probe { works: v >= threshold, push_out: None })
+    }
+
     #[test]
     fn middle_point_of_every_table() {
         let points = points_of(LIBRARY).unwrap();
@@ -571,18 +575,18 @@ mod tests {
     #[test]
     fn search_that_never_brackets_fails_the_comparison() {
         let p = point(Kind::SetupRise, 80.0);
-        let never = search_level("test", Check::Setup, p.value, |_| Ok(true));
+        let never = search_level("test", Check::Setup, p.value, from(f64::NEG_INFINITY));
         let e = compare(&p, "tt_vtp_p80", vec![never], &[]).unwrap_err();
         assert!(e.0.contains("constraint_setup_rise_tt_vtp_p80") && e.0.contains("never brackets"), "{e}");
-        let found = search_level("test", Check::Setup, p.value, |v| Ok(v >= 81e-12));
+        let found = search_level("test", Check::Setup, p.value, from(81e-12));
         let c = compare(&p, "tt_vtp_p80", vec![found], &[]).unwrap();
         assert!(c.ngspice >= 81e-12 && c.ngspice <= 81.5e-12, "{c:?}");
         // a pulse level that never brackets fails the pulse even when the other level brackets
         let q = point(Kind::PulseLow, 80.0);
-        let levels = vec![search_level("test", Check::PulseLow, q.value, |v| Ok(v >= 70e-12)), search_level("test", Check::PulseLow, q.value, |_| Ok(false))];
+        let levels = vec![search_level("test", Check::PulseLow, q.value, from(70e-12)), search_level("test", Check::PulseLow, q.value, from(f64::INFINITY))];
         assert!(compare(&q, "tt_vtp_p80", levels, &[]).unwrap_err().0.contains("never brackets"));
         // a level that still works at a width of 0 takes 0, and the other level decides
-        let levels = vec![search_level("test", Check::PulseLow, q.value, |v| Ok(v >= 70e-12)), search_level("test", Check::PulseLow, q.value, |_| Ok(true))];
+        let levels = vec![search_level("test", Check::PulseLow, q.value, from(70e-12)), search_level("test", Check::PulseLow, q.value, from(f64::NEG_INFINITY))];
         let c = compare(&q, "tt_vtp_p80", levels, &[]).unwrap();
         assert!(c.ngspice >= 70e-12 && c.ngspice <= 70.5e-12, "{c:?}");
         assert!(compare(&q, "tt_vtp_p80", vec![Err(crate::err!("ngspice run failed")), Ok(80e-12)], &[]).is_err());

@@ -14,7 +14,7 @@ use crate::error::{Context, Result};
 use crate::kit::Kit;
 use crate::liberty::{self, Group, Header};
 use crate::netlist::{self, Shift, write_atomic};
-use crate::register::{self, Check, Register};
+use crate::register::{self, Check, Guess, Register, Searched};
 use crate::spice;
 use crate::unseen::{self, Point};
 use crate::verilog;
@@ -623,37 +623,84 @@ fn ns_constraint(related: &[f64], constrained: &[f64], values: &[f64]) -> libert
     }
 }
 
-/// One chain of constraint searches over a grid of CLK slews by constrained slews, in that
-/// order. Each search starts from its neighbour at the CLK slew before, or at the first CLK
-/// slew from the constrained slew before, because a constraint moves least along CLK slew.
+/// One table of constraint searches over CLK slews by constrained slews, each constrained slew
+/// in turn over every CLK slew. A pulse has no constrained slew, and each of its searches covers
+/// both stored levels.
 struct Chain {
     check: Check,
-    rising: bool,
+    rising: bool, // the D edge of setup and hold
     clock: Vec<f64>,
-    constrained: Vec<f64>, // empty for a pulse, whose only slew is the CLK slew
+    constrained: Vec<f64>,
 }
 
 impl Chain {
-    fn run(&self, register: &Register, load: f64, reference: &BTreeMap<u64, characterise::PointResult>) -> Result<Vec<f64>> {
+    /// The table's values, row by row. `partner` is empty, or holds a table on the same slews
+    /// whose sum with this one moves less over the slews than either, and the guesses are then
+    /// made on that sum.
+    fn run(&self, register: &Register, load: f64, reference: &BTreeMap<u64, characterise::PointResult>, partner: &[f64]) -> Result<Vec<Searched>> {
         let columns = self.constrained.len().max(1);
-        let mut values = vec![0.0; self.clock.len() * columns];
+        let mut found: Vec<Option<Searched>> = vec![None; self.count()];
         for j in 0..columns {
             for (i, &clock) in self.clock.iter().enumerate() {
-                let guess = match (i, j) {
-                    (0, 0) => 0.0,
-                    (0, _) => values[j - 1],
-                    _ => values[(i - 1) * columns + j],
+                let values: Vec<f64> = found.iter().map(|f| f.map_or(f64::NAN, |f| f.value)).collect();
+                let guess = partnered_guess(&values, partner, columns, i, j);
+                let reference = &reference[&clock.to_bits()];
+                let searched = match self.check {
+                    Check::PulseHigh | Check::PulseLow => register.pulse_width(self.check, clock, load, reference, guess)?,
+                    Check::Setup | Check::Hold => register.constraint(self.check, self.rising, clock, self.constrained[j], load, reference, guess)?,
                 };
-                let data_slew = self.constrained.get(j).copied().unwrap_or(clock);
-                values[i * columns + j] = register.constraint(self.check, self.rising, clock, data_slew, load, &reference[&clock.to_bits()], guess)?;
+                found[i * columns + j] = Some(searched);
             }
         }
-        Ok(values)
+        Ok(found.into_iter().flatten().collect())
     }
 
     fn count(&self) -> usize {
         self.clock.len() * self.constrained.len().max(1)
     }
+}
+
+/// The guess at CLK slew `i` and constrained slew `j` of a table whose values so far lie row by row
+/// in `values`, made on its sum with `partner` where that is not empty.
+fn partnered_guess(values: &[f64], partner: &[f64], columns: usize, i: usize, j: usize) -> Guess {
+    let shift = |i: usize, j: usize| partner.get(i * columns + j).copied().unwrap_or(0.0);
+    let along_clock = if partner.is_empty() { Guess::Far } else { Guess::Near };
+    match table_guess(|i, j| values[i * columns + j] + shift(i, j), i, j, along_clock) {
+        Guess::Far(x) => Guess::Far(x - shift(i, j)),
+        Guess::Near(x) => Guess::Near(x - shift(i, j)),
+    }
+}
+
+/// The guess of the search at CLK slew `i` and constrained slew `j` from the values `at` the
+/// slews before. Inside the table it is the plane through the three neighbours. Across the
+/// constrained slews a value often moves by tens of picoseconds, so a search along the first CLK
+/// slew starts far. A search along the first constrained slew starts as `along_clock` says.
+fn table_guess(at: impl Fn(usize, usize) -> f64, i: usize, j: usize, along_clock: fn(f64) -> Guess) -> Guess {
+    match (i, j) {
+        (0, 0) => Guess::Far(0.0),
+        (0, _) => Guess::Far(at(0, j - 1)),
+        (_, 0) => along_clock(at(i - 1, 0)),
+        _ => Guess::Near(at(i - 1, j) + at(i, j - 1) - at(i - 1, j - 1)),
+    }
+}
+
+/// Probes of the constraint searches and the time of their runs, in total and a value.
+fn search_cost<'a>(searched: impl Iterator<Item = &'a Searched>) -> String {
+    let (mut values, mut probes, mut most, mut seconds, mut wall) = (0, 0, 0, 0.0, false);
+    for s in searched {
+        values += 1;
+        probes += s.probes;
+        most = most.max(s.probes);
+        seconds += s.seconds;
+        wall |= s.wall;
+    }
+    let per = |x: f64| x / values.max(1) as f64;
+    format!(
+        "{values} constraint values took {probes} probes ({:.2} a value, at most {most}) and {seconds:.2} s of {} time ({:.3} s a value)",
+        per(probes as f64),
+        if wall { "wall" } else { "CPU" },
+        per(seconds)
+    )
 }
 
 /// The register's Liberty cell at one corner: CLK to Q on the shared axes, setup and hold of
@@ -683,17 +730,16 @@ fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, a
     let (hold_clock, hold_data) = constraint_grid(shipped_cell, &pins.data, &pins.clock, "hold_rising")?;
     let (pulse_clock, _) = constraint_grid(shipped_cell, &pins.clock, &pins.clock, "min_pulse_width")?;
     let chain = |check: Check, rising: bool, clock: &[f64], constrained: &[f64]| Chain { check, rising, clock: clock.to_vec(), constrained: constrained.to_vec() };
-    let chains = vec![
-        chain(Check::Setup, true, &setup_clock, &setup_data),
-        chain(Check::Setup, false, &setup_clock, &setup_data),
-        chain(Check::Hold, true, &hold_clock, &hold_data),
-        chain(Check::Hold, false, &hold_clock, &hold_data),
-        chain(Check::PulseHigh, true, &pulse_clock, &[]),
-        chain(Check::PulseHigh, false, &pulse_clock, &[]),
-        chain(Check::PulseLow, true, &pulse_clock, &[]),
-        chain(Check::PulseLow, false, &pulse_clock, &[]),
+    // Hold of a D edge is searched after its setup. Their sum moves far less over the slews
+    // than either, so its guesses start near, where the two tables share their slews.
+    let tasks = [
+        vec![chain(Check::Setup, true, &setup_clock, &setup_data), chain(Check::Hold, true, &hold_clock, &hold_data)],
+        vec![chain(Check::Setup, false, &setup_clock, &setup_data), chain(Check::Hold, false, &hold_clock, &hold_data)],
+        vec![chain(Check::PulseHigh, true, &pulse_clock, &[])],
+        vec![chain(Check::PulseLow, true, &pulse_clock, &[])],
     ];
-    let mut clock_slews: Vec<f64> = chains.iter().flat_map(|c| c.clock.iter().copied()).collect();
+    let shared = setup_clock == hold_clock && setup_data == hold_data;
+    let mut clock_slews: Vec<f64> = tasks.iter().flatten().flat_map(|c| c.clock.iter().copied()).collect();
     clock_slews.sort_by(f64::total_cmp);
     clock_slews.dedup();
     let references: Vec<Result<characterise::PointResult>> = clock_slews.par_iter().map(|&s| register.point(s, load)).collect();
@@ -701,11 +747,30 @@ fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, a
     for (&s, r) in clock_slews.iter().zip(references) {
         reference.insert(s.to_bits(), r?);
     }
-    eprintln!("nuvtro: {cell} at {corner}: {} constraint searches", chains.iter().map(Chain::count).sum::<usize>());
-    let found: Vec<Result<Vec<f64>>> = chains.par_iter().map(|chain| chain.run(register, load, &reference)).collect();
-    let found: Vec<Vec<f64>> = found.into_iter().collect::<Result<_>>()?;
-    let pulse_high = register::wider(&found[4], &found[5])?;
-    let pulse_low = register::wider(&found[6], &found[7])?;
+    eprintln!("nuvtro: {cell} at {corner}: {} constraint values to search", tasks.iter().flatten().map(Chain::count).sum::<usize>());
+    let searched: Vec<Result<Vec<Vec<Searched>>>> = tasks
+        .par_iter()
+        .map(|task| {
+            let mut tables: Vec<Vec<Searched>> = Vec::new();
+            for chain in task {
+                let partner: Vec<f64> = match tables.last() {
+                    Some(before) if shared => before.iter().map(|s| s.value).collect(),
+                    _ => Vec::new(),
+                };
+                tables.push(chain.run(register, load, &reference, &partner)?);
+            }
+            Ok(tables)
+        })
+        .collect();
+    let mut constraint_tables: Vec<Vec<Searched>> = Vec::new();
+    for task in searched {
+        constraint_tables.extend(task?);
+    }
+    eprintln!("nuvtro: {cell} at {corner}: {}", search_cost(constraint_tables.iter().flatten()));
+    let found: Vec<Vec<f64>> = constraint_tables.iter().map(|table| table.iter().map(|s| s.value).collect()).collect();
+    let [setup_rise, hold_rise, setup_fall, hold_fall, pulse_high, pulse_low] = &found[..] else {
+        bail!("{cell} at {corner}: {} constraint tables searched, six expected", found.len());
+    };
 
     // pin capacitance at the middle slew of each pin's shipped grid, Q at its middle load
     let (shipped_slews, shipped_loads) = register_grid(shipped_cell, &arc)?;
@@ -737,16 +802,16 @@ fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, a
             pin.timing.push(liberty::Timing {
                 related_pin: pins.clock.clone(),
                 timing_type: "min_pulse_width".to_string(),
-                rise_constraint: Some(ns_constraint(&pulse_clock, &[], &pulse_high)),
-                fall_constraint: Some(ns_constraint(&pulse_clock, &[], &pulse_low)),
+                rise_constraint: Some(ns_constraint(&pulse_clock, &[], pulse_high)),
+                fall_constraint: Some(ns_constraint(&pulse_clock, &[], pulse_low)),
                 attributes: vec![("related_output_pin".to_string(), pins.output.clone())],
                 ..Default::default()
             });
         } else if shipped_pin.name == pins.data {
             capacitance(data_capacitance, &mut pin);
             for (timing_type, clock, data, rise, fall) in [
-                ("setup_rising", &setup_clock, &setup_data, &found[0], &found[1]),
-                ("hold_rising", &hold_clock, &hold_data, &found[2], &found[3]),
+                ("setup_rising", &setup_clock, &setup_data, setup_rise, setup_fall),
+                ("hold_rising", &hold_clock, &hold_data, hold_rise, hold_fall),
             ] {
                 pin.timing.push(liberty::Timing {
                     related_pin: pins.clock.clone(),
@@ -872,6 +937,48 @@ mod tests {
         let kit = Kit::from_env().unwrap();
         let e = refine_axes(&kit, "cellx", &[], Path::new("."), Path::new("."), Path::new(".")).unwrap_err();
         assert!(e.0.contains("no corner"), "{e}");
+    }
+
+    #[test]
+    fn guesses_from_the_neighbours_before() {
+        // a plane, 3 by 3 row by row, with a far jump along the constrained slews
+        let plane: Vec<f64> = (0..9).map(|k| (10.0 * (k / 3) as f64 + 200.0 * (k % 3) as f64 + 1.0) * 1e-12).collect();
+        let guess = |i: usize, j: usize| partnered_guess(&plane, &[], 3, i, j);
+        assert_eq!(guess(0, 0), Guess::Far(0.0));
+        assert_eq!(guess(0, 1), Guess::Far(plane[0]));
+        assert_eq!(guess(0, 2), Guess::Far(plane[1]));
+        assert_eq!(guess(1, 0), Guess::Far(plane[0]));
+        assert_eq!(guess(2, 0), Guess::Far(plane[3]));
+        for (i, j) in [(1, 1), (1, 2), (2, 1), (2, 2)] {
+            let Guess::Near(x) = guess(i, j) else { panic!("({i}, {j}) is not near") };
+            assert!((x - plane[i * 3 + j]).abs() < 1e-21, "({i}, {j}): {x:e}");
+        }
+        // off the plane the guess takes the neighbours, each with its own sign
+        let mut bent = plane.clone();
+        bent[3] += 5e-12;
+        bent[1] += 7e-12;
+        let Guess::Near(x) = partnered_guess(&bent, &[], 3, 1, 1) else { panic!() };
+        assert!((x - (plane[4] + 12e-12)).abs() < 1e-21, "{x:e}");
+        // a pulse has one column
+        let pulse = [100e-12, 180e-12, 200e-12];
+        assert_eq!(partnered_guess(&pulse, &[], 1, 0, 0), Guess::Far(0.0));
+        assert_eq!(partnered_guess(&pulse, &[], 1, 2, 0), Guess::Far(180e-12));
+    }
+
+    #[test]
+    fn guesses_from_a_partner_take_the_sum() {
+        // setup and hold whose sum is 40 ps everywhere
+        let setup = [90e-12, 320e-12, 640e-12, 25e-12, 250e-12, 575e-12];
+        let hold: Vec<f64> = setup.iter().map(|s| 40e-12 - s).collect();
+        let guess = |i: usize, j: usize| partnered_guess(&hold, &setup, 3, i, j);
+        assert_eq!(guess(0, 0), Guess::Far(-setup[0]));
+        let close = |g: Guess, near: bool, x: f64| match g {
+            Guess::Near(v) => near && (v - x).abs() < 1e-21,
+            Guess::Far(v) => !near && (v - x).abs() < 1e-21,
+        };
+        assert!(close(guess(0, 1), false, hold[1]), "{:?}", guess(0, 1));
+        assert!(close(guess(1, 0), true, hold[3]), "{:?}", guess(1, 0));
+        assert!(close(guess(1, 2), true, hold[5]), "{:?}", guess(1, 2));
     }
 
     #[test]

@@ -5,7 +5,7 @@ use nuvtro::constraints;
 use nuvtro::flow;
 use nuvtro::kit::Kit;
 use nuvtro::liberty::{self, Header, Table};
-use nuvtro::register::{self, Check, Register};
+use nuvtro::register::{self, Check, Guess, Register};
 
 const FLIP_FLOP: &str = "sky130_fd_sc_hd__dfxtp_1";
 
@@ -47,7 +47,7 @@ fn searched(scratch: &str, searches: &[(Check, bool)], clock_slew: f64, data_sle
     let reference = register.point(clock_slew, load).unwrap();
     searches
         .iter()
-        .map(|&(check, rising)| register.constraint(check, rising, clock_slew, data_slew, load, &reference, guess).unwrap())
+        .map(|&(check, rising)| register.constraint(check, rising, clock_slew, data_slew, load, &reference, Guess::Near(guess)).unwrap().value)
         .fold(f64::NEG_INFINITY, f64::max)
 }
 

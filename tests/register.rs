@@ -9,7 +9,8 @@ use nuvtro::flow;
 use nuvtro::kit::Kit;
 use nuvtro::liberty::{self, Group, Header};
 use nuvtro::netlist::{self, Shift};
-use nuvtro::register::{self, Pins, Register};
+use nuvtro::register::{self, Check, Guess, Pins, Register, SEARCH};
+use nuvtro::solver::Waveforms;
 
 const FLIP_FLOP: &str = "sky130_fd_sc_hd__dfxtp_1";
 const STORE: &str = "a_1059_315#"; // gate of the Q inverter
@@ -192,6 +193,44 @@ fn pin_capacitance_of_clock_and_data() {
             let (rise, fall) = register.pin_capacitance(pin, slew, load).unwrap_or_else(|e| panic!("{pin}: {e}"));
             println!("{pin} at {:.4} ns: rise {:.4} fF, fall {:.4} fF", slew * 1e9, rise * 1e15, fall * 1e15);
             assert!(rise > 0.0 && fall > 0.0, "{pin}: {rise:e} {fall:e}");
+        }
+    });
+}
+
+// CONSTRAINT PROBES
+
+// A constraint probe ends at the first point that shows Q's threshold crossing late or missing.
+// Just inside and just past the least working value the cut run gives the verdict of the full
+// run, and the failing one ends early on the first points of the full run.
+#[test]
+fn probe_cut_at_its_deadline_keeps_the_verdict() {
+    let kit = Kit::from_env().unwrap();
+    let shipped = Shipped::read(&kit);
+    with_register(&kit, &shipped, "deadline", &aged_text(&kit, &Shift::FRESH), |register, slews, loads| {
+        let (slew, load) = (slews[slews.len() / 2], loads[0]);
+        let reference = register.point(slew, load).unwrap();
+        for (check, rising) in [(Check::Setup, true), (Check::Hold, false)] {
+            let found = register.constraint(check, rising, slew, slew, load, &reference, Guess::Far(0.0)).unwrap().value;
+            for (value, works) in [(found, true), (found - SEARCH.resolution, false)] {
+                let place = format!("{check:?} {rising} at {:.3} ps", value * 1e12);
+                let (stimulus, expected) = register.constraint_stimulus(check, rising, slew, slew, load, &reference, value).unwrap();
+                let threshold = register.output_threshold(&expected);
+                let full = register.setup.simulate(&stimulus).unwrap();
+                let cut = register.setup.simulate_by(&stimulus, register.deadline(&expected)).unwrap();
+                let verdict = |wave: &Waveforms| register::judge(&wave.time, wave.node("q").unwrap(), &expected, threshold).unwrap();
+                assert_eq!(verdict(&cut), verdict(&full), "{place}");
+                assert_eq!(verdict(&cut).works, works, "{place}");
+                assert_eq!(register.works(check, rising, slew, slew, load, &reference, value).unwrap(), verdict(&full), "{place}");
+
+                assert_eq!(cut.time[..], full.time[..cut.time.len()], "{place}");
+                let end = *cut.time.last().unwrap();
+                println!("{place}: {} of {} points, the run ends at {:.1} ps of {:.1} ps", cut.time.len(), full.time.len(), end * 1e12, stimulus.stop * 1e12);
+                if works {
+                    assert_eq!(cut.time.len(), full.time.len(), "{place}");
+                } else {
+                    assert!(end >= expected.deadline && cut.time.len() < full.time.len(), "{place}: ends at {end:e}");
+                }
+            }
         }
     });
 }
