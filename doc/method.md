@@ -256,6 +256,30 @@ Pin capacitance at tt is 1.3305 fF on CLK (1.3301 rising, 1.3309 falling) and 1.
 
 All six were within the bound. In the CI run the 68 probes ran as batch processes and took 401 s. With one session a search they gave the same six figures in about a minute on two cores, outside CI. Each search starts from the written value, so its bisection lands on that value plus or minus a multiple of 0.3125 ps (20 ps halved six times). An error of zero means that ngspice's threshold lies within 0.3125 ps below the written value, not that the two agree exactly.
 
+The same comparison at commit 214b5ae, after the search moved to a 0.5 ps grid, gave the figures below, on a library of all eight cells at tt_vtp_p80. Every ngspice search started from the written value with the 1 ps step. Each one took 3 runs, except the narrower pulse levels (storing a 0), which took 9 and 7. The 36 runs took 56 s on two cores, outside CI. On this grid an error of 0.5 ps means that the two thresholds lie in neighbouring 0.5 ps steps.
+
+| Comparison | Table | ngspice | Error | Bound |
+|---|---|---|---|---|
+| setup, D rise | 79.500 ps | 80.000 ps | −0.500 ps (−0.62 %) | 4.000 ps |
+| setup, D fall | 252.500 ps | 252.500 ps | 0.000 ps | 12.625 ps |
+| hold, D rise | −66.500 ps | −67.000 ps | +0.500 ps (+0.75 %) | 3.350 ps |
+| hold, D fall | −204.000 ps | −204.000 ps | 0.000 ps | 10.200 ps |
+| min_pulse_width high | 185.000 ps | 185.000 ps (levels 1 and 0: 185.000, 156.500) | 0.000 ps | 9.250 ps |
+| min_pulse_width low | 408.000 ps | 408.000 ps (levels 1 and 0: 408.000, 401.500) | 0.000 ps | 20.400 ps |
+
+### Cost of the constraint searches
+
+We counted the probes of the constraint searches of dfxtp_1 and their CPU time, read from each thread's scheduler statistics, before and after the search moved to the 0.5 ps grid. The earlier search (commit 469568f) ran with a counter added and wrote the same library as without it. Each row is one `nuvtro characterise` at the corner on the same axes. At tt_vtp_p80 it ran on one thread held to one core, twice, alternating with the other search. At tt it ran once on two threads and two cores. The machine was shared with other jobs, so the same run varied by about 10 % in CPU time.
+
+| Corner | Search | Searches | Probes | Solver steps | CPU time |
+|---|---|---|---|---|---|
+| tt_vtp_p80 | 469568f | 48 | 528 | 485,278 | 89.2 s, 96.9 s |
+| tt_vtp_p80 | 214b5ae | 42 | 332 | 291,190 | 55.3 s, 59.0 s |
+| tt | 469568f | 48 | 522 | | 43.8 s |
+| tt | 214b5ae | 42 | 327 | | 25.9 s |
+
+Both write 42 table values a corner. The earlier search searched both stored levels of each pulse in full, hence 48 searches. Solver steps are accepted and rejected steps together. At tt_vtp_p80 a value now costs 1.32 to 1.40 CPU seconds (1.86 to 2.02 s a search before), and at tt 0.62 s (0.91 s). The target of 0.5 s a search is met at neither corner. A probe at tt_vtp_p80 takes about twice the CPU time of one at tt. At tt_vtp_p80 the 22 searches that start with the large step took 6 to 18 probes (9.9 on average), and the 20 that start near took 3 to 10 (5.7). No table value moved by more than 0.375 ps at either corner, so no value needed an ngspice search of its own.
+
 ### Chain and pin capacitance
 
 The four definitions were run at commit fcf27da, which carried them behind a `--capacitance` option of `nuvtro characterise` that the next commit removed. Each was built and timed with `make BUILD=build/cap/DEF CAPACITANCE=DEF chain`, with `build/cap/DEF/devices` linked to the device-table cache. The timing tables of the four libraries are identical, and only their capacitance lines differ. `make chain` at commit a6ac526, which holds the kept definition only, gives the whole column again to the last digit.
