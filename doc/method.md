@@ -93,7 +93,7 @@ Every value tried is a whole multiple of 0.5 ps, and the written value is the le
 
 A working probe also gives the push-out of its Q edge. Near the limit the inverse of the push-out runs almost straight with the value, so two working values, the lower one pushed out by at least 5 %, predict by a straight line through their inverse push-outs where the push-out reaches 10 %. Where that lies inside the bracket, or nearer than the next step, the next probe goes to the multiple of 0.5 ps just below it instead, for at most six such probes a search. The line tends to fall short of the limit because the push-out steepens toward it, hence the value below. A probe that fails ends at the first solver point that shows Q's 50 % crossing late or missing, since the rest of the run cannot change the verdict. `tests/register.rs` compares such cut runs with full runs on each side of a setup and a hold limit.
 
-The first search of a table starts from 0 with the large step. Inside a table the guess is the plane through the three neighbours at the lower CLK and D transitions. Along the first CLK transition a value can move by 80 to 320 ps from one D transition to the next, so those searches start from the neighbour with the large step, as do those along the first D transition. Hold of a D edge is searched after setup of the same edge on the same transitions, and its guesses are made on the sum of the two, which moves by tens of picoseconds over a table where each moves by hundreds. A hold search along the first D transition then starts with the small step. A pulse width starts from its neighbour at the CLK transition before, with the large step. The grids are the shipped ones: 3×3 over CLK and D transition for setup and hold, and 3 CLK transitions for the pulses.
+The first search of a table starts from 0 with the large step. Inside a table the guess is the plane through the three neighbours at the lower CLK and D transitions. Along the first CLK transition a value can move by up to 320 ps from one D transition to the next, so those searches start from the neighbour with the large step, as do those along the first D transition. Hold of a D edge is searched after setup of the same edge on the same transitions, and its guesses are made on the sum of the two, which moves by tens of picoseconds over a table where each moves by hundreds. A hold search along the first D transition then starts with the small step. A pulse width starts from its neighbour at the CLK transition before, with the large step. The grids are the shipped ones: 3×3 over CLK and D transition for setup and hold, and 3 CLK transitions for the pulses.
 
 OpenSTA reads the constraint tables between their points too, and the axes are the kit's three points, which are not refined as the arc axes are. `tests/constraint_between_grid.rs` searches two points inside the last CLK interval at tt, and both miss the specification's bound: setup_rising rise at CLK 1.0 ns and D 0.25 ns is written as 57.624 ps by interpolation against 66.999 ps searched, and min_pulse_width high at CLK 1.0 ns as 201.094 ps against 215.469 ps. Both stand in `signoff/pending` as misses. The push-out rule starts setup and hold from opposite stored levels, so setup plus hold can fall just below zero: for a rising D at CLK 1.5 ns and D 0.01 ns it is −0.63 ps at six corners.
 
