@@ -95,7 +95,7 @@ A working probe also gives the push-out of its Q edge. Near the limit the invers
 
 The first search of a table starts from 0 with the large step. Inside a table the guess is the plane through the three neighbours at the lower CLK and D transitions. Along the first CLK transition a value can move by up to 320 ps from one D transition to the next, so those searches start from the neighbour with the large step, as do those along the first D transition. Hold of a D edge is searched after setup of the same edge on the same transitions, and its guesses are made on the sum of the two, which moves by tens of picoseconds over a table where each moves by hundreds. A hold search along the first D transition then starts with the small step. A pulse width starts from its neighbour at the CLK transition before, with the large step. The grids are the shipped ones: 3×3 over CLK and D transition for setup and hold, and 3 CLK transitions for the pulses.
 
-OpenSTA reads the constraint tables between their points too, and the axes are the kit's three points, which are not refined as the arc axes are. `tests/constraint_between_grid.rs` searches two points inside the last CLK interval at tt, and both miss the specification's bound: setup_rising rise at CLK 1.0 ns and D 0.25 ns is written as 57.624 ps by interpolation against 66.999 ps searched, and min_pulse_width high at CLK 1.0 ns as 201.094 ps against 215.469 ps. Both stand in `signoff/pending` as misses. The push-out rule starts setup and hold from opposite stored levels, so setup plus hold can fall just below zero: for a rising D at CLK 1.5 ns and D 0.01 ns it is −0.63 ps at six corners.
+OpenSTA reads the constraint tables between their points too, and the axes are the kit's three points, which are not refined as the arc axes are. `tests/constraint_between_grid.rs` searches two points inside the last CLK interval at tt, and both miss the specification's bound. In the run of commit 214b5ae setup_rising rise at CLK 1.0 ns and D 0.25 ns is written as 57.592 ps by interpolation against 67.000 ps searched, and min_pulse_width high at CLK 1.0 ns as 201.250 ps against 216.000 ps. Both stand in `signoff/pending` as misses. The push-out rule starts setup and hold from opposite stored levels, so setup plus hold can fall just below zero. For a rising D at CLK 1.5 ns and D 0.01 ns it is −1.0 ps at tt and −0.5 ps at tt_vtn_m80, tt_vtn_m40, tt_vtp_m40 and tt_vtp_p40 in that run.
 
 rise_capacitance and fall_capacitance of CLK and D are the charge of one pulse on the pin over the swing, each edge from its start to the start of the next edge or the end of the run. CLK is taken at the middle slew of the shipped CLK→Q grid and D at the middle D transition of the setup grid, both with Q at the middle shipped load. D is pulsed with CLK low.
 
