@@ -195,8 +195,8 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - H2
      - Arc runs ran to a stop sized for the largest load (12.1 ns for clkinvkapwr_1 at 10 ps and 0.191 pF, whose edge is measured by 1.6 ns), so characterisation took 19 to 22 of CI's 60 minutes on two cores before dfxtp_1 was added.
      - medium
-     - The solver ends an arc run at the first kept point by which the input and the output's last slew threshold have been crossed. Its steps depend only on the past, so the kept points are those of the full run. Pin capacitance and constraint runs go to their stop.
-     - ``tests/early_stop.rs`` (delay and transition of clkinvkapwr_1 bit for bit at the four corners of its grid) and the solver's own tests. The nine libraries of the seven combinational cells built with it were byte-identical to those built without it.
+     - The solver ends an arc run at the first kept point by which the input and the output's last slew threshold have been crossed. Its steps depend only on the past, so the kept points are those of the full run. A constraint run ends in the same way at the first kept point that shows Q's threshold crossing late or missing, where its verdict is already a failure. Pin capacitance runs and constraint runs that make their Q edge in time go to their stop.
+     - ``tests/early_stop.rs`` (delay and transition of clkinvkapwr_1 bit for bit at the four corners of its grid) and the solver's own tests. The nine libraries of the seven combinational cells built with it were byte-identical to those built without it. ``probe_cut_at_its_deadline_keeps_the_verdict`` in ``tests/register.rs`` (dfxtp_1 at tt, setup and hold probes just inside and just past the limit, cut against full runs).
    * - H3
      - At slow CLK transitions the least working high pulse is shorter than the clock edge (186 ps at 0.5 ns and 216 ps at 1.5 ns at tt, against edges of 833 ps and 2.5 ns), and at tt_vtn_m80 the cell stored a 0 with a pulse of width 0, which peaks at half the swing. The search took that as a failure and stopped the flow.
      - medium
