@@ -315,7 +315,7 @@ pub struct Searched {
 
 /// Runs counted and timed for a search.
 #[derive(Default)]
-struct Clock {
+struct Tally {
     runs: Cell<usize>,
     seconds: Cell<f64>,
     wall: Cell<bool>,
@@ -328,7 +328,7 @@ fn thread_seconds() -> Option<f64> {
     Some(nanoseconds * 1e-9)
 }
 
-impl Clock {
+impl Tally {
     fn time<T>(&self, run: impl FnOnce() -> T) -> T {
         let (cpu, started) = (thread_seconds(), Instant::now());
         let out = run();
@@ -624,21 +624,21 @@ impl Register<'_> {
             clock_slew * 1e9,
             data_slew * 1e9
         );
-        let clock = Clock::default();
+        let tally = Tally::default();
         let value = least_working(&label, guess, &search_for(check), |value| {
-            clock.time(|| self.works(check, rising, clock_slew, data_slew, load, reference, value))
+            tally.time(|| self.works(check, rising, clock_slew, data_slew, load, reference, value))
         })?;
-        Ok(clock.searched(value))
+        Ok(tally.searched(value))
     }
 
     /// The least width of a CLK pulse at which both levels are stored, from `guess`. Storing a 1
     /// is searched first, and storing a 0 only where it needs the wider pulse.
     pub fn pulse_width(&self, check: Check, clock_slew: f64, load: f64, reference: &PointResult, guess: Guess) -> Result<Searched> {
         let label = format!("{} at {} {check:?} at clock slew {:.4} ns", self.setup.bench.cell, self.setup.bench.corner, clock_slew * 1e9);
-        let clock = Clock::default();
-        let level = |stored: bool, value: f64| clock.time(|| self.works(check, stored, clock_slew, clock_slew, load, reference, value));
+        let tally = Tally::default();
+        let level = |stored: bool, value: f64| tally.time(|| self.works(check, stored, clock_slew, clock_slew, load, reference, value));
         let value = least_working_of_both(&label, guess, &search_for(check), |v| level(true, v), |v| level(false, v))?;
-        Ok(clock.searched(value))
+        Ok(tally.searched(value))
     }
 
     /// The run that measures a pin's capacitance at `slew` with Q at `load`, and the time at
