@@ -92,11 +92,15 @@ Setup, hold and min_pulse_width use one criterion. The cell works at a value whe
 | min_pulse_width, rise_constraint | CLK high, 50 % to 50 % | CLK pulses high with D steady | to D, for both levels |
 | min_pulse_width, fall_constraint | CLK low, 50 % to 50 % | CLK rises, D moves while CLK is high, then CLK pulses low | to the new level, for both levels |
 
-rise_constraint of setup and hold is a rising D and fall_constraint a falling one. A pulse width is the larger of the two levels' values. A pulse shorter than its edges is clipped to the lower of the two edges, so it does not reach the far rail. A width is never below 0, where the two edges cross at half the swing. A level that is still stored at that width takes 0, which can happen at slow CLK transitions, where the clipped pulse stays near half the swing for a long time. Every search runs at the least Q load of the CLK→Q axes.
+rise_constraint of setup and hold is a rising D and fall_constraint a falling one. A pulse width is the larger of the two levels' values. Storing a 1 is searched first, and storing a 0 is tried at that width and searched above it only where it fails there. A pulse shorter than its edges is clipped to the lower of the two edges, so it does not reach the far rail. A width is never below 0, where the two edges cross at half the swing. A level that is still stored at that width takes 0, which can happen at slow CLK transitions, where the clipped pulse stays near half the swing for a long time. Every search runs at the least Q load of the CLK→Q axes.
 
-The search starts from a guess, steps away from it by 20 ps and doubles the step until the cell works on one side and fails on the other, for at most eight steps, and then bisects the bracket to 0.5 ps, for at most 14 halvings. The value returned always worked. A search that never brackets, or that is still too wide after its halvings, fails the flow. The first search of a table starts from 0, and every other one from its neighbour at the CLK transition before (or at the first CLK transition, from the D transition before), because a constraint moves least along CLK transition. The grids are the shipped ones: 3×3 over CLK and D transition for setup and hold, and 3 CLK transitions for the pulses.
+Every value tried is a whole multiple of 0.5 ps, and the written value is the least multiple at which the cell works, with the one below it failing. A check that flips once therefore gives the same value from any guess, and the guess only sets the cost. The search starts from its guess and steps away from it, doubling the step until the cell works on one side and fails on the other, for at most 12 steps, and then narrows the bracket to 0.5 ps, for at most 18 halvings. The first step is 1 ps from a guess made from neighbouring values and 20 ps from any other. A search that never brackets, or that is still too wide after its halvings, fails the flow.
 
-OpenSTA reads the constraint tables between their points too, and the axes are the kit's three points, which are not refined as the arc axes are. `tests/constraint_between_grid.rs` searches two points inside the last CLK interval at tt, and both miss the specification's bound: setup_rising rise at CLK 1.0 ns and D 0.25 ns is written as 57.624 ps by interpolation against 66.999 ps searched, and min_pulse_width high at CLK 1.0 ns as 201.094 ps against 215.469 ps. Both stand in `signoff/pending` as misses. The push-out rule starts setup and hold from opposite stored levels, so setup plus hold can fall just below zero: for a rising D at CLK 1.5 ns and D 0.01 ns it is −0.63 ps at six corners.
+A working probe also gives the push-out of its Q edge. Near the limit the inverse of the push-out runs almost straight with the value, so two working values, the lower one pushed out by at least 5 %, predict by a straight line through their inverse push-outs where the push-out reaches 10 %. Where that lies inside the bracket, or nearer than the next step, the next probe goes to the multiple of 0.5 ps just below it instead, for at most six such probes a search. The line tends to fall short of the limit because the push-out steepens toward it, hence the value below. A probe that fails ends at the first solver point that shows Q's 50 % crossing late or missing, since the rest of the run cannot change the verdict. `tests/register.rs` compares such cut runs with full runs on each side of a setup and a hold limit.
+
+The first search of a table starts from 0 with the large step. Inside a table the guess is the plane through the three neighbours at the lower CLK and D transitions. Along the first CLK transition a value can move by up to 320 ps from one D transition to the next, so those searches start from the neighbour with the large step, as do those along the first D transition. Hold of a D edge is searched after setup of the same edge on the same transitions, and its guesses are made on the sum of the two, which moves by tens of picoseconds over a table where each moves by hundreds. A hold search along the first D transition then starts with the small step. A pulse width starts from its neighbour at the CLK transition before, with the large step. The grids are the shipped ones: 3×3 over CLK and D transition for setup and hold, and 3 CLK transitions for the pulses.
+
+OpenSTA reads the constraint tables between their points too, and the axes are the kit's three points, which are not refined as the arc axes are. `tests/constraint_between_grid.rs` searches two points inside the last CLK interval at tt, and both miss the specification's bound. In the run of commit 214b5ae setup_rising rise at CLK 1.0 ns and D 0.25 ns is written as 57.592 ps by interpolation against 67.000 ps searched, and min_pulse_width high at CLK 1.0 ns as 201.250 ps against 216.000 ps. Both stand in `signoff/pending` as misses. The push-out rule starts setup and hold from opposite stored levels, so setup plus hold can fall just below zero. For a rising D at CLK 1.5 ns and D 0.01 ns it is −1.0 ps at tt and −0.5 ps at tt_vtn_m80, tt_vtn_m40, tt_vtp_m40 and tt_vtp_p40 in that run.
 
 rise_capacitance and fall_capacitance of CLK and D are the charge of one pulse on the pin over the swing, each edge from its start to the start of the next edge or the end of the run. CLK is taken at the middle slew of the shipped CLK→Q grid and D at the middle D transition of the setup grid, both with Q at the middle shipped load. D is pulsed with CLK low.
 
@@ -256,6 +260,30 @@ Pin capacitance at tt is 1.3305 fF on CLK (1.3301 rising, 1.3309 falling) and 1.
 | min_pulse_width low | 407.813 ps | 407.813 ps (levels 1 and 0: 407.813, 401.563) | 0.000 ps | 20.391 ps |
 
 All six were within the bound. In the CI run the 68 probes ran as batch processes and took 401 s. With one session a search they gave the same six figures in about a minute on two cores, outside CI. Each search starts from the written value, so its bisection lands on that value plus or minus a multiple of 0.3125 ps (20 ps halved six times). An error of zero means that ngspice's threshold lies within 0.3125 ps below the written value, not that the two agree exactly.
+
+The same comparison at commit 214b5ae, after the search moved to a 0.5 ps grid, gave the figures below, on a library of all eight cells at tt_vtp_p80. Every ngspice search started from the written value with the 1 ps step. Each one took 3 runs, except the narrower pulse levels (storing a 0), which took 9 and 7. The 36 runs took 56 s on two cores, outside CI. On this grid an error of 0.5 ps means that the two thresholds lie in neighbouring 0.5 ps steps.
+
+| Comparison | Table | ngspice | Error | Bound |
+|---|---|---|---|---|
+| setup, D rise | 79.500 ps | 80.000 ps | −0.500 ps (−0.62 %) | 4.000 ps |
+| setup, D fall | 252.500 ps | 252.500 ps | 0.000 ps | 12.625 ps |
+| hold, D rise | −66.500 ps | −67.000 ps | +0.500 ps (+0.75 %) | 3.350 ps |
+| hold, D fall | −204.000 ps | −204.000 ps | 0.000 ps | 10.200 ps |
+| min_pulse_width high | 185.000 ps | 185.000 ps (levels 1 and 0: 185.000, 156.500) | 0.000 ps | 9.250 ps |
+| min_pulse_width low | 408.000 ps | 408.000 ps (levels 1 and 0: 408.000, 401.500) | 0.000 ps | 20.400 ps |
+
+### Cost of the constraint searches
+
+We counted the probes of the constraint searches of dfxtp_1 and their CPU time, read from each thread's scheduler statistics, before and after the search moved to the 0.5 ps grid. The earlier search (commit 469568f) ran with a counter added and wrote the same library as without it. Each row is one `nuvtro characterise` at the corner on the same axes. At tt_vtp_p80 it ran on one thread held to one core, twice, alternating with the other search. At tt it ran once on two threads and two cores. The machine was shared with other jobs, so the same run varied by about 10 % in CPU time.
+
+| Corner | Search | Searches | Probes | Solver steps | CPU time |
+|---|---|---|---|---|---|
+| tt_vtp_p80 | 469568f | 48 | 528 | 485,278 | 89.2 s, 96.9 s |
+| tt_vtp_p80 | 214b5ae | 42 | 332 | 291,190 | 55.3 s, 59.0 s |
+| tt | 469568f | 48 | 522 | | 43.8 s |
+| tt | 214b5ae | 42 | 327 | | 25.9 s |
+
+Both write 42 table values a corner. The earlier search searched both stored levels of each pulse in full, hence 48 searches. Solver steps are accepted and rejected steps together. At tt_vtp_p80 a value now costs 1.32 to 1.40 CPU seconds (1.86 to 2.02 s a search before), and at tt 0.62 s (0.91 s). The target of 0.5 s a search is met at neither corner. A probe at tt_vtp_p80 takes about twice the CPU time of one at tt. At tt_vtp_p80 the 22 searches that start with the large step took 6 to 18 probes (9.9 on average), and the 20 that start near took 3 to 10 (5.7). No table value moved by more than 0.375 ps at either corner, so no value needed an ngspice search of its own.
 
 ### Chain and pin capacitance
 
