@@ -131,7 +131,7 @@ pub fn decks(kit: &Kit, netlists: &Path, cache: &Path, out: &Path) -> Result<(Ve
         let name = format!("{} {}->{} {}", short(REGISTER), pins.clock, pins.output, if q_rising { "rise" } else { "fall" });
         decks.push(write_deck(out, &name, &setup.bench.deck(&stimulus, CONTROL)?)?);
     }
-    let (stimulus, _, _) =
+    let (stimulus, _) =
         register.constraint_stimulus(Check::Setup, true, SETUP_CLOCK_SLEW, SETUP_DATA_SLEW, SETUP_LOAD, &SETUP_REFERENCE, SETUP_VALUE)?;
     let name = format!("{} setup {} rise", short(REGISTER), pins.data);
     decks.push(write_deck(out, &name, &setup.bench.deck(&stimulus, CONTROL)?)?);

@@ -738,10 +738,11 @@ fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, a
     let chain = |check: Check, rising: bool, clock: &[f64], constrained: &[f64]| Chain { check, rising, clock: clock.to_vec(), constrained: constrained.to_vec() };
     // Hold of a D edge is searched after its setup. Their sum moves far less over the slews
     // than either, so its guesses start near, where the two tables share their slews.
+    // rayon splits the tasks in halves, so each half holds one long and one short task
     let tasks = [
         vec![chain(Check::Setup, true, &setup_clock, &setup_data), chain(Check::Hold, true, &hold_clock, &hold_data)],
-        vec![chain(Check::Setup, false, &setup_clock, &setup_data), chain(Check::Hold, false, &hold_clock, &hold_data)],
         vec![chain(Check::PulseHigh, true, &pulse_clock, &[])],
+        vec![chain(Check::Setup, false, &setup_clock, &setup_data), chain(Check::Hold, false, &hold_clock, &hold_data)],
         vec![chain(Check::PulseLow, true, &pulse_clock, &[])],
     ];
     let shared = setup_clock == hold_clock && setup_data == hold_data;
@@ -774,7 +775,7 @@ fn characterise_register(kit: &Kit, register: &Register, shipped_cell: &Group, a
     }
     eprintln!("nuvtro: {cell} at {corner}: {}", search_cost(constraint_tables.iter().flatten()));
     let found: Vec<Vec<f64>> = constraint_tables.iter().map(|table| table.iter().map(|s| s.value).collect()).collect();
-    let [setup_rise, hold_rise, setup_fall, hold_fall, pulse_high, pulse_low] = &found[..] else {
+    let [setup_rise, hold_rise, pulse_high, setup_fall, hold_fall, pulse_low] = &found[..] else {
         bail!("{cell} at {corner}: {} constraint tables searched, six expected", found.len());
     };
 
