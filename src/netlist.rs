@@ -218,6 +218,37 @@ pub fn aged_subckt(subckt: &str, shift: &Shift) -> Result<String> {
     Ok(out)
 }
 
+/// Words of a shift source line (`Vvt_X0 A_vtX0 A DC -0.02`), or None for any other line.
+fn shift_source(text: &str) -> Option<Vec<String>> {
+    let words = words(text);
+    let shaped = words.len() == 5 && words[0].starts_with("Vvt_") && words[3].eq_ignore_ascii_case("dc");
+    (shaped && number(&words[4]).is_ok()).then_some(words)
+}
+
+/// Names and DC values of the shift sources of `other`. It must be `deck` with other DC values
+/// on those sources and nothing else changed, because an ngspice session that loaded `deck` is
+/// altered to `other` by them.
+pub fn shift_sources(deck: &str, other: &str) -> Result<Vec<(String, String)>> {
+    let (deck_header, deck_body) = logical_lines(deck)?;
+    let (other_header, other_body) = logical_lines(other)?;
+    if deck_header != other_header {
+        bail!("subcircuit lines differ: '{}' against '{}'", deck_header.join(" "), other_header.join(" "));
+    }
+    if deck_body.len() != other_body.len() {
+        bail!("{} lines in the subcircuit against {}", deck_body.len(), other_body.len());
+    }
+
+    let mut sources = Vec::new();
+    for ((number, first), (_, second)) in deck_body.iter().zip(&other_body) {
+        match (shift_source(first), shift_source(second)) {
+            (Some(a), Some(b)) if a[..4] == b[..4] => sources.push((b[0].clone(), b[4].clone())),
+            _ if words(first) == words(second) => {}
+            _ => bail!("netlist line {number} differs in more than a shift source's DC value: '{first}' against '{second}'"),
+        }
+    }
+    Ok(sources)
+}
+
 /// Where the aged netlist of a cell at a shift is kept under the build folder.
 pub fn netlist_path(build: &Path, cell: &str, shift: &Shift) -> Result<PathBuf> {
     Ok(build.join("netlist").join(shift.corner()?).join(format!("{cell}.spice")))
@@ -407,6 +438,47 @@ X3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
         assert_eq!(shifted[0].gate, "A_vtX0");
         assert_eq!(shifted[2], plain[2]);
         assert!(transistors(".subckt cell A Y\nR1 A Y 1k\n.ends\n").is_err());
+    }
+
+    #[test]
+    fn corners_of_one_type_differ_in_source_values_only() {
+        let at = |dvtn_mv: f64, dvtp_mv: f64| {
+            let shift = Shift { dvtn_mv, dvtp_mv };
+            format!("* nand2_1 at {}\n{}", shift.corner().unwrap(), aged_subckt(NAND, &shift).unwrap())
+        };
+        let expected = [("Vvt_X2".to_string(), "0.06".to_string()), ("Vvt_X3".to_string(), "0.06".to_string())];
+        assert_eq!(shift_sources(&at(-20.0, 0.0), &at(60.0, 0.0)).unwrap(), expected);
+        assert_eq!(shift_sources(&at(60.0, 0.0), &at(60.0, 0.0)).unwrap(), expected);
+        assert_eq!(shift_sources(&at(0.0, -60.0), &at(0.0, 20.0)).unwrap()[1], ("Vvt_X1".to_string(), "0.02".to_string()));
+        assert_eq!(shift_sources(NAND, NAND).unwrap(), []);
+
+        // the other device type, or none, is another deck
+        for (deck, other) in [(at(20.0, 0.0), at(0.0, 20.0)), (at(0.0, 20.0), at(20.0, 0.0)), (at(20.0, 0.0), NAND.to_string())] {
+            assert!(shift_sources(&deck, &other).is_err(), "{other}");
+        }
+    }
+
+    #[test]
+    fn any_other_netlist_difference_fails() {
+        let deck = aged_subckt(NAND, &Shift { dvtn_mv: 20.0, dvtp_mv: 0.0 }).unwrap();
+        let cases = [
+            ("w=650000u l=150000u\nVvt_X3", "w=650001u l=150000u\nVvt_X3", "netlist line 5"),
+            ("Vvt_X3 A A_vtX3 DC 0.02", "Vvt_X3 B A_vtX3 DC 0.06", "netlist line 6"),
+            ("Vvt_X3 A A_vtX3 DC 0.02", "Vvt_X3 A A_vtX3 DC 0.0x6", "netlist line 6"),
+            ("Vvt_X3 A A_vtX3 DC 0.02", "Vvt_X3 A A_vtX3 0.06", "netlist line 6"),
+            ("Vvt_X3 A A_vtX3 DC 0.02", "Vvt_X3 A A_vtX3 DC 0.06 AC 1", "netlist line 6"),
+            ("nand2_1 A B", "nand2_1 B A", "subcircuit lines differ"),
+            ("Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends", "Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nC1 Y VGND 1f\n.ends", "6 lines in the subcircuit against 7"),
+        ];
+        for (from, to, expect) in cases {
+            assert!(deck.contains(from), "{from}");
+            let other = deck.replace(from, to);
+            let e = shift_sources(&deck, &other).unwrap_err();
+            assert!(e.0.contains(expect), "{to}: {e}");
+            assert!(shift_sources(&other, &deck).is_err(), "{to}");
+        }
+        assert!(shift_sources(&deck, "").is_err());
+        assert!(shift_sources(&deck, &deck.replace(".ends\n", "")).is_err());
     }
 
     #[test]
