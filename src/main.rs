@@ -264,8 +264,8 @@ fn unseen_command(points: &PathBuf, cache: &PathBuf, out: &PathBuf, seed: Option
     println!("Unseen points, solver against ngspice (limit {} % or {} ps):", unseen::LIMIT_PERCENT, unseen::LIMIT_PS);
     print!("{}", unseen::summary(&run.outcomes));
     println!(
-        "{} transients: ngspice {:.1} s, solver {:.1} s wall on the thread pool",
-        run.timing.transients, run.timing.ngspice_seconds, run.timing.solver_seconds
+        "{} transients in {:.1} s: {} ngspice sessions took {:.1} s and the solver {:.1} s of the workers' time",
+        run.timing.transients, run.timing.wall_seconds, run.timing.sessions, run.timing.ngspice_seconds, run.timing.solver_seconds
     );
     let failed: Vec<_> = run.outcomes.iter().filter(|o| !o.passes()).collect();
 

@@ -1,9 +1,9 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
-
-use rayon::prelude::*;
 
 use crate::bail;
 use crate::bench::{self, Bench, EdgeResult, Stimulus, Thresholds};
@@ -11,6 +11,7 @@ use crate::characterise::{Arc, Driver, Setup};
 use crate::circuit::Models;
 use crate::error::{Context as _, Result};
 use crate::kit::Kit;
+use crate::netlist;
 use crate::ngspice;
 use crate::register::{Pins, Register};
 
@@ -304,20 +305,28 @@ fn job<'a>(arcs: &'a BTreeMap<(String, String, String), Launch>, registers: &'a 
     }
 }
 
-/// The ngspice session of a point: cell, corner and output, and for a register the Q edge,
-/// because the store node's .ic sets the Q level it starts from and cannot be altered.
-fn session(point: &Point, corner: &str, job: &Job) -> (String, String, String, Option<&'static str>) {
+/// The ngspice session of a point: cell, the device types that its corner shifts, output, and
+/// for a register the Q edge. The corners of one shift type load one deck and alter its shift
+/// sources between them, while the store node's .ic sets the Q level that a register starts
+/// from and cannot be altered.
+fn session(point: &Point, job: &Job) -> (String, &'static str, String, Option<&'static str>) {
+    let shifted = match (point.dvtn_mv != 0.0, point.dvtp_mv != 0.0) {
+        (false, false) => "tt",
+        (true, false) => "vtn",
+        (false, true) => "vtp",
+        (true, true) => "vtn_vtp",
+    };
     let edge = match job {
         Job::Input(_) => None,
         Job::Clock(_) => Some(point.edge_name()),
     };
-    (point.cell.clone(), corner.to_string(), point.output.clone(), edge)
+    (point.cell.clone(), shifted, point.output.clone(), edge)
 }
 
-fn session_folder((cell, corner, output, edge): &(String, String, String, Option<&'static str>)) -> String {
+fn session_folder((cell, shifted, output, edge): &(String, &'static str, String, Option<&'static str>)) -> String {
     match edge {
-        None => format!("{cell}.{corner}.{output}"),
-        Some(edge) => format!("{cell}.{corner}.{output}.{edge}"),
+        None => format!("{cell}.{shifted}.{output}"),
+        Some(edge) => format!("{cell}.{shifted}.{output}.{edge}"),
     }
 }
 
@@ -330,14 +339,36 @@ pub(crate) fn alter_vector(points: &[(f64, f64)]) -> String {
     format!("[ {} ]", body.join(" "))
 }
 
+/// One transient of a session, with its corner and the DC value of every shift source there.
+#[derive(Clone, Debug)]
+struct Run<'a> {
+    stimulus: Stimulus,
+    probe: Probe<'a>,
+    corner: &'a str,
+    sources: &'a [(String, String)],
+}
+
 /// Control block of one session: each point's sources altered in turn, run and written out.
-/// Every point must start from the deck's own initial conditions.
-fn session_control(group: &[(Stimulus, Probe)]) -> Result<String> {
-    let Some((first, _)) = group.first() else { bail!("an ngspice session with no points") };
+/// The deck is the first point's, and the shift sources are altered wherever the corner
+/// changes. Every point must start from the deck's own initial conditions.
+fn session_control(runs: &[Run]) -> Result<String> {
+    let Some(first) = runs.first() else { bail!("an ngspice session with no points") };
     let mut control = String::from(".control\n");
-    for (k, (stimulus, probe)) in group.iter().enumerate() {
-        if stimulus.initial != first.initial {
-            bail!("point {k} of a session starts from {:?}, the deck holds {:?}, and ngspice cannot alter a .ic", stimulus.initial, first.initial);
+    let mut corner = first.corner;
+    for (k, run) in runs.iter().enumerate() {
+        let stimulus = &run.stimulus;
+        if stimulus.initial != first.stimulus.initial {
+            bail!("point {k} of a session starts from {:?}, the deck holds {:?}, and ngspice cannot alter a .ic", stimulus.initial, first.stimulus.initial);
+        }
+        if run.corner != corner {
+            if run.sources.is_empty() {
+                bail!("point {k} of a session moves it from {corner} to {}, and there is no shift source to alter", run.corner);
+            }
+            // ngspice names a source of the bench's xdut instance v.xdut.NAME
+            for (source, volts) in run.sources {
+                writeln!(control, "alter @v.xdut.{}[dc] = {volts}", source.to_lowercase()).unwrap();
+            }
+            corner = run.corner;
         }
         if k > 0 {
             for (pin, drive) in &stimulus.drives {
@@ -346,7 +377,7 @@ fn session_control(group: &[(Stimulus, Probe)]) -> Result<String> {
             writeln!(control, "alter cload = {:.9e}", stimulus.load).unwrap();
         }
         writeln!(control, "tran {:.9e} {:.9e} 0 {:.9e}", stimulus.step(), stimulus.stop, stimulus.tmax).unwrap();
-        writeln!(control, "wrdata point{k}.txt v({}) v({})", probe.input.to_lowercase(), probe.output.to_lowercase()).unwrap();
+        writeln!(control, "wrdata point{k}.txt v({}) v({})", run.probe.input.to_lowercase(), run.probe.output.to_lowercase()).unwrap();
         writeln!(control, "destroy all").unwrap();
     }
     control.push_str(".endc");
@@ -354,18 +385,17 @@ fn session_control(group: &[(Stimulus, Probe)]) -> Result<String> {
 }
 
 /// Runs every point of one group in a single ngspice session and measures each.
-fn ngspice_group(context: &Gate, bench: &Bench, group: &[(Stimulus, Probe, &Point)], folder: &Path) -> Result<Vec<EdgeResult>> {
+fn ngspice_group(context: &Gate, bench: &Bench, runs: &[Run], points: &[&Point], folder: &Path) -> Result<Vec<EdgeResult>> {
     std::fs::create_dir_all(folder)?;
-    let runs: Vec<(Stimulus, Probe)> = group.iter().map(|(stimulus, probe, _)| (stimulus.clone(), *probe)).collect();
-    let control = session_control(&runs)?;
+    let control = session_control(runs)?;
 
-    let deck = bench.deck(&group[0].0, &control)?;
+    let deck = bench.deck(&runs[0].stimulus, &control)?;
     let path = folder.join("unseen.sp");
     std::fs::write(&path, deck)?;
     ngspice::run(&path, folder, context.kit)?;
 
     let mut results = Vec::new();
-    for (k, (_, probe, point)) in group.iter().enumerate() {
+    for (k, (run, point)) in runs.iter().zip(points).enumerate() {
         let columns = ngspice::read_wrdata(&folder.join(format!("point{k}.txt")))?;
         if columns.len() != 3 {
             bail!("{}: point{k}.txt holds {} columns, expected time and two voltages", folder.display(), columns.len());
@@ -374,7 +404,7 @@ fn ngspice_group(context: &Gate, bench: &Bench, group: &[(Stimulus, Probe, &Poin
             &columns[0],
             &columns[1],
             &columns[2],
-            probe.input_rising,
+            run.probe.input_rising,
             point.output_rising,
             &context.thresholds,
         )
@@ -384,92 +414,186 @@ fn ngspice_group(context: &Gate, bench: &Bench, group: &[(Stimulus, Probe, &Poin
     Ok(results)
 }
 
+/// Runs the points of one group in its ngspice session, each under its index in `prepared`.
+fn ngspice_session(context: &Gate, prepared: &[Prepared], group: &Group) -> Result<Vec<(usize, EdgeResult)>> {
+    let mut runs = Vec::new();
+    let mut measured = Vec::new();
+    for (&k, stimulus) in group.members.iter().zip(&group.stimuli) {
+        let (bench, job, point) = &prepared[k];
+        let sources = &group.sources[bench.corner.as_str()];
+        runs.push(Run { stimulus: stimulus.clone(), probe: job.probe(point.output_rising), corner: &bench.corner, sources });
+        measured.push(*point);
+    }
+    let (cell, shifted, output, edge) = &group.key;
+    let place = match edge {
+        None => format!("{cell} {shifted}"),
+        Some(edge) => format!("{cell} {shifted}, {output} {edge}"),
+    };
+    eprintln!("nuvtro: unseen {place}: {} points at {} corners in ngspice", runs.len(), group.sources.len());
+    let folder = context.workdir.join(session_folder(&group.key));
+    let results = ngspice_group(context, &prepared[group.members[0]].0, &runs, &measured, &folder)?;
+    Ok(group.members.iter().copied().zip(results).collect())
+}
+
+/// Indices of `costs` from the greatest down, equal costs in list order.
+fn longest_first(costs: &[f64]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..costs.len()).collect();
+    order.sort_by(|&a, &b| costs[b].total_cmp(&costs[a]).then(a.cmp(&b)));
+    order
+}
+
+/// Runs `work` on every job on `workers` threads and gives the results in list order. A thread
+/// that is done takes the next job in the list, so a list sorted longest first ends with every
+/// thread on a short job.
+fn in_turn<T: Sync, R: Send>(jobs: &[T], workers: usize, work: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let next = AtomicUsize::new(0);
+    let done: Mutex<Vec<Option<R>>> = Mutex::new(jobs.iter().map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..workers.clamp(1, jobs.len().max(1)) {
+            scope.spawn(|| {
+                loop {
+                    let k = next.fetch_add(1, Ordering::Relaxed);
+                    let Some(job) = jobs.get(k) else { break };
+                    let result = work(job);
+                    done.lock().unwrap()[k] = Some(result);
+                }
+            });
+        }
+    });
+    done.into_inner().unwrap().into_iter().map(|r| r.expect("every job ran")).collect()
+}
+
+/// Wall time of the gate's runs, and the time that the workers spent in ngspice sessions and
+/// in solver points.
 pub struct Timing {
+    pub wall_seconds: f64,
     pub ngspice_seconds: f64,
     pub solver_seconds: f64,
     pub transients: usize,
+    pub sessions: usize,
+}
+
+/// A point with its bench and what launches its edge.
+type Prepared<'a> = (Bench, Job<'a>, &'a Point);
+
+enum Work<'a> {
+    Session(&'a Group<'a>),
+    Point(usize),
+}
+
+enum Done {
+    Session(Result<Vec<(usize, EdgeResult)>>),
+    Point(usize, Result<EdgeResult>),
+}
+
+/// The points of one ngspice session in the order they run, the first one's corner being the
+/// deck's, and the shift sources of each corner.
+struct Group<'a> {
+    key: (String, &'static str, String, Option<&'static str>),
+    members: Vec<usize>,
+    sources: BTreeMap<&'a str, Vec<(String, String)>>,
+    stimuli: Vec<Stimulus>,
+    cost: f64, // transistors times TMAX steps, to order the sessions
 }
 
 pub fn run(context: &Gate, points: &[Point]) -> Result<(Vec<Outcome>, Timing)> {
     // benches and stimuli
-    let mut prepared = Vec::new();
-    for (index, point) in points.iter().enumerate() {
+    let mut prepared: Vec<Prepared> = Vec::new();
+    for point in points {
         let job = job(context.arcs, context.registers, point)?;
         let corner = corner(point)?;
         let netlist = (context.netlist)(&point.cell, &corner)?;
         let bench = Bench::new(&point.cell, &corner, &netlist, &context.kit.models_lib()?, &context.options)?;
-        prepared.push((index, bench, job, point));
+        prepared.push((bench, job, point));
     }
     let setup = |bench: &Bench| Setup { bench: bench.clone(), models: context.models, thresholds: context.thresholds, driver: context.driver };
 
-    // solver
-    let started = Instant::now();
-    let solver: Vec<Result<EdgeResult>> = prepared
-        .par_iter()
-        .map(|(_, bench, job, point)| {
-            let setup = setup(bench);
-            match job {
-                Job::Input(arc) => setup.edge(arc, point.output_rising, point.slew, point.load),
-                Job::Clock(pins) => {
-                    let register = Register { setup: &setup, pins: (*pins).clone() };
-                    register.clock_edge(point.output_rising, point.slew, point.load)
-                }
+    // ngspice sessions, each on the deck of its first corner
+    let stimulus = |bench: &Bench, job: &Job, point: &Point| -> Result<Stimulus> {
+        let setup = setup(bench);
+        match job {
+            Job::Input(arc) => setup.edge_stimulus(arc, point.output_rising, point.slew, point.load),
+            Job::Clock(pins) => {
+                let register = Register { setup: &setup, pins: (*pins).clone() };
+                register.clock_stimulus(point.output_rising, point.slew, point.load)
             }
-        })
-        .collect();
-    let solver_seconds = started.elapsed().as_secs_f64();
-
-    // ngspice, one session a group
+        }
+    };
     let mut groups: BTreeMap<_, Vec<usize>> = BTreeMap::new();
-    for (k, (_, bench, job, point)) in prepared.iter().enumerate() {
-        groups.entry(session(point, &bench.corner, job)).or_default().push(k);
+    for (k, (_, job, point)) in prepared.iter().enumerate() {
+        groups.entry(session(point, job)).or_default().push(k);
     }
+    let mut sessions = Vec::new();
+    for (key, mut members) in groups {
+        members.sort_by(|&a, &b| prepared[a].0.corner.cmp(&prepared[b].0.corner).then(a.cmp(&b)));
+        let deck = &prepared[members[0]].0.netlist;
+        let deck_text = std::fs::read_to_string(deck).context(deck.display())?;
+        let mut sources: BTreeMap<&str, Vec<(String, String)>> = BTreeMap::new();
+        let mut stimuli = Vec::new();
+        for &k in &members {
+            let (bench, job, point) = &prepared[k];
+            if !sources.contains_key(bench.corner.as_str()) {
+                let text = std::fs::read_to_string(&bench.netlist).context(bench.netlist.display())?;
+                let found = netlist::shift_sources(&deck_text, &text)
+                    .context(format!("a session on {} cannot be altered to {}", deck.display(), bench.netlist.display()))?;
+                sources.insert(&bench.corner, found);
+            }
+            stimuli.push(stimulus(bench, job, point)?);
+        }
+        let (_, transistors) = netlist::transistors(&deck_text).context(deck.display())?;
+        let steps: f64 = stimuli.iter().map(|s| s.stop / s.tmax).sum();
+        sessions.push(Group { key, members, sources, stimuli, cost: transistors.len() as f64 * steps });
+    }
+    let costs: Vec<f64> = sessions.iter().map(|s| s.cost).collect();
+    let ordered: Vec<&Group> = longest_first(&costs).into_iter().map(|k| &sessions[k]).collect();
+
+    // The solver's points queue behind the sessions, so that they fill the workers that the
+    // last sessions leave idle.
+    let queue: Vec<Work> = ordered.into_iter().map(Work::Session).chain((0..prepared.len()).map(Work::Point)).collect();
     let started = Instant::now();
-    let group_list: Vec<_> = groups.into_iter().collect();
-    let reference: Vec<Result<Vec<(usize, EdgeResult)>>> = group_list
-        .par_iter()
-        .map(|(key, members)| {
-            let mut items = Vec::new();
-            for &k in members {
-                let (_, bench, job, point) = &prepared[k];
+    let done = in_turn(&queue, rayon::current_num_threads(), |work| {
+        let begun = Instant::now();
+        let result = match work {
+            Work::Session(group) => Done::Session(ngspice_session(context, &prepared, group)),
+            Work::Point(k) => {
+                let (bench, job, point) = &prepared[*k];
                 let setup = setup(bench);
-                let stimulus = match job {
-                    Job::Input(arc) => setup.edge_stimulus(arc, point.output_rising, point.slew, point.load)?,
+                Done::Point(*k, match job {
+                    Job::Input(arc) => setup.edge(arc, point.output_rising, point.slew, point.load),
                     Job::Clock(pins) => {
                         let register = Register { setup: &setup, pins: (*pins).clone() };
-                        register.clock_stimulus(point.output_rising, point.slew, point.load)?
+                        register.clock_edge(point.output_rising, point.slew, point.load)
                     }
-                };
-                items.push((stimulus, job.probe(point.output_rising), *point));
+                })
             }
-            let (cell, corner) = (&key.0, &key.1);
-            let folder = context.workdir.join(session_folder(key));
-            let bench = &prepared[members[0]].1;
-            match key.3 {
-                None => eprintln!("nuvtro: unseen {cell} at {corner}: {} points in ngspice", items.len()),
-                Some(edge) => eprintln!("nuvtro: unseen {cell} at {corner}, {} {edge}: {} points in ngspice", key.2, items.len()),
-            }
-            let results = ngspice_group(context, bench, &items, &folder)?;
-            Ok(members.iter().copied().zip(results).collect())
-        })
-        .collect();
-    let ngspice_seconds = started.elapsed().as_secs_f64();
+        };
+        (result, begun.elapsed().as_secs_f64())
+    });
+    let mut timing = Timing { wall_seconds: started.elapsed().as_secs_f64(), ngspice_seconds: 0.0, solver_seconds: 0.0, transients: points.len(), sessions: sessions.len() };
 
-    let mut by_index: BTreeMap<usize, EdgeResult> = BTreeMap::new();
-    for group in reference {
-        for (k, r) in group? {
-            by_index.insert(k, r);
+    let mut solver = BTreeMap::new();
+    let mut reference = BTreeMap::new();
+    for (result, seconds) in done {
+        match result {
+            Done::Session(group) => {
+                timing.ngspice_seconds += seconds;
+                reference.extend(group?);
+            }
+            Done::Point(k, result) => {
+                timing.solver_seconds += seconds;
+                solver.insert(k, result);
+            }
         }
     }
 
     let mut outcomes = Vec::new();
-    for (k, result) in solver.into_iter().enumerate() {
-        let point = prepared[k].3.clone();
+    for (k, (_, _, point)) in prepared.iter().enumerate() {
+        let Some(result) = solver.remove(&k) else { bail!("the solver left out {}", point.csv()) };
         let solver = result.context(format!("solver {}", point.csv()))?;
-        let ngspice = by_index[&k];
-        outcomes.push(Outcome { point, solver, ngspice });
+        let Some(&ngspice) = reference.get(&k) else { bail!("ngspice left out {}", point.csv()) };
+        outcomes.push(Outcome { point: (*point).clone(), solver, ngspice });
     }
-    Ok((outcomes, Timing { ngspice_seconds, solver_seconds, transients: points.len() }))
+    Ok((outcomes, timing))
 }
 
 // REPORT
@@ -676,25 +800,41 @@ mod tests {
     }
 
     #[test]
-    fn register_sessions_hold_one_q_edge() {
+    fn sessions_hold_one_shift_type_and_one_q_edge() {
         let (arcs, registers) = register_gate();
-        let key = |p: &Point, corner: &str| session(p, corner, &job(&arcs, &registers, p).unwrap());
+        let key = |p: &Point| session(p, &job(&arcs, &registers, p).unwrap());
         let rise = point("ff", "CLK", "Q", "rise", 0.0);
         let fall = point("ff", "CLK", "Q", "fall", 0.0);
-        assert_ne!(key(&rise, "tt"), key(&fall, "tt"));
-        assert_eq!(key(&rise, "tt"), key(&point("ff", "CLK", "Q", "rise", 0.0), "tt"));
-        assert_eq!(session_folder(&key(&rise, "tt")), "ff.tt.Q.rise");
-        assert_eq!(session_folder(&key(&fall, "tt_vtn_p20")), "ff.tt_vtn_p20.Q.fall");
-        // both edges of a combinational arc share a session, as before
-        let inv_rise = point("inv", "A", "Y", "rise", 0.0);
-        assert_eq!(key(&inv_rise, "tt"), key(&point("inv", "A", "Y", "fall", 0.0), "tt"));
-        assert_eq!(session_folder(&key(&inv_rise, "tt")), "inv.tt.Y");
+        assert_ne!(key(&rise), key(&fall));
+        assert_eq!(key(&rise), key(&point("ff", "CLK", "Q", "rise", 0.0)));
+        assert_eq!(key(&fall), key(&point("ff", "CLK", "Q", "fall", 0.0)));
+        assert_eq!(session_folder(&key(&rise)), "ff.tt.Q.rise");
+        assert_eq!(session_folder(&key(&point("ff", "CLK", "Q", "fall", 20.0))), "ff.vtn.Q.fall");
+        assert_ne!(key(&point("ff", "CLK", "Q", "rise", 20.0)), key(&point("ff", "CLK", "Q", "fall", -60.0)));
+
+        // both edges of a combinational arc and every corner of one shift type share a session
+        let inv = |edge: &str, dvtn_mv: f64, dvtp_mv: f64| Point { dvtp_mv, ..point("inv", "A", "Y", edge, dvtn_mv) };
+        assert_eq!(key(&inv("rise", 0.0, 0.0)), key(&inv("fall", 0.0, 0.0)));
+        assert_eq!(session_folder(&key(&inv("rise", 0.0, 0.0))), "inv.tt.Y");
+        assert_eq!(key(&inv("rise", -60.0, 0.0)), key(&inv("fall", 20.0, 0.0)));
+        assert_eq!(key(&inv("rise", 0.0, 60.0)), key(&inv("fall", 0.0, -20.0)));
+        assert_eq!(session_folder(&key(&inv("rise", 0.0, 60.0))), "inv.vtp.Y");
+        assert_eq!(session_folder(&key(&inv("rise", 20.0, -60.0))), "inv.vtn_vtp.Y");
+        let keys = [inv("rise", 0.0, 0.0), inv("rise", 20.0, 0.0), inv("rise", 0.0, 20.0), inv("rise", 20.0, 20.0)].map(|p| key(&p));
+        for (a, first) in keys.iter().enumerate() {
+            assert!(keys[a + 1..].iter().all(|second| second != first), "{keys:?}");
+        }
 
         // CLK always rises, the inverter's input turns over with its output
+        let inv_rise = point("inv", "A", "Y", "rise", 0.0);
         for edge in [true, false] {
             assert!(job(&arcs, &registers, &rise).unwrap().probe(edge).input_rising);
             assert_eq!(job(&arcs, &registers, &inv_rise).unwrap().probe(edge).input_rising, !edge);
         }
+    }
+
+    fn run<'a>(stimulus: Stimulus, probe: Probe<'a>, corner: &'a str, sources: &'a [(String, String)]) -> Run<'a> {
+        Run { stimulus, probe, corner, sources }
     }
 
     #[test]
@@ -708,15 +848,69 @@ mod tests {
             initial: vec![("store".to_string(), store)],
         };
         let probe = Probe { input: "CLK", output: "Q", input_rising: true };
-        let control = session_control(&[(stimulus(1.8, 1e-15), probe), (stimulus(1.8, 2e-15), probe)]).unwrap();
+        let runs = [run(stimulus(1.8, 1e-15), probe, "tt", &[]), run(stimulus(1.8, 2e-15), probe, "tt", &[])];
+        let control = session_control(&runs).unwrap();
         assert!(control.contains("alter @vclk[pwl]") && control.contains("alter @vd[pwl]"), "{control}");
         assert!(control.contains("alter cload = 2.000000000e-15"), "{control}");
         assert!(control.contains("wrdata point1.txt v(clk) v(q)"), "{control}");
+        assert!(!control.contains("[dc]"), "{control}");
         for pair in [[1.8, 0.0], [0.0, 1.8]] {
-            let e = session_control(&[(stimulus(pair[0], 1e-15), probe), (stimulus(pair[1], 1e-15), probe)]).unwrap_err();
+            let runs = [run(stimulus(pair[0], 1e-15), probe, "tt", &[]), run(stimulus(pair[1], 1e-15), probe, "tt", &[])];
+            let e = session_control(&runs).unwrap_err();
             assert!(e.0.contains("cannot alter a .ic"), "{e}");
         }
         assert!(session_control(&[]).is_err());
+    }
+
+    #[test]
+    fn shift_sources_are_altered_where_the_corner_changes() {
+        let stimulus = |load: f64| Stimulus {
+            drives: vec![("A".to_string(), bench::Drive::Level(true))],
+            output: "Y".to_string(),
+            load,
+            stop: 1e-9,
+            tmax: 10e-12,
+            initial: Vec::new(),
+        };
+        let probe = Probe { input: "A", output: "Y", input_rising: true };
+        let sources = |volts: &str| vec![("Vvt_X0".to_string(), volts.to_string()), ("Vvt_X1".to_string(), volts.to_string())];
+        let (m20, p60) = (sources("-0.02"), sources("0.06"));
+        let runs = [
+            run(stimulus(1e-15), probe, "tt_vtn_m20", &m20),
+            run(stimulus(2e-15), probe, "tt_vtn_p60", &p60),
+            run(stimulus(3e-15), probe, "tt_vtn_p60", &p60),
+            run(stimulus(4e-15), probe, "tt_vtn_m20", &m20),
+        ];
+        let control = session_control(&runs).unwrap();
+        let steps: Vec<&str> = control.lines().filter(|l| l.starts_with("alter @v.") || l.starts_with("tran")).map(|l| if l.starts_with("tran") { "tran" } else { l.split(" =").next().unwrap() }).collect();
+        let alter = |source: &str| format!("alter @v.xdut.{source}[dc]");
+        assert_eq!(steps, ["tran", &alter("vvt_x0"), &alter("vvt_x1"), "tran", "tran", &alter("vvt_x0"), &alter("vvt_x1"), "tran"], "{control}");
+        assert!(control.contains("alter @v.xdut.vvt_x1[dc] = 0.06\n") && control.contains("alter @v.xdut.vvt_x1[dc] = -0.02\n"), "{control}");
+
+        let moved = [run(stimulus(1e-15), probe, "tt_vtn_m20", &m20), run(stimulus(2e-15), probe, "tt", &[])];
+        let e = session_control(&moved).unwrap_err();
+        assert!(e.0.contains("from tt_vtn_m20 to tt, and there is no shift source"), "{e}");
+    }
+
+    #[test]
+    fn sessions_run_longest_first() {
+        assert_eq!(longest_first(&[3.0, 1.0, 2.0]), [0, 2, 1]);
+        assert_eq!(longest_first(&[1.0, 3.0]), [1, 0]);
+        assert_eq!(longest_first(&[3.0, 1.0]), [0, 1]);
+        assert_eq!(longest_first(&[2.0, 2.0]), [0, 1]);
+        assert!(longest_first(&[]).is_empty());
+    }
+
+    #[test]
+    fn jobs_in_turn_give_results_in_list_order() {
+        let jobs = [3, 1, 2, 5];
+        for workers in [1, 2, 8] {
+            assert_eq!(in_turn(&jobs, workers, |j| j * 10), [30, 10, 20, 50]);
+        }
+        let taken = Mutex::new(Vec::new());
+        in_turn(&jobs, 1, |j| taken.lock().unwrap().push(*j));
+        assert_eq!(taken.into_inner().unwrap(), jobs);
+        assert!(in_turn(&[] as &[i32], 2, |j| *j).is_empty());
     }
 
     #[test]
