@@ -97,7 +97,7 @@ rise_capacitance and fall_capacitance of CLK and D are the charge of one pulse o
 
 ## Verification
 
-- `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (792 points over the eleven arcs of the seven combinational cells and CLK to Q of dfxtp_1, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates. A CLK to Q point starts with Q at the other level, set by a `.ic` on the node that drives Q, holds D at the new level and is timed from the rising CLK. ngspice alters the sources between the points of a session but cannot alter a `.ic`, so the register's points get one session per corner and Q edge.
+- `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (792 points over the eleven arcs of the seven combinational cells and CLK to Q of dfxtp_1, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates. A CLK to Q point starts with Q at the other level, set by a `.ic` on the node that drives Q, holds D at the new level and is timed from the rising CLK. ngspice runs one session for each cell, output and shifted device type (tt, the NFET shifts, the PFET shifts), 27 in all. Loading the kit's models takes about 10 s a session, so the number of sessions sets the step's time more than the transients do. A session loads the deck of its first corner, and between points it alters the input sources, the load and, where the corner changes, the DC value of every shift source (`alter @v.xdut.vvt_x0[dc]`). The corners of one shifted type have netlists that differ in those values alone, and the gate compares the netlists line by line and fails on any other difference. A point altered to its corner gives the figures of that corner's own deck. In a run of all 792 points, every delay and transition in the report was the same to 0.1 fs as with one session a corner, and 765 of the 792 waveforms were the same bit for bit. The other 27 are the first points after a change of corner, and they moved by at most 1.1 µV, and their time points by at most 0.5 fs. An alter alone does this: altering the shift sources of a deck to the values it already holds moved a dfxtp_1 waveform by 5 nV. `tests/unseen_sessions.rs` runs one point both ways. ngspice cannot alter a `.ic`, so the register's points also get one session per Q edge. The sessions run longest first on as many workers as the thread pool has, one ngspice process each, and the solver's points queue behind them to fill the workers that the last sessions leave idle. `make unseen` gives ngspice a larger glibc allocator cache (`GLIBC_TUNABLES`), which cuts a model load from about 10 s to 8 s and left all 792 waveforms the same bit for bit.
 - `nuvtro constraints` (`make constraints`) compares the written setup, hold and pulse widths of dfxtp_1 at tt_vtp_p80 with the same searches run in ngspice. Each table is taken at its middle grid point (index n/2 of each index, 0.5 ns here): setup_rising and hold_rising for a rising and a falling D, and min_pulse_width high and low. Each ngspice search starts from the written value and uses the characterisation's deck, pass rule, steps and counts. Its CLK→Q with ample margin comes from ngspice's own runs at the same CLK transition and at the least Q load of the axes, which must equal the least load of the written CLK→Q tables. Each search runs in one ngspice session in pipe mode, which loads the deck that the solver reads for the first probe and then alters its sources, runs `tran` and writes time, CLK and Q for every probe. Loading the kit's models takes about 11 s and a probe a fraction of a second, so one batch process a probe took 402 s in CI (run of commit 6dff60b) where the sessions take about a minute. ngspice cannot alter a `.ic`, and the probes of one search all start from the same stored level. A pulse width is the larger of its two levels, as in the library. The written value must be within 5 % or 2 ps of ngspice's, the specification's bound. The comparison is made on a grid point, where no interpolation enters. A comparison outside the bound fails the check unless `signoff/pending` lists it as `misses:NAME`, with NAME such as `constraint_setup_rise_tt_vtp_p80` (the `misses:*` row names no comparison). A missing library, cell, table or index, a library written on other axes, a garbled pending list, a failed ngspice run or one that stops short, and a search that never brackets all fail. The table goes to `build/constraints/report.csv`.
 - `signoff run signoff/nuvtro.toml` reads the library with OpenSTA and Yosys, checks the logic, simulates arcs again on and between grid points, and takes the median error against the kit's tt tables.
 - `nuvtro physics` (`make physics`) reads the nine libraries and forms each derate as a shifted cell_rise or cell_fall entry over the same entry at tt. An arc is single-stage when its input drives a gate in the channel-connected region of its output, which holds for the two inverters, both inputs of nand2_1 and SLEEP of isobufsrc_2. On those arcs, at the fastest slew and the middle load, the edge pulled by the shifted type (fall for the NFET, rise for the PFET) must have a derate above 1 and above the other edge's at a positive shift, and below 1 and below the other edge's at a negative one. On every arc, at the middle slew and load, the mean of the rise and fall derates must be above 1 at a positive shift and below 1 at a negative one, and rise strictly from −80 through −40, tt and +40 to +80 mV for each type. The middle of an axis of n points is index n/2. A missing library or cell, axes that differ between corners, and a tt entry that is not positive fail the check. It writes `build/physics/derates.csv` and fails CI on any broken rule. `reported_derate_matches_ngspice` in `tests/derate.rs` compares the reported rise and fall derates of clkinvkapwr_1 at tt_vtn_p80 with the ratio of two ngspice runs at the same point.
