@@ -15,6 +15,11 @@ BUILD := build
 NUVTRO := target/release/nuvtro
 
 export OMP_NUM_THREADS := 1
+
+# The characterisation runs a job a core, each with two threads, so that a job in a serial part
+# leaves its core to another's thread and at most twice as many threads as cores run. nproc
+# counts the cores this make may use, and takes OMP_NUM_THREADS as a limit, so that is unset.
+JOBS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export CARGO_HOME ?= $(CURDIR)/.cargo-home
 
 # Results depend on one stamp holding the hash of the sources and the fingerprint of the
@@ -160,7 +165,7 @@ endef
 test:
 	$(call timed,build,$(MAKE) --no-print-directory $(NUVTRO))
 	$(call timed,device tables,$(MAKE) --no-print-directory $(BUILD)/devices/tables.done)
-	$(call timed,characterisation,$(MAKE) --no-print-directory all)
+	$(call timed,characterisation,RAYON_NUM_THREADS=2 $(MAKE) --no-print-directory -j$(JOBS) all)
 	$(call timed,unit and integration tests,cargo test --release --locked)
 	$(call timed,unseen points,$(MAKE) --no-print-directory unseen)
 	$(call timed,constraint comparisons,$(MAKE) --no-print-directory constraints)
