@@ -125,8 +125,8 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - E6
      - ngspice cost is set by sessions (8.8 CPU-seconds to load the models) more than by transients, so grouping the unseen points by cell, corner and output grows with the cells.
      - low
-     - Not taken up. The unseen list did not grow with the shift corners, because its 726 points already span nine shifts. The gate took 281 s on 2 cores, 266 s of it in ngspice, in the run of cb75fd5. One session a cell with the shift sources altered remains the way to grow.
-     - Unseen-point timing line in CI.
+     - One session a cell, output and shifted type (27 for the 792 points, 81 before), whose shift sources are altered between corners once ``netlist::shift_sources`` finds that the two netlists differ in nothing else. Taken up with the speed repair, row J5.
+     - Unseen-point timing line in CI, ``tests/unseen_sessions.rs``.
    * - F1
      - lpflow_isobufsrc_2 pulls X up through two PFETs in series (SLEEP, then the inverted A). The pull-up trace looked only at PFETs that touch the output, so the cell stopped with "no PFET connects X to a supply".
      - medium
