@@ -7,6 +7,10 @@ pub const PLAN_THRESHOLD: f64 = 0.1;
 /// column. ngspice's Sparse takes the same ratio (pivrel).
 pub const REUSE_THRESHOLD: f64 = 1e-3;
 
+/// Largest entry a reused plan may leave in its factor, over the matrix's largest. Pivots that
+/// each pass REUSE_THRESHOLD can still compound into a factor that has lost every digit.
+pub const REUSE_GROWTH: f64 = 1e6;
+
 /// LU factorisation of a matrix of fixed pattern whose pivot order and fill are found once, by
 /// Markowitz's rule with threshold pivoting, and then reused while every pivot stays sound. The
 /// elimination is then a fixed list of multiply-adds on the slots of the factor.
@@ -62,7 +66,7 @@ impl PlannedLu {
     /// Solves A x = rhs in place. A plan whose pivot has gone bad is dropped and the matrix is
     /// planned afresh from its own values.
     pub fn solve(&mut self, values: &[f64], rhs: &mut [f64]) -> Outcome {
-        if self.plan.is_some() && self.factor(values) {
+        if self.plan.is_some() && self.factor(values, true) {
             self.substitute(rhs);
             return Outcome::Solved;
         }
@@ -77,7 +81,7 @@ impl PlannedLu {
                 return Outcome::Singular;
             }
         }
-        if !self.factor(values) {
+        if !self.factor(values, false) {
             self.plan = None;
             return Outcome::Singular;
         }
@@ -85,13 +89,16 @@ impl PlannedLu {
         Outcome::Solved
     }
 
-    /// Numeric factorisation under the plan, false where a pivot fails its check.
-    fn factor(&mut self, values: &[f64]) -> bool {
+    /// Numeric factorisation under the plan, false where a pivot fails its check or, for a
+    /// reused plan, where the factor has grown past REUSE_GROWTH.
+    fn factor(&mut self, values: &[f64], reused: bool) -> bool {
         let plan = self.plan.as_ref().unwrap();
         let lu = &mut self.lu;
         lu.fill(0.0);
+        let mut largest_entry = 0.0f64;
         for (&slot, &v) in plan.scatter.iter().zip(values) {
             lu[slot] = v;
+            largest_entry = largest_entry.max(v.abs());
         }
         for k in 0..self.n {
             let pivot = lu[plan.pivot[k]];
@@ -116,7 +123,7 @@ impl PlannedLu {
                 }
             }
         }
-        true
+        !reused || lu.iter().all(|v| v.abs() <= REUSE_GROWTH * largest_entry)
     }
 
     fn substitute(&mut self, rhs: &mut [f64]) {
@@ -392,6 +399,39 @@ mod tests {
             let got = solved(&mut lu, &values, &product(&rows, &x));
             assert!(close(&got, &x), "{small:e}: {got:?}");
             assert_eq!(lu.plans, replanned, "{small:e}");
+        }
+    }
+
+    #[test]
+    fn reused_plan_whose_factor_grows_is_planned_afresh() {
+        // Pivots p on the diagonal, 1 below each and 1 down the last column. With p just over
+        // REUSE_THRESHOLD every pivot passes its check, and the last column grows as (1/p)^k.
+        for n in [6, 8] {
+            let build = |p: f64| {
+                let mut dense = vec![vec![0.0; n]; n];
+                for k in 0..n {
+                    dense[k][k] = p;
+                    dense[k][n - 1] = 1.0;
+                    if k + 1 < n {
+                        dense[k + 1][k] = 1.0;
+                    }
+                }
+                dense
+            };
+            let planned = build(2.0);
+            let rows: Vec<&[f64]> = planned.iter().map(|r| &r[..]).collect();
+            let (pattern, values) = sparse(&rows);
+            let mut lu = PlannedLu::new(n, &pattern);
+            let x: Vec<f64> = (0..n).map(|k| 1.0 + k as f64).collect();
+            assert!(close(&solved(&mut lu, &values, &product(&rows, &x)), &x));
+            assert_eq!(lu.plans, 1);
+
+            let steep = build(1.001e-3);
+            let rows: Vec<&[f64]> = steep.iter().map(|r| &r[..]).collect();
+            let (_, values) = sparse(&rows);
+            let got = solved(&mut lu, &values, &product(&rows, &x));
+            assert!(got.iter().zip(&x).all(|(a, b)| (a - b).abs() <= 1e-9 * b.abs()), "n = {n}: {got:?}");
+            assert_eq!(lu.plans, 2, "n = {n}");
         }
     }
 

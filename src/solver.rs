@@ -16,13 +16,12 @@ pub struct Limits {
     pub halvings: usize,          // rejected steps in a row
     pub steps: usize,             // accepted steps a run
     pub dc_iterations: usize,     // a DC Newton solve
+    pub dc_stages: usize,         // gmin and source steps of a DC point after its direct solve
 }
 
 impl Default for Limits {
     fn default() -> Self {
-        // A ring of 50 two-stage cells is 100 gates deep. Moving each node at most 0.2 V an
-        // iteration, one gmin stage of isobufsrc_2 at n = 25 needed more than 200 iterations.
-        Limits { newton_iterations: 100, halvings: 20, steps: 500_000, dc_iterations: 1000 }
+        Limits { newton_iterations: 100, halvings: 20, steps: 500_000, dc_iterations: 300, dc_stages: 100 }
     }
 }
 
@@ -231,6 +230,12 @@ fn check_options(options: &Options) -> Result<()> {
     }
     if options.source_steps == 0 {
         bail!("solver option source_steps must be at least 1");
+    }
+    // Beyond vntol a carried transistor would let Newton settle on a model it never evaluated.
+    if let Some(limit) = options.bypass {
+        if !(limit > 0.0 && limit <= options.vntol) {
+            bail!("solver option bypass must be positive and at most vntol ({:e} V), not {limit:e} V", options.vntol);
+        }
     }
     Ok(())
 }
@@ -937,37 +942,77 @@ impl System {
         let mut story = format!("direct Newton failed ({})", failure.describe("dc_iterations"));
 
         // GMIN STEPPING
+        // gmin falls by a factor that is squared after a stage that converges, up to ten, and
+        // square-rooted after one that does not, which is taken again from the last point that
+        // converged. With the node update limited on its own, a fixed tenfold fall left some
+        // aged rings with EN low cycling between two iterates.
+        let mut stages = 0;
+        let floor = self.options.gmin_start * 10f64.powi(-(self.options.gmin_steps as i32));
         x.fill(0.0);
-        let mut gmin_failed = None;
-        for stage in 0..=self.options.gmin_steps {
-            let gmin = if stage == self.options.gmin_steps {
-                0.0
-            } else {
-                self.options.gmin_start * 10f64.powi(-(stage as i32))
-            };
-            if let Err(f) = self.newton(&mut x, Mode::Dc { gmin, source_scale: 1.0 }, limit) {
-                gmin_failed =
-                    Some(format!("gmin stepping failed at {gmin:e} S ({})", f.describe("dc_iterations")));
-                break;
+        let mut good = x.clone();
+        let mut good_gmin = None; // gmin of the last stage that converged
+        let mut gmin = self.options.gmin_start;
+        let mut factor = 10.0f64;
+        let gmin_failed = loop {
+            if stages == self.options.limits.dc_stages {
+                break format!("gmin stepping stopped at {gmin:e} S after {stages} stages, the limit dc_stages = {stages}");
             }
-        }
-        match gmin_failed {
-            None => return self.accept_dc(x),
-            Some(s) => story = format!("{story}, {s}"),
-        }
+            stages += 1;
+            let last = match (self.newton(&mut x, Mode::Dc { gmin, source_scale: 1.0 }, limit), good_gmin) {
+                (Ok(_), _) if gmin == 0.0 => return self.accept_dc(x),
+                (Ok(_), _) => {
+                    good.copy_from_slice(&x);
+                    factor = (factor * factor).min(10.0);
+                    gmin
+                }
+                (Err(f), None) => break format!("gmin stepping failed at {gmin:e} S ({})", f.describe("dc_iterations")),
+                (Err(f), Some(last)) => {
+                    x.copy_from_slice(&good);
+                    factor = factor.sqrt();
+                    if factor < 1.01 {
+                        break format!("gmin stepping stalled at {gmin:e} S ({})", f.describe("dc_iterations"));
+                    }
+                    last
+                }
+            };
+            good_gmin = Some(last);
+            gmin = if last / factor < floor { 0.0 } else { last / factor };
+        };
+        story = format!("{story}, {gmin_failed}");
 
         // SOURCE STEPPING
+        // Steps start at 1/source_steps of the sources, grow by half after a step that
+        // converges and halve after one that does not.
         x.fill(0.0);
-        let steps = self.options.source_steps;
-        for stage in 1..=steps {
-            let source_scale = stage as f64 / steps as f64;
-            if let Err(f) = self.newton(&mut x, Mode::Dc { gmin: 0.0, source_scale }, limit) {
+        let mut good = x.clone();
+        let mut scale = 0.0f64;
+        let mut step = 1.0 / self.options.source_steps as f64;
+        while scale < 1.0 {
+            if stages == self.options.limits.dc_stages {
                 bail!(
-                    "no DC solution: {}, source stepping failed at {:.1} % of the sources ({})",
-                    story,
-                    100.0 * source_scale,
-                    f.describe("dc_iterations")
+                    "no DC solution: {story}, source stepping stopped at {:.1} % of the sources after {stages} stages, the limit dc_stages = {stages}",
+                    100.0 * scale
                 );
+            }
+            stages += 1;
+            let next = (scale + step).min(1.0);
+            match self.newton(&mut x, Mode::Dc { gmin: 0.0, source_scale: next }, limit) {
+                Ok(_) => {
+                    good.copy_from_slice(&x);
+                    scale = next;
+                    step *= 1.5;
+                }
+                Err(f) => {
+                    x.copy_from_slice(&good);
+                    step *= 0.5;
+                    if step < 1e-4 {
+                        bail!(
+                            "no DC solution: {story}, source stepping stalled at {:.1} % of the sources ({})",
+                            100.0 * scale,
+                            f.describe("dc_iterations")
+                        );
+                    }
+                }
             }
         }
         self.accept_dc(x)
@@ -2450,5 +2495,10 @@ mod tests {
         );
         let none = Options { source_steps: 0, ..Options::default() };
         assert!(failure(operating_point_with(&c, &Models::default(), &none)).contains("source_steps"));
+        for bypass in [f64::NAN, f64::INFINITY, 0.0, -1e-6, 10.01e-6] {
+            let bad = Options { bypass: Some(bypass), ..Options::default() };
+            assert!(failure(transient_with(&c, &Models::default(), &bad)).contains("bypass must be positive"), "{bypass:e}");
+        }
+        transient_with(&c, &Models::default(), &Options { bypass: Some(10e-6), ..Options::default() }).unwrap();
     }
 }

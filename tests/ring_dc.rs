@@ -25,16 +25,21 @@ const BOUND: f64 = 1e-3; // V
 const CLKINV_4: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
 const CLKBUF_8: &str = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
 
-/// A ring at tt whose EN stays low until 1 ns, its netlists written under `dir`.
-fn ring_at_tt(kit: &Kit, cell: &str, n: usize, load: Load, dir: &Path) -> (Ring, PathBuf) {
+/// A ring at a corner whose EN stays low until 1 ns, its netlists written under `dir`.
+fn ring_at(kit: &Kit, cell: &str, corner: &str, n: usize, load: Load, dir: &Path) -> (Ring, PathBuf) {
+    let shift = Shift::from_corner(corner).unwrap();
     for name in [cell, ring::ENABLE_CELL] {
-        let path = netlist::netlist_path(dir, name, &Shift::FRESH).unwrap();
+        let path = netlist::netlist_path(dir, name, &shift).unwrap();
         if !path.exists() {
-            netlist::write_netlist(&kit.cell_spice().unwrap(), name, &Shift::FRESH, &path).unwrap();
+            netlist::write_netlist(&kit.cell_spice().unwrap(), name, &shift, &path).unwrap();
         }
     }
-    let ring = Ring { cell: cell.to_string(), corner: "tt".to_string(), n, load, stop: 2e-9, tmax: TMAX, enable: 1e-9 };
+    let ring = Ring { cell: cell.to_string(), corner: corner.to_string(), n, load, stop: 2e-9, tmax: TMAX, enable: 1e-9 };
     (ring, dir.join("netlist"))
+}
+
+fn ring_at_tt(kit: &Kit, cell: &str, n: usize, load: Load, dir: &Path) -> (Ring, PathBuf) {
+    ring_at(kit, cell, "tt", n, load, dir)
 }
 
 fn models(kit: &Kit, ring: &Ring, netlists: &Path) -> Models {
@@ -76,16 +81,11 @@ fn dc_point(circuit: &Circuit, models: &Models) -> Result<(Vec<f64>, usize), Str
 }
 
 /// Iterations of a plain Newton solve from zero, or None where it does not converge within
-/// `most`. With no gmin and one source step every fallback repeats the plain solve, and the
-/// iterates do not depend on the limit, so the count is the least limit that converges.
+/// `most`. With no stepping stage there is no fallback, and the iterates do not depend on the
+/// limit, so the count is the least limit that converges.
 fn plain_newton_iterations(circuit: &Circuit, models: &Models, most: usize) -> Option<usize> {
     let converges = |limit: usize| {
-        let options = Options {
-            gmin_steps: 0,
-            source_steps: 1,
-            limits: Limits { dc_iterations: limit, ..Limits::default() },
-            ..Options::default()
-        };
+        let options = Options { limits: Limits { dc_iterations: limit, dc_stages: 0, ..Limits::default() }, ..Options::default() };
         solver::operating_point_with(circuit, models, &options).is_ok()
     };
     if !converges(most) {
@@ -121,10 +121,10 @@ fn dc_count_is_the_plain_newton_count() {
 // AGAINST NGSPICE
 
 /// The solver's DC point against ngspice's on every node of the deck, the cells' own included.
-fn matches_ngspice(name: &str, cell: &str, n: usize, load: Load) {
+fn matches_ngspice(name: &str, cell: &str, corner: &str, n: usize, load: Load) {
     let kit = Kit::from_env().unwrap();
     let dir = common::scratch(&format!("ring_dc/{name}"));
-    let (ring, netlists) = ring_at_tt(&kit, cell, n, load, &dir);
+    let (ring, netlists) = ring_at(&kit, cell, corner, n, load, &dir);
     let circuit = solver_circuit(&kit, &ring, &netlists);
     let (solved, iterations) = dc_point(&circuit, &models(&kit, &ring, &netlists)).unwrap();
     let reference = ngspice_op(&kit, &ring, &netlists, &dir.join("ngspice"));
@@ -152,17 +152,68 @@ fn matches_ngspice(name: &str, cell: &str, n: usize, load: Load) {
 
 #[test]
 fn clkinvkapwr_4_n12_fo1_against_ngspice() {
-    matches_ngspice("clkinvkapwr_4_n12_fo1", CLKINV_4, 12, Load::Fo1);
+    matches_ngspice("clkinvkapwr_4_n12_fo1", CLKINV_4, "tt", 12, Load::Fo1);
 }
 
 #[test]
 fn clkbufkapwr_8_16_stages_fo1_against_ngspice() {
-    matches_ngspice("clkbufkapwr_8_n8_fo1", CLKBUF_8, 8, Load::Fo1);
+    matches_ngspice("clkbufkapwr_8_n8_fo1", CLKBUF_8, "tt", 8, Load::Fo1);
 }
 
 #[test]
 fn clkbufkapwr_8_n12_fo3_against_ngspice() {
-    matches_ngspice("clkbufkapwr_8_n12_fo3", CLKBUF_8, 12, Load::Fo3);
+    matches_ngspice("clkbufkapwr_8_n12_fo3", CLKBUF_8, "tt", 12, Load::Fo3);
+}
+
+// Aged rings on which gmin stepping by fixed tenfold steps left the per-node limit cycling
+// between two iterates, so the solver found no DC point where ngspice's op did.
+
+#[test]
+fn clkinvkapwr_4_n12_fo1_at_tt_vtn_m40_against_ngspice() {
+    matches_ngspice("clkinvkapwr_4_n12_fo1_tt_vtn_m40", CLKINV_4, "tt_vtn_m40", 12, Load::Fo1);
+}
+
+#[test]
+fn clkinvkapwr_4_n12_fo1_at_tt_vtp_m10_against_ngspice() {
+    matches_ngspice("clkinvkapwr_4_n12_fo1_tt_vtp_m10", CLKINV_4, "tt_vtp_m10", 12, Load::Fo1);
+}
+
+#[test]
+fn isobufsrc_2_n12_fo1_at_tt_vtn_m80_against_ngspice() {
+    matches_ngspice("isobufsrc_2_n12_fo1_tt_vtn_m80", "sky130_fd_sc_hd__lpflow_isobufsrc_2", "tt_vtn_m80", 12, Load::Fo1);
+}
+
+#[test]
+fn inputiso1p_1_n12_fo1_at_tt_vtn_m80_against_ngspice() {
+    matches_ngspice("inputiso1p_1_n12_fo1_tt_vtn_m80", "sky130_fd_sc_hd__lpflow_inputiso1p_1", "tt_vtn_m80", 12, Load::Fo1);
+}
+
+/// The n = 12 FO1 rings of the CI ring set: every ring cell at the nine corners and at 10 mV
+/// either side of zero for each type.
+#[test]
+fn every_ci_ring_finds_its_dc_point() {
+    let kit = Kit::from_env().unwrap();
+    let dir = common::scratch("ring_dc/ci");
+    let corners = [
+        "tt", "tt_vtn_m80", "tt_vtn_m40", "tt_vtn_m10", "tt_vtn_p10", "tt_vtn_p40", "tt_vtn_p80",
+        "tt_vtp_m80", "tt_vtp_m40", "tt_vtp_m10", "tt_vtp_p10", "tt_vtp_p40", "tt_vtp_p80",
+    ];
+    let mut rings = Vec::new();
+    for cell in &ring::STAGE_CELLS {
+        for corner in corners {
+            rings.push(ring_at(&kit, cell.name, corner, 12, Load::Fo1, &dir));
+        }
+    }
+    assert_eq!(rings.len(), 78);
+    let failed: Vec<String> = rings
+        .par_iter()
+        .filter_map(|(ring, netlists)| {
+            let circuit = solver_circuit(&kit, ring, netlists);
+            let outcome = dc_point(&circuit, &models(&kit, ring, netlists)).and_then(|(volts, _)| stage_levels(ring, &circuit, &volts));
+            outcome.err().map(|e| format!("{} at {}: {e}", ring.cell, ring.corner))
+        })
+        .collect();
+    assert!(failed.is_empty(), "{} of 78 rings have no DC point:\n{}", failed.len(), failed.join("\n"));
 }
 
 // EVERY RING
