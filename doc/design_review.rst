@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. H1 to H4 were found while dfxtp_1 was built at the nine corners, and H5 and H6 come from one fresh review of that work, with its own solver, ngspice and OpenSTA runs. A row whose part is not built yet names the pending row that stands for it.
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. H1 to H4 were found while dfxtp_1 was built at the nine corners, and H5 and H6 come from one fresh review of that work, with its own solver, ngspice and OpenSTA runs. L2, L3, P2 and P3 are the rows of the same names in the review of the plan's next steps that the speed repair answers. J1 to J7 are the departures of the speed repair from the plan, and K1 to K5 come from one fresh review of them, with its own solver and ngspice runs. A row whose part is not built yet names the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,83 @@ The rows below are the failing cases found against the plan, with the fix that t
      - low
      - Constraint values are written to the attosecond.
      - ``constraint_values_to_the_attosecond`` in ``src/flow.rs``.
+   * - L2
+     - With EN low the solver found no DC point of a ring of 24 clkinvkapwr_4 stages plus nand2_1 in 5000 iterations, because it scaled the whole Newton update by its largest node step. ngspice's ``op`` solves it at once.
+     - high
+     - In DC each node's update is limited to 0.2 V on its own (the transient still scales the whole update). K1 adds adaptive gmin and source stepping.
+     - ``tests/ring_dc.rs``: the rings of clkinvkapwr_4 at n = 12 FO1, clkbufkapwr_8 at 16 stages FO1 and clkbufkapwr_8 at n = 12 FO3 against ngspice's ``op`` on every node within 1 mV, and the DC point of all 36 rings of the six cells, three loads and n = 12 and 25 at tt.
+   * - L3
+     - The planned CI rings would take about 53 core-minutes in the solver against 10 in the plan, with 37 % of the steps rejected.
+     - high
+     - J1 to J3, and ``make bench``, which runs fixed arc, register and ring decks in the solver and in ngspice one transient at a time.
+     - ``make bench`` (Method, Performance): the n = 12 FO1 rings of clkinvkapwr_1 and clkbufkapwr_8 took 4.17 s and 12.84 s against 32.82 s and 82.44 s on the solver of 469568f, with 14.6 % and 10.9 % of their steps rejected. CI step times on two cores.
+   * - P2
+     - The refined constraint axes need 1,400 to 1,750 searches at about 1.3 core-seconds each, four times the budget's constraint row.
+     - high
+     - Searches on a 0.5 ps grid from their neighbours' values with a 1 ps first step, probes steered by the push-out of working values, failing probes cut at their deadline (J4), and the solver of J1 to J3.
+     - The log line of ``nuvtro characterise`` for dfxtp_1 gives the probes and CPU time of each corner's searches: 331 probes and 0.43 to 0.49 CPU-seconds a value at tt_vtp_p80 on the integrated solver (Method, Performance). The search's unit tests in ``src/register.rs`` and ``probe_cut_at_its_deadline_keeps_the_verdict`` in ``tests/register.rs``.
+   * - P3
+     - Fewer refinement points was named as a speed lever, but the midpoints and centres that are never written are the only proof of the 2 % or 0.8 ps interpolation share.
+     - medium
+     - None is dropped. The flow prints, and each axes file holds, the count of midpoints and centres held over the five refined corners for every arc.
+     - ``every_midpoint_and_centre_of_the_final_grid_is_simulated_and_counted`` in ``src/characterise.rs`` and ``tests/axes_held.rs``, which holds the count in every cell's axes file against its final grid at five corners.
+   * - J1
+     - Departure: the plan factored up to 128 unknowns with nalgebra's dense LU and more with faer's sparse LU. LU was 22 to 51 % of a transient, and faer's crates 205 of the 325 s of compile CPU.
+     - medium
+     - Every system is factored by our planned LU: Markowitz's order with threshold pivoting (0.1), found once and reused while every pivot keeps at least 1e-3 of the largest entry below it and the factor stays within 1e6 of the matrix's largest entry, planned afresh otherwise. faer was dropped, and nalgebra's LU stays as the check.
+     - ``src/lu.rs`` tests (a zero diagonal, reuse, a pivot just inside and just past 1e-3, growth, a singular matrix, an arrow's fill) and ``planned_path_matches_the_dense_path`` in ``src/solver.rs``. The unseen-point gate.
+   * - J2
+     - Departure detail: the plan left quiet devices unevaluated without a rule. A carried stamp leaves out half the charge's curvature times the square of the move, and at a limit of 190 µV that passed the 1e-20 C truncation floor and stopped a dfxtp_1 run on its halving limit.
+     - medium
+     - In a transient a transistor whose four terminals stay within 10 µV of its last evaluation is carried along its slopes. The limit may not exceed vntol. DC points evaluate every transistor.
+     - ``quiet_transistor_is_carried_until_a_terminal_moves_past_the_limit`` (each terminal 0.99 and 1.01 times the limit, both signs), ``bypass_is_off_at_the_dc_point``, ``bypass_leaves_inverter_timing_within_a_femtosecond`` and the option checks in ``src/solver.rs``. The unseen-point gate runs with the bypass on.
+   * - J3
+     - Departure detail: halving on every rejected step left a step that grew straight back into the same rejection, so 16 to 38 % of the steps of the bench decks were rejected against ngspice's 9 to 30 %.
+     - medium
+     - A rejected step is retaken at 0.9·r^(−1/order), clamped to between a tenth and nine tenths. An accepted one grows to 0.8·r^(−1/order), at most twice, and not after a rejection. The acceptance test and every tolerance are unchanged.
+     - ``make bench`` (rejections of every deck), the unseen-point gate, signoff's arcs check.
+   * - J4
+     - Departure detail, after H2: a constraint probe that fails ran to its stop.
+     - low
+     - ``solver::Options.deadline`` ends a run at the first kept point that shows a watched crossing late or missing, and failing constraint probes use it.
+     - ``run_ends_at_a_missed_deadline`` and ``unusable_deadline_fails`` in ``src/solver.rs``, ``probe_cut_at_its_deadline_keeps_the_verdict`` in ``tests/register.rs``.
+   * - J5
+     - Departure: the unseen gate's ngspice ran one session a cell, corner and output, 81 sessions each loading the models for about 10 s.
+     - medium
+     - One session a cell, output and shifted type (27), whose shift sources are altered between corners after ``netlist::shift_sources`` finds the netlists otherwise equal, longest first. ngspice gets a larger allocator cache. All 792 results were identical to the per-corner sessions to 0.1 fs.
+     - ``tests/unseen_sessions.rs`` (one point altered from tt_vtn_m20 against its own tt_vtn_p60 deck within 0.1 fs), the unit tests in ``src/netlist.rs`` and ``src/unseen.rs``, the unseen-point gate.
+   * - J6
+     - Departure: make ran the characterisation one process after another.
+     - low
+     - ``make test`` runs it with a job a core and two rayon threads a job. The gain was 7 % on two cores, because the serial make already kept 94 % of both busy.
+     - CI step times.
+   * - J7
+     - Found while building: the DC iteration limit of 200 was too low for rings 100 gates deep, where one gmin stage of isobufsrc_2 at n = 25 needed more.
+     - medium
+     - 300 iterations a DC solve and 100 stepping stages a DC point, both counts, with the stepping of K1.
+     - ``every_ring_finds_its_dc_point`` in ``tests/ring_dc.rs`` (largest count 585 over all stages).
+   * - K1
+     - With the per-node limit, four rings of the CI set (clkinvkapwr_4 at tt_vtn_m40 and tt_vtp_m10, isobufsrc_2 and inputiso1p_1 at tt_vtn_m80, n = 12 FO1) and ten more of ``make rings`` found no DC point: two nodes moved +0.2 V and −0.2 V every iteration, and gmin stepping in fixed tenfold steps and source stepping in fixed steps both ran out of iterations. ngspice's ``op`` solved all fourteen.
+     - high
+     - Gmin falls by a factor that is squared (up to ten) after a stage that converges and square-rooted after one that fails, which is retaken from the last point that converged. Source steps grow by half and halve after a failure.
+     - ``every_ci_ring_finds_its_dc_point`` (the 78 n = 12 FO1 rings at the nine corners and ±10 mV), and the four rings against ngspice's ``op`` on every node in ``tests/ring_dc.rs``. In the review's scratch runs of a stepping of this kind (at 200 iterations a solve) all 348 rings of the ring plan found their DC point. The project's tests hold the 78 CI rings, the 36 rings at tt and the four against ngspice.
+   * - K2
+     - No test showed that the bypass evaluates a device again once a terminal moves past its limit.
+     - medium
+     - The tests of J2.
+     - As J2.
+   * - K3
+     - ``Options.bypass`` was not checked: infinity froze an arc's output, and NaN or a negative value turned the bypass off silently.
+     - low
+     - A bypass limit must be positive and at most vntol.
+     - ``unusable_options_fail`` in ``src/solver.rs`` (NaN, infinity, 0, a negative value and just past vntol fail, vntol passes).
+   * - K4
+     - A reused plan whose pivots each keep just over 1e-3 of the entry below can still compound: a constructed n = 6 matrix solved with a relative error of 0.157 and an n = 8 one of 138. On real decks the worst growth was 977 and the worst backward error 5.6e-17.
+     - low
+     - A reused plan whose factor holds an entry over 1e6 times the matrix's largest is planned afresh.
+     - ``reused_plan_whose_factor_grows_is_planned_afresh`` in ``src/lu.rs`` (fails without the check).
+   * - K5
+     - A direct DC solve that cycles spent the whole iteration limit before gmin stepping began (1000 iterations on 154 of 334 rings).
+     - low
+     - The limit is 300 with the stepping of K1, which finds every ring at n = 12 and 25 at tt within 585 iterations each.
+     - ``every_ring_finds_its_dc_point`` writes each ring's count to ``build/test/ring_dc/every/iterations.csv``.

@@ -31,14 +31,14 @@ The tables are interpolated by tensor-product cubic Hermite, with derivatives, a
 
 ## Solver
 
-The solver reads the bench deck with our own SPICE parser. It uses modified nodal analysis, trapezoidal integration on charges (backward Euler after each breakpoint) and Newton with a 0.2 V update limit. The step follows the truncation error of the charges and lands on every PWL corner. Every limit is a count (100 Newton iterations a point, 20 halvings in a row, 500,000 steps, 1000 Newton iterations a DC solve).
+The solver reads the bench deck with our own SPICE parser. It uses modified nodal analysis, trapezoidal integration on charges (backward Euler after each breakpoint) and Newton with a 0.2 V update limit. The step follows the truncation error of the charges and lands on every PWL corner. Every limit is a count (100 Newton iterations a point, 20 halvings in a row, 500,000 steps, 300 Newton iterations a DC solve and 100 stepping stages a DC point).
 
 Note that the truncation-error test allows a charge error of 1e-20 C a step besides its current-based tolerance. Without this floor, a kink in a charge at the drain and source exchange drives the step down to roundoff.
 
 - **Planned LU.** Every system is factored by our own sparse LU (`src/lu.rs`). Its pivot order and fill are found once per run from the first matrix, by Markowitz's rule taking only pivots of at least 0.1 of their column's largest entry. The elimination is then a fixed list of multiply-adds on the factor's slots. A pivot that falls below 1e-3 of the largest entry under it, which is ngspice's pivrel, drops the plan and the matrix is planned afresh from its own values. nalgebra's dense LU stays as the reference that the tests compare it with. faer's sparse LU was dropped. On the n = 12 FO1 ring of clkinvkapwr_1 the solver took 15.1 s with faer against 7.4 s with the planned LU (at df11ed3), and on that of clkbufkapwr_8 18.4 s against 12.0 s (at 460fd1f), one run each on a shared machine. faer's crates were also 205 of the 325 s of compile CPU in the architecture's budget.
 - **Bypass.** In a transient a transistor whose four terminals all lie within 10 µV of where it was last evaluated is not evaluated again. Its currents and charges are carried from that evaluation along their slopes. The charge this leaves out is half the charge's curvature times the square of the move, below 1e-22 C at 10 µV against the 1e-20 C floor. A limit of 190 µV (reltol of the rail plus vntol) broke that floor and stopped a dfxtp_1 run on its halving limit.
 - **Step control.** A step whose truncation error is r times its tolerance is rejected when r > 1 and retaken at 0.9·r^(−1/order) of its length, clamped to between a tenth and nine tenths of it. An accepted step grows to 0.8·r^(−1/order), at most twice its length, and not at all after a rejection. Halving on every rejection left a step that grew straight back into the same rejection, so a quarter of all steps were rejected. The tolerance itself is unchanged.
-- **DC point.** In DC each node's Newton update is limited to 0.2 V on its own. Scaling the whole update by its largest node step does not find the DC point of a ring with EN low. Gmin and then source stepping follow a plain Newton solve that fails, each stage within the same iteration limit.
+- **DC point.** In DC each node's Newton update is limited to 0.2 V on its own, and the bypass is off. Scaling the whole update by its largest node step does not find the DC point of a ring with EN low. Where a plain Newton solve fails, gmin stepping follows from 1e-3 S. gmin falls by a factor that is squared, up to ten, after a stage that converges and square-rooted after one that fails, which is retaken from the last point that converged, until it is below 1e-13 S and then 0. Source stepping comes last, from a twentieth of the sources, with steps that grow by half and halve after a failure. Fixed tenfold gmin steps left two nodes of some aged rings moving by +0.2 V and −0.2 V in turn until the iteration limit.
 
 ## Characterisation
 
