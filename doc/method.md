@@ -114,6 +114,70 @@ rise_capacitance and fall_capacitance of CLK and D are the charge of one pulse o
 - `make chain` times the chain of `tests/cases/chain` in OpenSTA on the built library and in ngspice on the plain netlists, and writes `build/chain/chain.csv`. The chain is clkinvkapwr_1, nand2_1 through A, clkinvkapwr_1, nand2_1 through B and clkinvkapwr_1, with the side inputs tied high. Each of the four internal nets also drives one clkinvkapwr_1 whose output is open. The input follows the header's driver waveform at 0.1 ns, and the output carries 5 fF. Each stage's delay runs between the 50 % crossings of its input and output, and its slew is the output's 20 to 80 % time times `slew_derate_from_library`, in both tools. The chain is a score. It fails on a tool that crashes, a line it cannot read or a missing stage, and never on its errors. The cargo test `chain_ngspice_figures_match_the_solver` in `tests/chain.rs` runs the same chain deck, filled from the kit's tt header, in ngspice through the path that `make chain` uses and again in the solver, and requires every stage's ngspice delay and slew on both output edges to agree with the solver's within the unseen-point limit.
 - `cargo test` holds the unit and integration tests, among them the hand calculations, the gate and output charges against ngspice, every written pin capacitance of the eight cells read back from `build/lib` against ngspice (1 %), the shift sources of every cell's aged netlist at every shift corner, the table range, TMAX, and every bad-input case.
 
+## Performance
+
+`make bench` runs fixed decks at tt in the solver and in ngspice in one run, one transient at a time on one thread, and writes `build/bench/bench.csv`. ngspice's time is its own analysis time with the models already loaded. The arcs run at the middle of the kit's tt grid (0.1225 ns, and 9.78 fF, 9.13 fF and 21.8 fF for clkinvkapwr_1, nand2_1 and clkbufkapwr_8), CLK→Q at 0.1225 ns and 9.00 fF, the setup probe with D rising 76.5 ps ahead of CLK at 0.5 ns on both pins and Q at 0.5 fF, and the rings for 14 ns. The table holds the run of 15ac64b beside the same bench on the solver of 469568f, both on cores shared with other jobs, so a time can be off by a third. Steps are accepted, then rejected with their share of all steps.
+
+| Deck | Solver at 469568f: steps | Newton | s | Solver at 15ac64b: steps | Newton | s | ngspice: steps | Newton | s | Solver over ngspice |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clkinvkapwr_1 A→Y rise | 312, 58 (15.7 %) | 798 | 0.0071 | 303, 10 (3.2 %) | 680 | 0.0047 | 214, 27 (11.2 %) | 714 | 0.0108 | 0.44 |
+| clkinvkapwr_1 A→Y fall | 347, 130 (27.3 %) | 1024 | 0.0074 | 310, 11 (3.4 %) | 707 | 0.0055 | 224, 24 (9.7 %) | 742 | 0.0124 | 0.45 |
+| nand2_1 A→Y rise | 290, 52 (15.2 %) | 752 | 0.0051 | 283, 10 (3.4 %) | 647 | 0.0063 | 208, 21 (9.2 %) | 681 | 0.0191 | 0.33 |
+| nand2_1 A→Y fall | 333, 121 (26.7 %) | 966 | 0.0091 | 302, 12 (3.8 %) | 680 | 0.0066 | 220, 23 (9.5 %) | 732 | 0.0144 | 0.46 |
+| clkbufkapwr_8 A→X rise | 552, 150 (21.4 %) | 1525 | 0.0437 | 519, 24 (4.4 %) | 1176 | 0.0311 | 345, 52 (13.1 %) | 1190 | 0.0989 | 0.31 |
+| clkbufkapwr_8 A→X fall | 553, 177 (24.2 %) | 1579 | 0.0239 | 509, 23 (4.3 %) | 1167 | 0.0333 | 336, 33 (8.9 %) | 1116 | 0.1204 | 0.28 |
+| dfxtp_1 CLK→Q rise | 523, 257 (32.9 %) | 1901 | 0.092 | 450, 35 (7.2 %) | 1220 | 0.035 | 318, 70 (18.0 %) | 1222 | 0.1304 | 0.27 |
+| dfxtp_1 CLK→Q fall | 585, 268 (31.4 %) | 2311 | 0.0586 | 508, 57 (10.1 %) | 1736 | 0.0535 | 358, 78 (17.9 %) | 1363 | 0.1215 | 0.44 |
+| dfxtp_1 setup D rise | 540, 224 (29.3 %) | 2028 | 0.0714 | 480, 45 (8.6 %) | 1380 | 0.0776 | 374, 93 (19.9 %) | 1467 | 0.146 | 0.53 |
+| clkinvkapwr_1 ring n=12 FO1 | 34718, 21350 (38.1 %) | 126573 | 32.82 | 28890, 4872 (14.4 %) | 78404 | 4.419 | 16067, 6739 (29.5 %) | 76200 | 28.35 | 0.16 |
+| clkbufkapwr_8 ring n=12 FO1 | 23124, 12172 (34.5 %) | 90581 | 82.44 | 19832, 2429 (10.9 %) | 58475 | 12.29 | 12547, 5023 (28.6 %) | 58915 | 269.5 | 0.05 |
+
+- The n = 12 FO1 rings are 7.4 and 6.7 times faster than on the solver of 469568f, with 14.4 % and 10.9 % of their steps rejected against 38.1 % and 34.5 %. The review of the landed solver measured 6.5 s and 65 s for these rings on decks of its own, which are not the decks of this table. A deck of ours without the 24 stage meters took 13.4 s against 40.3 s with them, both on the solver of 469568f.
+- The solver takes about 1.3 to 1.8 times ngspice's accepted steps and about the same Newton iterations. It rejects 3 to 14 % of its steps against ngspice's 9 to 30 %.
+- A combinational arc takes 0.28 to 0.46 of ngspice's time, a register deck 0.27 to 0.53, and the two rings 0.16 and 0.05.
+
+### CI steps
+
+The CI run of b3d5d7f on a clean clone (`HOME` empty, `taskset -c 0,1 bash .ci/run`) passed, with `SIGNOFF PASS nuvtro: 6 passed` as the last line of signoff. Its step times in wall seconds on two cores sit beside the architecture's Budgets table, whose measured column is the run of 1209838. Scratch ngspice runs on the other cores overlapped the unit and integration tests, so that step is slower than a quiet run would be.
+
+| Step | Measured at 1209838 | Target | b3d5d7f |
+|---|---|---|---|
+| install matplotlib | 23 s | | 30 s |
+| build | 300 s | 300 s | 136 s |
+| device sweeps | 184 s | 184 s | 177 s |
+| characterisation | 931 s | 310 s | 467 s |
+| unit and integration tests | 227 s | 227 s | 542 s |
+| unseen points | 332 s | 150 s | 171 s |
+| constraint comparisons | 46 s | 480 s with the off-grid check | 57 s |
+| shift physics and chain score | 10 s | | 11 s |
+| signoff, faults included | 210 s | 210 s | 287 s |
+| reference histograms | 8 s | | 10 s |
+| make test | 2248 s | | 1858 s |
+
+- The build lost faer's crates. The characterisation took half of its earlier time, against a target of a third. Its 94 % use of both cores before the change left little for make to gain, and the rest is solver time. A Newton iteration of the clkinvkapwr_1 arc deck still cost about 8 µs in a loop of 200 runs at fa39190, a quarter of it in the device tables and a fifth in the factorisation.
+- The unit and integration tests gained the ring DC tests (125 s, 114 rings and seven ngspice `op` runs) and the unseen session test (24 s).
+- The unseen gate's 27 sessions took 327 s of the two workers' time, and the solver's 792 transients 9 s.
+- signoff's three fault builds, which compile our crate again, took 192 s of its 287 s.
+- Refinement held 26,840 midpoints and centres over the five refined corners, which `tests/axes_held.rs` holds against the twelve final grids.
+
+
+### Constraint searches
+
+`nuvtro characterise` prints the probes and CPU time of each corner's constraint searches of dfxtp_1. In the CI run of b3d5d7f the 42 values of a corner took 320 to 342 probes (7.6 to 8.1 a value) and 0.430 to 0.541 CPU seconds a value, 0.475 s on average over the nine corners. tt_vtn_p40 (0.502 s) and tt_vtn_p80 (0.541 s) are above the target of 0.5 s. The searches of the four tasks of a corner run two at a time, on two cores shared with the other make job, so these CPU times include some contention.
+
+The solver's changes moved the constraint tables more than the search's did. Against the libraries of 1209838, 99 entries over the nine corners moved by more than 0.5 ps, most of them on hold_rising fall_constraint and setup_rising fall_constraint, and the largest by 11.0 ps. The old values were searched on a 0.3125 ps grid and the new on 0.5 ps, which accounts for moves under 0.5 ps. We searched six of the largest moves again in ngspice on the same decks, each from its new value:
+
+| Corner | Table | CLK, D | 1209838 | b3d5d7f | ngspice |
+|---|---|---|---|---|---|
+| tt_vtn_p40 | hold_rising fall | 1.5 ns, 1.5 ns | −350.000 ps | −361.000 ps | −361.000 ps |
+| tt_vtn_p40 | hold_rising fall | 0.5 ns, 0.5 ns | −147.500 ps | −153.000 ps | −153.000 ps |
+| tt_vtp_m40 | hold_rising fall | 1.5 ns, 1.5 ns | −358.750 ps | −364.000 ps | −364.500 ps |
+| tt_vtp_p40 | setup_rising fall | 1.5 ns, 1.5 ns | 511.875 ps | 521.000 ps | 521.000 ps |
+| tt_vtp_p40 | setup_rising fall | 0.5 ns, 0.01 ns | 15.625 ps | 20.000 ps | 20.000 ps |
+| tt_vtp_p80 | hold_rising fall | 1.5 ns, 1.5 ns | −499.375 ps | −510.000 ps | −510.000 ps |
+
+Every new value lies on ngspice's value or within one 0.5 ps step of it, and every old one up to 11 ps from it, so the moves are corrections. The six searches ran once each on a scratch program outside the repository, at the least Q load (0.5 fF).
+
 ## Error by arc class
 
 `nuvtro reference` reads the table that signoff's reference check leaves in `build/signoff/nuvtro/models/reference.tt.csv`. Each of its rows pairs one value of our tt tables with the kit's value at the same index point, so we compare nothing ourselves. The signed error of a row is (own − kit) / kit in percent.
@@ -261,7 +325,7 @@ Pin capacitance at tt is 1.3305 fF on CLK (1.3301 rising, 1.3309 falling) and 1.
 
 All six were within the bound. In the CI run the 68 probes ran as batch processes and took 401 s. With one session a search they gave the same six figures in about a minute on two cores, outside CI. Each search starts from the written value, so its bisection lands on that value plus or minus a multiple of 0.3125 ps (20 ps halved six times). An error of zero means that ngspice's threshold lies within 0.3125 ps below the written value, not that the two agree exactly.
 
-The same comparison at commit 214b5ae, after the search moved to a 0.5 ps grid, gave the figures below, on a library of all eight cells at tt_vtp_p80. Every ngspice search started from the written value with the 1 ps step. Each one took 3 runs, except the narrower pulse levels (storing a 0), which took 9 and 7. The 36 runs took 56 s on two cores, outside CI. On this grid an error of 0.5 ps means that the two thresholds lie in neighbouring 0.5 ps steps.
+The same comparison at commit 214b5ae, after the search moved to a 0.5 ps grid, gave the figures below, on a library of all eight cells at tt_vtp_p80. Every ngspice search started from the written value with the 1 ps step. Each one took 3 runs, except the narrower pulse levels (storing a 0), which took 9 and 7. The 36 runs took 56 s on two cores, outside CI. The CI run of b3d5d7f, on the faster solver, gave the same six figures in 56 s. On this grid an error of 0.5 ps means that the two thresholds lie in neighbouring 0.5 ps steps.
 
 | Comparison | Table | ngspice | Error | Bound |
 |---|---|---|---|---|
@@ -283,7 +347,7 @@ We counted the probes of the constraint searches of dfxtp_1 and their CPU time, 
 | tt | 469568f | 48 | 522 | | 43.8 s |
 | tt | 214b5ae | 42 | 327 | | 25.9 s |
 
-Both write 42 table values a corner. The earlier search searched both stored levels of each pulse in full, hence 48 searches. Solver steps are accepted and rejected steps together. At tt_vtp_p80 a value now costs 1.32 to 1.40 CPU seconds (1.86 to 2.02 s a search before), and at tt 0.62 s (0.91 s). The target of 0.5 s a search is met at neither corner. A probe at tt_vtp_p80 takes about twice the CPU time of one at tt. At tt_vtp_p80 the 22 searches that start with the large step took 6 to 18 probes (9.9 on average), and the 20 that start near took 3 to 10 (5.7). No table value moved by more than 0.375 ps at either corner, so no value needed an ngspice search of its own.
+Both write 42 table values a corner. The earlier search searched both stored levels of each pulse in full, hence 48 searches. Solver steps are accepted and rejected steps together. On the solver of 469568f a value costs 1.32 to 1.40 CPU seconds at tt_vtp_p80 with the new search (1.86 to 2.02 s a search before), and at tt 0.62 s (0.91 s). The figures on the faster solver are in Performance. A probe at tt_vtp_p80 takes about twice the CPU time of one at tt. At tt_vtp_p80 the 22 searches that start with the large step took 6 to 18 probes (9.9 on average), and the 20 that start near took 3 to 10 (5.7). No table value moved by more than 0.375 ps at either corner, so no value needed an ngspice search of its own.
 
 ### Chain and pin capacitance
 
