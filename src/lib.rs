@@ -22,6 +22,7 @@ pub mod register;
 pub mod constraints;
 pub mod flow;
 pub mod chain;
+pub mod counter;
 pub mod physics;
 pub mod ring;
 pub mod benchmark;
