@@ -30,7 +30,7 @@ STAMP := $(BUILD)/stamp/inputs
 
 NETLISTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/netlist/$(corner)/$(cell).spice))
 
-.PHONY: all test samples unseen constraints offgrid chain physics signoff pending reference bench venv clean FORCE
+.PHONY: all test samples unseen constraints offgrid counter chain physics signoff pending reference bench venv clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(LIBRARIES) $(foreach corner,tt tt_vtp_p80,$(BUILD)/lib/sample/$(call library,$(corner)).lib)
@@ -136,6 +136,16 @@ offgrid: $(LIBRARIES) | $(NUVTRO)
 	$(NUVTRO) offgrid --points tests/cases/constraint_points.csv --lib-dir $(BUILD)/lib --library $(LIBRARY) --cell $(REGISTER) \
 	  --netlists $(BUILD)/netlist --cache $(BUILD)/devices --pending signoff/pending --out $(BUILD)/offgrid
 
+# The isolated counter, mapped by Yosys with every library, and its worst paths timed by
+# OpenSTA at tt and at +80 mV PFET shift, each against a path deck in ngspice and the solver
+COUNTER := tests/cases/counter
+COUNTER_CORNERS := tt tt_vtp_p80
+
+counter: $(LIBRARIES) | $(NUVTRO)
+	$(NUVTRO) map --rtl $(COUNTER)/counter.v --script synth/counter.ys --lib-dir $(BUILD)/lib --library $(LIBRARY) --out $(BUILD)/counter/map
+	$(NUVTRO) counter --netlist $(BUILD)/counter/map/tt/counter.v --sdc $(COUNTER)/counter.sdc --lib-dir $(BUILD)/lib --library $(LIBRARY) \
+	  --corners $(subst $(space),$(comma),$(COUNTER_CORNERS)) --netlists $(BUILD)/netlist --cache $(BUILD)/devices --out $(BUILD)/counter
+
 # Derates of every shift library against tt, by the rules of shift physics
 physics: $(LIBRARIES) | $(NUVTRO)
 	$(NUVTRO) physics --lib-dir $(BUILD)/lib --library $(LIBRARY) --netlists $(BUILD)/netlist/tt --out $(BUILD)/physics
@@ -200,6 +210,7 @@ test:
 	$(call timed,unseen points,$(MAKE) --no-print-directory unseen)
 	$(call timed,constraint comparisons,$(MAKE) --no-print-directory constraints)
 	$(call timed,off-grid constraints,RAYON_NUM_THREADS=$(JOBS) $(MAKE) --no-print-directory offgrid)
+	$(call timed,counter,RAYON_NUM_THREADS=$(JOBS) $(MAKE) --no-print-directory counter)
 	$(call timed,shift physics,$(MAKE) --no-print-directory physics)
 	$(call timed,chain score,$(MAKE) --no-print-directory chain)
 	$(call timed,signoff,signoff run signoff/nuvtro.toml)

@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 use nuvtro::error::{Context, Result};
 use nuvtro::kit::Kit;
 use nuvtro::netlist::Shift;
-use nuvtro::{bail, benchmark, chain, constraints, flow, liberty, pending, physics, reference, unseen};
+use nuvtro::{bail, benchmark, chain, constraints, counter, flow, liberty, pending, physics, reference, unseen};
 
 #[derive(Parser)]
 #[command(name = "nuvtro", about = "Threshold-shift ageing views of sky130_fd_sc_hd cells")]
@@ -30,6 +30,16 @@ struct Refine {
     cache: PathBuf,
     #[arg(long)]
     out: PathBuf,
+}
+
+/// The written libraries of every corner.
+#[derive(clap::Args)]
+struct Libraries {
+    /// Folder of the written libraries, read as LIB_DIR/LIBRARY.lib at tt and LIBRARY_vtn_m80.lib and so on
+    #[arg(long)]
+    lib_dir: PathBuf,
+    #[arg(long)]
+    library: String,
 }
 
 /// The written libraries and the register whose constraint tables are read from them.
@@ -163,6 +173,28 @@ enum Command {
         written: Written,
     },
     /// Time the five-stage chain in OpenSTA on a library and in ngspice on the plain netlists
+    /// Time the mapped counter's paths in OpenSTA at each corner and run each path in ngspice and in the solver
+    Counter {
+        /// The counter as Yosys mapped it to the tt library
+        #[arg(long)]
+        netlist: PathBuf,
+        #[arg(long)]
+        sdc: PathBuf,
+        #[arg(long, default_value = "sta/worst_path.tcl")]
+        script: PathBuf,
+        #[command(flatten)]
+        libraries: Libraries,
+        /// Corners timed, comma-separated
+        #[arg(long, value_delimiter = ',')]
+        corners: Vec<String>,
+        /// Folder of the netlists, read as NETLISTS/CORNER/CELL.spice
+        #[arg(long)]
+        netlists: PathBuf,
+        #[arg(long)]
+        cache: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
     Chain {
         #[arg(long)]
         lib: PathBuf,
@@ -290,6 +322,14 @@ fn run(cli: Cli) -> Result<()> {
                 bail!("unseen-points: no cell given");
             }
             flow::write_points(&Kit::from_env()?, &cells, &out)
+        }
+        Command::Counter { netlist, sdc, script, libraries, corners, netlists, cache, out } => {
+            let results = counter::run(&Kit::from_env()?, &netlist, &sdc, &script, &libraries.lib_dir, &libraries.library, &corners, &netlists, &cache, &out)?;
+            print!("{}", counter::gate::summary(&results));
+            println!("per-stage table written to {}", out.join("stages.csv").display());
+            counter::gate::judge(&results)?;
+            println!("counter: every timed path within {} % of ngspice, and the solver within the unseen-point limit", counter::gate::LIMIT_PERCENT);
+            Ok(())
         }
         Command::Chain { lib, netlists, case, out } => {
             let rows = chain::run(&Kit::from_env()?, &case, &lib, &netlists, &out)?;
