@@ -1,6 +1,7 @@
 pub mod gate;
 pub mod mapped;
 pub mod path;
+pub mod report;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
