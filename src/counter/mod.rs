@@ -2,6 +2,7 @@ pub mod gate;
 pub mod mapped;
 pub mod path;
 pub mod report;
+pub mod synth;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
