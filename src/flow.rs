@@ -1363,7 +1363,7 @@ pub fn check_offgrid(kit: &Kit, points_file: &Path, lib_dir: &Path, library: &st
     let mut outcomes = Vec::new();
     let mut searches = 0;
     for (corner, (netlist, _)) in corners.iter().zip(&paths) {
-        let lib = lib_dir.join(format!("{library}{}.lib", corner.strip_prefix("tt").unwrap_or(corner)));
+        let lib = crate::physics::library_path(lib_dir, library, corner);
         let written = liberty::read_liberty(&lib)?;
         let setup = corner_setup(kit, cell, corner, netlist, &models, &header, &driver)?;
         let register = register_at(&setup, shipped_cell, ff, netlist)?;

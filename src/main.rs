@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 use nuvtro::error::{Context, Result};
 use nuvtro::kit::Kit;
 use nuvtro::netlist::Shift;
-use nuvtro::{bail, benchmark, chain, constraints, counter, flow, liberty, pending, physics, reference, unseen};
+use nuvtro::{bail, benchmark, chain, constraints, counter, offgrid, flow, liberty, pending, physics, reference, unseen};
 
 #[derive(Parser)]
 #[command(name = "nuvtro", about = "Threshold-shift ageing views of sky130_fd_sc_hd cells")]
@@ -173,6 +173,18 @@ enum Command {
         written: Written,
     },
     /// Time the five-stage chain in OpenSTA on a library and in ngspice on the plain netlists
+    /// Map the counter with Yosys to the library of every corner and check each map
+    Map {
+        #[arg(long)]
+        rtl: PathBuf,
+        /// Yosys script template
+        #[arg(long, default_value = "synth/counter.ys")]
+        script: PathBuf,
+        #[command(flatten)]
+        libraries: Libraries,
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Time the mapped counter's paths in OpenSTA at each corner and run each path in ngspice and in the solver
     Counter {
         /// The counter as Yosys mapped it to the tt library
@@ -322,6 +334,14 @@ fn run(cli: Cli) -> Result<()> {
                 bail!("unseen-points: no cell given");
             }
             flow::write_points(&Kit::from_env()?, &cells, &out)
+        }
+        Command::Map { rtl, script, libraries, out } => {
+            let mapped = counter::synth::map_corners(&script, &rtl, &libraries.lib_dir, &libraries.library, &offgrid::CORNERS, &out)?;
+            let table = counter::synth::counts_table(&mapped);
+            std::fs::write(out.join("cells.md"), &table).context(out.join("cells.md").display())?;
+            println!("Counter cells mapped by Yosys with each library:");
+            print!("{table}");
+            Ok(())
         }
         Command::Counter { netlist, sdc, script, libraries, corners, netlists, cache, out } => {
             let results = counter::run(&Kit::from_env()?, &netlist, &sdc, &script, &libraries.lib_dir, &libraries.library, &corners, &netlists, &cache, &out)?;

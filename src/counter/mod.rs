@@ -20,6 +20,7 @@ use crate::kit::Kit;
 use crate::liberty::{self, Group, Header};
 use crate::netlist::write_atomic;
 use crate::ngspice;
+use crate::physics;
 use crate::register;
 use crate::solver;
 use crate::spice;
@@ -28,11 +29,6 @@ use gate::{PathResult, StageRow};
 use mapped::Design;
 use path::{CellView, Function, Plan};
 use report::PathReport;
-
-/// The library of a corner, LIB_DIR/LIBRARY.lib at tt and LIBRARY_vtp_p80.lib and so on.
-pub fn corner_library(lib_dir: &Path, library: &str, corner: &str) -> PathBuf {
-    lib_dir.join(format!("{library}{}.lib", corner.strip_prefix("tt").unwrap_or(corner)))
-}
 
 // CONSTRAINTS
 
@@ -244,7 +240,7 @@ pub fn run(
     let mut jobs = Vec::new();
     let mut setups = Vec::new();
     for corner in corners {
-        let lib = corner_library(lib_dir, library, corner);
+        let lib = physics::library_path(lib_dir, library, corner);
         let group = liberty::read_liberty(&lib)?;
         let cells: Vec<String> = group.groups_of("cell").filter_map(|g| g.name().map(str::to_string)).collect();
         let folder = out.join(corner);

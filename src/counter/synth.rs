@@ -7,6 +7,7 @@ use crate::bail;
 use crate::error::{Context, Result};
 use crate::liberty;
 use crate::netlist::write_atomic;
+use crate::physics;
 
 const PROGRAM: &str = "yosys";
 const PLACEHOLDERS: [&str; 4] = ["{liberty}", "{rtl}", "{dont_use}", "{netlist}"];
@@ -254,10 +255,6 @@ pub fn map(template: &Path, rtl: &Path, liberty: &Path, out: &Path) -> Result<Ma
     Ok(Mapped { library: liberty.to_path_buf(), design, counts, kept_abc_lines })
 }
 
-pub fn library_path(lib_dir: &Path, library: &str, corner: &str) -> PathBuf {
-    lib_dir.join(format!("{library}{}.lib", corner.strip_prefix("tt").unwrap_or(corner)))
-}
-
 /// Maps the counter with the library of every corner, each into its own folder of OUT.
 pub fn map_corners(template: &Path, rtl: &Path, lib_dir: &Path, library: &str, corners: &[&str], out: &Path) -> Result<Vec<(String, Mapped)>> {
     if corners.is_empty() {
@@ -265,7 +262,7 @@ pub fn map_corners(template: &Path, rtl: &Path, lib_dir: &Path, library: &str, c
     }
     let mut results = Vec::new();
     for corner in corners {
-        let lib = library_path(lib_dir, library, corner);
+        let lib = physics::library_path(lib_dir, library, corner);
         let mapped = map(template, rtl, &lib, &out.join(corner)).context(format!("counter map with {}", lib.display()))?;
         let total: usize = mapped.counts.values().sum();
         eprintln!("nuvtro: counter at {corner}: {total} cells from {}, abc's combinational-network line {} times", lib.display(), mapped.kept_abc_lines);
@@ -445,12 +442,6 @@ mod tests {
         let fourth = problem(&design(&[("_4_", ISOLATION[0].1)]));
         assert!(fourth.contains("_4_") && fourth.contains("as logic"), "{fourth}");
         assert!(check_design(&Design::default(), &cells(), &ISOLATION).is_err());
-    }
-
-    #[test]
-    fn corner_libraries_are_named_as_written() {
-        assert_eq!(library_path(Path::new("build/lib"), "nuvtro_tt_025C_1v80", "tt"), Path::new("build/lib/nuvtro_tt_025C_1v80.lib"));
-        assert_eq!(library_path(Path::new("build/lib"), "nuvtro_tt_025C_1v80", "tt_vtp_p80"), Path::new("build/lib/nuvtro_tt_025C_1v80_vtp_p80.lib"));
     }
 
     #[test]
