@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. H1 to H4 were found while dfxtp_1 was built at the nine corners, and H5 and H6 come from one fresh review of that work, with its own solver, ngspice and OpenSTA runs. L2, L3, P2 and P3 are the rows of the same names in the review of the plan's next steps that the speed repair answers. J1 to J7 are the departures of the speed repair from the plan, and K1 to K5 come from one fresh review of them, with its own solver and ngspice runs. L1, L4, P1 and P7 are the rows of the same names that the constraint repair answers, and it brings H5, C2, F5 and P2 up to date. M1 to M6 are the departures of that repair from the plan, and N1 to N6 come from one fresh review of it, with its own solver, ngspice and OpenSTA runs. A row whose part is not built yet names the pending row that stands for it.
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. H1 to H4 were found while dfxtp_1 was built at the nine corners, and H5 and H6 come from one fresh review of that work, with its own solver, ngspice and OpenSTA runs. L2, L3, P2 and P3 are the rows of the same names in the review of the plan's next steps that the speed repair answers. J1 to J7 are the departures of the speed repair from the plan, and K1 to K5 come from one fresh review of them, with its own solver and ngspice runs. L1, L4, P1 and P7 are the rows of the same names that the constraint repair answers, and it brings H5, C2, F5 and P2 up to date. M1 to M6 are the departures of that repair from the plan, and N1 to N6 come from one fresh review of it, with its own solver, ngspice and OpenSTA runs. P5 is the row of that name that the isolated counter answers, Q1 to Q7 are the counter's departures from the plan and what was found while building it, and S1 to S6 come from one fresh review of its path deck writer and gate, with its own solver, ngspice and OpenSTA runs. A row whose part is not built yet names the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +377,73 @@ The rows below are the failing cases found against the plan, with the fix that t
      - low
      - The limit is 300 with the stepping of K1, which finds every ring at n = 12 and 25 at tt within 585 iterations each.
      - ``every_ring_finds_its_dc_point`` writes each ring's count to ``build/test/ring_dc/every/iterations.csv``.
+   * - P5
+     - The counter's path gate on the arrival at the endpoint would include the constraints' input delay: 0.5 ns of input delay on a path of 0.77 ns of cells lets 16.5 % through a 10 % bound.
+     - medium
+     - The gate holds OpenSTA's arrival at the endpoint less its arrival at the startpoint to the time from the startpoint's own threshold crossing to the endpoint's in ngspice. The worst path at tt has 0.7704 ns of path in an arrival of 1.2704 ns.
+     - ``ten_percent_holds_on_both_sides`` in ``src/counter/gate.rs`` (OpenSTA just inside and just past the bound, slower and faster), ``arrival_is_the_start_and_the_stage_delays`` and ``kept_paths_parse`` in ``src/counter/report.rs``, and ``make counter`` in CI. The fresh review's trial with 1.0 ns of input delay, 0.35 ns of clock latency and a driving cell on sleep_b left the register path at 764.2 ps.
+   * - Q1
+     - The worst setup path of the counter starts at the input port sleep_b, so a gate on it alone would never run the launching register's part of the path deck.
+     - medium
+     - OpenSTA also reports the worst path from register to register at both corners, and it is held to the same gate.
+     - ``register_path_starts_from_the_stored_level`` in ``src/counter/path.rs`` and ``make counter`` in CI.
+   * - Q2
+     - Departure: the plan does not say how the clock pins of registers on the path's nets are driven. A load register on the clock ramp would capture during the run, and OpenSTA's clock is ideal, so nothing it drives loads the launching register's clock.
+     - low
+     - A register that loads a net of the path has its CLK held low, so that its D pin sees the open master latch. With a register start, nothing but the launching register is on the clock ramp. In the fresh review's trial, holding the capturing register's clock high instead moved the end of the register path by −0.13 ps.
+     - ``register_path_starts_from_the_stored_level`` in ``src/counter/path.rs``.
+   * - Q3
+     - Departure: the plan gives the loads' own side inputs "legal levels" without saying which. A level that blocks a load's arc removes the Miller part of its input capacitance, which the library's pin capacitance holds.
+     - low
+     - A load's other inputs are held at the level that sensitises its arc from its first input on the path, unless a cell of the path holds the same net, whose level then stands. A side input of the path that lies on the path, and one net needed at two levels by cells of the path, fail the step.
+     - ``worst_path_holds_its_side_inputs_at_sensitising_levels`` and ``a_side_input_on_the_path_or_an_edge_against_the_arc_fails`` in ``src/counter/path.rs``.
+   * - Q4
+     - Found while building: Yosys 0.69 caches abc's converted copy of a library under the file's path, so a library rewritten in place with a broken function mapped with exit 0 from the old copy. abc also prints some library errors only on standard error.
+     - medium
+     - ``synth/counter.ys`` turns the cache off, the log check fails on a cached-library line, and Yosys's standard error is kept in its log. Any warning or error fails the map, save abc's line that its network is combinational.
+     - The log and design checks' tests in ``src/counter/synth.rs``, ``tests/counter_map.rs``, and ``make counter`` in CI.
+   * - Q5
+     - Found while building: a malformed function (``(!A) |& (!B)``), an unknown group or attribute and a missing semicolon in a library all map without a word from Yosys.
+     - low
+     - None in the map. Our libraries are written by our Liberty writer from the kit's functions, and signoff reads every library with OpenSTA and Yosys.
+     - signoff's library reading in CI.
+   * - Q6
+     - Departure: the plan does not say which map is timed at the aged corner.
+     - low
+     - The tt map is timed with the tt library and with the tt_vtp_p80 library, so the aged library times the same netlist, as an ageing sign-off does. The maps of all nine libraries are checked and, in the run of the closing note, are the same 41 cells.
+     - ``make counter`` in CI.
+   * - Q7
+     - Departure: the issue gives the solver's limit on the path as the unseen-point limit, 2.5 % or 1 ps, per stage.
+     - low
+     - The solver's path delay must be within the larger of 2.5 % of ngspice's and 1 ps for each stage of the path.
+     - ``solver_limit_is_a_percent_or_a_picosecond_a_stage`` in ``src/counter/gate.rs``.
+   * - S1
+     - The outputs of the load cells were left open. With each one's own fanout put on it as library pin capacitance (1.09 to 2.06 fF, and 8.15 fF on the capturing register's Q), ngspice ran about 1 % faster at tt (register path 772.04 to 765.05 ps, worst path 773.55 to 765.98 ps), so the reference was slow and OpenSTA looked optimistic by that much.
+     - low
+     - Each output of a load cell carries a capacitor of its own net's pin capacitances, the mean of rise and fall from the corner's library, plus the port load where the net is an output port.
+     - ``worst_path_holds_its_side_inputs_at_sensitising_levels`` and ``register_path_starts_from_the_stored_level`` in ``src/counter/path.rs`` (hand sums), and ``make counter`` in CI.
+   * - S2
+     - The loads' own side inputs are held at the levels that let them switch. At their blocking levels ngspice ran 1.7 % (register path) and 2.7 % (worst path) faster at tt.
+     - low
+     - None. The library's pin capacitance is measured with the same side levels, so the deck matches what OpenSTA adds up, and it is the slower reference (Q3).
+     - ``worst_path_holds_its_side_inputs_at_sensitising_levels`` in ``src/counter/path.rs``.
+   * - S3
+     - A path from a register back to its own D was refused, because D was held while it lay on the path. The counter's worst register path does not do this today, but a map whose worst path did would fail CI with no figure.
+     - low
+     - A launching register whose D lies on the path is not held there. Its D then takes its level from the path's start, and the switching check shows whether the register launches. The kept path from _67_ back to its own D cannot launch from a static state (with every side input at its sensitising level, D follows Q) and is refused by that check.
+     - ``register_on_its_own_path_takes_d_from_the_path`` in ``src/counter/path.rs`` and ``register_that_cannot_launch_its_own_path_fails_the_check`` in ``tests/counter.rs``.
+   * - S4
+     - The deck's loads were never compared with OpenSTA's Fanout and Cap columns, so a load left out of the deck would have moved the reference instead of failing.
+     - low
+     - Each driven net of the path must hold the report's Fanout in the netlist, and the rise or fall pin capacitance of the net's edge plus any port load must match the report's Cap within its rounding of 0.05 fF. OpenSTA sums the capacitance of the net's edge, to seven places in a trial.
+     - ``loads_must_agree_with_the_report`` in ``src/counter/path.rs`` (a load removed from the netlist, and an input 0.06 fF larger just past the rounding, both fail).
+   * - S5
+     - The reader of ``set_load`` had no tests.
+     - low
+     - Tests added.
+     - ``set_load_reaches_every_named_port`` and ``garbled_set_load_fails_naming_its_line`` in ``src/counter/mod.rs``.
+   * - S6
+     - The specification words the bound against ngspice and the issue that set the gate against OpenSTA. With OpenSTA at 900 ps and ngspice at 1000 ps, the first reading gives −10.0 % and passes and the second 11.1 % and fails.
+     - low
+     - The two path delays must lie within 10 % of the smaller of them, which meets both readings and gives an optimistic OpenSTA no more room than a pessimistic one.
+     - ``ten_percent_holds_on_both_sides`` in ``src/counter/gate.rs`` (910 ps passes and 908 ps fails against 1000 ps).

@@ -48,8 +48,10 @@ impl PathResult {
         percent(self.sta, self.ngspice)
     }
 
+    /// The bound is taken on the smaller of the two, so that either may be read as the reference
+    /// and an optimistic OpenSTA gets no more room than a pessimistic one.
     pub fn within(&self) -> bool {
-        self.error().abs() <= LIMIT_PERCENT
+        (self.sta - self.ngspice).abs() <= LIMIT_PERCENT / 100.0 * self.sta.min(self.ngspice)
     }
 
     /// The solver against ngspice and whether it is within the unseen-point limit, 2.5 %
@@ -85,7 +87,7 @@ pub fn judge(results: &[PathResult]) -> Result<()> {
         r.check()?;
         if !r.within() {
             misses.push(format!(
-                "path {} at {} ({} to {}): OpenSTA {:.2} ps against ngspice {:.2} ps, {:+.2} % outside {LIMIT_PERCENT} %",
+                "path {} at {} ({} to {}): OpenSTA {:.2} ps against ngspice {:.2} ps ({:+.2} %), apart by more than {LIMIT_PERCENT} % of the smaller",
                 r.path,
                 r.corner,
                 r.startpoint,
@@ -222,12 +224,14 @@ mod tests {
 
     #[test]
     fn ten_percent_holds_on_both_sides() {
-        // OpenSTA slower, then faster, than ngspice
+        // OpenSTA slower than ngspice, 10 % of ngspice
         assert!(judge(&[result("tt", 1099.0, 1000.0)]).is_ok());
         assert!(judge(&[result("tt", 1101.0, 1000.0)]).is_err());
-        assert!(judge(&[result("tt", 901.0, 1000.0)]).is_ok());
-        let message = judge(&[result("tt", 899.0, 1000.0)]).unwrap_err().to_string();
-        assert!(message.contains("-10.10 %"), "{message}");
+        // OpenSTA faster, 10 % of OpenSTA: 9.1 % of ngspice
+        assert!(judge(&[result("tt", 910.0, 1000.0)]).is_ok());
+        let message = judge(&[result("tt", 908.0, 1000.0)]).unwrap_err().to_string();
+        assert!(message.contains("-9.20 %"), "{message}");
+        assert!(judge(&[result("tt", 900.0, 1000.0)]).is_err());
     }
 
     #[test]

@@ -92,8 +92,20 @@ pub fn cell_views(kit: &Kit, design: &Design, library: &Group, netlists: &Path) 
                 Function::Logic { inputs: model.inputs().to_vec(), outputs: model.outputs().to_vec(), arcs }
             }
         };
+        let mut capacitance = BTreeMap::new();
+        for pin in group.groups_of("pin") {
+            if pin.attr_text("direction").as_deref() != Some("input") {
+                continue;
+            }
+            let Some(name) = pin.name() else { bail!("{cell} has a pin without a name") };
+            let value = |key: &str| match pin.attr(key).and_then(|v| v.as_f64()) {
+                Some(c) if c.is_finite() && c >= 0.0 => Ok(c * 1e-12),
+                _ => bail!("{cell} pin {name} has no usable {key}"),
+            };
+            capacitance.insert(name.to_string(), (value("rise_capacitance")?, value("fall_capacitance")?));
+        }
         let netlist = netlist.canonicalize().context(netlist.display())?;
-        views.insert(cell.clone(), CellView { ports, netlist, function });
+        views.insert(cell.clone(), CellView { ports, netlist, function, capacitance });
     }
     Ok(views)
 }
@@ -269,4 +281,38 @@ pub fn run(
     write_atomic(&out.join("summary.md"), &gate::summary(&results))?;
     write_atomic(&out.join("stages.csv"), &gate::stages_csv(&results))?;
     Ok(results)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn outputs() -> Vec<String> {
+        ["count[3]", "count[2]", "count[1]", "count[0]", "tc"].iter().map(|p| p.to_string()).collect()
+    }
+
+    #[test]
+    fn set_load_reaches_every_named_port() {
+        let loads = port_loads("set_load 0.005 [get_ports {count[*] tc}]\n", &outputs()).unwrap();
+        assert_eq!(loads.len(), 5);
+        assert!((loads["count[2]"] - 5e-15).abs() < 1e-27);
+        let loads = port_loads("# load\nset_load 0.002 [get_ports tc]\nset_load 0.001 [get_ports {count[0]}]\n", &outputs()).unwrap();
+        assert_eq!(loads.len(), 2);
+        assert!((loads["tc"] - 2e-15).abs() < 1e-27 && (loads["count[0]"] - 1e-15).abs() < 1e-27);
+    }
+
+    #[test]
+    fn garbled_set_load_fails_naming_its_line() {
+        for (sdc, says) in [
+            ("set_load 0.0x5 [get_ports tc]", "line 1"),
+            ("set_load -1 [get_ports tc]", "not a capacitance"),
+            ("set_load 0.005 tc", "get_ports"),
+            ("set_load 0.005 [get_ports {tc}", "not closed"),
+            ("set_load 0.005 [get_ports {nothere}]", "nothere names no output port"),
+            ("set_load 0.005 [get_ports {tc}]\nset_load 0.004 [get_ports tc]", "line 2: port tc is loaded twice"),
+        ] {
+            let message = port_loads(sdc, &outputs()).unwrap_err().to_string();
+            assert!(message.contains(says), "{sdc}: {message}");
+        }
+    }
 }

@@ -28,9 +28,17 @@ pub struct CellView {
     pub ports: Vec<String>, // subckt port order
     pub netlist: PathBuf,
     pub function: Function,
+    pub capacitance: BTreeMap<String, (f64, f64)>, // input pin, rise and fall, in farads
 }
 
 impl CellView {
+    fn pin_capacitance(&self, cell: &str, pin: &str) -> Result<(f64, f64)> {
+        match self.capacitance.get(pin) {
+            Some(&c) => Ok(c),
+            None => bail!("{cell} has no capacitance on input {pin} in the library"),
+        }
+    }
+
     fn is_output(&self, pin: &str) -> bool {
         match &self.function {
             Function::Logic { outputs, .. } => outputs.iter().any(|o| o == pin),
@@ -70,7 +78,7 @@ pub struct Plan {
     pub hops: Vec<Hop>,
     pub cells: Vec<(String, String, Vec<String>)>, // instance, cell, node on each subckt port
     pub held: BTreeMap<String, bool>,
-    pub loads: Vec<(String, f64)>,
+    pub loads: Vec<(String, f64)>, // node, farads: output ports of the path, and the outputs of load cells
     pub initial: Vec<(String, f64)>, // node inside an instance, volts
     pub supplies: BTreeSet<String>,
     pub sta_delay: f64,
@@ -161,6 +169,35 @@ fn hold(held: &mut BTreeMap<String, Held>, net: &str, wanted: Held) -> Result<()
     Ok(())
 }
 
+/// Input pins on a net and the capacitance they and an output port put on it, in the
+/// direction of `rising` (None for the mean of both).
+fn net_load(design: &Design, cells: &BTreeMap<String, CellView>, port_loads: &BTreeMap<String, f64>, net: &str, rising: Option<bool>) -> Result<(usize, f64)> {
+    let mut count = 0;
+    let mut total = 0.0;
+    for (instance, pin) in design.pins_on(net) {
+        let view = view(cells, instance)?;
+        if view.is_output(pin) {
+            continue;
+        }
+        let (rise, fall) = view.pin_capacitance(&instance.cell, pin)?;
+        count += 1;
+        total += match rising {
+            Some(true) => rise,
+            Some(false) => fall,
+            None => (rise + fall) / 2.0,
+        };
+    }
+    if design.outputs.iter().any(|p| p == net) {
+        let Some(&load) = port_loads.get(net) else { bail!("output port {net} has no load in the constraints") };
+        count += 1;
+        total += load;
+    }
+    Ok((count, total))
+}
+
+/// OpenSTA prints capacitance in pF to four places.
+const CAP_RESOLUTION: f64 = 0.05e-15;
+
 /// The arc of a logic cell from `input` to `output` whose sense agrees with the reported edges.
 pub fn sensitising_arc<'a>(view: &'a CellView, cell: &str, input: &str, output: &str, input_rising: bool, output_rising: bool) -> Result<&'a Arc> {
     let Function::Logic { arcs, .. } = &view.function else { bail!("{cell} is a register, not a logic cell") };
@@ -249,6 +286,27 @@ pub fn plan(design: &Design, report: &PathReport, cells: &BTreeMap<String, CellV
         _ => {}
     }
 
+    // LOADS AGAINST THE REPORT
+    // Each driving line gives the pins on its net and their capacitance, which the deck must hold too.
+    let mut driven = Vec::new();
+    if report.start == Terminal::Port {
+        driven.push((start_net.clone(), first.fanout, first.cap, first.rising, first.pin.clone()));
+    }
+    for (stage, net) in stages.iter().zip(&path_nets[1..]) {
+        driven.push((net.clone(), Some(stage.fanout), Some(stage.load), stage.output_rising, format!("{}/{}", stage.instance, stage.output)));
+    }
+    for (net, fanout, cap, rising, pin) in driven {
+        let (Some(fanout), Some(cap)) = (fanout, cap) else { bail!("the report gives {pin} no fanout or capacitance") };
+        let (count, total) = net_load(design, cells, port_loads, &net, Some(rising))?;
+        if count != fanout || (total - cap).abs() > CAP_RESOLUTION + 1e-21 {
+            bail!(
+                "net {net} holds {count} loads of {:.4} fF in the netlist, and the report gives {pin} {fanout} of {:.4} fF",
+                total * 1e15,
+                cap * 1e15
+            );
+        }
+    }
+
     // CELLS ON THE PATH NETS
     let on_path = |net: &str| path_nets.iter().any(|n| n == net);
     let path_instances: Vec<&str> = stages.iter().map(|s| s.instance.as_str()).collect();
@@ -271,6 +329,7 @@ pub fn plan(design: &Design, report: &PathReport, cells: &BTreeMap<String, CellV
     let mut initial = Vec::new();
     let mut rows = Vec::new();
     let mut supplies = BTreeSet::new();
+    let mut output_loads = Vec::new();
     for instance in &placed {
         let view = view(cells, instance)?;
         let stage = stages.iter().find(|s| s.instance == instance.name);
@@ -293,9 +352,13 @@ pub fn plan(design: &Design, report: &PathReport, cells: &BTreeMap<String, CellV
                 }
             }
             (Function::Register(pins), Some(stage)) => {
-                // Q starts at the old level, D already at the new one
+                // Q starts at the old level, D already at the new one. Where D is on the path
+                // its level comes from the path's own start, and the switching check shows
+                // whether the register launches from it.
                 let q_high = stage.output_rising;
-                wanted.insert(pins.data.clone(), Held { high: q_high, strong: true, by: format!("{}/{}", instance.name, pins.data) });
+                if !instance.pins.get(&pins.data).is_some_and(|n| on_path(n)) {
+                    wanted.insert(pins.data.clone(), Held { high: q_high, strong: true, by: format!("{}/{}", instance.name, pins.data) });
+                }
                 initial.push((format!("x{}.{}", spice_name(&instance.name), pins.store.to_lowercase()), if q_high { VDD } else { 0.0 }));
             }
             (Function::Register(pins), None) => clock_low = Some(pins.clock.clone()),
@@ -312,7 +375,16 @@ pub fn plan(design: &Design, report: &PathReport, cells: &BTreeMap<String, CellV
             let node = match net {
                 _ if clock_low.as_deref() == Some(port.as_str()) => "vgnd".to_string(),
                 Some(net) if on_path(net) => net_node(&mut names, net)?,
-                _ if view.is_output(port) => names.get("open_", &format!("{}_{port}", instance.name))?,
+                Some(net) if view.is_output(port) => {
+                    // a load's own output sees its net's pins as capacitance
+                    let node = names.get("out_", &format!("{}_{port}", instance.name))?;
+                    let (_, load) = net_load(design, cells, port_loads, net, None)?;
+                    if load > 0.0 {
+                        output_loads.push((node.clone(), load));
+                    }
+                    node
+                }
+                None if view.is_output(port) => names.get("out_", &format!("{}_{port}", instance.name))?,
                 Some(net @ (LOW | HIGH)) => net_node(&mut names, net)?,
                 Some(net) => {
                     let level = match wanted.get(port) {
@@ -344,6 +416,7 @@ pub fn plan(design: &Design, report: &PathReport, cells: &BTreeMap<String, CellV
             loads.push((net_node(&mut names, net)?, load));
         }
     }
+    loads.extend(output_loads);
     let held = held.into_iter().map(|(net, level)| Ok((net_node(&mut names, &net)?, level.high))).collect::<Result<_>>()?;
 
     Ok(Plan {
@@ -527,24 +600,43 @@ mod tests {
         Function::Logic { inputs, outputs, arcs }
     }
 
-    fn view(ports: &[&str], function: Function) -> CellView {
-        CellView { ports: ports.iter().map(|p| p.to_string()).collect(), netlist: PathBuf::from("/cells.spice"), function }
+    /// Pin capacitances of the tt library, in fF, rise and fall.
+    fn view(ports: &[&str], function: Function, capacitance: &[(&str, f64, f64)]) -> CellView {
+        CellView {
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            netlist: PathBuf::from("/cells.spice"),
+            function,
+            capacitance: capacitance.iter().map(|(pin, rise, fall)| (pin.to_string(), (rise * 1e-15, fall * 1e-15))).collect(),
+        }
     }
 
     /// The counter's cells with truth tables written out by hand.
     fn views() -> BTreeMap<String, CellView> {
         let cell = |name: &str| format!("sky130_fd_sc_hd__{name}");
         BTreeMap::from([
-            (cell("nand2_1"), view(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], logic(&["A", "B"], "Y", |v| !(v["A"] && v["B"])))),
-            (cell("lpflow_clkinvkapwr_1"), view(&["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"], logic(&["A"], "Y", |v| !v["A"]))),
-            (cell("lpflow_inputiso0n_1"), view(&["A", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "X"], logic(&["A", "SLEEP_B"], "X", |v| v["A"] && v["SLEEP_B"]))),
-            (cell("lpflow_inputiso1p_1"), view(&["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"], logic(&["A", "SLEEP"], "X", |v| v["A"] || v["SLEEP"]))),
-            (cell("lpflow_isobufsrc_2"), view(&["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"], logic(&["A", "SLEEP"], "X", |v| v["A"] && !v["SLEEP"]))),
+            (
+                cell("nand2_1"),
+                view(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], logic(&["A", "B"], "Y", |v| !(v["A"] && v["B"])), &[("A", 2.0567, 2.0567), ("B", 2.0295, 1.9989)]),
+            ),
+            (cell("lpflow_clkinvkapwr_1"), view(&["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"], logic(&["A"], "Y", |v| !v["A"]), &[("A", 2.4526, 2.4523)])),
+            (
+                cell("lpflow_inputiso0n_1"),
+                view(&["A", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "X"], logic(&["A", "SLEEP_B"], "X", |v| v["A"] && v["SLEEP_B"]), &[("A", 1.0900, 1.0902), ("SLEEP_B", 1.0716, 1.0515)]),
+            ),
+            (
+                cell("lpflow_inputiso1p_1"),
+                view(&["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"], logic(&["A", "SLEEP"], "X", |v| v["A"] || v["SLEEP"]), &[("A", 1.0903, 1.0907), ("SLEEP", 1.0768, 1.0833)]),
+            ),
+            (
+                cell("lpflow_isobufsrc_2"),
+                view(&["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"], logic(&["A", "SLEEP"], "X", |v| v["A"] && !v["SLEEP"]), &[("A", 1.0902, 1.0905), ("SLEEP", 4.0489, 4.0814)]),
+            ),
             (
                 cell("dfxtp_1"),
                 view(
                     &["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
                     Function::Register(Pins { clock: "CLK".into(), data: "D".into(), output: "Q".into(), store: "a_634_159#".into() }),
+                    &[("CLK", 1.3301, 1.3309), ("D", 1.0901, 1.0902)],
                 ),
             ),
         ])
@@ -606,7 +698,12 @@ mod tests {
             assert!(placed.contains(load), "{load}");
         }
         assert_eq!(placed.len(), 18);
-        assert_eq!(plan.loads, vec![("n_tc".to_string(), 5e-15)]);
+        // tc carries its port load, and each load's own output the pins on its net (hand sums)
+        assert_eq!(plan.loads[0], ("n_tc".to_string(), 5e-15));
+        assert_eq!(plan.loads.len(), 9);
+        let out = |node: &str| plan.loads.iter().find(|(n, _)| n == node).unwrap().1;
+        assert!((out("out__50__y") - (2.4526 + 2.4523) / 2.0 * 1e-15).abs() < 1e-21);
+        assert!((out("out__34__y") - (2.0295 + 1.9989) / 2.0 * 1e-15).abs() < 1e-21);
         assert!(plan.initial.is_empty());
         assert!((plan.sta_delay - 0.7704e-9).abs() < 1e-15);
     }
@@ -623,7 +720,10 @@ mod tests {
         assert_eq!(plan.held.get("n__22_"), Some(&false));
         assert_eq!(plan.initial, vec![("x_68_.a_634_159#".to_string(), 0.0)]);
         // count[0] is an output port on the path, and the capturing register's clock is held low
-        assert_eq!(plan.loads, vec![("n_count_0_".to_string(), 5e-15)]);
+        assert_eq!(plan.loads[0], ("n_count_0_".to_string(), 5e-15));
+        // count[3] drives an inverter, nand2_1 A and its port
+        let q = plan.loads.iter().find(|(n, _)| n == "out__70__q").unwrap().1;
+        assert!((q - ((2.4526 + 2.4523) / 2.0 + 2.0567 + 5.0) * 1e-15).abs() < 1e-21, "{q:e}");
         let capture = plan.cells.iter().find(|(name, _, _)| name == "_70_").unwrap();
         assert_eq!(capture.2[0], "vgnd");
         // the other registers only sit on the ideal clock
@@ -631,9 +731,38 @@ mod tests {
     }
 
     #[test]
+    fn register_on_its_own_path_takes_d_from_the_path() {
+        // _67_'s D is the end of the path, so it is not held
+        let design = mapped::read(NETLIST).unwrap();
+        let report = path(include_str!("../../tests/cases/counter/self_loop_tt.txt"), "self_loop");
+        let plan = plan(&design, &report, &views(), &loads(&design)).unwrap();
+        assert_eq!(plan.end(), "n__23_");
+        assert!(!plan.held.contains_key("n__23_"));
+        assert_eq!(plan.initial, vec![("x_67_.a_634_159#".to_string(), 1.8)]);
+    }
+
+    #[test]
+    fn loads_must_agree_with_the_report() {
+        // _63_ loads _39_'s output, which the report gives three loads of 6.5 fF
+        let design = mapped::read(&NETLIST.replace("sky130_fd_sc_hd__nand2_1 _63_ (\n    .A(_29_),\n    .B(_30_),\n    .Y(_17_)\n  );\n", "")).unwrap();
+        assert!(design.instance("_63_").is_err());
+        let message = plan(&design, &path(REPORT, "worst"), &views(), &loads(&design)).unwrap_err().to_string();
+        assert!(message.contains("net _30_ holds 2 loads") && message.contains("_39_/Y 3 of 6.5000 fF"), "{message}");
+
+        // OpenSTA sums the rise or fall capacitance of the net's edge. en_iso falls onto 4.4512 fF,
+        // printed as 0.0045 pF, just inside the rounding of 0.05 fF, and _39_'s output rises onto
+        // 6.5116 fF, which an inverter input 0.06 fF larger puts just past it.
+        let mut views = views();
+        views.get_mut("sky130_fd_sc_hd__lpflow_clkinvkapwr_1").unwrap().capacitance.insert("A".into(), (2.4526e-15 + 0.06e-15, 2.4523e-15));
+        let design = mapped::read(NETLIST).unwrap();
+        assert!(plan(&design, &path(REPORT, "worst"), &views, &loads(&design)).is_err());
+    }
+
+    #[test]
     fn a_side_input_on_the_path_or_an_edge_against_the_arc_fails() {
+        // the report is given the extra load that the edited netlist puts on en_iso
         let design = mapped::read(&NETLIST.replace(".A(count[0]),\n    .B(en_iso),", ".A(en_iso),\n    .B(en_iso),")).unwrap();
-        let report = path(REPORT, "worst");
+        let report = path(&REPORT.replace("     2    0.0045    0.0324    0.1511    0.6511 v iso_en/X", "     3    0.0065    0.0324    0.1511    0.6511 v iso_en/X"), "worst");
         let message = plan(&design, &report, &views(), &loads(&design)).unwrap_err().to_string();
         assert!(message.contains("_39_/A"), "{message}");
 

@@ -11,7 +11,7 @@ Two commands do everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make` | builds the tool, sweeps the device tables, writes the aged netlists and characterises the cells into one library per corner, `build/lib/nuvtro_tt_025C_1v80.lib` at tt and `build/lib/nuvtro_tt_025C_1v80_vtn_p80.lib` and so on at the eight shift corners |
-| `make test` | the above, then the unit and integration tests, the unseen-point gate against ngspice, the constraint comparisons of dfxtp_1 on and between grid points against ngspice (`make constraints`), the written constraint tables against solver searches at the fixed off-grid list (`make offgrid`), the shift-physics check (`make physics`), the five-stage chain score of OpenSTA against ngspice (`make chain`), `signoff run signoff/nuvtro.toml` with its faults, the error histograms and the pending list with its misses rows against the written libraries (`make pending`) |
+| `make test` | the above, then the unit and integration tests, the unseen-point gate against ngspice, the constraint comparisons of dfxtp_1 on and between grid points against ngspice (`make constraints`), the written constraint tables against solver searches at the fixed off-grid list (`make offgrid`), the isolated counter mapped by Yosys with every library and its worst paths timed by OpenSTA at tt and tt_vtp_p80 against ngspice runs of the same paths (`make counter`), the shift-physics check (`make physics`), the five-stage chain score of OpenSTA against ngspice (`make chain`), `signoff run signoff/nuvtro.toml` with its faults, the error histograms and the pending list with its misses rows against the written libraries (`make pending`) |
 
 `make samples` renews the committed samples under `lib/`, which hold two cells at tt and at tt_vtp_p80. `.ci/run` installs what the tests use and calls `make test`.
 
@@ -27,4 +27,4 @@ Run signoff through `make signoff` or `make test`. Its faults check copies the c
 
 ## Status
 
-The libraries of all nine corners hold eight cells: sky130_fd_sc_hd__lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1, nand2_1 and the register dfxtp_1, with its CLK→Q arc, setup and hold of both D edges and CLK pulse widths. Every corner of a cell shares its index axes, so a derate is one table entry over the same entry at tt. Each constraint table of dfxtp_1 has its own axes, refined at tt. The committed samples under `lib/` hold clkinvkapwr_1 and nand2_1 only. Everything not built yet stands in `signoff/pending`. The design is in `doc/`, and the error against the kit's tables by arc class is in `doc/reference.md`.
+The libraries of all nine corners hold eight cells: sky130_fd_sc_hd__lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1, nand2_1 and the register dfxtp_1, with its CLK→Q arc, setup and hold of both D edges and CLK pulse widths. Every corner of a cell shares its index axes, so a derate is one table entry over the same entry at tt. Each constraint table of dfxtp_1 has its own axes, refined at tt. The isolated counter of `tests/cases/counter/` maps to each library, and its timed paths are held to ngspice. The committed samples under `lib/` hold clkinvkapwr_1 and nand2_1 only. Everything not built yet stands in `signoff/pending`. The design is in `doc/`, and the error against the kit's tables by arc class is in `doc/reference.md`.

@@ -114,12 +114,46 @@ The push-out rule starts setup and hold from opposite stored levels, so setup pl
 
 rise_capacitance and fall_capacitance of CLK and D are the charge of one pulse on the pin over the swing, each edge from its start to the start of the next edge or the end of the run. CLK is taken at the middle slew of the shipped CLK→Q grid and D at the middle D transition of the shipped setup grid, both with Q at the middle shipped load. D is pulsed with CLK low.
 
+## Counter and timed paths
+
+The isolated counter of `tests/cases/counter/counter.v` is a four-bit counter with enable and synchronous clear. en enters through lpflow_inputiso0n_1 and clr through lpflow_inputiso1p_1, and the terminal count leaves through lpflow_isobufsrc_2. The three isolation cells are instantiated in the RTL, with SLEEP on the port sleep and SLEEP_B on the port sleep_b. `tests/cases/counter/counter.sdc` holds its constraints.
+
+| Constraint | Value |
+|---|---|
+| clock period | 2.0 ns |
+| clock transition | 0.1 ns |
+| input transition of en, clr, sleep and sleep_b | 0.1 ns |
+| input and output delay | 0.5 ns |
+| load of count and tc | 5 fF |
+
+`nuvtro map` fills `synth/counter.ys` for each of the nine libraries and runs Yosys on it. The script maps the registers with `dfflibmap` and the logic with `abc`, with the three isolation cells as `-dont_use`, because abc would otherwise build ordinary logic from them. abc refuses a library of fewer than three cell classes, and the clock buffer keeps ours at three. The script also turns off Yosys's cache of abc's library, which is keyed on the file's path and mapped a library rewritten in place from its old copy. A map fails on any warning or error in Yosys's log, save abc's line that its network is combinational, which is about abc's own network. It also fails on a cell that is not in the library, on logic that Yosys left unmapped, and on a missing isolation cell or one that abc used as logic. Each map goes to `build/counter/map/CORNER/`, and the cell counts of all nine to `build/counter/map/cells.md`.
+
+`nuvtro counter` times the tt map with `sta/worst_path.tcl` on the tt library and on the tt_vtp_p80 library, so the aged library times the same netlist, as an ageing sign-off does. OpenSTA reports the worst setup path and the worst path from register to register, which starts at a register's CLK pin. The worst setup path starts at an input port, so without the second path no timed path would start at a register. Each report is read back in full, and a line that cannot be read fails the step.
+
+Each reported path is written as a SPICE deck from `spice/path.sp`, on the corner's netlists (plain at tt, aged at tt_vtp_p80).
+
+| Part of the deck | What it holds |
+|---|---|
+| path | every cell of the path at transistor level |
+| loads | every other cell with an input on a net of the path, each of its outputs loaded by a capacitor of its own net's pin capacitances and port load, from the library |
+| side inputs of the path | held by one ideal source a net, at the level that sensitises the arc that OpenSTA reported, from the kit's Verilog model as in the characterisation |
+| side inputs of the loads | held at the level that sensitises the load's own arc from its first input on the path, unless a cell of the path holds the same net |
+| start at an input port | a ramp of the reported input transition, following the library header's driver waveform |
+| start at a register | CLK driven by a ramp of the reported clock transition, D held at the new level of Q unless D is on the path, and Q started at the old one by an `.ic` on the node that drives it, as in the register's own decks |
+| clock of a load register | held low, so that its D pin sees the open master latch |
+| output ports on the path | the constraints' load |
+
+OpenSTA's clock is ideal, so with a register start nothing but the launching register sits on the clock ramp. A side input that lies on the path, a net that two cells of the path need at different levels, and reported edges that go against the arc's sense all fail the step. Each net that the report shows driven (the input port and every output pin of the path) must hold as many loads in the netlist as the report's Fanout, and their rise or fall pin capacitance, by the net's edge, plus any port load must match the report's Cap within its rounding of 0.05 fF. A load that the deck leaves out therefore fails the step instead of moving the reference.
+
+The same deck runs in ngspice and in the solver. Every net of the path must cross mid-swing exactly once, in the reported direction, and never back, or the step fails, because a net that does not switch shows that the held inputs do not sensitise the path. Each stage's delay runs between the library's input and output thresholds of its input and output nets, and its slew is the output's trip-point time divided by `slew_derate_from_library`. The path delay runs from the startpoint's own threshold crossing (the launching CLK pin, or the input port) to the endpoint's. The figure it is held to is OpenSTA's arrival at the endpoint less its arrival at the startpoint, so the 0.5 ns input delay of the constraints does not dilute the bound (design review P5). OpenSTA's and ngspice's path delays must lie within 10 % of the smaller of the two. Either run may then be read as the reference, and a path where OpenSTA is optimistic gets no more room than one where it is pessimistic. The solver's path delay must lie within 2.5 % of ngspice's or 1 ps for each stage of the path, whichever is larger. This is an accuracy gate, so a miss fails CI. The per-stage table of both paths at both corners goes to `build/counter/stages.csv` and the summary to `build/counter/summary.md`.
+
 ## Verification
 
 - `nuvtro unseen` runs the fixed list `tests/cases/unseen_points.csv` (792 points over the eleven arcs of the seven combinational cells and CLK to Q of dfxtp_1, every arc and edge, the first, a middle and the last interval of each axis, shifts of 0, ±20 and ±60 mV) in ngspice and in the solver on the same deck. The worst delay and transition error must be within 2.5 % or 1 ps, which is half the specification's 5 % or 2 ps, because interpolation takes the rest. `--seed N` adds a random draw that is scored and never gates. A CLK to Q point starts with Q at the other level, set by a `.ic` on the node that drives Q, holds D at the new level and is timed from the rising CLK. ngspice runs one session for each cell, output and shifted device type (tt, the NFET shifts, the PFET shifts), 27 in all. Loading the kit's models takes about 10 s a session, so the number of sessions sets the step's time more than the transients do. A session loads the deck of its first corner, and between points it alters the input sources, the load and, where the corner changes, the DC value of every shift source (`alter @v.xdut.vvt_x0[dc]`). The corners of one shifted type have netlists that differ in those values alone, and the gate compares the netlists line by line and fails on any other difference. A point altered to its corner gives the figures of that corner's own deck. In a run of all 792 points, every delay and transition in the report was the same to 0.1 fs as with one session a corner, and 765 of the 792 waveforms were the same bit for bit. The other 27 are the first points after a change of corner, and they moved by at most 1.1 µV, and their time points by at most 0.5 fs. An alter alone does this: altering the shift sources of a deck to the values it already holds moved a dfxtp_1 waveform by 5 nV. `tests/unseen_sessions.rs` runs one point both ways. ngspice cannot alter a `.ic`, so the register's points also get one session per Q edge. The sessions run longest first on as many workers as the thread pool has, one ngspice process each, and the solver's points queue behind them to fill the workers that the last sessions leave idle. `make unseen` gives ngspice a larger glibc allocator cache (`GLIBC_TUNABLES`), which cuts a model load from about 10 s to 8 s and left all 792 waveforms the same bit for bit.
 - `nuvtro constraints` (`make constraints`) compares the written setup, hold and pulse widths of dfxtp_1 at tt_vtp_p80 with the same searches run in ngspice. Each table is taken at its middle grid point (index n/2 of each index, 0.5 ns here): setup_rising and hold_rising for a rising and a falling D, and min_pulse_width high and low. Setup and hold of both D edges are also taken between grid points, a third of the way along the interval below the middle in both the CLK and the D transition (0.1733 ns on the kit's axes), where the written value is read by bilinear interpolation as OpenSTA reads it. A third of an interval is never a point that halving intervals can add, so this point stays off the grid when the axes are refined. These four are named `constraint_between_grid_KIND_tt_vtp_p80`, and the grid points `constraint_KIND_tt_vtp_p80`. Each ngspice search starts from the written value and uses the characterisation's deck, pass rule, steps and counts. Its CLK→Q with ample margin comes from ngspice's own runs at the same CLK transition and at the least Q load of the axes, which must equal the least load of the written CLK→Q tables. Each search runs in one ngspice session in pipe mode, which loads the deck that the solver reads for the first probe and then alters its sources, runs `tran` and writes time, CLK and Q for every probe. Loading the kit's models takes about 11 s and a probe a fraction of a second, so one batch process a probe took 402 s in CI (run of commit 6dff60b) where the sessions take about a minute. ngspice cannot alter a `.ic`, and the probes of one search all start from the same stored level. A pulse width is the larger of its two levels, as in the library. The written value must be within 5 % or 2 ps of ngspice's, the specification's bound. On a grid point no interpolation enters, so a miss there is the search's own, and between grid points the interpolation's error adds to it. A `misses:NAME` row of `signoff/pending` stands for the table that NAME names, read as constraint_[CASE_]KIND_CORNER (`constraint_hold_fall_tt_vtp_p80` and `constraint_between_grid_hold_fall_tt_vtp_p80` both stand for hold_rising fall_constraint at tt_vtp_p80). Such a row holds a table open only while the library leaves the table out. A table that the library does not hold cannot be compared, so its comparisons are reported as left out, and they pass only when a row stands for the table. A comparison whose table is written fails when a row stands for it, within the bound or not, because a listed miss must never ship. A missing library or index, a library written on other axes, a garbled pending list, a failed ngspice run or one that stops short, and a search that never brackets all fail. The table goes to `build/constraints/report.csv`, with every figure of a compared row and only the name, verdict and standing rows of one left out.
 - `nuvtro offgrid` (`make offgrid`) searches every point of `tests/cases/constraint_points.csv` in the solver, at the point's corner and at the least Q load of the written CLK→Q tables, each search starting from the written table read between its points as OpenSTA reads it. The written value must be within 5 % or 2 ps of the search. The error is the table less the search, so a negative error lets a D edge or pulse pass with less margin than the cell needs and is optimistic, for setup, hold and pulse width alike. The check prints the signed error farthest from zero of each table at each corner and fails CI on any point outside the bound. A written register must hold all six constraint tables. A register left out of a library passes only where a `misses:` row stands for each of its tables there, and a table that a row stands for fails while it is still written. A garbled list, a missing library or table index, and a search that fails or never brackets fail. The report goes to `build/offgrid/report.csv`.
 - `nuvtro pending` (`make pending`, the last step of `make test`) prints the pending list and fails on any row that holds an accuracy check open. It also reads the written libraries (`--lib-dir build/lib --library nuvtro_tt_025C_1v80`) and fails on every `misses:constraint_…` row whose name stands for no constraint table, whose corner has no library that can be read, or whose table is still written in that library. Each failure names its line and row. Misses of other kinds name no table of these libraries, and their own checks judge them.
+- `make counter` maps the isolated counter with each of the nine libraries (`nuvtro map`) and times the worst setup path and the worst register-to-register path of the tt map at tt and at tt_vtp_p80 (`nuvtro counter`). Each path's deck runs in ngspice and in the solver, as the section on the counter describes. The step fails on any map that does not pass its checks, any report line it cannot read, any net of a path that does not switch once as reported, loads that disagree with the report, OpenSTA and ngspice path delays apart by more than 10 % of the smaller, and a solver path delay outside 2.5 % or 1 ps a stage of ngspice's. `wrong_side_level_fails_the_path_check` in `tests/counter.rs` runs the kept worst path of `tests/cases/counter/` in the solver, once as written and once with count[3] held at its controlling level, where the switching check must fail. `register_that_cannot_launch_its_own_path_fails_the_check` runs the kept path from _67_ back to its own D, which cannot launch from a static state, and the switching check must refuse it.
 - `signoff run signoff/nuvtro.toml` reads the library with OpenSTA and Yosys, checks the logic, simulates arcs again on and between grid points, and takes the median error against the kit's tt tables.
 - `nuvtro physics` (`make physics`) reads the nine libraries and forms each derate as a shifted cell_rise or cell_fall entry over the same entry at tt. An arc is single-stage when its input drives a gate in the channel-connected region of its output, which holds for the two inverters, both inputs of nand2_1 and SLEEP of isobufsrc_2. On those arcs, at the fastest slew and the middle load, the edge pulled by the shifted type (fall for the NFET, rise for the PFET) must have a derate above 1 and above the other edge's at a positive shift, and below 1 and below the other edge's at a negative one. On every arc, at the middle slew and load, the mean of the rise and fall derates must be above 1 at a positive shift and below 1 at a negative one, and rise strictly from −80 through −40, tt and +40 to +80 mV for each type. The middle of an axis of n points is index n/2. A missing library or cell, axes that differ between corners, and a tt entry that is not positive fail the check. It writes `build/physics/derates.csv` and fails CI on any broken rule. `reported_derate_matches_ngspice` in `tests/derate.rs` compares the reported rise and fall derates of clkinvkapwr_1 at tt_vtn_p80 with the ratio of two ngspice runs at the same point.
 - signoff's faults check plants three patches from `tests/faults/` in a copy of the checkout. Each build holds make's stamp old (`make -o build/stamp/inputs`) and remakes one cell at one corner. shift_wrong_device_type and shift_sign_inverted remake clkinvkapwr_1 at tt_vtn_p40 and are caught by the shift-physics check. pfet_arc_rise_fall_swapped remakes clkinvkapwr_1 at tt_vtp_p80 and is caught by signoff's arcs item on its rising delay.
