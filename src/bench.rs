@@ -252,6 +252,22 @@ impl Bench {
     }
 }
 
+/// 50 % delay thresholds and 20 to 80 % slew thresholds with no derate, for tests.
+#[cfg(test)]
+pub(crate) fn plain_thresholds() -> Thresholds {
+    Thresholds {
+        input_rise: 0.5,
+        input_fall: 0.5,
+        output_rise: 0.5,
+        output_fall: 0.5,
+        slew_lower_rise: 0.2,
+        slew_upper_rise: 0.8,
+        slew_lower_fall: 0.2,
+        slew_upper_fall: 0.8,
+        slew_derate: 1.0,
+    }
+}
+
 /// Delay and output transition of one edge, in seconds.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct EdgeResult {
@@ -311,17 +327,7 @@ mod tests {
     use super::*;
 
     fn thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
+        plain_thresholds()
     }
 
     fn ramp(t0: f64, t1: f64, rising: bool, time: &[f64]) -> Vec<f64> {

@@ -132,14 +132,15 @@ pub fn parse_sta(text: &str) -> Result<BTreeMap<Key, StaStage>> {
     Ok(stages)
 }
 
-pub fn run_sta(script: &Path, library: &Path) -> Result<String> {
-    let library = library.canonicalize().context(format!("library {}", library.display()))?;
-    let output = match Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(script)
-        .env("CHAIN_LIBERTY", &library)
-        .output()
-    {
+/// Runs an OpenSTA script with files named by environment variables, each given absolutely,
+/// and returns what it printed.
+pub fn run_sta(script: &Path, files: &[(&str, &Path)]) -> Result<String> {
+    let mut command = Command::new("sta");
+    command.args(["-no_init", "-no_splash", "-exit"]).arg(script);
+    for (name, path) in files {
+        command.env(name, path.canonicalize().context(format!("{name} {}", path.display()))?);
+    }
+    let output = match command.output() {
         Ok(output) => output,
         Err(e) if e.kind() == std::io::ErrorKind::NotFound => bail!("sta was not found on PATH, so {} cannot run", script.display()),
         Err(e) => bail!("starting sta on {}: {e}", script.display()),
@@ -391,7 +392,7 @@ pub fn run(kit: &Kit, case: &Path, library: &Path, netlists: &Path, out: &Path) 
     let header = Header::from_library(&liberty::read_liberty(library)?).context(library.display())?;
     let reference = run_ngspice(kit, case, &header, netlists, out)?;
 
-    let text = run_sta(&case.join("chain.tcl"), library)?;
+    let text = run_sta(&case.join("chain.tcl"), &[("CHAIN_LIBERTY", library)])?;
     std::fs::write(out.join("sta.log"), &text)?;
     let sta = parse_sta(&text).context(out.join("sta.log").display())?;
 

@@ -45,11 +45,8 @@ struct Libraries {
 /// The written libraries and the register whose constraint tables are read from them.
 #[derive(clap::Args)]
 struct Written {
-    /// Folder of the written libraries, read as LIB_DIR/LIBRARY.lib at tt and LIBRARY_vtn_m80.lib and so on
-    #[arg(long)]
-    lib_dir: PathBuf,
-    #[arg(long)]
-    library: String,
+    #[command(flatten)]
+    libraries: Libraries,
     /// Register whose constraint tables are read
     #[arg(long)]
     cell: String,
@@ -284,7 +281,7 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::ConstraintPoints { cell, out } => flow::write_constraint_points(&Kit::from_env()?, &cell, &out),
-        Command::Offgrid { points, written: Written { lib_dir, library, cell }, netlists, cache, pending, out } => {
+        Command::Offgrid { points, written: Written { libraries: Libraries { lib_dir, library }, cell }, netlists, cache, pending, out } => {
             let started = std::time::Instant::now();
             let run = flow::check_offgrid(&Kit::from_env()?, &points, &lib_dir, &library, &cell, &netlists, &cache, &pending, &out)?;
             println!(
@@ -384,7 +381,7 @@ fn run(cli: Cli) -> Result<()> {
             println!("nuvtro: {rows} reference rows, errors and classes in {}, report in {}", out.display(), report.display());
             Ok(())
         }
-        Command::Pending { file, written: Written { lib_dir, library, cell } } => {
+        Command::Pending { file, written: Written { libraries: Libraries { lib_dir, library }, cell } } => {
             let text = std::fs::read_to_string(&file).context(file.display())?;
             let rows = pending::parse(&text)?;
             let accuracy: Vec<_> = rows.iter().filter(|r| pending::is_accuracy(r)).collect();

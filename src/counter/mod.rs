@@ -6,11 +6,11 @@ pub mod synth;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use rayon::prelude::*;
 
 use crate::bail;
+use crate::chain;
 use crate::bench::{self, Thresholds};
 use crate::characterise::{self, Driver};
 use crate::device;
@@ -108,30 +108,6 @@ pub fn cell_views(kit: &Kit, design: &Design, library: &Group, netlists: &Path) 
         views.insert(cell.clone(), CellView { ports, netlist, function, capacitance });
     }
     Ok(views)
-}
-
-// OPENSTA
-
-pub fn run_sta(script: &Path, library: &Path, netlist: &Path, sdc: &Path) -> Result<String> {
-    let absolute = |path: &Path| path.canonicalize().context(path.display());
-    let output = match Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(script)
-        .env("COUNTER_LIBERTY", absolute(library)?)
-        .env("COUNTER_NETLIST", absolute(netlist)?)
-        .env("COUNTER_SDC", absolute(sdc)?)
-        .output()
-    {
-        Ok(output) => output,
-        Err(e) if e.kind() == std::io::ErrorKind::NotFound => bail!("sta was not found on PATH, so {} cannot run", script.display()),
-        Err(e) => bail!("starting sta on {}: {e}", script.display()),
-    };
-    let mut text = String::from_utf8_lossy(&output.stdout).into_owned();
-    text.push_str(&String::from_utf8_lossy(&output.stderr));
-    if !output.status.success() {
-        bail!("sta on {} with {} ended with {}:\n{text}", script.display(), library.display(), output.status);
-    }
-    Ok(text)
 }
 
 // ONE PATH
@@ -257,7 +233,8 @@ pub fn run(
         let cells: Vec<String> = group.groups_of("cell").filter_map(|g| g.name().map(str::to_string)).collect();
         let folder = out.join(corner);
         std::fs::create_dir_all(&folder).context(folder.display())?;
-        let report_text = run_sta(script, &lib, netlist, sdc)?;
+        let report_text = chain::run_sta(script, &[("COUNTER_LIBERTY", &lib), ("COUNTER_NETLIST", netlist), ("COUNTER_SDC", sdc)])
+            .context(format!("OpenSTA with {}", lib.display()))?;
         write_atomic(&folder.join("report.txt"), &report_text)?;
         let reports = report::parse(&report_text, &cells).context(folder.join("report.txt").display())?;
         let views = cell_views(kit, &design, &group, &netlists.join(corner)).context(format!("cells at {corner}"))?;

@@ -812,17 +812,7 @@ mod tests {
         let mut plan = plan(&design, &path(REPORT, "worst"), &views(), &loads(&design)).unwrap();
         plan.hops.truncate(2);
         let time: Vec<f64> = (0..=1000).map(|k| k as f64 * 1e-12).collect();
-        let thresholds = Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        };
+        let thresholds = bench::plain_thresholds();
         // start falls at 100 ps, iso_en's output falls at 250 ps, _39_'s output rises at 330 ps
         let waves = [ramp_wave(&time, 100e-12, false), ramp_wave(&time, 250e-12, false), ramp_wave(&time, 330e-12, true)];
         let refs: Vec<&[f64]> = waves.iter().map(Vec::as_slice).collect();
