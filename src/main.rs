@@ -20,7 +20,14 @@ struct Cli {
 struct Refine {
     #[arg(long)]
     cell: String,
-    /// Corners refined together, comma-separated (tt,tt_vtn_m80,...)
+    #[command(flatten)]
+    runs: Runs,
+}
+
+/// Corners run, the netlists and device tables they read, and where they write.
+#[derive(clap::Args)]
+struct Runs {
+    /// Corners, comma-separated (tt,tt_vtn_m80,...)
     #[arg(long, value_delimiter = ',')]
     corners: Vec<String>,
     /// Folder of the netlists, read as NETLISTS/CORNER/CELL.spice
@@ -193,16 +200,8 @@ enum Command {
         script: PathBuf,
         #[command(flatten)]
         libraries: Libraries,
-        /// Corners timed, comma-separated
-        #[arg(long, value_delimiter = ',')]
-        corners: Vec<String>,
-        /// Folder of the netlists, read as NETLISTS/CORNER/CELL.spice
-        #[arg(long)]
-        netlists: PathBuf,
-        #[arg(long)]
-        cache: PathBuf,
-        #[arg(long)]
-        out: PathBuf,
+        #[command(flatten)]
+        runs: Runs,
     },
     Chain {
         #[arg(long)]
@@ -269,13 +268,13 @@ fn run(cli: Cli) -> Result<()> {
             Shift::from_corner(&corner)?;
             flow::write_header(&Kit::from_env()?, &library, &out)
         }
-        Command::Axes(Refine { cell, corners, netlists, cache, out }) => {
+        Command::Axes(Refine { cell, runs: Runs { corners, netlists, cache, out } }) => {
             if flow::refine_axes(&Kit::from_env()?, &cell, &corners, &netlists, &cache, &out)? {
                 println!("nuvtro: axes of {cell} written to {}", out.join(format!("{cell}.axes")).display());
             }
             Ok(())
         }
-        Command::ConstraintAxes(Refine { cell, corners, netlists, cache, out }) => {
+        Command::ConstraintAxes(Refine { cell, runs: Runs { corners, netlists, cache, out } }) => {
             flow::refine_constraint_axes(&Kit::from_env()?, &cell, &corners, &netlists, &cache, &out)?;
             println!("nuvtro: constraint axes of {cell} written to {}", out.join(format!("{cell}.constraints")).display());
             Ok(())
@@ -340,7 +339,7 @@ fn run(cli: Cli) -> Result<()> {
             print!("{table}");
             Ok(())
         }
-        Command::Counter { netlist, sdc, script, libraries, corners, netlists, cache, out } => {
+        Command::Counter { netlist, sdc, script, libraries, runs: Runs { corners, netlists, cache, out } } => {
             let results = counter::run(&Kit::from_env()?, &netlist, &sdc, &script, &libraries.lib_dir, &libraries.library, &corners, &netlists, &cache, &out)?;
             print!("{}", counter::gate::summary(&results));
             println!("per-stage table written to {}", out.join("stages.csv").display());
