@@ -58,7 +58,7 @@ fn kept_path(corner: &Corner, file: &str, name: &str) -> report::PathReport {
     report::parse(&case(file), &cells).unwrap().into_iter().find(|p| p.name == name).unwrap()
 }
 
-// nand2_1's arcs from the kit's Verilog model against its truth table written out by hand:
+// nand2_1's arcs from the kit's Verilog model against its truth table as this test states it:
 // Y falls only with A and B high, so each input is sensitised by the other held high.
 #[test]
 fn nand_side_levels_from_the_kit_model() {

@@ -610,7 +610,7 @@ mod tests {
         }
     }
 
-    /// The counter's cells with truth tables written out by hand.
+    /// The counter's cells, with truth tables given as functions in this test.
     fn views() -> BTreeMap<String, CellView> {
         let cell = |name: &str| format!("sky130_fd_sc_hd__{name}");
         BTreeMap::from([
