@@ -410,7 +410,7 @@ The rows below are the failing cases found against the plan, with the fix that t
    * - Q6
      - Departure: the plan does not say which map is timed at the aged corner.
      - low
-     - The tt map is timed with the tt library and with the tt_vtp_p80 library, so the aged library times the same netlist, as an ageing sign-off does. The maps of all nine libraries are checked and, in the run of the closing note, are the same 41 cells.
+     - The tt map is timed with the tt library and with the tt_vtp_p80 library, so the aged library times the same netlist, as an ageing sign-off does. The maps of all nine libraries are checked, and in the CI run of 39baf55 they are the same 41 cells.
      - ``make counter`` in CI.
    * - Q7
      - Departure: the issue gives the solver's limit on the path as the unseen-point limit, 2.5 % or 1 ps, per stage.

@@ -207,24 +207,26 @@ The CI run of b3d5d7f on a clean clone (`HOME` empty, `taskset -c 0,1 bash .ci/r
 - Refinement held 26,840 midpoints and centres over the five refined corners, which `tests/axes_held.rs` holds against the twelve final grids.
 
 
-The CI runs of fabf896 and 7efb871 on clean clones (two cores, as above) passed with `SIGNOFF PASS nuvtro: 7 passed`, in 2,931 s and 2,570 s. fabf896 had the off-grid list of 213 points and no thirds, and a make test of the next commits ran on six other cores of the machine from its unit and integration tests to its end, so those steps are slower than a quiet run would be. 7efb871 has the list of 651 points, and the machine was otherwise quiet.
+The CI runs of fabf896, 7efb871 and 39baf55 on clean clones (two cores, as above) passed with `SIGNOFF PASS nuvtro: 7 passed`, in 2,931 s, 2,570 s and 2,546 s. fabf896 had the off-grid list of 213 points and no thirds, and a make test of the next commits ran on six other cores of the machine from its unit and integration tests to its end, so those steps are slower than a quiet run would be. 7efb871 has the list of 651 points, and the machine was otherwise quiet. 39baf55 adds the counter, and the machine was otherwise quiet.
 
-| Step | Target | fabf896 | 7efb871 |
-|---|---|---|---|
-| install matplotlib | | 32 s | 28 s |
-| build | 300 s | 155 s | 148 s |
-| device sweeps | 184 s | 251 s | 208 s |
-| characterisation | 310 s | 1033 s | 978 s |
-| unit and integration tests | 227 s | 592 s | 484 s |
-| unseen points | 150 s | 196 s | 179 s |
-| constraint comparisons and off-grid check | 480 s | 152 s and 37 s | 106 s and 92 s |
-| shift physics and chain score | | 19 s | 11 s |
-| signoff, faults included | 210 s | 451 s | 325 s |
-| reference histograms | | 12 s | 10 s |
-| make test | | 2899 s | 2542 s |
+| Step | Target | fabf896 | 7efb871 | 39baf55 |
+|---|---|---|---|---|
+| install matplotlib | | 32 s | 28 s | 28 s |
+| build | 300 s | 155 s | 148 s | 150 s |
+| device sweeps | 184 s | 251 s | 208 s | 216 s |
+| characterisation | 310 s | 1033 s | 978 s | 1003 s |
+| unit and integration tests | 227 s | 592 s | 484 s | 474 s |
+| unseen points | 150 s | 196 s | 179 s | 143 s |
+| constraint comparisons and off-grid check | 480 s | 152 s and 37 s | 106 s and 92 s | 91 s and 88 s |
+| counter | 120 s | | | 30 s |
+| shift physics and chain score | | 19 s | 11 s | 11 s |
+| signoff, faults included | 210 s | 451 s | 325 s | 304 s |
+| reference histograms | | 12 s | 10 s | 7 s |
+| make test | | 2899 s | 2542 s | 2518 s |
 
 - The characterisation grew by about 500 s over b3d5d7f. dfxtp_1's constraint tables now take about 1,200 CPU seconds: the refinement at tt (1,802 searches at 0.18 s) and 481 values at each of the eight other corners (0.16 to 0.21 s each), with the 72 off-grid points of each. The Budgets row puts this work under the constraint step, 480 s, and here it runs inside the characterisation, which misses its 310 s target by 668 s.
 - The off-grid points of the eight corners other than tt are searched twice, once as each corner is characterised and again by `nuvtro offgrid` against the written library, about 110 CPU seconds of repeated work.
+- The counter step took 30 s of its 120 s share. The nine Yosys maps took 3 s in a trial of fdd78d2 on two cores, and the rest is the two OpenSTA runs and the four path decks in ngspice and in the solver, two at a time.
 
 ### Constraint searches
 
@@ -469,6 +471,101 @@ We counted the probes of the constraint searches of dfxtp_1 and their CPU time, 
 | tt | 214b5ae | 42 | 327 | | 25.9 s |
 
 Both write 42 table values a corner. The earlier search searched both stored levels of each pulse in full, hence 48 searches. Solver steps are accepted and rejected steps together. On the solver of 469568f a value costs 1.32 to 1.40 CPU seconds at tt_vtp_p80 with the new search (1.86 to 2.02 s a search before), and at tt 0.62 s (0.91 s). The figures on the faster solver are in Performance. A probe at tt_vtp_p80 takes about twice the CPU time of one at tt. At tt_vtp_p80 the 22 searches that start with the large step took 6 to 18 probes (9.9 on average), and the 20 that start near took 3 to 10 (5.7). No table value moved by more than 0.375 ps at either corner, so no value needed an ngspice search of its own.
+
+### Counter
+
+`make counter` in the CI run of 39baf55 mapped the counter with each of the nine libraries to the same 41 cells. abc printed its combinational-network line twice for each library and nothing else.
+
+| Corner | dfxtp_1 | lpflow_clkinvkapwr_1 | lpflow_inputiso0n_1 | lpflow_inputiso1p_1 | lpflow_isobufsrc_2 | nand2_1 | Total |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 4 | 18 | 1 | 1 | 1 | 16 | 41 |
+| tt_vtn_m80 | 4 | 18 | 1 | 1 | 1 | 16 | 41 |
+| tt_vtn_m40 | 4 | 18 | 1 | 1 | 1 | 16 | 41 |
+| tt_vtn_p40 | 4 | 18 | 1 | 1 | 1 | 16 | 41 |
+| tt_vtn_p80 | 4 | 18 | 1 | 1 | 1 | 16 | 41 |
+| tt_vtp_m80 | 4 | 18 | 1 | 1 | 1 | 16 | 41 |
+| tt_vtp_m40 | 4 | 18 | 1 | 1 | 1 | 16 | 41 |
+| tt_vtp_p40 | 4 | 18 | 1 | 1 | 1 | 16 | 41 |
+| tt_vtp_p80 | 4 | 18 | 1 | 1 | 1 | 16 | 41 |
+
+The timed paths of the tt map at tt and at tt_vtp_p80, in the same run. OpenSTA's figure is its arrival at the endpoint less its arrival at the startpoint. The worst path arrives at tc at 1.2704 ns at tt and 1.3307 ns at tt_vtp_p80, 0.5 ns of which is the input delay. The register path starts at the rising CLK of _68_ (count[0]) and ends at D of _70_ (count[3]). Every error is OpenSTA against ngspice, and a positive one is pessimistic.
+
+| Corner | Path | Startpoint | Endpoint | OpenSTA | ngspice | Error | Solver | Solver error |
+|---|---|---|---|---|---|---|---|---|
+| tt | worst | sleep_b | tc | 770.40 ps | 763.56 ps | +0.90 % | 762.81 ps | -0.749 ps |
+| tt | register_to_register | _68_ | _70_ | 764.20 ps | 763.28 ps | +0.12 % | 762.61 ps | -0.666 ps |
+| tt_vtp_p80 | worst | sleep_b | tc | 830.70 ps | 822.70 ps | +0.97 % | 821.94 ps | -0.754 ps |
+| tt_vtp_p80 | register_to_register | _68_ | _70_ | 816.10 ps | 814.55 ps | +0.19 % | 813.86 ps | -0.688 ps |
+
+The aged library slows the worst path by 60.3 ps (7.8 %) in OpenSTA and by 59.1 ps (7.7 %) in ngspice, and the register path by 51.9 ps (6.8 %) and 51.3 ps (6.7 %).
+
+Every stage of the four paths, in the same run. A stage's delay runs from its input's threshold crossing to its output's, and its slew is its output's.
+
+Worst path at tt:
+
+| Stage | Arc | Output | OpenSTA delay | ngspice delay | Error | OpenSTA slew | ngspice slew | Error | Solver delay |
+|---|---|---|---|---|---|---|---|---|---|
+| iso_en lpflow_inputiso0n_1 | SLEEP_B->X | fall | 151.10 ps | 146.60 ps | +3.1 % | 32.40 ps | 31.42 ps | +3.1 % | 146.48 ps |
+| _39_ nand2_1 | B->Y | rise | 83.80 ps | 86.35 ps | -3.0 % | 84.00 ps | 86.59 ps | -3.0 % | 86.26 ps |
+| _40_ lpflow_clkinvkapwr_1 | A->Y | fall | 45.50 ps | 43.74 ps | +4.0 % | 28.60 ps | 29.17 ps | -2.0 % | 43.73 ps |
+| _41_ nand2_1 | B->Y | rise | 82.30 ps | 82.67 ps | -0.4 % | 84.20 ps | 84.39 ps | -0.2 % | 82.59 ps |
+| _42_ lpflow_clkinvkapwr_1 | A->Y | fall | 45.60 ps | 43.00 ps | +6.0 % | 28.70 ps | 28.87 ps | -0.6 % | 42.97 ps |
+| _43_ nand2_1 | B->Y | rise | 82.30 ps | 82.67 ps | -0.4 % | 84.20 ps | 84.42 ps | -0.3 % | 82.58 ps |
+| _44_ lpflow_clkinvkapwr_1 | A->Y | fall | 45.60 ps | 42.98 ps | +6.1 % | 28.70 ps | 28.86 ps | -0.6 % | 42.95 ps |
+| _45_ nand2_1 | B->Y | rise | 67.10 ps | 67.79 ps | -1.0 % | 62.90 ps | 62.34 ps | +0.9 % | 67.70 ps |
+| _46_ lpflow_clkinvkapwr_1 | A->Y | fall | 33.10 ps | 31.47 ps | +5.2 % | 19.20 ps | 18.71 ps | +2.6 % | 31.45 ps |
+| iso_tc lpflow_isobufsrc_2 | A->X | fall | 134.20 ps | 136.30 ps | -1.5 % | 34.00 ps | 34.38 ps | -1.1 % | 136.09 ps |
+
+Register to register path at tt:
+
+| Stage | Arc | Output | OpenSTA delay | ngspice delay | Error | OpenSTA slew | ngspice slew | Error | Solver delay |
+|---|---|---|---|---|---|---|---|---|---|
+| _68_ dfxtp_1 | CLK->Q | fall | 217.60 ps | 214.79 ps | +1.3 % | 47.30 ps | 45.35 ps | +4.3 % | 214.63 ps |
+| _39_ nand2_1 | A->Y | rise | 82.60 ps | 86.68 ps | -4.7 % | 84.00 ps | 81.26 ps | +3.4 % | 86.60 ps |
+| _40_ lpflow_clkinvkapwr_1 | A->Y | fall | 45.50 ps | 43.46 ps | +4.7 % | 28.60 ps | 28.76 ps | -0.5 % | 43.45 ps |
+| _41_ nand2_1 | B->Y | rise | 82.30 ps | 82.55 ps | -0.3 % | 84.20 ps | 84.38 ps | -0.2 % | 82.47 ps |
+| _42_ lpflow_clkinvkapwr_1 | A->Y | fall | 45.60 ps | 43.00 ps | +6.1 % | 28.70 ps | 28.86 ps | -0.6 % | 42.97 ps |
+| _43_ nand2_1 | B->Y | rise | 82.30 ps | 82.64 ps | -0.4 % | 84.20 ps | 84.19 ps | +0.0 % | 82.55 ps |
+| _47_ nand2_1 | B->Y | fall | 47.20 ps | 44.86 ps | +5.2 % | 27.40 ps | 26.89 ps | +1.9 % | 44.85 ps |
+| _48_ nand2_1 | B->Y | rise | 50.90 ps | 54.99 ps | -7.4 % | 41.30 ps | 42.17 ps | -2.1 % | 54.90 ps |
+| _49_ lpflow_clkinvkapwr_1 | A->Y | fall | 34.30 ps | 32.61 ps | +5.2 % | 19.80 ps | 21.22 ps | -6.7 % | 32.59 ps |
+| _50_ nand2_1 | B->Y | rise | 47.60 ps | 50.46 ps | -5.7 % | 41.20 ps | 41.84 ps | -1.5 % | 50.38 ps |
+| _51_ lpflow_clkinvkapwr_1 | A->Y | fall | 28.40 ps | 27.24 ps | +4.3 % | 15.10 ps | 15.59 ps | -3.1 % | 27.22 ps |
+
+Worst path at tt_vtp_p80:
+
+| Stage | Arc | Output | OpenSTA delay | ngspice delay | Error | OpenSTA slew | ngspice slew | Error | Solver delay |
+|---|---|---|---|---|---|---|---|---|---|
+| iso_en lpflow_inputiso0n_1 | SLEEP_B->X | fall | 162.00 ps | 157.40 ps | +2.9 % | 33.00 ps | 31.75 ps | +3.9 % | 157.27 ps |
+| _39_ nand2_1 | B->Y | rise | 92.40 ps | 95.73 ps | -3.5 % | 91.90 ps | 94.27 ps | -2.5 % | 95.64 ps |
+| _40_ lpflow_clkinvkapwr_1 | A->Y | fall | 46.70 ps | 44.32 ps | +5.4 % | 30.00 ps | 29.79 ps | +0.7 % | 44.31 ps |
+| _41_ nand2_1 | B->Y | rise | 91.20 ps | 91.74 ps | -0.6 % | 92.20 ps | 92.18 ps | +0.0 % | 91.65 ps |
+| _42_ lpflow_clkinvkapwr_1 | A->Y | fall | 46.80 ps | 43.57 ps | +7.4 % | 30.10 ps | 29.50 ps | +2.0 % | 43.55 ps |
+| _43_ nand2_1 | B->Y | rise | 91.20 ps | 91.76 ps | -0.6 % | 92.20 ps | 92.21 ps | -0.0 % | 91.66 ps |
+| _44_ lpflow_clkinvkapwr_1 | A->Y | fall | 46.80 ps | 43.54 ps | +7.5 % | 30.10 ps | 29.51 ps | +2.0 % | 43.53 ps |
+| _45_ nand2_1 | B->Y | rise | 74.40 ps | 75.18 ps | -1.0 % | 68.80 ps | 68.06 ps | +1.1 % | 75.09 ps |
+| _46_ lpflow_clkinvkapwr_1 | A->Y | fall | 33.90 ps | 31.94 ps | +6.1 % | 20.20 ps | 19.23 ps | +5.0 % | 31.93 ps |
+| iso_tc lpflow_isobufsrc_2 | A->X | fall | 145.20 ps | 147.51 ps | -1.6 % | 35.50 ps | 35.89 ps | -1.1 % | 147.32 ps |
+
+Register to register path at tt_vtp_p80:
+
+| Stage | Arc | Output | OpenSTA delay | ngspice delay | Error | OpenSTA slew | ngspice slew | Error | Solver delay |
+|---|---|---|---|---|---|---|---|---|---|
+| _68_ dfxtp_1 | CLK->Q | fall | 227.80 ps | 224.97 ps | +1.3 % | 47.50 ps | 45.34 ps | +4.8 % | 224.81 ps |
+| _39_ nand2_1 | A->Y | rise | 90.50 ps | 95.46 ps | -5.2 % | 91.90 ps | 87.84 ps | +4.6 % | 95.38 ps |
+| _40_ lpflow_clkinvkapwr_1 | A->Y | fall | 46.70 ps | 44.05 ps | +6.0 % | 30.00 ps | 29.30 ps | +2.4 % | 44.04 ps |
+| _41_ nand2_1 | B->Y | rise | 91.20 ps | 91.59 ps | -0.4 % | 92.20 ps | 92.17 ps | +0.0 % | 91.50 ps |
+| _42_ lpflow_clkinvkapwr_1 | A->Y | fall | 46.80 ps | 43.57 ps | +7.4 % | 30.10 ps | 29.50 ps | +2.0 % | 43.55 ps |
+| _43_ nand2_1 | B->Y | rise | 91.20 ps | 91.71 ps | -0.6 % | 92.20 ps | 91.96 ps | +0.3 % | 91.63 ps |
+| _47_ nand2_1 | B->Y | fall | 48.40 ps | 45.65 ps | +6.0 % | 28.20 ps | 27.23 ps | +3.6 % | 45.63 ps |
+| _48_ nand2_1 | B->Y | rise | 56.30 ps | 61.00 ps | -7.7 % | 45.10 ps | 45.51 ps | -0.9 % | 60.92 ps |
+| _49_ lpflow_clkinvkapwr_1 | A->Y | fall | 35.30 ps | 33.05 ps | +6.8 % | 20.40 ps | 21.32 ps | -4.3 % | 33.03 ps |
+| _50_ nand2_1 | B->Y | rise | 52.60 ps | 55.79 ps | -5.7 % | 45.10 ps | 45.43 ps | -0.7 % | 55.71 ps |
+| _51_ lpflow_clkinvkapwr_1 | A->Y | fall | 29.20 ps | 27.70 ps | +5.4 % | 15.80 ps | 15.86 ps | -0.4 % | 27.69 ps |
+
+- The stage delays are off by up to 7.7 % and the stage slews by up to 6.7 %. OpenSTA is pessimistic on the inverters and the NANDs' falling outputs, by up to 7.5 %, and optimistic on the NANDs' rising outputs, by up to 7.7 % (_48_ B->Y at tt_vtp_p80). These cancel along each path to within 1 %.
+- The solver's path delays are 0.67 to 0.75 ps short of ngspice's, against the gate's 10 or 11 ps (1 ps a stage).
+- The loads' outputs carry their own nets' pin capacitance (design review S1). With them open, in a trial of 0aa2817 on libraries with the same tables, ngspice ran 1.1 to 1.4 % slower on the four paths and the NANDs' rising slews up to 8.5 % slower.
 
 ### Chain and pin capacitance
 
