@@ -259,7 +259,7 @@ pub struct Row {
 }
 
 /// Error over the reference's magnitude, so that a negative reference keeps the sign.
-fn percent(value: f64, reference: f64) -> f64 {
+pub fn percent(value: f64, reference: f64) -> f64 {
     (value - reference) / reference.abs() * 100.0
 }
 

@@ -1,6 +1,7 @@
 use std::fmt::Write as _;
 
 use crate::bail;
+use crate::chain::percent;
 use crate::error::Result;
 use crate::unseen;
 
@@ -35,11 +36,6 @@ pub struct PathResult {
     pub ngspice: f64,
     pub solver: f64,
     pub stages: Vec<StageRow>,
-}
-
-/// Error over the reference's magnitude, in percent, keeping its sign.
-pub fn percent(value: f64, reference: f64) -> f64 {
-    (value - reference) / reference.abs() * 100.0
 }
 
 impl PathResult {

@@ -171,6 +171,11 @@ impl Corner<'_> {
         let second = self.solver(&plan, &folder).context(&place)?;
 
         let stages = report.stages()?;
+        for (what, figures) in [("ngspice", &reference), ("the solver", &second)] {
+            if figures.hops.len() != stages.len() {
+                bail!("{place}: {what} measured {} stages of the report's {}", figures.hops.len(), stages.len());
+            }
+        }
         let rows = stages
             .iter()
             .zip(&reference.hops)
