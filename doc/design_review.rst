@@ -1,7 +1,7 @@
 Design review
 =============
 
-The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. H1 to H4 were found while dfxtp_1 was built at the nine corners, and H5 and H6 come from one fresh review of that work, with its own solver, ngspice and OpenSTA runs. L2, L3, P2 and P3 are the rows of the same names in the review of the plan's next steps that the speed repair answers. J1 to J7 are the departures of the speed repair from the plan, and K1 to K5 come from one fresh review of them, with its own solver and ngspice runs. L1, L4, P1 and P7 are the rows of the same names that the constraint repair answers, and it brings H5, C2, F5 and P2 up to date. M1 to M6 are the departures of that repair from the plan, and N1 to N6 come from one fresh review of it, with its own solver, ngspice and OpenSTA runs. P5 is the row of that name that the isolated counter answers, Q1 to Q7 are the counter's departures from the plan and what was found while building it, and S1 to S7 come from one fresh review of its path deck writer and gate, with its own solver, ngspice and OpenSTA runs. A row whose part is not built yet names the pending row that stands for it.
+The rows below are the failing cases found against the plan, with the fix that the design carries and the test or run that covers each. R1 to R10 come from the review of the architecture. C1 to C3 come from a second reading of the plan and the specification, and each was checked against what is built here. D1 to D4 were found while the first cells were built, where the kit or ngspice did not behave as the plan assumed. E1 to E6 come from one fresh review of those departures, with its own simulations. F1 to F6 were found while the five other lpflow cells, the class statistics and the chain were built. G1 and G2 were found while the eight shift corners, the shift-physics check and its faults were built, and G3 to G6 come from one fresh review of that work, with its own solver and ngspice runs. H1 to H4 were found while dfxtp_1 was built at the nine corners, and H5 and H6 come from one fresh review of that work, with its own solver, ngspice and OpenSTA runs. L2, L3, P2 and P3 are the rows of the same names in the review of the plan's next steps that the speed repair answers. J1 to J7 are the departures of the speed repair from the plan, and K1 to K5 come from one fresh review of them, with its own solver and ngspice runs. L1, L4, P1 and P7 are the rows of the same names that the constraint repair answers, and it brings H5, C2, F5 and P2 up to date. M1 to M6 are the departures of that repair from the plan, and N1 to N6 come from one fresh review of it, with its own solver, ngspice and OpenSTA runs. P5 is the row of that name that the isolated counter answers, Q1 to Q7 are the counter's departures from the plan and what was found while building it, and S1 to S7 come from one fresh review of its path deck writer and gate, with its own solver, ngspice and OpenSTA runs. T1 is a false statement of the method note. A row whose part is not built yet names the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -452,3 +452,8 @@ The rows below are the failing cases found against the plan, with the fix that t
      - low
      - None in this part. The gate is on the path, as the specification words it, and ``build/counter/stages.csv`` and ``doc/method.md`` report every stage of the gated paths. The shape of a stage's input edge, which the tables cannot see (the chain of the pin capacitance section), is the first lever if a path misses.
      - ``make counter`` in CI (the gated paths only).
+   * - T1
+     - The method note called each library the shipped tt header, but its wire_load groups and default wire-load attributes are dropped, so OpenSTA's ``set_wire_load_model -name Small`` fails.
+     - low
+     - The sentence names what is left out.
+     - ``written_header_holds_the_shipped_values`` in ``tests/liberty.rs``.

@@ -50,7 +50,7 @@ Note that the truncation-error test allows a charge error of 1e-20 C a step besi
 - Pin capacitance is measured on each edge of the pin, as described below. `capacitance` is the mean of rise_capacitance and fall_capacitance.
 - Non-numeric attributes (pg_pin groups, always_on, cell_footprint, power_down_function, function, is_isolation_cell, isolation_cell_enable_pin and isolation_cell_data_pin) are read from the shipped Liberty. The pull-up of each output is traced through the PFET channels of the netlist, series stacks included, to one supply port, which must be its related_power_pin. No table, capacitance or power value is taken from a shipped file.
 
-make merges the header and the cell fragments of each corner into one library, `build/lib/nuvtro_tt_025C_1v80.lib` at tt and `build/lib/nuvtro_tt_025C_1v80_vtn_m80.lib` and so on at the eight shift corners. Each library is the shipped tt header under its own library name. Each (cell, corner) is a make target of its own.
+make merges the header and the cell fragments of each corner into one library, `build/lib/nuvtro_tt_025C_1v80.lib` at tt and `build/lib/nuvtro_tt_025C_1v80_vtn_m80.lib` and so on at the eight shift corners. Each library is the shipped tt header under its own library name, without its wire_load groups and default wire-load attributes, so that timing sees pin loads only, and without its table templates other than the driver waveform's, since each table names a template of its own. Each (cell, corner) is a make target of its own.
 
 | Corner | Shift | Library |
 |---|---|---|
